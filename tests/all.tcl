@@ -1,0 +1,73 @@
+# all.tcl -- runs every tests/*.test file in its own tclsh and sums the
+# tcltest results. Usage: tclsh tests/all.tcl
+# Last line of output: "<passed> passed, <failed> failed". Exits non-zero
+# if any test failed, if a file could not be run to its summary, or if no
+# test ran at all.
+
+package require Tcl 8.6
+
+set testdir [file dirname [file normalize [info script]]]
+set libdir  [file join [file dirname $testdir] lib]
+
+# Put lib/ on auto_path here and, via TCLLIBPATH, in every child tclsh.
+lappend auto_path $libdir
+if {[info exists env(TCLLIBPATH)]} {
+    set env(TCLLIBPATH) [linsert $env(TCLLIBPATH) 0 $libdir]
+} else {
+    set env(TCLLIBPATH) [list $libdir]
+}
+
+# Returns {total passed skipped failed} (test counts) from the last tcltest summary line in output, or {} if there is none.
+proc summary_counts {output} {
+    set re {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)\s*$}
+    set counts {}
+    foreach {- total passed skipped failed} [regexp -all -inline -line $re $output] {
+        set counts [list $total $passed $skipped $failed]
+    }
+    return $counts
+}
+
+set tclsh [info nameofexecutable]
+set passed 0
+set skipped 0
+set failed 0
+set files [lsort [glob -nocomplain -directory $testdir *.test]]
+if {[llength $files] == 0} {
+    puts "no *.test file in tests/"
+}
+
+foreach path $files {
+    set name [file tail $path]
+    set code [catch {exec $tclsh $path 2>@1} output opts]
+    puts $output
+    set counts [summary_counts $output]
+    if {[llength $counts] > 0} {
+        lassign $counts total p s f
+        incr passed $p
+        incr skipped $s
+        incr failed $f
+    }
+    # A file that exits non-zero or prints no summary counts as 1 failure.
+    set problems {}
+    if {$code != 0} {
+        set status [dict get $opts -errorcode]
+        if {[lindex $status 0] eq "CHILDSTATUS"} {
+            lappend problems "exited with status [lindex $status 2]"
+        } else {
+            lappend problems "could not be run ($status)"
+        }
+    }
+    if {[llength $counts] == 0} {
+        lappend problems "printed no tcltest summary line"
+    }
+    if {[llength $problems] > 0} {
+        puts "$name: [join $problems {, }]; counted as 1 failure"
+        incr failed
+    }
+}
+
+if {$skipped > 0} {
+    puts "$skipped skipped"
+}
+puts "$passed passed, $failed failed"
+exit [expr {($failed > 0 || $passed == 0) ? 1 : 0}]
