@@ -22,7 +22,8 @@ on is cascode135, a 135 GHz differential npn13G2 cascode with its bias network.
 - `make test`: runs every tests/*.test with tcltest; its last line is `N passed, N failed`.
 
 Other targets: `make layout` (build/gds/CELL.gds, drawn in a clean run folder under build/layout/),
-`make views-pre` (everything signoff reads that is built, not committed), `make signoff`, `make clean`.
+`make views-pre` (everything signoff reads that is built, not committed), `make signoff`, `make clean`,
+and `make studies` (the design studies in studies/, each deck in its own run folder under build/studies/).
 
 ## Layout
 
