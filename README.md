@@ -8,7 +8,8 @@ on is cascode135, a 135 GHz differential npn13G2 cascode with its bias network.
 ## Set-up on a fresh machine
 
 1. Tools on PATH: GNU make, tclsh 8.6 with tcllib, Magic 8.3, KLayout, ngspice 45, and `signoff`.
-   `.ci/run` installs the Debian packages for any of make, tclsh, tcllib, Magic and KLayout that is missing.
+   `.ci/run` installs the Debian packages for any of make, tclsh, tcllib and KLayout that is missing; Magic 8.3
+   has no Debian 13 package and, like `signoff` and the kit, must come with the machine.
 2. `signoff`, the sign-off command, is a tool this project needs and does not ship: it comes with the
    machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
    everything that failed stands in signoff/pending, the list of open items.
