@@ -1,6 +1,3 @@
-# rumble-sizer: sizes D-band SiGe output cells on IHP SG13G2 and carries them through signoff.
-# `make run` is the main job on the embedded default spec; `make test` runs the tests.
-
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 export PDK := ihp-sg13g2
@@ -15,7 +12,6 @@ LIBTCL := $(wildcard lib/rumble/*.tcl)
 .PHONY: run layout views-pre test signoff clean check-env studies study-ballast study-unit-slowhot
 .DELETE_ON_ERROR:
 
-# The main job: for now it builds the cells' layouts (the netlists are hand-written in cells/) and runs signoff on them.
 run: $(SPEC) views-pre signoff
 
 check-env:
@@ -24,10 +20,9 @@ check-env:
 
 layout: $(GDS)
 
-# Everything that signoff reads and that is built, not committed: the layouts for now.
 views-pre: layout
 
-# Each layout is drawn in a clean run folder (Magic's load would read an old .mag), then EXTBlock is added.
+# each layout is drawn in a fresh run folder, because Magic's load would read an old .mag left there
 build/gds/%.gds: layout/%.tcl $(LIBTCL) rules/add_extblock.drc | check-env
 	rm -rf build/layout/$* && mkdir -p build/layout/$* build/gds
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/layout/$*.tcl </dev/null >magic.log 2>&1 \
@@ -44,20 +39,18 @@ test:
 signoff: views-pre
 	signoff run signoff/cascode135.toml
 
-# Design studies: each deck runs in its own run folder with the kit's .spiceinit beside it, one thread;
-# the figures it prints (`name = number`) are kept in studies/NAME/NAME.out, committed.
+# design studies
 NGSPICE_INIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 studies: study-ballast study-unit-slowhot
 
 study-ballast: | check-env
 	$(call run_deck,ballast,ballast_r)
 
-# The extracted hbt_unit (signoff extract) in a half circuit at slow_hot (review 2, case 2).
 study-unit-slowhot: build/gds/hbt_unit.gds | check-env
 	signoff extract signoff/cascode135.toml hbt_unit
 	$(call run_deck,unit_slowhot,unit_slowhot,build/extracted/hbt_unit.spice)
 
-# run_deck STUDY,DECK[,FILES]: runs studies/STUDY/DECK.sp in build/studies/STUDY, keeps its figures.
+# run_deck study,deck,extra files
 define run_deck
 	rm -rf build/studies/$(1) && mkdir -p build/studies/$(1)
 	cp $(NGSPICE_INIT) studies/$(1)/$(2).sp $(3) build/studies/$(1)/

@@ -1,35 +1,173 @@
-# Review table
+Design review table
+===================
 
-Each finding of the design review of the plan (2026-12-19, DR1 to DR13), and each case of the second
-review, with the test or run that covers it, or 'not yet' with the step that will.
+This table holds every finding against cascode135 and its flow. DR1 to DR13 are the findings of the
+design review of the plan, and cases 1 to 5 were found in a second review by reading the plan. Each
+row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. Where that test or run is not built yet, the row names the open item in signoff/pending
+that stands for it, and CI prints that list.
 
-## Design review
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
 
-| DR | finding | covered by |
-|---|---|---|
-| DR1 | ballast in the emitter, not the base; mismatch with Vt/Ic | cells/hbt_unit.spice and its layout put the rppd between the npn13G2 emitter and the unit's ground; signoff lvs matches them (run of `signoff run signoff/cascode135.toml`). The mismatch proc and its mc check: not yet (sizing step) |
-| DR2 | a stabilising rppd in series with each CB base; faults that reach the extracted netlist | not yet (core cell step; faults in the proof step) |
-| DR3 | leads' L and R in the sparam bench; Magic-only Gmax beside it | not yet (benches step; leads study) |
-| DR4 | two-port predictor of the cascode's K, mu, Gmax | not yet (predictor step) |
-| DR5 | base-impedance bounds over 1-200 GHz, worst taken | not yet (sizing step) |
-| DR6 | pa bench budget: 12 drive points in signoff, saved nodes cut, N measured | not yet (benches step) |
-| DR7 | no uF or uH in pa; bias through the block's own network; pa_settled row | not yet (benches step); see also case 4 below |
-| DR8 | CI builds the layouts before signoff | .ci/run runs `make views-pre` before `make test` and `signoff run`, on every landing |
-| DR9 | layout split over three steps | this table's steps: unit cell first, core cell next, the rest later |
-| DR10 | HBT mirror fed from vcc; headroom proc and v_headroom at 15 points | not yet (sizing step, bias cell, bias bench); see also case 3 below |
-| DR11 | the cell settled on the schematic at slow_hot first | not yet (schematic closure step); see also case 2 below |
-| DR12 | N >= ceil(Imax/3.0 mA); ic_unit row; range flags | not yet (sizing step, pa bench, datasheet) |
-| DR13 | next-release rows stay on the open-items list | signoff/pending keeps rumble:release2:driver, :interstage and :two_stage; `signoff run` compares the lock |
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The CE bases were fed through the ballast. Base resistance degenerates only by Rb/(beta+1), about
+       0.15 ohm for 100 ohm, so 5 units a half stay near 6 % mismatch against the 1.5 % row. The mismatch
+       estimate also left out Vt/Ic.
+     - medium
+     - One rppd in each unit's emitter. The estimate uses f = (re + Vt/Iunit)/(re + Vt/Iunit + Rb), which
+       predicts 7.07, 4.23, 3.04 and 2.22 % for 4 units at 0, 30, 60 and 100 ohm against 6.7, 3.9, 2.8 and
+       2.1 % simulated.
+     - The emitter ballast is built: cells/hbt_unit.spice and layout/hbt_unit.tcl place the rppd between
+       the npn13G2 emitter and the unit's ground, and signoff's lvs matches the two. The mismatch proc's
+       tcltest and the mc bench are not built yet (rumble:size:equations, rumble:bench:mc).
+   * - DR2
+     - One stabilising rppd from the tied CB bases to the bypass sits on the differential virtual ground,
+       so mu_dm ignores it. In the common mode it acts as 2R and, with no lead inductance, lowers mu
+       (0.95, 0.87 and 0.72 for 0, 10 and 30 ohm), so a missing resistor would raise mu_cm and no row would
+       catch it. A fault patched into the netlist alone never reaches the extracted netlist.
+     - high
+     - One rppd in series with each CB base, between base and tie node. The no_cb_resistor fault shorts
+       both in netlist and layout and must fail spec:mu_dm with the leads in the bench. one_unit_fewer
+       changes the sizing input that both netlist and layout read. If the clean design does not need the
+       resistors at the estimated leads, that fault stays a listed miss.
+     - Not built yet: rumble:cell:cascode135_core, rumble:fault:no_cb_resistor and
+       rumble:fault:one_unit_fewer.
+   * - DR3
+     - Gmax and mu were judged on an extraction with no inductance and no HBT wire resistance. 5 pH of CB
+       base lead can oscillate and 1 pH of emitter lead costs 0.6 dB, yet the rows would pass.
+     - high
+     - The sparam bench inserts each lead's estimated L and R from the drawn geometry into the extracted
+       netlist before the 4-port run, and prints the Gmax of the bare extraction beside it. The core is
+       extracted with parasitics "rc".
+     - Not built yet: rumble:bench:sparam and rumble:study:leads (one lead against a hand strip-inductance
+       value, and tests with a missing net and a garbled netlist line).
+   * - DR4
+     - No equation predicted the cascode's Gmax or mu. (fmax/f)^2 with fmax 459 GHz gives 10.6 dB against
+       17.8 dB simulated, so the proof's comparison would fail or compare a run with itself.
+     - medium
+     - A two-port predictor in Tcl builds the cascode from the unit's characterised Y-parameters and
+       computes K, mu and Gmax.
+     - Not built yet: rumble:char:npn13G2 and rumble:size:predict (the feasibility half circuit at
+       17.8 dB, and K and mu of a textbook two-port against hand values).
+   * - DR5
+     - The base-impedance bounds were taken at f0 only. L < 1/(w^2 Cbe) is 8.7 pH at 135 GHz but 4.0 pH at
+       200 GHz for Cbe 160 fF, so a 6 pH lead passes at f0 and goes negative from about 162 GHz.
+     - medium
+     - The bounds are evaluated over 1-200 GHz and the worst is taken.
+     - Not built yet: rumble:size:equations (a tcltest with Cbe 160 fF giving 4.0 pH at 200 GHz).
+   * - DR6
+     - The transient power sweep took 31 points at 5 corners, about 78 CPU-minutes, with every node saved
+       (about 2 GB a run). On 2 cores CI would reach 80-90 minutes and a pa run past 30 minutes fails.
+     - medium
+     - 12 drive points in signoff and 31 in ``make pa``. Only ports, collectors and emitters are saved.
+       One point is timed at N = 8, 16 and 32 before N is fixed, and the bench's time-out is set from it.
+     - Not built yet: rumble:bench:pa (the measured times in the benches step's report).
+   * - DR7
+     - With ideal uF and uH bias tees the bias time constant is 1 ms, so 40 periods at 135 GHz see a frozen
+       bias. The thermal node's 5 ns cannot settle in 0.3 ns either.
+     - high
+     - No uF or uH part in the pa bench. Bias comes through the block's own network and the balun centre
+       taps, the thermal node is held at its quiescent temperature (stated in the datasheet), and the
+       binding row pa_settled limits the change between periods 31-35 and 36-40 to 0.05 dB.
+     - Not built yet: rumble:bench:pa and cascode135:spec:pa_settled. Case 4 tightens this fix.
+   * - DR8
+     - GDS is not committed, so on a clean clone drc, lvs and pex would have no layout to read once their
+       rows leave the open items.
+     - medium
+     - .ci/run runs ``make views-pre`` before ``make test`` and ``signoff run``.
+     - Built: CI on a clean clone at every landing draws hbt_unit before signoff's drc, lvs and pex.
+   * - DR9
+     - The layout step held four issues' work (unit, array, guard ring with its rule script, bias and top
+       cells, three layout faults) and one CI run of 30-90 minutes.
+     - low
+     - Layout is split over the first cell and two later steps (rumble-sizer: architecture, section 13).
+     - Built for the first step: hbt_unit landed alone. The core, bias and top cells stand in
+       rumble:cell:cascode135_core, rumble:cell:cascode135_bias and rumble:cell:cascode135.
+   * - DR10
+     - The HBT reference needs about 0.97 V of Vbe at -40 C plus the ballast drop, 1.05-1.16 V in all. A
+       thin-oxide PMOS mirror from a 1.08 V vdd reaches about 0.98 V, so Iref collapses and the bias row
+       could never pass.
+     - medium
+     - The HBT mirror is fed from vcc, with the thin-oxide reference's current turned by an sg13_hv_pmos
+       mirror or an npn13G2 cascode. A headroom proc requires at least 0.15 V, and the bias bench prints
+       v_headroom at all 15 corner and temperature points.
+     - Not built yet: rumble:size:equations (headroom with a case just past 0.15 V),
+       rumble:cell:cascode135_bias and rumble:bench:bias. Case 3 adds device ratings.
+   * - DR11
+     - Gmax at slow_hot had no budget. The half circuit gives 10.5 dB at slow_hot with no ballast and 7.6 dB
+       with 100 ohm a unit, and stabilising networks cost more, so the gmax row would fail after layout
+       and extraction.
+     - medium
+     - The cell is settled on the schematic at slow_hot first: Gmax >= 9 dB and mu >= 1.05 with the
+       estimated leads, and sigma <= 1.2 %, before its layout is finished. A row still missed after three
+       recorded attempts stays open with its best figure.
+     - Not built yet: rumble:study:stabilisation. Case 2 measured the drawn unit.
+   * - DR12
+     - Class A at 2.6 mA a unit swings to 5.2 mA, past the model's stated ic < 3 mA a unit and
+       NPN13G2_ICMAX 3.5 mA. CB Vce goes beyond 2.0 V and self-heating puts the junction near 157 C at
+       slow_hot, while no row looked at any of it.
+     - high
+     - N >= ceil(Imax/3.0 mA). The binding row ic_unit limits the average current a unit to 3.5 mA, the
+       pa bench prints ic_unit_peak_ma, the bias bench prints the thermal rise, and the datasheet flags
+       every figure outside the model's range.
+     - Not built yet: rumble:size:equations (the N proc with a case just past 3.0 mA),
+       cascode135:spec:ic_unit and rumble:view:datasheet.
+   * - DR13
+     - The open items must hold every unbuilt row, and no release is cut while one stands, so the
+       next-release items could be dropped to cut the first release.
+     - low
+     - The next-release items stay rows. No release is cut before the driver, interstage and two-stage
+       items are built or stand out of reach.
+     - Built: signoff/pending keeps rumble:release2:driver, rumble:release2:interstage and
+       rumble:release2:two_stage, and ``signoff run`` compares the list with the locked one at every CI run.
+   * - Case 1
+     - In the common mode both halves' currents meet in the tie-node bypass branch and in the shared
+       ground return, so a few pH there count twice in each half. Extraction gives no inductance, so mu_cm
+       could pass on a cell that oscillates in the common mode.
+     - high
+     - The sparam bench inserts the drawn inductance of the tie-node bypass branch and of the shared
+       ground return, each as one element shared by both halves, before Scc is computed.
+     - Not built yet: rumble:bench:sparam, whose row states the rule.
+   * - Case 2
+     - An unbypassed 100 ohm ballast leaves too little gain at slow_hot. The drawn hbt_unit, 4 a half,
+       gives 7.85 dB at 135 GHz, which is under the 7 dB row plus the 2 dB kept for extraction. A bypass
+       across each ballast gives about 10.2 dB.
+     - medium
+     - hbt_unit brings its emitter out as port e, so a bypass to ground or between the paired emitters of
+       the two halves is wired in the core without redrawing the unit. Bypass, ballast and N are settled at
+       slow_hot before the core's layout is final.
+     - The case is measured by ``make study-unit-slowhot`` (studies/unit_slowhot). The fix is open in
+       rumble:study:stabilisation and rumble:cell:cascode135_core.
+   * - Case 3
+     - A thin-oxide device whose drain reaches toward vcc, or an HBT helper fed from vcc, can exceed its
+       rating while no row looks at it, because the models do not break down.
+     - high
+     - Every thin-oxide drain in the bias cell is shielded from vcc by a thick-oxide or HBT cascode. The
+       bias bench holds every bias device's terminal voltages to its rating at all corners and with vdd at
+       0 V.
+     - Not built yet: rumble:cell:cascode135_bias and rumble:bench:bias, whose rows state the rule.
+   * - Case 4
+     - With a 1 ns bias time constant the two settle windows, 37 ps apart, differ by exp(-0.241) -
+       exp(-0.278) = 0.03 dB of a 1 dB shift. pa_settled passes while about 0.74 dB is still to come, and
+       the stress rows are read near the quiescent bias.
+     - high
+     - Each drive point runs for five of the slowest bias time constants, or starts from the driven mean
+       bias, and mean Ic and the bias nodes must be steady as well as the output power.
+     - Not built yet: rumble:bench:pa, whose row states the rule.
+   * - Case 5
+     - With parasitics "rc" the extracted netlist already holds the leads' wire resistance, so adding the
+       estimated R again doubles the damping that mu relies on.
+     - high
+     - On a netlist extracted with resistance the sparam bench inserts only the leads' inductance. Their
+       resistance is inserted only on schematic or capacitance-only netlists.
+     - Not built yet: rumble:bench:sparam, whose row states the rule.
 
-## Second review (cases found by reading the plan)
-
-Each case that held, in short, with its state. Where its part is not built, the rule stands in that part's
-row of signoff/pending, which CI prints.
-
-| case | what holds | state |
-|---|---|---|
-| 1 | In the common mode both halves' currents meet in the tie-node bypass branch and the shared ground return, so a few pH there count double in each half; extraction gives no inductance, so mu_cm could pass on a cell that oscillates in common mode. | not built yet: rumble:bench:sparam must insert both shared inductances before Scc is computed |
-| 2 | An unbypassed 100 ohm ballast leaves too little gain at slow_hot: the drawn hbt_unit, 4 a half, gives 7.85 dB (studies/unit_slowhot, `make study-unit-slowhot`), under 7 dB plus the plan's 2 dB for extraction; a bypass across each ballast gives about 10.2 dB. | still open, listed: rumble:study:stabilisation and rumble:cell:cascode135_core. hbt_unit exposes its emitter as port e, so the bypass is wired in the core without redrawing the unit; bypass, ballast and N are settled at slow_hot before the core's layout is final |
-| 3 | A thin-oxide device whose drain reaches toward vcc, or an HBT helper from vcc, can exceed its rating while no row looks at it, since the models do not break down. | not built yet: rumble:cell:cascode135_bias (thin-oxide drains shielded from vcc) and rumble:bench:bias (every bias device's terminal voltages against its rating, at all corners and with vdd at 0 V) |
-| 4 | With a 1 ns bias time constant the two settle windows, 37 ps apart, differ by exp(-0.241) - exp(-0.278) = 0.03 dB of a 1 dB shift (arithmetic repeated here), so pa_settled passes while about 0.74 dB is still to come and the stress rows are read near the quiescent bias. | not built yet: rumble:bench:pa runs each point for five of the slowest bias time constants, or from the driven mean bias, and requires mean Ic and the bias nodes steady |
-| 5 | With parasitics "rc" the extracted netlist already holds the leads' wire resistance; adding the estimated R again doubles the damping that mu relies on. | not built yet: rumble:bench:sparam inserts only L on netlists extracted with resistance |
+Severity is high where the case would let a block be signed off that fails on silicon or in a row,
+medium where it costs a redo of a step, and low otherwise.

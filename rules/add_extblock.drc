@@ -1,7 +1,6 @@
-# Adds EXTBlock (111/0) to every rppd that Magic wrote without it (a KLayout rule script, run as a build step).
-# Magic writes an rppd as GatPoly heads (5/0) and a PolyRes body (128/0), but no EXTBlock: the kit's deck
-# needs EXTBlock over the whole resistor, 0.18 um past its GatPoly (Rppd.d), in one piece (EXTB.b).
-# Usage: klayout -b -r rules/add_extblock.drc -rd input=IN.gds -rd output=OUT.gds
+# Magic writes an rppd with no EXTBlock (111/0), which the kit's deck wants 0.18 um past the GatPoly
+# (Rppd.d) and in one piece (EXTB.b). It is grown here from the heads and body merged, because the body
+# alone leaves the heads bare and a notch between the pieces.
 source($input)
 target($output)
 deep

@@ -1,5 +1,3 @@
-# cascode135: targets of the 135 GHz differential npn13G2 cascode output cell (the embedded default spec).
-# Read from the sizing step on, in a safe interpreter that allows only `set`.
 set f0_ghz 135
 set p1db_dbm 5
 set psat_dbm 8

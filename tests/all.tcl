@@ -1,15 +1,9 @@
-# all.tcl -- runs every tests/*.test file in its own tclsh and sums the
-# tcltest results. Usage: tclsh tests/all.tcl
-# Last line of output: "<passed> passed, <failed> failed". Exits non-zero
-# if any test failed, if a file could not be run to its summary, or if no
-# test ran at all.
-
 package require Tcl 8.6
 
 set testdir [file dirname [file normalize [info script]]]
 set libdir  [file join [file dirname $testdir] lib]
 
-# Put lib/ on auto_path here and, via TCLLIBPATH, in every child tclsh.
+# lib on the path here and in every child tclsh
 lappend auto_path $libdir
 if {[info exists env(TCLLIBPATH)]} {
     set env(TCLLIBPATH) [linsert $env(TCLLIBPATH) 0 $libdir]
@@ -17,7 +11,7 @@ if {[info exists env(TCLLIBPATH)]} {
     set env(TCLLIBPATH) [list $libdir]
 }
 
-# Returns {total passed skipped failed} (test counts) from the last tcltest summary line in output, or {} if there is none.
+# counts of the last tcltest summary line, or an empty list
 proc summary_counts {output} {
     set re {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)\s*$}
     set counts {}
@@ -47,7 +41,7 @@ foreach path $files {
         incr skipped $s
         incr failed $f
     }
-    # A file that exits non-zero or prints no summary counts as 1 failure.
+    # a file that exits non-zero or prints no summary counts as one failure
     set problems {}
     if {$code != 0} {
         set status [dict get $opts -errorcode]

@@ -1,15 +1,11 @@
-# layout.test -- tests of rumble::layout (common-centroid row order).
-# Run all tests with: tclsh tests/all.tcl
-
 package require tcltest 2
 namespace import ::tcltest::*
 
-# tests/all.tcl puts lib/ on auto_path; this also lets the file run alone.
+# lets the file run alone
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require rumble 0.1
 namespace import ::rumble::layout::cc_order ::rumble::layout::centroid
 
-# Returns how many times letter occurs in order (a count).
 proc count_of {order letter} {
     return [llength [lsearch -all -exact $order $letter]]
 }

@@ -1,2 +1,1 @@
-# pkgIndex.tcl -- index for the rumble package.
 package ifneeded rumble 0.1 [list source [file join $dir rumble.tcl]]

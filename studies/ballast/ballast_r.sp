@@ -1,5 +1,5 @@
-* hbt_unit's emitter ballast: one rppd 2 um wide, 0.5 um long, bar 0, as drawn; its resistance at 27 C, res_typ
-* Hand value: 260 ohm/sq x 0.5/2 sq + 2 heads x 35 ohm um / 2 um = 65 + 35 = 100 ohm.
+* hbt_unit's emitter ballast: one rppd 2 um wide, 0.5 um long, bar 0, at res_typ and 27 C
+* hand value 260 ohm/sq x 0.25 sq + 2 heads x 35 ohm um / 2 um = 100 ohm
 .lib cornerRES.lib res_typ
 .param w_um=2 l_um=0.5 v_test=0.1
 vt a 0 dc {v_test}

@@ -1,7 +1,5 @@
 * half-circuit cascode at slow_hot: 4 extracted hbt_unit a row, with and without a bypass across each ballast
-* Review 2, case 2: the unbypassed ballast against the 7 dB Gmax row plus 2 dB for the rest of extraction.
-* Ideal bench parts: ports, the 1 uF/1 uH bias tees, the 2 pF CB-base bypass; the bypass cbyp at each unit's e port
-* stands for a capacitor to ground, or for one of half the value between paired emitters of the two halves (differential mode).
+* cbyp to ground also stands, in the differential mode, for half its value between the paired emitters of the halves
 .lib cornerHBT.lib hbt_wcs
 .lib cornerRES.lib res_wcs
 .include hbt_unit.spice

@@ -3,38 +3,87 @@
 rumble-sizer sizes D-band SiGe output cells on IHP SG13G2 from equations and ngspice runs: bias current
 density, emitter units, cascode stability, and the gain that extracted emitter and base parasitics cost.
 Each cell is drawn in Magic Tcl and carried through layout, extraction and sign-off. The block it is proved
-on is cascode135, a 135 GHz differential npn13G2 cascode with its bias network.
+on is cascode135, a 135 GHz differential npn13G2 cascode with its bias network, held to the specification
+in signoff/cascode135.limits.toml at five corners and over mismatch.
+
+## Cells
+
+The signed-off block is built from the cells below. Only hbt_unit is drawn so far. The others stand in
+signoff/pending until they are built.
+
+| cell | contents | state |
+|---|---|---|
+| hbt_unit | one npn13G2 (Nx=1) with its rppd emitter ballast | drawn, drc, lvs and pex pass |
+| cascode135_core | N units a half in the CE and CB rows, common centroid with dummies, stabilising rppd in each CB base, guard ring | open |
+| cascode135_bias | thin-oxide MOS current reference mirrored into an HBT mirror fed from vcc | open |
+| cascode135 | core and bias | open |
+
+### hbt_unit
+
+The ballast is one rppd, 2 um wide and 0.5 um long with no bar, between the emitter and the unit's
+ground, where it acts on mismatch. The ground is stacked from Metal1 to TopMetal1 beside the resistor.
+The emitter above the ballast is brought out as port e, so that the core can wire a ballast bypass
+without redrawing the unit. The netlist in cells/hbt_unit.spice is hand-written until the netlist step
+takes it over.
+
+| port | net |
+|---|---|
+| c | collector |
+| b | base |
+| e | emitter, above the ballast |
+| gnd | ground end of the ballast |
+| sub | substrate tap |
+
+| figure | value | run |
+|---|---|---|
+| area | 96.36 um2 | `signoff run signoff/cascode135.toml`, report.json |
+| wiring capacitance | 4.667 fF | the same run |
+| ballast resistance, res_typ, 27 C | 99.61 ohm (hand value 100 ohm) | `make study-ballast` |
+
+## Sign-off
+
+`signoff` is the sign-off command. The project needs it and does not ship it, because it comes with the
+machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed stands in signoff/pending, the list of open items, which CI prints. No release is cut while
+that list holds a row. The findings against the design, with their severity, fix and coverage, are kept
+in doc/design_review.rst.
 
 ## Set-up on a fresh machine
 
-1. Tools on PATH: GNU make, tclsh 8.6 with tcllib, Magic 8.3, KLayout, ngspice 45, and `signoff`.
-   `.ci/run` installs the Debian packages for any of make, tclsh, tcllib and KLayout that is missing; Magic 8.3
-   has no Debian 13 package and, like `signoff` and the kit, must come with the machine.
-2. `signoff`, the sign-off command, is a tool this project needs and does not ship: it comes with the
-   machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-   everything that failed stands in signoff/pending, the list of open items.
-3. The process kit: PDK_ROOT must name the folder that holds ihp-sg13g2. The Makefile sets PDK=ihp-sg13g2.
+The tools must be on PATH: GNU make, tclsh 8.6 with tcllib, Magic 8.3, KLayout, ngspice 45 and
+`signoff`. `.ci/run` installs the Debian packages for make, tclsh, tcllib and KLayout where one is
+missing. Magic 8.3 has no Debian 13 package and, like `signoff` and the process kit, must come with the
+machine. PDK_ROOT must name the folder that holds ihp-sg13g2, and the Makefile sets PDK=ihp-sg13g2.
 
 ## Commands
 
-- `make run`: the main job, on the embedded default spec specs/cascode135.tcl (`make run SPEC=...` for
-  another). For now it draws the cells' layouts (their netlists are hand-written in cells/) and runs
-  signoff on them; it grows with each step of the flow.
-- `make test`: runs every tests/*.test with tcltest; its last line is `N passed, N failed`.
-
-Other targets: `make layout` (build/gds/CELL.gds, drawn in a clean run folder under build/layout/),
-`make views-pre` (everything signoff reads that is built, not committed), `make signoff`, `make clean`,
-and `make studies` (the design studies in studies/, each deck in its own run folder under build/studies/).
+| command | what it does |
+|---|---|
+| `make run` | the main job on the embedded default spec specs/cascode135.tcl (`make run SPEC=...` for another); it draws the cells' layouts and runs signoff on them, and grows with each step of the flow |
+| `make test` | runs every tests/*.test with tcltest; its last line is `N passed, N failed` |
+| `make layout` | draws build/gds/CELL.gds in a fresh run folder under build/layout/ |
+| `make views-pre` | builds everything that signoff reads and that is not committed |
+| `make signoff` | `signoff run signoff/cascode135.toml` after `make views-pre` |
+| `make studies` | runs the design studies in studies/, each deck in its own run folder under build/studies/ |
+| `make clean` | removes build/ |
 
 ## Layout
 
-- Cells are drawn by layout/CELL.tcl with the procs in lib/rumble/layout.tcl, in `magic -dnull` with the
-  kit's Magic set-up. The npn13G2 is the kit's device cell, read after `gds readonly true`.
-- Magic writes an rppd without EXTBlock (111/0); rules/add_extblock.drc, a KLayout rule script run as the
-  last step of each layout, adds it 0.18 um round the resistor's GatPoly (Rppd.d). GDS is never committed.
+Cells are drawn by layout/CELL.tcl with the procs in lib/rumble/layout.tcl, in `magic -dnull` with the
+kit's Magic set-up. The npn13G2 is the kit's own device cell, read after `gds readonly true`. Magic writes
+an rppd without EXTBlock (111/0), so rules/add_extblock.drc, a KLayout rule script run as the last step of
+each layout, adds it 0.18 um round the resistor's GatPoly (Rppd.d). GDS is never committed.
 
 ## Folders
 
-cells/ netlists; layout/ Magic top scripts; lib/rumble/ the Tcl package; rules/ KLayout rule scripts;
-specs/ spec files; signoff/ the sign-off configuration, the locked specification and the open items;
-studies/ design studies with their decks; docs/ the review table; tests/ tcltest files.
+| folder | contents |
+|---|---|
+| cells/ | netlists |
+| layout/ | Magic top scripts, one a cell |
+| lib/rumble/ | the Tcl package |
+| rules/ | KLayout rule scripts |
+| specs/ | spec files |
+| signoff/ | the sign-off configuration, the locked specification and the open items |
+| studies/ | design studies with their decks and figures |
+| doc/ | the design review table |
+| tests/ | tcltest files |
