@@ -9,7 +9,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LIBTCL := $(wildcard lib/rumble/*.tcl)
 
-.PHONY: run layout views-pre test signoff clean check-env studies study-ballast study-unit-slowhot
+.PHONY: run layout views-pre test signoff clean check-env studies study-ballast study-unit-slowhot study-char-sparam char char-plot
 .DELETE_ON_ERROR:
 
 run: $(SPEC) views-pre signoff
@@ -39,12 +39,30 @@ test:
 signoff: views-pre
 	signoff run signoff/cascode135.toml
 
+# characterisation: one run folder a point, so make -j spreads the points over the cores
+CHAR_POINTS = $(shell bin/rumble-sizer char list)
+char: char/npn13G2.csv
+
+char/npn13G2.csv: $(CHAR_POINTS:%=build/char/%/row.csv)
+	bin/rumble-sizer char table build/char $@
+
+build/char/%/row.csv: char/npn13G2.sp bin/rumble-sizer lib/rumble/char.tcl lib/rumble/ngspice.tcl
+	bin/rumble-sizer char point $* build/char
+
+char-plot: char/npn13G2_ft_fmax.png
+
+char/npn13G2_ft_fmax.png: char/npn13G2.csv char/plot_ft_fmax.py
+	python3 char/plot_ft_fmax.py $< $@
+
 # design studies
 NGSPICE_INIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-studies: study-ballast study-unit-slowhot
+studies: study-ballast study-unit-slowhot study-char-sparam
 
 study-ballast: | check-env
 	$(call run_deck,ballast,ballast_r)
+
+study-char-sparam: | check-env
+	$(call run_deck,char_sparam,char_sparam)
 
 study-unit-slowhot: build/gds/hbt_unit.gds | check-env
 	signoff extract signoff/cascode135.toml hbt_unit

@@ -54,8 +54,10 @@ that stands for it, and CI prints that list.
      - medium
      - A two-port predictor in Tcl builds the cascode from the unit's characterised Y-parameters and
        computes K, mu and Gmax.
-     - Not built yet: rumble:char:npn13G2 and rumble:size:predict (the feasibility half circuit at
-       17.8 dB, and K and mu of a textbook two-port against hand values).
+     - The unit's two-port data is built: char/npn13G2.csv holds its Y-parameters at 1, 10, 40, 100, 135
+       and 200 GHz over 25 currents at hbt_typ, hbt_bcs and hbt_wcs (``make char``, char/README.md). The
+       predictor is not built yet: rumble:size:predict (the feasibility half circuit at 17.8 dB, and K and
+       mu of a textbook two-port against hand values).
    * - DR5
      - The base-impedance bounds were taken at f0 only. L < 1/(w^2 Cbe) is 8.7 pH at 135 GHz but 4.0 pH at
        200 GHz for Cbe 160 fF, so a 6 pH lead passes at f0 and goes negative from about 162 GHz.
@@ -117,8 +119,11 @@ that stands for it, and CI prints that list.
      - N >= ceil(Imax/3.0 mA). The binding row ic_unit limits the average current a unit to 3.5 mA, the
        pa bench prints ic_unit_peak_ma, the bias bench prints the thermal rise, and the datasheet flags
        every figure outside the model's range.
-     - Not built yet: rumble:size:equations (the N proc with a case just past 3.0 mA),
-       cascode135:spec:ic_unit and rumble:view:datasheet.
+     - The characterisation marks every point outside the model's stated range (ic < 3 mA a unit, vbe
+       0.65-0.96 V) in char/npn13G2.csv, with tcltests char-3.1 to char-3.5 and char-7.3. The peaks at
+       hbt_wcs and 27 C and at hbt_typ and -40 C lie outside it by vbe (char/README.md). Not built yet:
+       rumble:size:equations (the N proc with a case just past 3.0 mA), cascode135:spec:ic_unit and
+       rumble:view:datasheet.
    * - DR13
      - The open items must hold every unbuilt row, and no release is cut while one stands, so the
        next-release items could be dropped to cut the first release.

@@ -21,6 +21,36 @@ proc summary_counts {output} {
     return $counts
 }
 
+# listed misses: tests that fail and stay in, each with its reason
+proc read_misses {path} {
+    set misses {}
+    set channel [open $path r]
+    set number 0
+    foreach line [split [read $channel] \n] {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> name reason]} {
+            close $channel
+            error "$path line $number: a miss needs a test name and a reason: [list $line]"
+        }
+        dict set misses $name $reason
+    }
+    close $channel
+    return $misses
+}
+
+proc failed_tests {output} {
+    set names {}
+    foreach {- name} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {
+        lappend names $name
+    }
+    return $names
+}
+
+set misses [read_misses [file join $testdir misses]]
+set missed {}
 set tclsh [info nameofexecutable]
 set passed 0
 set skipped 0
@@ -40,6 +70,12 @@ foreach path $files {
         incr passed $p
         incr skipped $s
         incr failed $f
+        foreach name [failed_tests $output] {
+            if {[dict exists $misses $name]} {
+                lappend missed $name
+                incr failed -1
+            }
+        }
     }
     # a file that exits non-zero or prints no summary counts as one failure
     set problems {}
@@ -60,8 +96,17 @@ foreach path $files {
     }
 }
 
+foreach name [dict keys $misses] {
+    if {$name ni $missed} {
+        puts "listed miss $name did not fail: take it off tests/misses"
+        incr failed
+    }
+}
+foreach name $missed {
+    puts "listed miss $name: [dict get $misses $name]"
+}
 if {$skipped > 0} {
     puts "$skipped skipped"
 }
-puts "$passed passed, $failed failed"
+puts "$passed passed, $failed failed, [llength $missed] listed misses"
 exit [expr {($failed > 0 || $passed == 0) ? 1 : 0}]

@@ -1,0 +1,111 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require rumble 0.1
+namespace import ::rumble::ngspice::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set scratch [makeDirectory ngspice_scratch]
+set header {frequency y11 y11 y12 y12 y21 y21 y22 y22}
+
+proc write_lines {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+set good_row " 4.00000000e+10  4.1e-04  2.3e-03 -3.8e-05 -4.5e-04  1.9e-02 -4.5e-03  9.5e-05  9.8e-04"
+
+test ngspice-1.1 "a wrdata table reads back" -body {
+    set path [write_lines [file join $scratch good.dat] [list " $header" $good_row]]
+    lindex [read_wrdata $path $header] 0 5
+} -result 1.9e-02
+
+test ngspice-1.2 "a garbled line fails naming the file and line" -body {
+    set path [write_lines [file join $scratch garbled.dat] [list " $header" $good_row \
+        " 1.00000000e+11  4.1e-04  2.3e-03 -3.8e-05 -4.5e-0#  1.9e-02 -4.5e-03  9.5e-05  9.8e-04"]]
+    read_wrdata $path $header
+} -returnCodes error -match glob -result {*garbled.dat line 3: -4.5e-0# is not a number}
+
+test ngspice-1.3 "a cut line fails" -body {
+    set path [write_lines [file join $scratch cut.dat] [list " $header" " 1.00000000e+11  4.1e-04  2.3e-03"]]
+    read_wrdata $path $header
+} -returnCodes error -match glob -result {*cut.dat line 2: 3 fields, not 9*}
+
+test ngspice-1.4 "a missing column fails naming it" -body {
+    set path [write_lines [file join $scratch nocol.dat] [list " [lrange $header 0 6]" [lrange $good_row 0 6]]]
+    read_wrdata $path $header
+} -returnCodes error -match glob -result {*nocol.dat: column y22 is missing*}
+
+test ngspice-1.5 "a missing output file fails naming it" -body {
+    read_wrdata [file join $scratch nothere.dat] $header
+} -returnCodes error -match glob -result {ngspice output */nothere.dat is missing}
+
+test ngspice-1.6 "a header with no data row fails" -body {
+    read_wrdata [write_lines [file join $scratch empty.dat] [list " $header"]] $header
+} -returnCodes error -match glob -result {*empty.dat holds no data row}
+
+test ngspice-2.1 "print lines read back" -body {
+    read_values "ic_ma = 1.995595e+00\nvbe_v = 9.185716e-01\n" {ic_ma vbe_v} log
+} -result {ic_ma 1.995595e+00 vbe_v 9.185716e-01}
+
+test ngspice-2.2 "a value not printed fails naming it" -body {
+    read_values "ic_ma = 1.995595e+00\n" {ic_ma vbe_v} log
+} -returnCodes error -result {log: no value printed for vbe_v}
+
+test ngspice-2.3 "a garbled value fails naming it" -body {
+    read_values "ic_ma = 1.99nan\nvbe_v = 0.9\n" {ic_ma vbe_v} log
+} -returnCodes error -result {log: ic_ma = 1.99nan is not a number}
+
+test ngspice-3.1 "a vector ngspice could not find is a problem" -body {
+    log_problems "No. of Data Rows : 1\nWarning from checkvalid: vector zz is not available or has zero length.\n"
+} -result {{Warning from checkvalid: vector zz is not available or has zero length.}}
+
+test ngspice-3.2 "a singular matrix is a problem" -body {
+    llength [log_problems "Warning: singular matrix:  check node lb2#branch\n"]
+} -result 1
+
+test ngspice-3.3 "a clean log has none" -body {
+    log_problems "Note: Dynamic gmin stepping completed\nNo. of Data Rows : 121\n"
+} -result {}
+
+test ngspice-4.1 "a non-zero ngspice exit fails with the log's tail" -body {
+    set deck [write_lines [file join $scratch broken.sp] {{broken deck} {.include nothere.inc} {.end}}]
+    run [prepare [file join $scratch broken_run] $deck]
+} -returnCodes error -match glob -result {ngspice failed on */broken_run/broken.sp (*)*nothere.inc*}
+
+test ngspice-4.2 "a missing deck fails before the run folder is touched" -body {
+    file mkdir [file join $scratch kept_run]
+    list [catch {prepare [file join $scratch kept_run] [file join $scratch nothere.sp]} message] \
+        $message [file isdirectory [file join $scratch kept_run]]
+} -match glob -result {1 {ngspice input */nothere.sp is missing} 1}
+
+test ngspice-5.1 "no PDK_ROOT fails before any run folder is made" -body {
+    set runs [file join $scratch no_pdk_runs]
+    set code [catch {
+        exec env -u PDK_ROOT [info nameofexecutable] [file join $root bin rumble-sizer] \
+            char point hbt_typ_27c_nx1_p00 $runs 2>@1
+    } message]
+    list $code [string match "*PDK_ROOT is not set*" $message] [file exists $runs]
+} -result {1 1 0}
+
+test ngspice-5.2 "an empty PDK_ROOT fails the same way" -body {
+    set runs [file join $scratch empty_pdk_runs]
+    set code [catch {
+        exec env PDK_ROOT= [info nameofexecutable] [file join $root bin rumble-sizer] \
+            char point hbt_typ_27c_nx1_p00 $runs 2>@1
+    } message]
+    list $code [string match "*PDK_ROOT is not set*" $message] [file exists $runs]
+} -result {1 1 0}
+
+test ngspice-5.3 "a PDK_ROOT without the kit fails naming the missing set-up" -body {
+    set code [catch {
+        exec env PDK_ROOT=[file join $scratch nokit] [info nameofexecutable] [file join $root bin rumble-sizer] \
+            char point hbt_typ_27c_nx1_p00 [file join $scratch nokit_runs] 2>@1
+    } message]
+    list $code [string match "*has no ihp-sg13g2 ngspice set-up*" $message]
+} -result {1 1}
+
+cleanupTests

@@ -40,6 +40,19 @@ takes it over.
 | wiring capacitance | 4.667 fF | the same run |
 | ballast resistance, res_typ, 27 C | 99.61 ohm (hand value 100 ohm) | `make study-ballast` |
 
+## Characterisation
+
+The sizing starts from the npn13G2's own data. `make -j8 char` sweeps the unit (Nx=1) and the kit's
+table device (Nx=4) over 25 collector currents from 0.1 to 4 mA a unit at VCE = 1.2 V, at hbt_typ,
+hbt_bcs and hbt_wcs at 27 C and at hbt_typ at -40 and 125 C. It writes fT, fmax and the Y-parameters of
+each point to char/npn13G2.csv. char/README.md reports the peaks and the model's range.
+
+| corner, 27 C, Nx=1 | peak fT | peak fmax | at Jc | run |
+|---|---|---|---|---|
+| hbt_typ | 352.6 GHz | 458.9 GHz | 39.9 mA/um2 (2.52 mA) | `make -j8 char` |
+| hbt_bcs | 428.4 GHz | 597.9 GHz | 46.6 mA/um2 (2.94 mA) | the same run |
+| hbt_wcs | 295.5 GHz | 361.6 GHz | 39.9 mA/um2 (2.51 mA), vbe outside the model's range | the same run |
+
 ## Sign-off
 
 `signoff` is the sign-off command. The project needs it and does not ship it, because it comes with the
@@ -54,16 +67,20 @@ The tools must be on PATH: GNU make, tclsh 8.6 with tcllib, Magic 8.3, KLayout, 
 `signoff`. `.ci/run` installs the Debian packages for make, tclsh, tcllib and KLayout where one is
 missing. Magic 8.3 has no Debian 13 package and, like `signoff` and the process kit, must come with the
 machine. PDK_ROOT must name the folder that holds ihp-sg13g2, and the Makefile sets PDK=ihp-sg13g2.
+Only `make char-plot` needs Python, with matplotlib.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make run` | the main job on the embedded default spec specs/cascode135.tcl (`make run SPEC=...` for another); it draws the cells' layouts and runs signoff on them, and grows with each step of the flow |
-| `make test` | runs every tests/*.test with tcltest; its last line is `N passed, N failed` |
+| `make test` | runs every tests/*.test with tcltest; its last line is `N passed, N failed, N listed misses` |
 | `make layout` | draws build/gds/CELL.gds in a fresh run folder under build/layout/ |
 | `make views-pre` | builds everything that signoff reads and that is not committed |
 | `make signoff` | `signoff run signoff/cascode135.toml` after `make views-pre` |
+| `make -j8 char` | characterises npn13G2 into char/npn13G2.csv, one run folder a point under build/char/ |
+| `make char-plot` | draws char/npn13G2_ft_fmax.png (Python with matplotlib) |
+| `bin/rumble-sizer char ...` | the characterisation's own commands (char/README.md) |
 | `make studies` | runs the design studies in studies/, each deck in its own run folder under build/studies/ |
 | `make clean` | removes build/ |
 
@@ -78,6 +95,8 @@ each layout, adds it 0.18 um round the resistor's GatPoly (Rppd.d). GDS is never
 
 | folder | contents |
 |---|---|
+| bin/ | rumble-sizer, the command |
+| char/ | the characterisation deck, its table, report and plot |
 | cells/ | netlists |
 | layout/ | Magic top scripts, one a cell |
 | lib/rumble/ | the Tcl package |
@@ -86,4 +105,4 @@ each layout, adds it 0.18 um round the resistor's GatPoly (Rppd.d). GDS is never
 | signoff/ | the sign-off configuration, the locked specification and the open items |
 | studies/ | design studies with their decks and figures |
 | doc/ | the design review table |
-| tests/ | tcltest files |
+| tests/ | tcltest files, and tests/misses, the failing tests that stay in with their reasons |
