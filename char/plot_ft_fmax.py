@@ -35,7 +35,7 @@ def main(table, picture):
         for figure_name in ("ft_ghz", "fmax_ghz"):
             axes.plot([float(r["jc_ma_um2"]) for r in outside], [float(r[figure_name]) for r in outside],
                       color=colour, linestyle="none", marker="x", markersize=4)
-    # model's stated range ends at 3 mA a unit; x marks a point outside it by current or vbe
+    # grey past the model's 3 mA a unit, x on any point outside its range
     axes.axvspan(3.0 / UNIT_AREA_UM2, axes.get_xlim()[1], color="0.9", label="ic over 3 mA a unit")
     axes.plot([], [], color="0.3", linestyle="none", marker="x", label="outside model range")
     axes.set_xscale("log")
