@@ -8,9 +8,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import matplotlib.ticker
 
-UNIT_AREA_UM2 = 0.063
-
-
 def read_rows(path):
     with open(path, newline="") as handle:
         lines = handle.read().splitlines()
@@ -36,7 +33,9 @@ def main(table, picture):
             axes.plot([float(r["jc_ma_um2"]) for r in outside], [float(r[figure_name]) for r in outside],
                       color=colour, linestyle="none", marker="x", markersize=4)
     # grey past the model's 3 mA a unit, x on any point outside its range
-    axes.axvspan(3.0 / UNIT_AREA_UM2, axes.get_xlim()[1], color="0.9", label="ic over 3 mA a unit")
+    unit = next(r for r in rows if r["nx"] == "1")
+    unit_area_um2 = float(unit["ic_ma"]) / float(unit["jc_ma_um2"])
+    axes.axvspan(3.0 / unit_area_um2, axes.get_xlim()[1], color="0.9", label="ic over 3 mA a unit")
     axes.plot([], [], color="0.3", linestyle="none", marker="x", label="outside model range")
     axes.set_xscale("log")
     axes.xaxis.set_major_locator(matplotlib.ticker.FixedLocator([2, 5, 10, 20, 50]))

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require rumble 0.1
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 namespace import ::rumble::char::*
 namespace import ::math::complexnumbers::complex ::math::complexnumbers::mod
 
@@ -222,13 +223,6 @@ test char-9.2 "fmax by extrapolation and by unity crossing agree within 10 % at 
 } -result {}
 
 set scratch [makeDirectory char_scratch]
-
-proc write_lines {path lines} {
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
-}
 
 proc table_lines {} {
     set channel [open $::table r]

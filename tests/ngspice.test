@@ -3,18 +3,12 @@ namespace import ::tcltest::*
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require rumble 0.1
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 namespace import ::rumble::ngspice::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set scratch [makeDirectory ngspice_scratch]
 set header {frequency y11 y11 y12 y12 y21 y21 y22 y22}
-
-proc write_lines {path lines} {
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
-}
 
 set good_row " 4.00000000e+10  4.1e-04  2.3e-03 -3.8e-05 -4.5e-04  1.9e-02 -4.5e-03  9.5e-05  9.8e-04"
 

@@ -45,13 +45,8 @@ takes it over.
 The sizing starts from the npn13G2's own data. `make -j8 char` sweeps the unit (Nx=1) and the kit's
 table device (Nx=4) over 25 collector currents from 0.1 to 4 mA a unit at VCE = 1.2 V, at hbt_typ,
 hbt_bcs and hbt_wcs at 27 C and at hbt_typ at -40 and 125 C. It writes fT, fmax and the Y-parameters of
-each point to char/npn13G2.csv. char/README.md reports the peaks and the model's range.
-
-| corner, 27 C, Nx=1 | peak fT | peak fmax | at Jc | run |
-|---|---|---|---|---|
-| hbt_typ | 352.6 GHz | 458.9 GHz | 39.9 mA/um2 (2.52 mA) | `make -j8 char` |
-| hbt_bcs | 428.4 GHz | 597.9 GHz | 46.6 mA/um2 (2.94 mA) | the same run |
-| hbt_wcs | 295.5 GHz | 361.6 GHz | 39.9 mA/um2 (2.51 mA), vbe outside the model's range | the same run |
+each point to char/npn13G2.csv. char/README.md reports the peaks, with the run that made them, and the
+model's range.
 
 ## Sign-off
 
