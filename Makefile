@@ -9,7 +9,8 @@ GDS := $(CELLS:%=build/gds/%.gds)
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LIBTCL := $(wildcard lib/rumble/*.tcl)
 
-.PHONY: run layout views-pre test signoff clean check-env studies study-ballast study-unit-slowhot study-char-sparam char char-plot
+.PHONY: run layout views-pre test signoff clean check-env studies study-ballast study-unit-slowhot study-char-sparam char char-plot \
+  size mc-unit rb-unit
 .DELETE_ON_ERROR:
 
 run: $(SPEC) views-pre signoff
@@ -54,9 +55,22 @@ char-plot: char/npn13G2_ft_fmax.png
 char/npn13G2_ft_fmax.png: char/npn13G2.csv char/plot_ft_fmax.py
 	python3 char/plot_ft_fmax.py $< $@
 
+# sizing record of the spec, and its second simulations
+RECORD = cells/$(basename $(notdir $(SPEC))).size.tcl
+size: $(RECORD)
+
+cells/%.size.tcl: specs/%.tcl char/npn13G2.csv bin/rumble-sizer $(LIBTCL)
+	bin/rumble-sizer size $<
+
+mc-unit: $(RECORD) cells/hbt_unit.spice studies/sizing_checks/mc_unit.sp | check-env
+	bin/rumble-sizer study mc-unit $(SPEC)
+
+rb-unit: $(RECORD) studies/sizing_checks/rb_unit.sp | check-env
+	bin/rumble-sizer study rb-unit $(SPEC)
+
 # design studies
 NGSPICE_INIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-studies: study-ballast study-unit-slowhot study-char-sparam
+studies: study-ballast study-unit-slowhot study-char-sparam mc-unit rb-unit
 
 study-ballast: | check-env
 	$(call run_deck,ballast,ballast_r)

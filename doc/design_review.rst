@@ -25,8 +25,10 @@ that stands for it, and CI prints that list.
        predicts 7.07, 4.23, 3.04 and 2.22 % for 4 units at 0, 30, 60 and 100 ohm against 6.7, 3.9, 2.8 and
        2.1 % simulated.
      - The emitter ballast is built: cells/hbt_unit.spice and layout/hbt_unit.tcl place the rppd between
-       the npn13G2 emitter and the unit's ground, and signoff's lvs matches the two. The mismatch proc's
-       tcltest and the mc bench are not built yet (rumble:size:equations, rumble:bench:mc).
+       the npn13G2 emitter and the unit's ground, and signoff's lvs matches the two. The mismatch proc
+       (lib/rumble/size.tcl) holds these values in tests size-3.2 and size-3.3, and ``make mc-unit``, a
+       40-seed Monte Carlo of the sized 14 units a half, meets it within 11.3 % (studies/sizing_checks.md,
+       tests checks-4.1 and checks-5.1). The signoff mc bench is not built yet (rumble:bench:mc).
    * - DR2
      - One stabilising rppd from the tied CB bases to the bypass sits on the differential virtual ground,
        so mu_dm ignores it. In the common mode it acts as 2R and, with no lead inductance, lowers mu
@@ -63,7 +65,10 @@ that stands for it, and CI prints that list.
        200 GHz for Cbe 160 fF, so a 6 pH lead passes at f0 and goes negative from about 162 GHz.
      - medium
      - The bounds are evaluated over 1-200 GHz and the worst is taken.
-     - Not built yet: rumble:size:equations (a tcltest with Cbe 160 fF giving 4.0 pH at 200 GHz).
+     - The bound of eq. 4.3 is taken as its least over the band (cb_lead_max_h in lib/rumble/size.tcl).
+       Tests size-4.2 to size-4.5 hold 3.958 pH at 200 GHz for 160 fF, the pick with the frequencies in
+       either order, 8.687 pH at 135 GHz, and a 6 pH lead turning negative from 162.4 GHz. The sizing
+       record takes its stabilising resistor from this bound (doc/sizing.md).
    * - DR6
      - The transient power sweep took 31 points at 5 corners, about 78 CPU-minutes, with every node saved
        (about 2 GB a run). On 2 cores CI would reach 80-90 minutes and a pa run past 30 minutes fails.
@@ -100,8 +105,10 @@ that stands for it, and CI prints that list.
      - The HBT mirror is fed from vcc, with the thin-oxide reference's current turned by an sg13_hv_pmos
        mirror or an npn13G2 cascode. A headroom proc requires at least 0.15 V, and the bias bench prints
        v_headroom at all 15 corner and temperature points.
-     - Not built yet: rumble:size:equations (headroom with a case just past 0.15 V),
-       rumble:cell:cascode135_bias and rumble:bench:bias. Case 3 adds device ratings.
+     - The headroom proc holds 0.15 V and fails 0.1499 V (tests size-7.1 to size-7.3), and the sizing
+       record fails when the mirror from vcc has less (test size-10.2). Against the Vbe at hbt_wcs and
+       -40 C, now characterised, the record gives 0.83 V from vcc and -0.34 V from vdd (doc/sizing.md).
+       Not built yet: rumble:cell:cascode135_bias and rumble:bench:bias. Case 3 adds device ratings.
    * - DR11
      - Gmax at slow_hot had no budget. The half circuit gives 10.5 dB at slow_hot with no ballast and 7.6 dB
        with 100 ohm a unit, and stabilising networks cost more, so the gmax row would fail after layout
@@ -121,9 +128,10 @@ that stands for it, and CI prints that list.
        every figure outside the model's range.
      - The characterisation marks every point outside the model's stated range (ic < 3 mA a unit, vbe
        0.65-0.96 V) in char/npn13G2.csv, with tcltests char-3.1 to char-3.5 and char-7.3. The peaks at
-       hbt_wcs and 27 C and at hbt_typ and -40 C lie outside it by vbe (char/README.md). Not built yet:
-       rumble:size:equations (the N proc with a case just past 3.0 mA), cascode135:spec:ic_unit and
-       rumble:view:datasheet.
+       hbt_wcs and 27 C and at hbt_typ and -40 C lie outside it by vbe (char/README.md). The unit-count
+       proc counts 12.0 mA as 4 units and 12.001 mA as 5 (test size-2.4), and the sizing record fails a
+       unit current past 3.0 mA at the top of the swing or a unit point outside the range (tests size-10.3
+       and size-10.4). Not built yet: cascode135:spec:ic_unit and rumble:view:datasheet.
    * - DR13
      - The open items must hold every unbuilt row, and no release is cut while one stands, so the
        next-release items could be dropped to cut the first release.

@@ -5,3 +5,13 @@ set vcc_v 2.5
 set vcc_min_v 2.25
 set vdd_v 1.2
 set vdd_min_v 1.08
+set swing_pk_v 0.9
+set jc_fraction 0.6
+set size_corner hbt_typ
+set size_temp_c 27
+set ballast_ohm 100
+set sigma_design_pct 1.2
+set mirror_vsat_v 0.3
+set band_low_ghz 1
+set band_high_ghz 200
+set mu_dip_low_ghz 25

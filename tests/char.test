@@ -139,9 +139,9 @@ test char-6.1 "25 currents from 0.1 to 4 mA" -body {
     list [llength $targets] [lindex $targets 0] [lindex $targets end]
 } -result {25 0.1 4}
 
-test char-6.2 "250 points: 5 sweeps of nx 1 and 5 of nx 4, 25 points each" -body {
+test char-6.2 "300 points: 6 sweeps of nx 1 and 6 of nx 4, 25 points each" -body {
     llength [points]
-} -result 250
+} -result 300
 
 test char-6.3 "a point name reads back" -body {
     dict get [parse_point_name hbt_typ_m40c_nx4_p24] temp_c
@@ -165,7 +165,7 @@ test char-6.7 "the include sets corner, temperature and bias" -body {
 
 test char-7.1 "the committed table names its generator and holds every point" -body {
     llength [read_table $table]
-} -result 250
+} -result 300
 
 test char-7.2 "every Jc is Ic over nx times 0.063 um2" -body {
     set bad {}

@@ -32,7 +32,7 @@ namespace eval ::rumble::char {
             foreach corner $corners {
                 lappend runs [list $corner 27 $nx]
             }
-            lappend runs [list hbt_typ -40 $nx] [list hbt_typ 125 $nx]
+            lappend runs [list hbt_typ -40 $nx] [list hbt_typ 125 $nx] [list hbt_wcs -40 $nx]
         }
         return $runs
     }

@@ -1,0 +1,474 @@
+namespace eval ::rumble::size {
+    namespace export dbm_to_w class_a_pout_w class_a_ropt_ohm ropt_half_ohm unit_count \
+        thermal_voltage_v mismatch_factor mismatch_sigma_pct units_for_sigma band_hz \
+        cb_emitter_re_ohm cb_lead_max_h cb_negative_onset_hz cb_base_re_ohm cb_loop_resonance_hz \
+        cb_series_ohm rb_from_fmax_ohm ft_added_hz fmax_added_hz gain_penalty_db \
+        emitter_lead_penalty_db chain_efficiency headroom_v headroom_ok tie_bypass_f ballast_bypass_f
+
+    variable pi 3.141592653589793
+    variable boltzmann_j_k 1.380649e-23
+    variable charge_c 1.602176634e-19
+    # the model's stated range a unit, which also keeps under NPN13G2_ICMAX 3.5 mA
+    variable peak_unit_a 3.0e-3
+    # re of npn13G2 at Nx=1, and the kit's mismatch sigma of each instance's area
+    variable re_unit_ohm 28.5
+    variable area_sigma_pct 10.0
+    variable headroom_min_v 0.15
+
+    proc need_positive {name args} {
+        foreach value $args {
+            if {![string is double -strict $value] || $value <= 0} {
+                return -code error "$name: [list $value] is not a positive number"
+            }
+        }
+    }
+
+    proc dbm_to_w {p_dbm} {
+        return [expr {1e-3 * pow(10.0, $p_dbm / 10.0)}]
+    }
+
+    # class-A output power and optimum load, thesis eqs. 1.2 and 1.6
+    proc class_a_pout_w {vmax_v vmin_v imax_a imin_a} {
+        return [expr {($vmax_v - $vmin_v) * ($imax_a - $imin_a) / 8.0}]
+    }
+
+    proc class_a_ropt_ohm {vmax_v vmin_v imax_a imin_a} {
+        if {$imax_a <= $imin_a} {
+            return -code error "class_a_ropt_ohm: imax $imax_a A is not above imin $imin_a A"
+        }
+        return [expr {($vmax_v - $vmin_v) / ($imax_a - $imin_a)}]
+    }
+
+    # load of one half for a peak collector swing and the half's power
+    proc ropt_half_ohm {vpk_v pout_w} {
+        need_positive ropt_half_ohm $vpk_v $pout_w
+        return [expr {$vpk_v ** 2 / (2.0 * $pout_w)}]
+    }
+
+    # ceiling that forgives the last bits of a quotient such as 12.0/3.0
+    proc count_up {ratio} {
+        return [expr {int(ceil($ratio * (1.0 - 1e-12)))}]
+    }
+
+    # N = max(ceil(Idc/Iunit), ceil(Imax/3.0 mA), N_mismatch)
+    proc unit_count {idc_a iunit_a imax_a n_mismatch} {
+        variable peak_unit_a
+        need_positive unit_count $idc_a $iunit_a $imax_a $n_mismatch
+        set n_power [count_up [expr {$idc_a / $iunit_a}]]
+        set n_peak [count_up [expr {$imax_a / $peak_unit_a}]]
+        set n [expr {max($n_power, $n_peak, $n_mismatch)}]
+        return [dict create n $n n_power $n_power n_peak $n_peak n_mismatch $n_mismatch]
+    }
+
+    proc thermal_voltage_v {temp_c} {
+        variable boltzmann_j_k
+        variable charge_c
+        return [expr {$boltzmann_j_k * ($temp_c + 273.15) / $charge_c}]
+    }
+
+    # share of a unit's area error that reaches its current through the ballast
+    proc mismatch_factor {iunit_a rb_ohm temp_c} {
+        variable re_unit_ohm
+        need_positive mismatch_factor $iunit_a
+        set intrinsic [expr {$re_unit_ohm + [thermal_voltage_v $temp_c] / $iunit_a}]
+        return [expr {$intrinsic / ($intrinsic + $rb_ohm)}]
+    }
+
+    # sigma of 100 (Ia - Ib)/mean between two halves of n units
+    proc mismatch_sigma_pct {n iunit_a rb_ohm temp_c} {
+        variable area_sigma_pct
+        need_positive mismatch_sigma_pct $n
+        return [expr {sqrt(2.0) * $area_sigma_pct * [mismatch_factor $iunit_a $rb_ohm $temp_c] / sqrt($n)}]
+    }
+
+    proc units_for_sigma {sigma_pct iunit_a rb_ohm temp_c} {
+        need_positive units_for_sigma $sigma_pct
+        set one [mismatch_sigma_pct 1 $iunit_a $rb_ohm $temp_c]
+        return [count_up [expr {($one / $sigma_pct) ** 2}]]
+    }
+
+    # log grid from low to high, per_decade points a decade, both ends included
+    proc band_hz {low_hz high_hz per_decade} {
+        need_positive band_hz $low_hz $high_hz $per_decade
+        if {$high_hz < $low_hz} {
+            return -code error "band_hz: high $high_hz Hz is below low $low_hz Hz"
+        }
+        set steps [count_up [expr {$per_decade * log10($high_hz / $low_hz)}]]
+        set freqs [list $low_hz]
+        for {set k 1} {$k < $steps} {incr k} {
+            lappend freqs [expr {$low_hz * pow(10.0, double($k) / $per_decade)}]
+        }
+        if {$high_hz > $low_hz} {
+            lappend freqs $high_hz
+        }
+        return $freqs
+    }
+
+    # real part looking into the CB emitter with lead inductance in the base, thesis eq. 4.3
+    proc cb_emitter_re_ohm {gm_s cbe_f lb_h f_hz} {
+        variable pi
+        set w [expr {2 * $pi * $f_hz}]
+        return [expr {(1.0 - $w ** 2 * $cbe_f * $lb_h) * $gm_s / ($gm_s ** 2 + ($w * $cbe_f) ** 2)}]
+    }
+
+    # largest base lead that keeps eq. 4.3 positive, least over freqs: {l_h f_hz}
+    proc cb_lead_max_h {cbe_f freqs_hz} {
+        variable pi
+        need_positive cb_lead_max_h $cbe_f
+        if {[llength $freqs_hz] == 0} {
+            return -code error "cb_lead_max_h: no frequency"
+        }
+        set worst {}
+        foreach f $freqs_hz {
+            need_positive cb_lead_max_h $f
+            set l [expr {1.0 / ((2 * $pi * $f) ** 2 * $cbe_f)}]
+            if {$worst eq "" || $l < [lindex $worst 0]} {
+                set worst [list $l $f]
+            }
+        }
+        return $worst
+    }
+
+    # frequency above which eq. 4.3 turns negative
+    proc cb_negative_onset_hz {cbe_f lb_h} {
+        variable pi
+        need_positive cb_negative_onset_hz $cbe_f $lb_h
+        return [expr {1.0 / (2 * $pi * sqrt($lb_h * $cbe_f))}]
+    }
+
+    # real part looking into the CB base over a capacitive CE output, thesis eq. 4.2
+    proc cb_base_re_ohm {gm_s cout1_f cbe_f f_hz} {
+        variable pi
+        need_positive cb_base_re_ohm $cout1_f $cbe_f $f_hz
+        return [expr {-$gm_s / ($cout1_f * $cbe_f * (2 * $pi * $f_hz) ** 2)}]
+    }
+
+    # the base lead resonates with Cbe and Cout1 in series
+    proc cb_loop_resonance_hz {cout1_f cbe_f lb_h} {
+        variable pi
+        need_positive cb_loop_resonance_hz $cout1_f $cbe_f $lb_h
+        set series [expr {$cout1_f * $cbe_f / ($cout1_f + $cbe_f)}]
+        return [expr {1.0 / (2 * $pi * sqrt($lb_h * $series))}]
+    }
+
+    # series base resistance that cancels eq. 4.2 where the lead resonates
+    proc cb_series_ohm {gm_s cout1_f cbe_f lb_h} {
+        set f [cb_loop_resonance_hz $cout1_f $cbe_f $lb_h]
+        return [expr {-[cb_base_re_ohm $gm_s $cout1_f $cbe_f $f]}]
+    }
+
+    # base resistance that eq. 4.5 implies for a device's fT, fmax and Cbc
+    proc rb_from_fmax_ohm {ft_hz fmax_hz cbc_f} {
+        variable pi
+        need_positive rb_from_fmax_ohm $ft_hz $fmax_hz $cbc_f
+        return [expr {$ft_hz / (8 * $pi * $fmax_hz ** 2 * $cbc_f)}]
+    }
+
+    # fT with added Re, Rc and Cbc, thesis eq. 4.4; series_ohm is kT/qIc + Re + Rc of the device
+    proc ft_added_hz {ft_hz cbc_f series_ohm added_re_ohm added_rc_ohm added_cbc_f} {
+        variable pi
+        need_positive ft_added_hz $ft_hz $cbc_f
+        set tau [expr {1.0 / (2 * $pi * $ft_hz)
+            + ($added_re_ohm + $added_rc_ohm) * ($cbc_f + $added_cbc_f)
+            + $series_ohm * $added_cbc_f}]
+        return [expr {1.0 / (2 * $pi * $tau)}]
+    }
+
+    # fmax with the new fT, added Rb and added Cbc, thesis eq. 4.5
+    proc fmax_added_hz {ft_hz fmax_hz cbc_f ft_new_hz added_rb_ohm added_cbc_f} {
+        variable pi
+        set rb [rb_from_fmax_ohm $ft_hz $fmax_hz $cbc_f]
+        need_positive fmax_added_hz $ft_new_hz
+        return [expr {sqrt($ft_new_hz / (8 * $pi * ($rb + $added_rb_ohm) * ($cbc_f + $added_cbc_f)))}]
+    }
+
+    # loss of power gain at a fixed frequency, which goes as fmax squared
+    proc gain_penalty_db {fmax_hz fmax_new_hz} {
+        need_positive gain_penalty_db $fmax_hz $fmax_new_hz
+        return [expr {20.0 * log10($fmax_hz / $fmax_new_hz)}]
+    }
+
+    # an emitter lead degenerates gm to gm/(1 + jw Le gm); the base current through it is left out
+    proc emitter_lead_penalty_db {gm_s le_h f_hz} {
+        variable pi
+        set x [expr {2 * $pi * $f_hz * $le_h * $gm_s}]
+        return [expr {10.0 * log10(1.0 + $x ** 2)}]
+    }
+
+    # drain efficiency of a binary chain of cascaded 1:2 stages, combiner paper eq. 1
+    proc chain_efficiency {stages loss pout_w pdc_w} {
+        need_positive chain_efficiency $stages $loss $pout_w $pdc_w
+        set branches [expr {2.0 ** $stages}]
+        return [expr {$loss / 2.0 * $branches / ($branches - 1.0) * $pout_w / $pdc_w}]
+    }
+
+    # what a supply has left over the mirror's reference stack
+    proc headroom_v {supply_v vbe_v ballast_drop_v vsat_v} {
+        return [expr {$supply_v - $vbe_v - $ballast_drop_v - $vsat_v}]
+    }
+
+    # a nanovolt of slack, so that a sum of rounded drops that lands on 0.15 V passes
+    proc headroom_ok {headroom_v} {
+        variable headroom_min_v
+        return [expr {$headroom_v >= $headroom_min_v - 1e-9}]
+    }
+
+    # tie-node cap_cmim whose reactance at f equals the stabilising resistor
+    proc tie_bypass_f {r_ohm f_hz} {
+        variable pi
+        need_positive tie_bypass_f $r_ohm $f_hz
+        return [expr {1.0 / (2 * $pi * $f_hz * $r_ohm)}]
+    }
+
+    # ballast bypass whose corner lies a decade below the lower edge of the mu dip
+    proc ballast_bypass_f {rb_ohm dip_low_hz} {
+        variable pi
+        need_positive ballast_bypass_f $rb_ohm $dip_low_hz
+        return [expr {10.0 / (2 * $pi * $dip_low_hz * $rb_ohm)}]
+    }
+}
+
+namespace eval ::rumble::size {
+    namespace export sweep_of interpolate_ln unit_figures record record_keys format_record
+
+    # the corner that the headroom is held at: the slowest Vbe, cold
+    variable cold_corner hbt_wcs
+    variable cold_temp_c -40
+    variable grid_per_decade 40
+
+    # keys of the sizing record in the order written, with their formats
+    variable record_formats {
+        n_units_half %d
+        n_power %d
+        n_peak %d
+        n_mismatch %d
+        jc_peak_fmax_ma_um2 %.2f
+        jc_ma_um2 %.2f
+        iunit_ma %.4f
+        vbe_v %.4f
+        ft_ghz %.1f
+        fmax_ghz %.1f
+        pout_half_mw %.4f
+        ropt_half_ohm %.2f
+        ropt_diff_ohm %.2f
+        idc_need_half_ma %.4f
+        imax_need_half_ma %.4f
+        idc_half_ma %.4f
+        ic_peak_unit_ma %.4f
+        pdc_mw %.2f
+        efficiency_pct %.2f
+        ballast_ohm %.2f
+        ballast_drop_v %.4f
+        sigma_pct %.3f
+        gm_half_ms %.2f
+        cbe_half_ff %.2f
+        cbc_half_ff %.3f
+        cout1_half_ff %.2f
+        lead_max_ph %.3f
+        lead_max_at_ghz %.1f
+        stab_ohm %.2f
+        stab_resonance_ghz %.1f
+        tie_bypass_ff %.1f
+        ballast_bypass_ff %.1f
+        ballast_penalty_db %.2f
+        emitter_lead_penalty_db_per_ph %.3f
+        headroom_vbe_v %.4f
+        headroom_vbe_in_range %d
+        headroom_vcc_v %.4f
+        headroom_vdd_v %.4f
+    }
+
+    proc record_keys {} {
+        variable record_formats
+        return [dict keys $record_formats]
+    }
+
+    # rows of one sweep in rising current
+    proc sweep_of {rows corner temp_c nx} {
+        set sweep {}
+        foreach row $rows {
+            if {[dict get $row corner] eq $corner && [dict get $row temp_c] == $temp_c && [dict get $row nx] == $nx} {
+                lappend sweep $row
+            }
+        }
+        if {[llength $sweep] < 2} {
+            return -code error "the table holds [llength $sweep] rows for $corner at $temp_c C with nx $nx, not a sweep"
+        }
+        return [lsort -real -command {apply {{a b} {
+            expr {[dict get $a ic_ma] < [dict get $b ic_ma] ? -1 : [dict get $a ic_ma] > [dict get $b ic_ma]}
+        }}} $sweep]
+    }
+
+    # linear in ln(x) between the two points that bracket x
+    proc interpolate_ln {x xs ys} {
+        if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+            return -code error "interpolate_ln: [llength $xs] points against [llength $ys] values"
+        }
+        for {set k 1} {$k < [llength $xs]} {incr k} {
+            set x0 [lindex $xs $k-1]
+            set x1 [lindex $xs $k]
+            if {$x1 <= $x0} {
+                return -code error "interpolate_ln: points do not rise at $x0, $x1"
+            }
+            if {$x >= $x0 && $x <= $x1} {
+                set t [expr {log($x / $x0) / log($x1 / $x0)}]
+                set y0 [lindex $ys $k-1]
+                return [expr {$y0 + $t * ([lindex $ys $k] - $y0)}]
+            }
+        }
+        return -code error "interpolate_ln: $x lies outside [lindex $xs 0] to [lindex $xs end]"
+    }
+
+    # one device's figures at a collector current, from its sweep (SI units)
+    proc unit_figures {sweep ic_ma} {
+        variable pi
+        set w10 [expr {2 * $pi * 10e9}]
+        set currents {}
+        foreach row $sweep {
+            lappend currents [dict get $row ic_ma]
+        }
+        set at {}
+        foreach column {vbe_v ft_ghz fmax_ghz y21_re_ms_1ghz y11_im_ms_10ghz y12_im_ms_10ghz y22_im_ms_10ghz} {
+            set values {}
+            foreach row $sweep {
+                lappend values [dict get $row $column]
+            }
+            dict set at $column [interpolate_ln $ic_ma $currents $values]
+        }
+        return [dict create \
+            vbe_v [dict get $at vbe_v] \
+            ft_hz [expr {[dict get $at ft_ghz] * 1e9}] \
+            fmax_hz [expr {[dict get $at fmax_ghz] * 1e9}] \
+            gm_s [expr {[dict get $at y21_re_ms_1ghz] * 1e-3}] \
+            cbe_f [expr {([dict get $at y11_im_ms_10ghz] + [dict get $at y12_im_ms_10ghz]) * 1e-3 / $w10}] \
+            cbc_f [expr {-[dict get $at y12_im_ms_10ghz] * 1e-3 / $w10}] \
+            cout1_f [expr {[dict get $at y22_im_ms_10ghz] * 1e-3 / $w10}]]
+    }
+
+    # the sizing record of one cell from its spec and the unit's characterisation (SI inside)
+    proc record {spec rows} {
+        variable cold_corner
+        variable cold_temp_c
+        variable grid_per_decade
+        variable peak_unit_a
+        set corner [dict get $spec size_corner]
+        set temp_c [dict get $spec size_temp_c]
+        set ballast [dict get $spec ballast_ohm]
+
+        # current density
+        set sweep [sweep_of $rows $corner $temp_c 1]
+        set fmaxes {}
+        foreach row $sweep {
+            lappend fmaxes [dict get $row fmax_ghz]
+        }
+        set peak [lindex $sweep [::rumble::char::peak_index $fmaxes]]
+        set iunit_ma [expr {[dict get $spec jc_fraction] * [dict get $peak ic_ma]}]
+        set iunit [expr {$iunit_ma * 1e-3}]
+        set unit [unit_figures $sweep $iunit_ma]
+        if {![::rumble::char::in_model_range $iunit_ma 1 [dict get $unit vbe_v]]} {
+            return -code error "the unit at $iunit_ma mA ($corner, $temp_c C) has vbe [format %.4f [dict get $unit vbe_v]] V, outside the model's stated range"
+        }
+
+        # load and unit count
+        set pout_half [expr {[dbm_to_w [dict get $spec psat_dbm]] / 2.0}]
+        set vpk [dict get $spec swing_pk_v]
+        set ropt [ropt_half_ohm $vpk $pout_half]
+        set ipk [expr {$vpk / $ropt}]
+        set n_mismatch [units_for_sigma [dict get $spec sigma_design_pct] $iunit $ballast $temp_c]
+        set count [unit_count $ipk $iunit [expr {2.0 * $ipk}] $n_mismatch]
+        set n [dict get $count n]
+        set idc_half [expr {$n * $iunit}]
+        set peak_unit [expr {$iunit + $ipk / $n}]
+        if {$peak_unit > $peak_unit_a * (1.0 + 1e-12)} {
+            return -code error "[format %.3f [expr {$peak_unit * 1e3}]] mA a unit at the top of the swing is past [expr {$peak_unit_a * 1e3}] mA with $n units a half"
+        }
+
+        # cascode base
+        set gm [expr {$n * [dict get $unit gm_s]}]
+        set cbe [expr {$n * [dict get $unit cbe_f]}]
+        set cbc [expr {$n * [dict get $unit cbc_f]}]
+        set cout1 [expr {$n * [dict get $unit cout1_f]}]
+        set band [band_hz [expr {[dict get $spec band_low_ghz] * 1e9}] [expr {[dict get $spec band_high_ghz] * 1e9}] $grid_per_decade]
+        lassign [cb_lead_max_h $cbe $band] lead lead_f
+        set stab [cb_series_ohm $gm $cout1 $cbe $lead]
+        set dip [expr {[dict get $spec mu_dip_low_ghz] * 1e9}]
+
+        # gain the ballast and an emitter lead cost
+        set ft [dict get $unit ft_hz]
+        set fmax [dict get $unit fmax_hz]
+        set ft_ballast [ft_added_hz $ft [dict get $unit cbc_f] 0 $ballast 0 0]
+        set fmax_ballast [fmax_added_hz $ft $fmax [dict get $unit cbc_f] $ft_ballast 0 0]
+        set f0 [expr {[dict get $spec f0_ghz] * 1e9}]
+
+        # mirror headroom, cold and slow
+        set cold [unit_figures [sweep_of $rows $cold_corner $cold_temp_c 1] $iunit_ma]
+        set vbe_cold [dict get $cold vbe_v]
+        set drop [expr {$iunit * $ballast}]
+        set vsat [dict get $spec mirror_vsat_v]
+        set headroom_vcc [headroom_v [dict get $spec vcc_min_v] $vbe_cold $drop $vsat]
+        set headroom_vdd [headroom_v [dict get $spec vdd_min_v] $vbe_cold $drop $vsat]
+        if {![headroom_ok $headroom_vcc]} {
+            return -code error "the mirror from vcc has [format %.3f $headroom_vcc] V of headroom at $cold_corner and $cold_temp_c C, under 0.15 V"
+        }
+
+        set pdc [expr {[dict get $spec vcc_v] * 2.0 * $idc_half}]
+        return [dict create \
+            n_units_half $n \
+            n_power [dict get $count n_power] \
+            n_peak [dict get $count n_peak] \
+            n_mismatch $n_mismatch \
+            jc_peak_fmax_ma_um2 [dict get $peak jc_ma_um2] \
+            jc_ma_um2 [::rumble::char::jc_ma_um2 $iunit_ma 1] \
+            iunit_ma $iunit_ma \
+            vbe_v [dict get $unit vbe_v] \
+            ft_ghz [expr {$ft / 1e9}] \
+            fmax_ghz [expr {$fmax / 1e9}] \
+            pout_half_mw [expr {$pout_half * 1e3}] \
+            ropt_half_ohm $ropt \
+            ropt_diff_ohm [expr {2.0 * $ropt}] \
+            idc_need_half_ma [expr {$ipk * 1e3}] \
+            imax_need_half_ma [expr {2e3 * $ipk}] \
+            idc_half_ma [expr {$idc_half * 1e3}] \
+            ic_peak_unit_ma [expr {$peak_unit * 1e3}] \
+            pdc_mw [expr {$pdc * 1e3}] \
+            efficiency_pct [expr {100.0 * 2.0 * $pout_half / $pdc}] \
+            ballast_ohm $ballast \
+            ballast_drop_v $drop \
+            sigma_pct [mismatch_sigma_pct $n $iunit $ballast $temp_c] \
+            gm_half_ms [expr {$gm * 1e3}] \
+            cbe_half_ff [expr {$cbe * 1e15}] \
+            cbc_half_ff [expr {$cbc * 1e15}] \
+            cout1_half_ff [expr {$cout1 * 1e15}] \
+            lead_max_ph [expr {$lead * 1e12}] \
+            lead_max_at_ghz [expr {$lead_f / 1e9}] \
+            stab_ohm $stab \
+            stab_resonance_ghz [expr {[cb_loop_resonance_hz $cout1 $cbe $lead] / 1e9}] \
+            tie_bypass_ff [expr {[tie_bypass_f $stab $dip] * 1e15}] \
+            ballast_bypass_ff [expr {[ballast_bypass_f $ballast $dip] * 1e15}] \
+            ballast_penalty_db [gain_penalty_db $fmax $fmax_ballast] \
+            emitter_lead_penalty_db_per_ph [emitter_lead_penalty_db $gm 1e-12 $f0] \
+            headroom_vbe_v $vbe_cold \
+            headroom_vbe_in_range [::rumble::char::in_model_range $iunit_ma 1 $vbe_cold] \
+            headroom_vcc_v $headroom_vcc \
+            headroom_vdd_v $headroom_vdd]
+    }
+
+    # the record as a file of set lines
+    proc format_record {record generator} {
+        variable record_formats
+        set lines [list "# $generator"]
+        dict for {key format} $record_formats {
+            if {![dict exists $record $key]} {
+                return -code error "format_record: the record has no $key"
+            }
+            set value [dict get $record $key]
+            if {$format eq "%d"} {
+                if {![string is integer -strict $value]} {
+                    return -code error "format_record: $key = [list $value] is not a whole number"
+                }
+            }
+            lappend lines "set $key [format $format $value]"
+        }
+        return "[join $lines \n]\n"
+    }
+}

@@ -1,0 +1,153 @@
+namespace eval ::rumble::spec {
+    namespace export read_sets read_checked read_spec spec_keys
+
+    # each key and its kind: number, or the list of names it may take
+    variable spec_keys {
+        f0_ghz number
+        p1db_dbm number
+        psat_dbm number
+        vcc_v number
+        vcc_min_v number
+        vdd_v number
+        vdd_min_v number
+        swing_pk_v number
+        jc_fraction number
+        size_corner {hbt_typ hbt_bcs hbt_wcs}
+        size_temp_c number
+        ballast_ohm number
+        sigma_design_pct number
+        mirror_vsat_v number
+        band_low_ghz number
+        band_high_ghz number
+        mu_dip_low_ghz number
+    }
+
+    variable taken {}
+
+    proc spec_keys {} {
+        variable spec_keys
+        return [dict keys $spec_keys]
+    }
+
+    # the only command a settings file may run
+    proc take {path key args} {
+        variable taken
+        if {[llength $args] != 1} {
+            return -code error "set $key needs exactly one value"
+        }
+        if {[dict exists $taken $key]} {
+            return -code error "key $key is set twice"
+        }
+        dict set taken $key [lindex $args 0]
+        return [lindex $args 0]
+    }
+
+    # an interpreter with no command but set; namespaced commands go with their namespaces
+    proc sandbox {path} {
+        set child [interp create -safe]
+        set commands [$child eval {info commands}]
+        $child eval {foreach space [namespace children ::] {namespace delete $space}}
+        foreach command $commands {
+            catch {$child hide $command}
+        }
+        $child alias set ::rumble::spec::take $path
+        return $child
+    }
+
+    # key-value dict from a file of set commands, one command evaluated at a time
+    proc read_sets {path} {
+        variable taken
+        if {![file isfile $path]} {
+            return -code error "settings file $path is missing"
+        }
+        set channel [open $path r]
+        try {
+            set text [read $channel]
+        } finally {
+            close $channel
+        }
+        set taken {}
+        set child [sandbox $path]
+        try {
+            set chunk ""
+            set first 0
+            set number 0
+            foreach line [split $text \n] {
+                incr number
+                if {$chunk eq ""} {
+                    set first $number
+                }
+                append chunk $line \n
+                if {![info complete $chunk]} {
+                    continue
+                }
+                if {[catch {$child eval $chunk} message]} {
+                    return -code error "$path line $first: $message (a settings file holds only set KEY VALUE)"
+                }
+                set chunk ""
+            }
+            if {[string trim $chunk] ne ""} {
+                return -code error "$path line $first: command not complete at the end of the file"
+            }
+            return $taken
+        } finally {
+            interp delete $child
+            set taken {}
+        }
+    }
+
+    # a finite decimal number; a leading zero would read as octal, so it is refused
+    proc is_number {value} {
+        if {![regexp {^[-+]?(0|[1-9][0-9]*)?(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $value]
+            || ![regexp {^[-+]?\.?[0-9]} $value]} {
+            return 0
+        }
+        if {[catch {expr {abs(double($value)) < Inf}} finite]} {
+            return 0
+        }
+        return $finite
+    }
+
+    # the values of path, each key checked against its kind
+    proc read_checked {path kinds} {
+        set values [read_sets $path]
+        dict for {key value} $values {
+            if {![dict exists $kinds $key]} {
+                return -code error "$path: unknown key $key"
+            }
+        }
+        dict for {key kind} $kinds {
+            if {![dict exists $values $key]} {
+                return -code error "$path: key $key is missing"
+            }
+            set value [dict get $values $key]
+            if {$kind eq "number"} {
+                if {![is_number $value]} {
+                    return -code error "$path: $key = [list $value] is not a number"
+                }
+            } elseif {$value ni $kind} {
+                return -code error "$path: $key = [list $value] is not one of [join $kind {, }]"
+            }
+        }
+        return $values
+    }
+
+    proc read_spec {path} {
+        variable spec_keys
+        set spec [read_checked $path $spec_keys]
+        foreach {low high} {vcc_min_v vcc_v vdd_min_v vdd_v band_low_ghz band_high_ghz} {
+            if {[dict get $spec $low] > [dict get $spec $high]} {
+                return -code error "$path: $low = [dict get $spec $low] is above $high = [dict get $spec $high]"
+            }
+        }
+        foreach key {f0_ghz swing_pk_v jc_fraction ballast_ohm sigma_design_pct band_low_ghz mu_dip_low_ghz} {
+            if {[dict get $spec $key] <= 0} {
+                return -code error "$path: $key = [dict get $spec $key] must be above 0"
+            }
+        }
+        if {[dict get $spec jc_fraction] > 1} {
+            return -code error "$path: jc_fraction = [dict get $spec jc_fraction] is past the peak-fmax current (at most 1)"
+        }
+        return $spec
+    }
+}

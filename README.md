@@ -44,9 +44,19 @@ takes it over.
 
 The sizing starts from the npn13G2's own data. `make -j8 char` sweeps the unit (Nx=1) and the kit's
 table device (Nx=4) over 25 collector currents from 0.1 to 4 mA a unit at VCE = 1.2 V, at hbt_typ,
-hbt_bcs and hbt_wcs at 27 C and at hbt_typ at -40 and 125 C. It writes fT, fmax and the Y-parameters of
-each point to char/npn13G2.csv. char/README.md reports the peaks, with the run that made them, and the
-model's range.
+hbt_bcs and hbt_wcs at 27 C, at hbt_typ at -40 and 125 C, and at hbt_wcs at -40 C. It writes fT, fmax
+and the Y-parameters of each point to char/npn13G2.csv. char/README.md reports the peaks, with the run
+that made them, and the model's range.
+
+## Sizing
+
+`make size` reads specs/cascode135.tcl and char/npn13G2.csv and writes the sizing record
+cells/cascode135.size.tcl: the unit current and count, the optimum load, the ballast, the CB base
+resistor and bypass values, the predicted mismatch and the bias mirror's headroom. At 0.6 of the
+peak-fmax current (1.51 mA a unit) the 1.2 % mismatch target with a 100 ohm ballast sets 14 units a
+half, against 5 for the output power. doc/sizing.md describes the spec keys, the equations and the
+record, and studies/sizing_checks.md holds two of its figures against ngspice (`make mc-unit`,
+`make rb-unit`).
 
 ## Sign-off
 
@@ -76,6 +86,9 @@ Only `make char-plot` needs Python, with matplotlib.
 | `make -j8 char` | characterises npn13G2 into char/npn13G2.csv, one run folder a point under build/char/ |
 | `make char-plot` | draws char/npn13G2_ft_fmax.png (Python with matplotlib) |
 | `bin/rumble-sizer char ...` | the characterisation's own commands (char/README.md) |
+| `make size` | writes the sizing record of SPEC, cells/cascode135.size.tcl by default (`bin/rumble-sizer size SPEC [CSV [RECORD]]`) |
+| `make mc-unit` | 40-seed Monte Carlo of the record's units against the mismatch proc (`bin/rumble-sizer study mc-unit`) |
+| `make rb-unit` | the unit with added base and emitter resistance against the gain-penalty procs (`bin/rumble-sizer study rb-unit`) |
 | `make studies` | runs the design studies in studies/, each deck in its own run folder under build/studies/ |
 | `make clean` | removes build/ |
 
@@ -92,12 +105,12 @@ each layout, adds it 0.18 um round the resistor's GatPoly (Rppd.d). GDS is never
 |---|---|
 | bin/ | rumble-sizer, the command |
 | char/ | the characterisation deck, its table, report and plot |
-| cells/ | netlists |
+| cells/ | netlists and sizing records |
 | layout/ | Magic top scripts, one a cell |
 | lib/rumble/ | the Tcl package |
 | rules/ | KLayout rule scripts |
-| specs/ | spec files |
+| specs/ | spec files, read by lib/rumble/spec.tcl (doc/sizing.md) |
 | signoff/ | the sign-off configuration, the locked specification and the open items |
 | studies/ | design studies with their decks and figures |
-| doc/ | the design review table |
+| doc/ | the design review table and the sizing reference |
 | tests/ | tcltest files, and tests/misses, the failing tests that stay in with their reasons |

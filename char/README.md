@@ -31,8 +31,10 @@ writes point.inc with the corner's section of cornerHBT.lib, .temp, nx, the emit
 |---|---|---|
 | hbt_typ, hbt_bcs, hbt_wcs | 27 | 1 and 4 |
 | hbt_typ | -40 and 125 | 1 and 4 |
+| hbt_wcs | -40 | 1 and 4 |
 
-Each sweep has 25 currents a unit, log-spaced from 0.1 to 4 mA, which is a step of 16.6 %. A peak is
+The sweeps at hbt_wcs and -40 C give the slowest Vbe, which the sizing holds the bias mirror's
+headroom against. Each sweep has 25 currents a unit, log-spaced from 0.1 to 4 mA, which is a step of 16.6 %. A peak is
 therefore known to about one step in current.
 
 ## Figures
@@ -73,19 +75,21 @@ The peaks below are from the run of 2026-12-19 (`make -j8 char`), as printed by
 | hbt_wcs | 27 | 1 | 295.5 | 39.9 | 2.51 | 0.965 | no | 361.6 | 39.9 | 2.51 | 0.965 | no |
 | hbt_typ | -40 | 1 | 401.2 | 40.0 | 2.52 | 0.984 | no | 518.7 | 40.0 | 2.52 | 0.984 | no |
 | hbt_typ | 125 | 1 | 299.2 | 46.5 | 2.93 | 0.880 | yes | 387.7 | 39.9 | 2.51 | 0.865 | yes |
+| hbt_wcs | -40 | 1 | 334.0 | 39.9 | 2.52 | 1.012 | no | 406.9 | 39.9 | 2.52 | 1.012 | no |
 | hbt_typ | 27 | 4 | 353.0 | 39.9 | 10.06 | 0.934 | yes | 456.4 | 39.9 | 10.06 | 0.934 | yes |
 | hbt_bcs | 27 | 4 | 428.6 | 46.6 | 11.75 | 0.919 | yes | 591.0 | 40.0 | 10.07 | 0.908 | yes |
 | hbt_wcs | 27 | 4 | 295.8 | 39.8 | 10.04 | 0.962 | no | 361.1 | 39.8 | 10.04 | 0.962 | no |
 | hbt_typ | -40 | 4 | 401.6 | 40.0 | 10.07 | 0.980 | no | 518.1 | 40.0 | 10.07 | 0.980 | no |
 | hbt_typ | 125 | 4 | 299.4 | 39.9 | 10.04 | 0.861 | yes | 384.1 | 39.9 | 10.04 | 0.861 | yes |
+| hbt_wcs | -40 | 4 | 334.4 | 39.9 | 10.06 | 1.008 | no | 408.2 | 39.9 | 10.06 | 1.008 | no |
 
 The Nx=4 device at hbt_typ and 27 C peaks at fT 353.0 GHz and fmax 456.4 GHz near 10 mA. The kit's
 table asks for NPN13G2_FT of 300 GHz at least with 350 GHz as target, and NPN13G2_FMAX of 400 GHz at
 least with 450 GHz as target, so both targets are met. The unit at Nx=1 peaks at the same current
 density within one step.
 
-At hbt_wcs and 27 C, and at hbt_typ and -40 C, the peaks need a Vbe above the model's 0.96 V, so
-they are outside its stated range. Above 3 mA a unit every point is outside it too. The sizing must
+At hbt_wcs and 27 C, at hbt_typ and -40 C and at hbt_wcs and -40 C, the peaks need a Vbe above the
+model's 0.96 V, so they are outside its stated range. Above 3 mA a unit every point is outside it too. The sizing must
 take its current density from inside the range.
 
 ngspice prints "The temperature limiting function received NaN" once in each run at 125 C. It also
@@ -123,8 +127,9 @@ The table's ft_ghz and fmax_ghz are the extrapolated figures, by the kit's metho
 
 ## Run time
 
-`make -j8 char` ran the 250 points and wrote the table in 2.5 s of wall time on this machine's 8 cores
-(11.9 s of user time), against a budget of 5 minutes. A second run wrote the same table byte for byte.
+`make -j8 char` ran the 300 points from a clean build folder and wrote the table in 3.8 s of wall time on
+this machine's 8 cores (18.7 s of user time), against a budget of 5 minutes. Adding the hbt_wcs sweeps at
+-40 C left every earlier row of the table unchanged byte for byte.
 
 ## Commands
 
