@@ -1,5 +1,5 @@
 namespace eval ::rumble::spec {
-    namespace export read_sets read_checked read_spec spec_keys
+    namespace export read_sets read_checked read_spec
 
     # each key and its kind: number, or the list of names it may take
     variable spec_keys {
@@ -24,13 +24,8 @@ namespace eval ::rumble::spec {
 
     variable taken {}
 
-    proc spec_keys {} {
-        variable spec_keys
-        return [dict keys $spec_keys]
-    }
-
     # the only command a settings file may run
-    proc take {path key args} {
+    proc take {key args} {
         variable taken
         if {[llength $args] != 1} {
             return -code error "set $key needs exactly one value"
@@ -43,14 +38,15 @@ namespace eval ::rumble::spec {
     }
 
     # an interpreter with no command but set; namespaced commands go with their namespaces
-    proc sandbox {path} {
+    proc sandbox {} {
         set child [interp create -safe]
         set commands [$child eval {info commands}]
-        $child eval {foreach space [namespace children ::] {namespace delete $space}}
+        set spaces [$child eval {namespace children ::}]
         foreach command $commands {
-            catch {$child hide $command}
+            $child hide $command
         }
-        $child alias set ::rumble::spec::take $path
+        $child invokehidden namespace delete {*}$spaces
+        $child alias set ::rumble::spec::take
         return $child
     }
 
@@ -67,7 +63,7 @@ namespace eval ::rumble::spec {
             close $channel
         }
         set taken {}
-        set child [sandbox $path]
+        set child [sandbox]
         try {
             set chunk ""
             set first 0
