@@ -11,9 +11,7 @@ set ft_ghz 333.5
 set fmax_ghz 443.2
 set pout_half_mw 3.1548
 set ropt_half_ohm 128.38
-set ropt_diff_ohm 256.75
 set idc_need_half_ma 7.0106
-set imax_need_half_ma 14.0213
 set idc_half_ma 21.1310
 set ic_peak_unit_ma 2.0101
 set pdc_mw 105.66

@@ -277,6 +277,6 @@ test size-11.4 "a record that fails its checks leaves no file" -body {
 
 test size-11.5 "the committed record reads back with every key a number" -body {
     dict size [::rumble::checks::read_record $record_path]
-} -result 38
+} -result 36
 
 cleanupTests

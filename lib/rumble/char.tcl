@@ -4,8 +4,8 @@ package require csv
 namespace eval ::rumble::char {
     namespace export ic_targets_ma runs points point_name parse_point_name include_text \
         h21 h21_without_feed sweep_gains mason_u extrapolated_ghz unity_crossing_ghz peak_index \
-        jc_ma_um2 in_model_range within_pct columns point_row read_sweep run_point \
-        write_table read_table peaks
+        jc_ma_um2 in_model_range within_pct columns spot_ys extrapolated_pair point_row read_sweep \
+        run_point write_whole write_table read_table peaks
 
     variable corners {hbt_typ hbt_bcs hbt_wcs}
     variable vce_v 1.2
@@ -185,6 +185,33 @@ namespace eval ::rumble::char {
         return [list [expr {$f / 1e9}] [list $r11 $i11] [list $r12 $i12] [list $r21 $i21] [list $r22 $i22]]
     }
 
+    # f_ghz -> {y11 y12 y21 y22} of a spot table that must hold each of freqs_ghz
+    proc spot_ys {spot freqs_ghz} {
+        set ys_at {}
+        foreach row $spot {
+            lassign [row_ys $row] f y11 y12 y21 y22
+            dict set ys_at [format %g $f] [list $y11 $y12 $y21 $y22]
+        }
+        foreach f $freqs_ghz {
+            if {![dict exists $ys_at $f]} {
+                return -code error "no y-parameters at $f GHz in the spot table"
+            }
+        }
+        return $ys_at
+    }
+
+    # fT and fmax in GHz extrapolated from the y-parameters at the extrapolation frequency
+    proc extrapolated_pair {ys} {
+        variable extrapolate_ghz
+        lassign $ys y11 y12 y21 y22
+        set ft [extrapolated_ghz $extrapolate_ghz [::math::complexnumbers::mod [h21 $y11 $y21]]]
+        set u [mason_u $y11 $y12 $y21 $y22]
+        if {$u <= 0} {
+            return -code error "U = $u at $extrapolate_ghz GHz is not positive"
+        }
+        return [list $ft [extrapolated_ghz $extrapolate_ghz [expr {sqrt($u)}]]]
+    }
+
     # one table row from the op values and the two wrdata tables
     proc point_row {point op sweep spot} {
         variable extrapolate_ghz
@@ -193,23 +220,8 @@ namespace eval ::rumble::char {
         set vbe_v [dict get $op vbe_v]
         set nx [dict get $point nx]
 
-        set ys_at {}
-        foreach row $spot {
-            lassign [row_ys $row] f y11 y12 y21 y22
-            dict set ys_at [format %g $f] [list $y11 $y12 $y21 $y22]
-        }
-        foreach f $spot_ghz {
-            if {![dict exists $ys_at $f]} {
-                return -code error "no y-parameters at $f GHz in the spot table"
-            }
-        }
-        lassign [dict get $ys_at $extrapolate_ghz] y11 y12 y21 y22
-        set ft [extrapolated_ghz $extrapolate_ghz [::math::complexnumbers::mod [h21 $y11 $y21]]]
-        set u [mason_u $y11 $y12 $y21 $y22]
-        if {$u <= 0} {
-            return -code error "U = $u at $extrapolate_ghz GHz is not positive"
-        }
-        set fmax [extrapolated_ghz $extrapolate_ghz [expr {sqrt($u)}]]
+        set ys_at [spot_ys $spot $spot_ghz]
+        lassign [extrapolated_pair [dict get $ys_at $extrapolate_ghz]] ft fmax
 
         set freqs {}
         set h21s {}
@@ -273,6 +285,18 @@ namespace eval ::rumble::char {
         }
     }
 
+    # written through a partial file, so a failure leaves no file
+    proc write_whole {path text} {
+        set partial $path.partial
+        try {
+            write_file $partial $text
+            file rename -force $partial $path
+        } on error {message} {
+            file delete -force $partial
+            return -code error $message
+        }
+    }
+
     # the table in point order from root/*/row.csv; written whole or not at all
     proc write_table {root path generator} {
         set lines [list "# $generator" [::csv::join [columns]]]
@@ -288,9 +312,7 @@ namespace eval ::rumble::char {
             }
             lappend lines [::csv::join $row]
         }
-        set partial $path.partial
-        write_file $partial "[join $lines \n]\n"
-        file rename -force $partial $path
+        write_whole $path "[join $lines \n]\n"
         return [expr {[llength $lines] - 2}]
     }
 

@@ -134,22 +134,12 @@ namespace eval ::rumble::checks {
         return ".param rbadd=$rb_ohm readd=$re_ohm\n"
     }
 
-    # fT, fmax (from 40 GHz), Cbc (10 GHz) and U at f0 of one spot table
+    # fT, fmax (extrapolated as in the table), Cbc (10 GHz) and U at f0 of one spot table
     proc spot_figures {spot f0_ghz} {
-        set at {}
-        foreach row $spot {
-            lassign [::rumble::char::row_ys $row] f y11 y12 y21 y22
-            dict set at [format %g $f] [list $y11 $y12 $y21 $y22]
-        }
-        foreach f [list 10 40 $f0_ghz] {
-            if {![dict exists $at $f]} {
-                return -code error "no y-parameters at $f GHz in the spot table"
-            }
-        }
-        lassign [dict get $at 40] y11 y12 y21 y22
-        set ft [::rumble::char::extrapolated_ghz 40 [::math::complexnumbers::mod [::rumble::char::h21 $y11 $y21]]]
-        set fmax [::rumble::char::extrapolated_ghz 40 [expr {sqrt([::rumble::char::mason_u $y11 $y12 $y21 $y22])}]]
-        set cbc [expr {-[lindex [lindex [dict get $at 10] 1] 1] / (2 * $::rumble::size::pi * 10e9)}]
+        set from $::rumble::char::extrapolate_ghz
+        set at [::rumble::char::spot_ys $spot [list 10 $from $f0_ghz]]
+        lassign [::rumble::char::extrapolated_pair [dict get $at $from]] ft fmax
+        set cbc [expr {-[lindex [dict get $at 10] 1 1] / (2 * $::rumble::size::pi * 10e9)}]
         set u [::rumble::char::mason_u {*}[dict get $at $f0_ghz]]
         if {$u <= 0} {
             return -code error "U = $u at $f0_ghz GHz is not positive"

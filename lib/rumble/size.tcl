@@ -250,9 +250,7 @@ namespace eval ::rumble::size {
         fmax_ghz %.1f
         pout_half_mw %.4f
         ropt_half_ohm %.2f
-        ropt_diff_ohm %.2f
         idc_need_half_ma %.4f
-        imax_need_half_ma %.4f
         idc_half_ma %.4f
         ic_peak_unit_ma %.4f
         pdc_mw %.2f
@@ -425,9 +423,7 @@ namespace eval ::rumble::size {
             fmax_ghz [expr {$fmax / 1e9}] \
             pout_half_mw [expr {$pout_half * 1e3}] \
             ropt_half_ohm $ropt \
-            ropt_diff_ohm [expr {2.0 * $ropt}] \
             idc_need_half_ma [expr {$ipk * 1e3}] \
-            imax_need_half_ma [expr {2e3 * $ipk}] \
             idc_half_ma [expr {$idc_half * 1e3}] \
             ic_peak_unit_ma [expr {$peak_unit * 1e3}] \
             pdc_mw [expr {$pdc * 1e3}] \

@@ -72,8 +72,8 @@ same day. Currents and figures marked "half" are those of one side of the differ
 | iunit_ma, vbe_v | 1.5094, 0.8989 | unit current and its Vbe at hbt_typ, 27 C |
 | ft_ghz, fmax_ghz | 333.5, 443.2 | the unit at that current |
 | pout_half_mw | 3.1548 | half of Psat |
-| ropt_half_ohm, ropt_diff_ohm | 128.38, 256.75 | optimum load |
-| idc_need_half_ma, imax_need_half_ma | 7.0106, 14.0213 | class-A current and its peak at Ropt |
+| ropt_half_ohm | 128.38 | optimum load of one half, 256.75 ohm across the differential output |
+| idc_need_half_ma | 7.0106 | class-A current at Ropt, whose peak is twice this |
 | idc_half_ma, ic_peak_unit_ma | 21.131, 2.0101 | bias of N units, and a unit's current at the top of the swing |
 | pdc_mw, efficiency_pct | 105.66, 5.97 | supply power from vcc and collector efficiency at Psat |
 | ballast_ohm, ballast_drop_v | 100, 0.1509 | |
