@@ -10,7 +10,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LIBTCL := $(wildcard lib/rumble/*.tcl)
 
 .PHONY: run layout views-pre test signoff clean check-env studies study-ballast study-unit-slowhot study-char-sparam char char-plot \
-  size mc-unit rb-unit
+  size mc-unit rb-unit ops predict predict-check predict-speed
 .DELETE_ON_ERROR:
 
 run: $(SPEC) views-pre signoff
@@ -68,9 +68,26 @@ mc-unit: $(RECORD) cells/hbt_unit.spice studies/sizing_checks/mc_unit.sp | check
 rb-unit: $(RECORD) studies/sizing_checks/rb_unit.sp | check-env
 	bin/rumble-sizer study rb-unit $(SPEC)
 
+# the unit at the cascode's own operating points, and the two-port prediction from it
+OPS = char/$(basename $(notdir $(SPEC))).ops.csv
+ops: $(OPS)
+
+char/%.ops.csv: specs/%.tcl cells/%.size.tcl char/npn13G2_ops.sp bin/rumble-sizer $(LIBTCL) | check-env
+	bin/rumble-sizer char ops $<
+
+predict: $(OPS) $(RECORD)
+	bin/rumble-sizer predict $(SPEC) --corner tt
+	bin/rumble-sizer predict $(SPEC) --corner slow_hot
+
+predict-check: $(OPS) $(RECORD) studies/predict_check/cell.sp cells/hbt_unit.spice | check-env
+	bin/rumble-sizer study predict $(SPEC)
+
+predict-speed: $(OPS) $(RECORD) studies/predict_check/half.sp cells/hbt_unit.spice | check-env
+	bin/rumble-sizer study predict-speed $(SPEC)
+
 # design studies
 NGSPICE_INIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-studies: study-ballast study-unit-slowhot study-char-sparam mc-unit rb-unit
+studies: study-ballast study-unit-slowhot study-char-sparam mc-unit rb-unit predict-check
 
 study-ballast: | check-env
 	$(call run_deck,ballast,ballast_r)

@@ -2,7 +2,8 @@ Design review table
 ===================
 
 This table holds every finding against cascode135 and its flow. DR1 to DR13 are the findings of the
-design review of the plan, and cases 1 to 5 were found in a second review by reading the plan. Each
+design review of the plan, and cases 1 to 5 were found in a second review by reading the plan. Rows
+F1 on were found while building. Each
 row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Where that test or run is not built yet, the row names the open item in signoff/pending
 that stands for it, and CI prints that list.
@@ -56,10 +57,16 @@ that stands for it, and CI prints that list.
      - medium
      - A two-port predictor in Tcl builds the cascode from the unit's characterised Y-parameters and
        computes K, mu and Gmax.
-     - The unit's two-port data is built: char/npn13G2.csv holds its Y-parameters at 1, 10, 40, 100, 135
-       and 200 GHz over 25 currents at hbt_typ, hbt_bcs and hbt_wcs (``make char``, char/README.md). The
-       predictor is not built yet: rumble:size:predict (the feasibility half circuit at 17.8 dB, and K and
-       mu of a textbook two-port against hand values).
+     - Built: ``rumble-sizer predict`` (lib/rumble/twoport.tcl, lib/rumble/predict.tcl, doc/predict.md)
+       builds each mode's half circuit from the unit's three-port data at the cascode's own operating
+       points (``make ops``, char/cascode135.ops.csv). Tests twoport-1.1 to twoport-12.4 hold the algebra,
+       K, mu and MAG/MSG to hand values, and predict-1.1 to predict-8.2 hold the grid, the least-mu pick,
+       the modes and the command's failures. ``make predict-check`` (studies/predict_check) meets ngspice
+       runs of the whole cell at tt and slow_hot within 0.18 dB of Gmax, 0.009 of least mu at the same
+       grid point and 0.004 dB of the drop for 1 pH of emitter lead (test predict-7.1). A prediction costs
+       1/4.8 of a ngspice run of the half circuit, not under a tenth (listed miss predict-7.3). The
+       feasibility half circuit's 17.8 dB was not run again, because its operating point (no ballast,
+       CB base at 2.0 V) differs from the record's.
    * - DR5
      - The base-impedance bounds were taken at f0 only. L < 1/(w^2 Cbe) is 8.7 pH at 135 GHz but 4.0 pH at
        200 GHz for Cbe 160 fF, so a 6 pH lead passes at f0 and goes negative from about 162 GHz.
@@ -184,3 +191,11 @@ that stands for it, and CI prints that list.
 
 Severity is high where the case would let a block be signed off that fails on silicon or in a row,
 medium where it costs a redo of a step, and low otherwise.
+   * - F1
+     - hbt_unit named the ballast's ground end gnd. ngspice takes a node named gnd as ground even where it
+       is a subcircuit's port, so every deck that wired it to an emitter lead or a ground return shorted
+       the lead, and the cell deck of studies/predict_check drew no current through its ground return.
+     - high
+     - The port is renamed rail in cells/hbt_unit.spice and in the layout's label (lib/rumble/layout.tcl).
+     - signoff's lvs matches the renamed port at every CI run, and the cell deck of studies/predict_check
+       draws its 42.27 mA through the shared ground return.

@@ -15,3 +15,10 @@ set mirror_vsat_v 0.3
 set band_low_ghz 1
 set band_high_ghz 200
 set mu_dip_low_ghz 25
+set cb_base_v 1.85
+set ce_feed_ohm 1000
+set cb_feed_ohm 25
+set emitter_lead_ph 1
+set cb_lead_ph 5
+set tie_lead_ph 5
+set ground_lead_ph 2

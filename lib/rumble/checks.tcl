@@ -2,7 +2,9 @@ package require math::statistics
 
 namespace eval ::rumble::checks {
     namespace export read_record mc_samples mc_summary units_text mc_include_text run_mc_unit \
-        added_include_text spot_figures rb_cases run_rb_unit format_out
+        added_include_text spot_figures rb_cases run_rb_unit format_out \
+        cell_include_text cell_units_text read_band run_cell grid_steps compare_cell run_predict_check \
+        half_sweep time_predict
 
     variable samples 40
     variable vce_v 1.2
@@ -11,6 +13,12 @@ namespace eval ::rumble::checks {
     variable none_ohm 0.001
     variable mc_tolerance_pct 25
     variable penalty_tolerance_db 1.0
+    variable check_corners {tt slow_hot}
+    variable added_emitter_ph 1
+    variable gmax_tolerance_db 0.5
+    variable mu_tolerance 0.03
+    variable drop_tolerance_db 0.2
+    variable band_header {frequency dd11 dd11 dd12 dd12 dd21 dd21 dd22 dd22 cc11 cc11 cc12 cc12 cc21 cc21 cc22 cc22}
 
     proc read_record {path} {
         set kinds {}
@@ -208,5 +216,221 @@ namespace eval ::rumble::checks {
             re_penalty_sim_db [format %.2f $re_sim] \
             re_penalty_pred_db [format %.2f $re_pred] \
             re_within_1_db [expr {abs($re_pred - $re_sim) <= $penalty_tolerance_db}]]
+    }
+
+    # model sections, element values and the bias of the cell deck at one corner; both sources make up
+    # for their base currents' drops, so that each device sits at the operating point of its table rows
+    proc cell_include_text {spec record network ce cb corner f0_hz} {
+        set at [::rumble::char::cell_corner $corner]
+        set n [dict get $network n]
+        set base_ma [expr {$n * ([dict get $ce ie_ma] - [dict get $ce ic_ma])}]
+        set vbias [expr {[dict get $ce vbe_v] + [dict get $ce ie_ma] * 1e-3 * [dict get $ce ballast_ohm] \
+            + $base_ma * 1e-3 * [dict get $network ce_feed_ohm]}]
+        set cb_base_ma [expr {$n * ([dict get $cb ie_ma] - [dict get $cb ic_ma])}]
+        set vcb [expr {[dict get $spec cb_base_v] + $cb_base_ma * 1e-3 \
+            * ([dict get $network stab_ohm] + 2.0 * [dict get $network cb_feed_ohm])}]
+        set params [list \
+            vcc=[dict get $at vcc_v] vcb=[format %.6f $vcb] vbias=[format %.6f $vbias] \
+            le=[dict get $network emitter_lead_h] lgnd=[dict get $network ground_lead_h] \
+            lcb=[dict get $network cb_lead_h] ltie=[dict get $network tie_lead_h] cb_feed=[dict get $spec cb_feed_ohm] \
+            {*}[::rumble::char::geometry_params [::rumble::size::resistor_geometry $spec $record]] \
+            tie_side=[format %.4fe-6 [::rumble::size::cmim_side_um [expr {[dict get $record tie_bypass_ff] * 1e-15}]]]]
+        return [join [list \
+            ".lib cornerHBT.lib [dict get $at hbt]" \
+            ".lib cornerRES.lib [dict get $at res]" \
+            ".lib cornerCAP.lib [dict get $at cap]" \
+            ".temp [dict get $at temp_c]" \
+            ".param [join $params]" \
+            ".csparam fzero=[format %g $f0_hz]" ""] \n]
+    }
+
+    # n units a half: ce unit with its ballast bypass, and the cb device
+    proc cell_units_text {n bypass_f {halves {a b}}} {
+        set side [format %.4fe-6 [::rumble::size::cmim_side_um $bypass_f]]
+        set lines {}
+        foreach half $halves {
+            for {set k 1} {$k <= $n} {incr k} {
+                lappend lines "xu$half$k m_$half bce_$half e$half$k rail_$half 0 hbt_unit" \
+                    "xc$half$k e$half$k rail_$half cap_cmim w=$side l=$side" \
+                    "xq$half$k out_$half bcb_$half m_$half 0 npn13G2 Nx=1"
+            }
+        }
+        return "[join $lines \n]\n"
+    }
+
+    # {dm cm} sweeps of {f_hz S} from the deck's band.dat, sorted by frequency
+    proc read_band {path} {
+        variable band_header
+        set dm {}
+        set cm {}
+        foreach row [lsort -real -index 0 [::rumble::ngspice::read_wrdata $path $band_header]] {
+            set values [lrange $row 1 end]
+            set matrices {}
+            foreach offset {0 8} {
+                set s {}
+                foreach {re im} [lrange $values $offset [expr {$offset + 7}]] {
+                    lappend s [list $re $im]
+                }
+                lappend matrices $s
+            }
+            lappend dm [list [lindex $row 0] [lindex $matrices 0]]
+            lappend cm [list [lindex $row 0] [lindex $matrices 1]]
+        }
+        return [list $dm $cm]
+    }
+
+    # one ngspice run of the cell: its operating point and the figures of both modes
+    proc run_cell {spec record network ce cb corner folder deck cell} {
+        set f0 [expr {[dict get $spec f0_ghz] * 1e9}]
+        set deck_path [::rumble::ngspice::prepare $folder $deck [list $cell]]
+        ::rumble::char::write_file [file join $folder cell.inc] \
+            "[cell_include_text $spec $record $network $ce $cb $corner $f0].include units.inc\n"
+        ::rumble::char::write_file [file join $folder units.inc] \
+            [cell_units_text [dict get $network n] [expr {[dict get $record ballast_bypass_ff] * 1e-15}]]
+        set log [::rumble::ngspice::run $deck_path]
+        set op [::rumble::ngspice::read_values $log {ie_ma vcb_base_v vm_v vrail_v} "$folder log"]
+        lassign [read_band [file join $folder band.dat]] dm cm
+        set result [dict create ie_ma [dict get $op ie_ma]]
+        foreach mode {dm cm} sweep [list $dm $cm] {
+            if {[catch {::rumble::predict::sweep_figures $sweep $f0} figures]} {
+                return -code error "$folder: $figures"
+            }
+            dict set result $mode $figures
+        }
+        return $result
+    }
+
+    # grid steps between two frequencies of one grid
+    proc grid_steps {mus f1_ghz f2_ghz} {
+        set index {}
+        set k 0
+        foreach pair $mus {
+            foreach f [list $f1_ghz $f2_ghz] {
+                if {abs([lindex $pair 0] / 1e9 - $f) <= 1e-4 * $f} {
+                    dict set index $f $k
+                }
+            }
+            incr k
+        }
+        foreach f [list $f1_ghz $f2_ghz] {
+            if {![dict exists $index $f]} {
+                return -code error "grid_steps: $f GHz is not on the grid"
+            }
+        }
+        return [expr {abs([dict get $index $f1_ghz] - [dict get $index $f2_ghz])}]
+    }
+
+    # predictor against ngspice at one corner: gmax, least mu and the drop for the added emitter lead
+    proc compare_cell {predicted simulated predicted_lead simulated_lead} {
+        variable gmax_tolerance_db
+        variable mu_tolerance
+        variable drop_tolerance_db
+        set figures {}
+        set pass 1
+        foreach mode {dm cm} {
+            set p [dict get $predicted $mode]
+            set s [dict get $simulated $mode]
+            set gmax_gap [expr {[dict get $p gmax_db] - [dict get $s gmax_db]}]
+            set mu_gap [expr {[dict get $p mu_min] - [dict get $s mu_min]}]
+            set steps [grid_steps [dict get $s mus] [dict get $p mu_min_ghz] [dict get $s mu_min_ghz]]
+            set ok [expr {abs($gmax_gap) <= $gmax_tolerance_db && abs($mu_gap) <= $mu_tolerance && $steps <= 1}]
+            foreach {name value} [list \
+                gmax_pred_db [format %.2f [dict get $p gmax_db]] gmax_sim_db [format %.2f [dict get $s gmax_db]] \
+                kind_pred [dict get $p kind] kind_sim [dict get $s kind] \
+                mu_min_pred [format %.4f [dict get $p mu_min]] mu_min_sim [format %.4f [dict get $s mu_min]] \
+                mu_min_pred_ghz [format %.1f [dict get $p mu_min_ghz]] mu_min_sim_ghz [format %.1f [dict get $s mu_min_ghz]] \
+                mu_grid_steps $steps within [expr {$ok ? 1 : 0}]] {
+                dict set figures ${mode}_$name $value
+            }
+            set pass [expr {$pass && $ok}]
+        }
+        set drop_pred [expr {[dict get $predicted dm gmax_db] - [dict get $predicted_lead dm gmax_db]}]
+        set drop_sim [expr {[dict get $simulated dm gmax_db] - [dict get $simulated_lead dm gmax_db]}]
+        set drop_ok [expr {abs($drop_pred - $drop_sim) <= $drop_tolerance_db}]
+        dict set figures lead_drop_pred_db [format %.3f $drop_pred]
+        dict set figures lead_drop_sim_db [format %.3f $drop_sim]
+        dict set figures lead_drop_within [expr {$drop_ok ? 1 : 0}]
+        dict set figures within [expr {$pass && $drop_ok ? 1 : 0}]
+        return $figures
+    }
+
+    # the cell deck at each check corner, with and without the added emitter lead, against the predictor
+    proc run_predict_check {spec record rows root deck cell} {
+        variable check_corners
+        variable added_emitter_ph
+        set leaded [dict replace $spec emitter_lead_ph [expr {[dict get $spec emitter_lead_ph] + $added_emitter_ph}]]
+        set figures [dict create n_units_half [dict get $record n_units_half] iunit_ma [format %.4f [dict get $record iunit_ma]] \
+            added_emitter_ph $added_emitter_ph]
+        set pass 1
+        foreach corner $check_corners {
+            set ce [::rumble::predict::unit_ys $rows $corner ce]
+            set cb [::rumble::predict::unit_ys $rows $corner cb]
+            set runs {}
+            foreach name {base lead} which [list $spec $leaded] {
+                set predicted [::rumble::predict::predict $which $record $rows $corner]
+                set simulated [run_cell $which $record [dict get $predicted network] $ce $cb $corner \
+                    [file join $root ${corner}_$name] $deck $cell]
+                dict set runs $name [list $predicted $simulated]
+            }
+            lassign [dict get $runs base] predicted simulated
+            lassign [dict get $runs lead] predicted_lead simulated_lead
+            dict set figures ${corner}_ie_sim_ma [format %.3f [dict get $simulated ie_ma]]
+            dict set figures ${corner}_ie_pred_ma [format %.3f [expr {2 * [dict get $record n_units_half] * [dict get $ce ie_ma]}]]
+            dict for {name value} [compare_cell $predicted $simulated $predicted_lead $simulated_lead] {
+                dict set figures ${corner}_$name $value
+            }
+            set pass [expr {$pass && [dict get $figures ${corner}_within]}]
+        }
+        dict set figures within_tolerances [expr {$pass ? 1 : 0}]
+        return $figures
+    }
+
+    # {f_hz S} of the half deck's half.dat, sorted by frequency
+    proc half_sweep {path} {
+        set sweep {}
+        foreach row [lsort -real -index 0 [::rumble::ngspice::read_wrdata $path {frequency s_1_1 s_1_1 s_1_2 s_1_2 s_2_1 s_2_1 s_2_2 s_2_2}]] {
+            set s {}
+            foreach {re im} [lrange $row 1 end] {
+                lappend s [list $re $im]
+            }
+            lappend sweep [list [lindex $row 0] $s]
+        }
+        return $sweep
+    }
+
+    # count predictions of dm and cm at tt, whole and on prepared devices, against as many ngspice runs
+    # of the dm half, each run timed whole from the start of the process
+    proc time_predict {spec record rows folder deck cell count} {
+        set corner tt
+        set f0 [expr {[dict get $spec f0_ghz] * 1e9}]
+        set prediction [::rumble::predict::predict $spec $record $rows $corner]
+        set predict_us [lindex [time {::rumble::predict::predict $spec $record $rows $corner} $count] 0]
+        set ce [::rumble::predict::unit_ys $rows $corner ce]
+        set cb [::rumble::predict::unit_ys $rows $corner cb]
+        set network [dict get $prediction network]
+        set devices [::rumble::predict::devices $ce $cb [dict get $network n]]
+        set evaluate_us [lindex [time {::rumble::predict::evaluate $network $devices $f0} $count] 0]
+
+        set deck_path [::rumble::ngspice::prepare $folder $deck [list $cell]]
+        ::rumble::char::write_file [file join $folder cell.inc] \
+            "[cell_include_text $spec $record $network $ce $cb $corner $f0].include units.inc\n"
+        ::rumble::char::write_file [file join $folder units.inc] \
+            [cell_units_text [dict get $network n] [expr {[dict get $record ballast_bypass_ff] * 1e-15}] a]
+        set ngspice_us [lindex [time {
+            file delete [file join $folder half.dat]
+            ::rumble::ngspice::run $deck_path
+        } $count] 0]
+        set half [::rumble::predict::sweep_figures [half_sweep [file join $folder half.dat]] $f0]
+        return [dict create \
+            repetitions $count \
+            predict_ms [format %.2f [expr {$predict_us / 1e3}]] \
+            evaluate_ms [format %.2f [expr {$evaluate_us / 1e3}]] \
+            ngspice_half_ms [format %.1f [expr {$ngspice_us / 1e3}]] \
+            ratio [format %.1f [expr {double($ngspice_us) / $predict_us}]] \
+            ratio_evaluate [format %.1f [expr {double($ngspice_us) / $evaluate_us}]] \
+            half_dm_gmax_sim_db [format %.2f [dict get $half gmax_db]] \
+            half_dm_mu_min_sim [format %.4f [dict get $half mu_min]] \
+            dm_gmax_pred_db [format %.2f [dict get $prediction dm gmax_db]] \
+            dm_mu_min_pred [format %.4f [dict get $prediction dm mu_min]]]
     }
 }

@@ -133,7 +133,7 @@ namespace eval ::rumble::layout {
         port_pad c metal1 $cx1 4.0 $cx2 4.4 1
         port_pad b metal1 $bx1 -4.4 $bx2 -4.0 2
         port_pad e metal2 2.0 -0.5 2.4 0.5 3
-        port_pad gnd metal6 $sx1 -1.0 $sx2 1.0 4
+        port_pad rail metal6 $sx1 -1.0 $sx2 1.0 4
         sub_tap sub [expr {$sx1 + 0.5}] -2.7 5
         return
     }

@@ -343,6 +343,41 @@ namespace eval ::rumble::size {
             cout1_f [expr {[dict get $at y22_im_ms_10ghz] * 1e-3 / $w10}]]
     }
 
+    # rppd width for a resistance: ends at most a third of it, in 0.5 um steps from 0.5 um
+    proc rppd_width_um {r_ohm} {
+        if {![string is double -strict $r_ohm] || $r_ohm <= 0} {
+            return -code error "rppd of [list $r_ohm] ohm cannot be drawn"
+        }
+        return [expr {max(0.5, ceil(2.0 * 3.0 * 70.0 / $r_ohm) / 2.0)}]
+    }
+
+    # rppd length at res_typ: 260 ohm/sq over w + 0.012 um, and 35 ohm um at each end (the kit's rppd model)
+    proc rppd_length_um {r_ohm w_um} {
+        set l [expr {($r_ohm - 70.0 / $w_um) * ($w_um + 0.012) / 260.0}]
+        if {$l <= 0} {
+            return -code error "rppd of $r_ohm ohm cannot be drawn $w_um um wide: its ends alone are [format %.2f [expr {70.0 / $w_um}]] ohm"
+        }
+        return $l
+    }
+
+    # side of a square cap_cmim at cap_typ: 1.5 fF/um2 and 0.04 fF/um of edge (the kit's cmim_core model)
+    proc cmim_side_um {c_f} {
+        if {![string is double -strict $c_f] || $c_f <= 0} {
+            return -code error "cap_cmim of [list $c_f] F cannot be drawn"
+        }
+        return [expr {(-0.16 + sqrt(0.0256 + 6.0 * $c_f * 1e15)) / 3.0}]
+    }
+
+    # drawn width and length in um of the ce feed and the stabilising resistor
+    proc resistor_geometry {spec record} {
+        set result {}
+        foreach name {feed stab} r [list [dict get $spec ce_feed_ohm] [dict get $record stab_ohm]] {
+            set w [rppd_width_um $r]
+            dict set result $name [list $w [rppd_length_um $r $w]]
+        }
+        return $result
+    }
+
     # the sizing record of one cell from its spec and the unit's characterisation (SI inside)
     proc record {spec rows} {
         variable cold_corner

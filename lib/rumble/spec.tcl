@@ -20,6 +20,13 @@ namespace eval ::rumble::spec {
         band_low_ghz number
         band_high_ghz number
         mu_dip_low_ghz number
+        cb_base_v number
+        ce_feed_ohm number
+        cb_feed_ohm number
+        emitter_lead_ph number
+        cb_lead_ph number
+        tie_lead_ph number
+        ground_lead_ph number
     }
 
     variable taken {}

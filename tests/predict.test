@@ -1,0 +1,407 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require rumble 0.1
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+namespace import ::rumble::predict::* ::rumble::twoport::cascade ::rumble::twoport::common_base \
+    ::rumble::twoport::shunt_input ::rumble::twoport::exchange3
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set spec_path [file join $root specs cascode135.tcl]
+set spec [::rumble::spec::read_spec $spec_path]
+set record [::rumble::checks::read_record [file join $root cells cascode135.size.tcl]]
+set ops_path [file join $root char cascode135.ops.csv]
+set rows [::rumble::char::read_ops_table $ops_path]
+set scratch [makeDirectory predict_scratch]
+set sizer [list [info nameofexecutable] [file join $root bin rumble-sizer]]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance ? "ok" : "$value, not $expected"}
+}
+
+proc matrix_near {m expected tolerance} {
+    foreach element $m other $expected index {1 2 3 4} {
+        foreach part $element part_expected $other {
+            if {abs($part - $part_expected) > $tolerance} {
+                return "element $index: $element, not $other"
+            }
+        }
+    }
+    return ok
+}
+
+# grid points {f_hz} from GHz; grid_hz reads the frequency alone
+proc points {freqs_ghz} {
+    lmap f $freqs_ghz {list [expr {$f * 1e9}]}
+}
+
+# the table's grid: 10 a decade from 1 to 199.5 GHz, then 200 and 135 GHz, in order
+proc table_grid_ghz {} {
+    set freqs {}
+    for {set k 0} {$k <= 23} {incr k} {
+        lappend freqs [format %.6g [expr {10 ** ($k / 10.0)}]]
+    }
+    lsort -real [concat $freqs 200 135]
+}
+
+# grid 1 to 200 GHz, f0 135 GHz
+proc grid_of {freqs_ghz} {
+    grid_hz [points $freqs_ghz] 1e9 200e9 135e9
+}
+
+test predict-1.1 "the table's grid from 1 to 200 GHz holding 135 GHz passes: 24 points at 10 a decade, 135 and 200" -body {
+    set freqs [grid_of [table_grid_ghz]]
+    list [llength $freqs] [lindex $freqs 0] [lindex $freqs end] [expr {[lsearch -exact -real $freqs 135e9] >= 0}]
+} -result {26 1000000000.0 200000000000.0 1}
+
+test predict-1.2 "a grid that starts at 1.26 GHz fails" -body {
+    grid_of [lrange [table_grid_ghz] 1 end]
+} -returnCodes error -result {the frequency grid runs from 1.259 to 200 GHz and does not span 1-200 GHz}
+
+test predict-1.3 "a grid that ends at 199.5 GHz fails" -body {
+    grid_of [lrange [table_grid_ghz] 0 end-1]
+} -returnCodes error -result {the frequency grid runs from 1 to 199.5 GHz and does not span 1-200 GHz}
+
+test predict-1.4 "a grid without f0 fails" -body {
+    grid_of [lsearch -all -inline -not [table_grid_ghz] 135]
+} -returnCodes error -result {the frequency grid does not hold f0, 135 GHz}
+
+test predict-1.5 "a grid that holds 10 GHz twice fails" -body {
+    grid_of [lsort -real [concat [table_grid_ghz] 10]]
+} -returnCodes error -result {the frequency grid holds 10 GHz twice}
+
+# with s11 = 0, delta = -s12 s21 = 0.2j and mu = 1/(|s22| + |s12 s21|) = 1/(|s22| + 0.2)
+proc s_with {s22} {
+    list {0.0 0.0} {0.0 0.1} {-2.0 0.0} [list $s22 0.0]
+}
+
+proc hand_sweep {pairs} {
+    lmap {f s22} $pairs {list [expr {$f * 1e9}] [s_with $s22]}
+}
+
+test predict-2.1 "mu 1/1.25 = 0.8, 1/0.8 = 1.25, 1/1.0 = 1.0: least at the first point, 130 GHz; at f0 K = (1 - 0.36 + 0.04)/0.4 = 1.7, MAG = 20 (1.7 - sqrt(1.89)) = 6.5045, 8.1321 dB" -body {
+    set figures [sweep_figures [hand_sweep {130 1.05 135 0.6 140 0.8}] 135e9]
+    list [near [dict get $figures mu_min] 0.8 1e-12] [dict get $figures mu_min_ghz] \
+        [near [dict get $figures gmax_db] 8.1321 1e-4] [dict get $figures kind] [near [dict get $figures k_f0] 1.7 1e-12] \
+        [llength [dict get $figures mus]]
+} -result {ok 130.0 ok MAG ok 3}
+
+test predict-2.2 "mu 1.0, 1/1.1 = 0.909, 0.8: least at the last point, 140 GHz; at f0 K = (1 - 0.81 + 0.04)/0.4 = 0.575, MSG = 2/0.1 = 20, 13.0103 dB" -body {
+    set figures [sweep_figures [hand_sweep {130 0.8 135 0.9 140 1.05}] 135e9]
+    list [near [dict get $figures mu_min] 0.8 1e-12] [dict get $figures mu_min_ghz] \
+        [near [dict get $figures gmax_db] 13.0103 1e-4] [dict get $figures kind] [near [dict get $figures k_f0] 0.575 1e-12]
+} -result {ok 140.0 ok MSG ok}
+
+test predict-2.3 "a sweep without a point at f0 fails" -body {
+    sweep_figures [hand_sweep {130 0.8 140 1.05}] 135e9
+} -returnCodes error -result {no grid point at f0, 135 GHz}
+
+# devices whose substrate port is tied to the emitter alone, through y33
+proc decoupled {y y33} {
+    lassign $y y11 y12 y21 y22
+    list $y11 $y12 {0.0 0.0} $y21 $y22 {0.0 0.0} {0.0 0.0} {0.0 0.0} $y33
+}
+
+set ce_two {{0.02 0.01} {-0.001 -0.002} {0.08 -0.03} {0.005 0.004}}
+set cb_two {{0.03 0.02} {-0.002 -0.003} {0.1 -0.05} {0.006 0.005}}
+set ce_y33 {0.001 0.002}
+set cb_y33 {0.002 0.001}
+
+# nothing between the devices and ground but 1e-12 ohm, no lead, and feeds of 1e15 ohm
+set bare [dict create n 3 ballast_ohm 1e-12 ballast_bypass_f 1e-13 emitter_lead_h 0 ground_lead_h 0 ce_feed_ohm 1e15 \
+    stab_ohm 1e-12 cb_lead_h 0 tie_lead_h 0 tie_bypass_f 1e3 cb_feed_ohm 25]
+
+# half_y takes the three-ports scaled to n units, the cb's with its base common
+proc half_of {net mode} {
+    set n [dict get $net n]
+    half_y $net [times [decoupled $::ce_two $::ce_y33] $n] \
+        [exchange3 [times [decoupled $::cb_two $::cb_y33] $n]] 135e9 $mode
+}
+
+# the cb's substrate sits on the node between the devices, since its base is grounded
+test predict-3.1 "dm of a bare half is the ce times 3 into the common-base cb times 3, with the cb's 3 y33 on the node between" -body {
+    set cb [shunt_input [common_base [times $cb_two 3]] [lindex [times [list $cb_y33] 3] 0]]
+    set expected [cascade [times $ce_two 3] $cb]
+    set plain [cascade [times $ce_two 3] [common_base [times $cb_two 3]]]
+    list [matrix_near [half_of $bare dm] $expected 1e-12] [expr {[matrix_near [half_of $bare dm] $plain 1e-6] ne "ok"}]
+} -result {ok 1}
+
+test predict-3.2 "cm equals dm with no tie or ground lead and the tie shorted by 1000 F" -body {
+    matrix_near [half_of $bare cm] [half_of $bare dm] 1e-12
+} -result ok
+
+test predict-3.3 "the ground return carries both halves in cm: 2 pH of it there is the emitter lead 1 + 2 x 2 = 5 pH in dm" -body {
+    set grounded [dict replace $bare emitter_lead_h 1e-12 ground_lead_h 2e-12]
+    set cm [half_of $grounded cm]
+    list [matrix_near $cm [half_of [dict replace $bare emitter_lead_h 5e-12] dm] 1e-12] \
+        [expr {[matrix_near $cm [half_of $grounded dm] 1e-6] ne "ok"}]
+} -result {ok 1}
+
+test predict-3.4 "the caps of the network follow the corner: cap_wcs at slow_hot is 1.1 x 583.7 fF of tie bypass" -body {
+    set ce [unit_ys $rows slow_hot ce]
+    set cb [unit_ys $rows slow_hot cb]
+    set net [network $spec $record $ce $cb slow_hot]
+    list [dict get $net n] [near [dict get $net tie_bypass_f] 642.07e-15 1e-20] [near [dict get $net ballast_bypass_f] 700.26e-15 1e-20]
+} -result {14 ok ok}
+
+test predict-4.1 "the committed cell at tt: dm Gmax 15.11 dB (MSG), least mu -0.998 at 15.8 GHz" -body {
+    set dm [dict get [predict $spec $record $rows tt] dm]
+    list [near [dict get $dm gmax_db] 15.11 0.01] [dict get $dm kind] [near [dict get $dm mu_min] -0.998 0.001] \
+        [format %.1f [dict get $dm mu_min_ghz]]
+} -result {ok MSG ok 15.8}
+
+test predict-4.2 "rumble-sizer predict prints the same dm row" -body {
+    set printed [exec {*}$sizer predict $spec_path]
+    list [string match "specs/cascode135.tcl at tt\n*" $printed] [string match "*\n| dm | 15.11 | MSG | * | -0.9980 | 15.8 |*" $printed]
+} -result {1 1}
+
+test predict-4.3 "an unknown corner fails naming it" -body {
+    predict $spec $record $rows nowhere
+} -returnCodes error -result {unknown corner nowhere (one of tt, slow_hot, fast_cold, sf_res_bcs, fs_res_wcs)}
+
+test predict-4.4 "a record at 1.6 mA a unit against the table's 1.5094 mA fails" -body {
+    predict $spec [dict replace $record iunit_ma 1.6] $rows tt
+} -returnCodes error -result {the operating-point table was run at 1.5094 mA a unit, not the record's 1.6 mA}
+
+# a copy of the project whose ops table the tests change
+set project [file join $scratch project]
+foreach folder {specs cells char} {
+    file mkdir [file join $project $folder]
+}
+file copy [file join $root bin] [file join $root lib] $project
+file copy $spec_path [file join $project specs]
+file copy [file join $root cells cascode135.size.tcl] [file join $project cells]
+set project_table [file join $project char cascode135.ops.csv]
+set table_lines [split [string trim [::rumble::ngspice::read_file $ops_path]] \n]
+
+# exit code, whether the message matches and whether a figure was printed
+proc predict_copy {pattern args} {
+    set code [catch {exec [info nameofexecutable] [file join $::project bin rumble-sizer] predict \
+        [file join $::project specs cascode135.tcl] {*}$args 2>@1} output options]
+    if {$code != 0 && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        set code [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    list $code [string match $pattern $output] [string match "*| dm |*" $output]
+}
+
+# line 3 is the first data row
+proc with_row {fields} {
+    write_lines $::project_table [lreplace $::table_lines 2 2 [join $fields ,]]
+}
+
+proc first_row {} {
+    split [lindex $::table_lines 2] ,
+}
+
+test predict-5.1 "the copy with the committed table prints the figures" -body {
+    write_lines $project_table $table_lines
+    predict_copy "*| dm | 15.11 | MSG |*"
+} -result {0 1 1}
+
+test predict-5.2 "a missing ops table fails naming it" -body {
+    file delete $project_table
+    predict_copy "rumble-sizer: operating-point table *cascode135.ops.csv is missing"
+} -result {1 1 0}
+
+test predict-5.3 "a field x fails naming its line and column" -body {
+    with_row [lreplace [first_row] 12 12 x]
+    predict_copy "rumble-sizer: *cascode135.ops.csv line 3: y11_re_ms = x is not a number"
+} -result {1 1 0}
+
+test predict-5.4 "a line of 29 fields fails" -body {
+    with_row [lrange [first_row] 0 end-1]
+    predict_copy "rumble-sizer: *cascode135.ops.csv line 3: 29 fields, not 30"
+} -result {1 1 0}
+
+test predict-5.5 "a header without vcs_v fails" -body {
+    write_lines $project_table [lreplace $table_lines 1 1 [join [lsearch -all -inline -not [split [lindex $table_lines 1] ,] vcs_v] ,]]
+    predict_copy "rumble-sizer: *cascode135.ops.csv: column vcs_v is missing"
+} -result {1 1 0}
+
+test predict-5.6 "a table without its generator line fails" -body {
+    write_lines $project_table [lrange $table_lines 1 end]
+    predict_copy "rumble-sizer: *cascode135.ops.csv: the first line does not name its generator"
+} -result {1 1 0}
+
+# the row's corner is the table's fault, not the command line's, so the message names the table and the line
+test predict-5.7 "a row at an unknown corner fails naming the table, the line and the corner" -body {
+    with_row [lreplace [first_row] 0 0 nowhere]
+    predict_copy "rumble-sizer: *cascode135.ops.csv line 3: *unknown corner nowhere*"
+} -result {1 1 0}
+
+test predict-5.8 "a role other than ce or cb fails" -body {
+    with_row [lreplace [first_row] 2 2 cc]
+    predict_copy "rumble-sizer: *cascode135.ops.csv line 3: role cc is not ce or cb"
+} -result {1 1 0}
+
+test predict-5.9 "predict without a spec fails" -body {
+    list [catch {exec {*}$sizer predict 2>@1} message] [string match "rumble-sizer: predict needs a spec file\nusage:*" $message]
+} -result {1 1}
+
+test predict-5.10 "--corner without its value fails naming the option" -body {
+    list [catch {exec {*}$sizer predict $spec_path --corner 2>@1} message] \
+        [string match "rumble-sizer: predict: Option \"corner\" requires an argument\nusage:*" $message] \
+        [string match "*| dm |*" $message]
+} -result {1 1 0}
+
+test predict-5.13 "an unknown option fails naming it" -body {
+    list [catch {exec {*}$sizer predict $spec_path --colour tt 2>@1} message] \
+        [string match "rumble-sizer: predict: Illegal option \"-colour\"\nusage:*" $message]
+} -result {1 1}
+
+test predict-5.11 "an extra argument fails naming it" -body {
+    list [catch {exec {*}$sizer predict $spec_path extra 2>@1} message] [string match "rumble-sizer: predict does not take extra\n*" $message]
+} -result {1 1}
+
+test predict-5.12 "--corner nowhere fails naming it" -body {
+    list [catch {exec {*}$sizer predict $spec_path --corner nowhere 2>@1} message] [string match "rumble-sizer: unknown corner nowhere *" $message]
+} -result {1 1}
+
+test predict-6.1 "rppd of 100 ohm at 2 um: (100 - 70/2) x (2 + 0.012)/260 = 65 x 2.012/260 = 0.50300 um" -body {
+    near [::rumble::size::rppd_length_um 100 2] 0.503 1e-12
+} -result ok
+
+test predict-6.2 "rppd widths: 10.91 ohm needs 3 x 70/10.91 = 19.25 um, so 19.5 um; 1000 ohm needs 0.21 um, so the least 0.5 um" -body {
+    list [::rumble::size::rppd_width_um 10.91] [::rumble::size::rppd_width_um 1000]
+} -result {19.5 0.5}
+
+test predict-6.3 "30 ohm is below the ends' 70/2 = 35 ohm at 2 um" -body {
+    ::rumble::size::rppd_length_um 30 2
+} -returnCodes error -result {rppd of 30 ohm cannot be drawn 2 um wide: its ends alone are 35.00 ohm}
+
+test predict-6.4 "cap_cmim of 583.7 fF: 1.5 s^2 + 0.16 s = 583.7 gives s = 19.673 um" -body {
+    set side [::rumble::size::cmim_side_um 583.7e-15]
+    list [near $side 19.673 5e-4] [near [expr {1.5 * $side ** 2 + 0.16 * $side}] 583.7 1e-9]
+} -result {ok ok}
+
+# ngspice at 15 dB and mu -0.9 at 15.8489 GHz in both modes, and a drop of 0.2 dB for the added lead;
+# the predictor off by the gaps in one mode
+set mu_grid_ghz {10 12.5893 15.8489 19.9526 25.1189}
+
+proc mode_figures {gmax mu mu_ghz} {
+    dict create gmax_db $gmax kind MSG mu_min $mu mu_min_ghz $mu_ghz \
+        mus [lmap f $::mu_grid_ghz {list [expr {$f * 1e9}] $mu}]
+}
+
+proc compared {mode gmax_gap mu_gap drop_gap {mu_ghz 15.8489}} {
+    set simulated [dict create dm [mode_figures 15.0 -0.9 15.8489] cm [mode_figures 15.0 -0.9 15.8489]]
+    set predicted $simulated
+    dict set predicted $mode [mode_figures [expr {15.0 + $gmax_gap}] [expr {-0.9 + $mu_gap}] $mu_ghz]
+    set simulated_lead $simulated
+    dict set simulated_lead dm gmax_db 14.8
+    set predicted_lead $predicted
+    dict set predicted_lead dm gmax_db [expr {[dict get $predicted dm gmax_db] - 0.2 - $drop_gap}]
+    dict get [::rumble::checks::compare_cell $predicted $simulated $predicted_lead $simulated_lead] within
+}
+
+test predict-6.5 "gmax 0.501 dB above or below fails, 0.499 dB passes, in either mode" -body {
+    lmap mode {dm cm} {lmap gap {0.501 -0.501 0.499 -0.499} {compared $mode $gap 0 0}}
+} -result {{0 0 1 1} {0 0 1 1}}
+
+test predict-6.6 "mu 0.0301 above or below fails, 0.0299 passes, in either mode" -body {
+    lmap mode {dm cm} {lmap gap {0.0301 -0.0301 0.0299 -0.0299} {compared $mode 0 $gap 0}}
+} -result {{0 0 1 1} {0 0 1 1}}
+
+test predict-6.7 "a lead drop 0.201 dB more or less than ngspice's fails, 0.199 dB passes" -body {
+    lmap gap {0.201 -0.201 0.199 -0.199} {compared dm 0 0 $gap}
+} -result {0 0 1 1}
+
+test predict-6.8 "least mu two grid steps from ngspice's fails, one passes, above and below, in either mode" -body {
+    lmap mode {dm cm} {lmap f {25.1189 10 19.9526 12.5893} {compared $mode 0 0 0 $f}}
+} -result {{0 0 1 1} {0 0 1 1}}
+
+test predict-6.9 "the figures name the gaps: 0.6 dB high in dm" -body {
+    set simulated [dict create dm [mode_figures 15.0 -0.9 15.8489] cm [mode_figures 15.0 -0.9 15.8489]]
+    set predicted [dict replace $simulated dm [mode_figures 15.6 -0.9 15.8489]]
+    set figures [::rumble::checks::compare_cell $predicted $simulated $predicted $simulated]
+    lmap key {dm_gmax_pred_db dm_gmax_sim_db dm_mu_grid_steps dm_within cm_within lead_drop_within within} {dict get $figures $key}
+} -result {15.60 15.00 0 0 1 1 0}
+
+test predict-6.10 "a frequency off the grid has no grid steps" -body {
+    ::rumble::checks::grid_steps [dict get [mode_figures 15.0 -0.9 15.8489] mus] 13 15.8489
+} -returnCodes error -result {grid_steps: 13 GHz is not on the grid}
+
+set band_header {frequency dd11 dd11 dd12 dd12 dd21 dd21 dd22 dd22 cc11 cc11 cc12 cc12 cc21 cc21 cc22 cc22}
+
+test predict-6.11 "band.dat is read into dm and cm sweeps, sorted by frequency" -body {
+    set path [write_lines [file join $scratch band.dat] [list $band_header \
+        "140e9 [lrepeat 16 0.5]" "135e9 1 2 3 4 5 6 7 8 -1 -2 -3 -4 -5 -6 -7 -8"]]
+    lassign [::rumble::checks::read_band $path] dm cm
+    list [llength $dm] [lindex $dm 0] [lindex $cm 0]
+} -result {2 {135e9 {{1 2} {3 4} {5 6} {7 8}}} {135e9 {{-1 -2} {-3 -4} {-5 -6} {-7 -8}}}}
+
+test predict-6.12 "a band.dat line of 16 fields fails naming its line" -body {
+    set path [write_lines [file join $scratch short_band.dat] [list $band_header "135e9 [lrepeat 15 0.5]"]]
+    ::rumble::checks::read_band $path
+} -returnCodes error -match glob -result {*short_band.dat line 2: 16 fields, not 17*}
+
+# figures of a committed .out file in studies/predict_check
+proc check_values {name names} {
+    set text [::rumble::ngspice::read_file [file join $::root studies predict_check $name]]
+    if {![string match "# generated by bin/rumble-sizer study *" $text]} {
+        error "$name does not name its generator"
+    }
+    return [::rumble::ngspice::read_values $text $names $name]
+}
+
+# gaps past the tolerances of the issue: 0.5 dB of gmax, 0.03 of mu, one grid step, 0.2 dB of the lead's drop
+test predict-7.1 "the committed check meets every tolerance at tt and slow_hot, recomputed from its figures" -body {
+    set names {}
+    foreach corner {tt slow_hot} {
+        foreach mode {dm cm} {
+            foreach figure {gmax_pred_db gmax_sim_db mu_min_pred mu_min_sim mu_grid_steps} {
+                lappend names ${corner}_${mode}_$figure
+            }
+        }
+        lappend names ${corner}_lead_drop_pred_db ${corner}_lead_drop_sim_db
+    }
+    set values [check_values predict_check.out $names]
+    set misses {}
+    foreach corner {tt slow_hot} {
+        foreach mode {dm cm} {
+            set key ${corner}_$mode
+            if {abs([dict get $values ${key}_gmax_pred_db] - [dict get $values ${key}_gmax_sim_db]) > 0.5} {
+                lappend misses "$key gmax"
+            }
+            if {abs([dict get $values ${key}_mu_min_pred] - [dict get $values ${key}_mu_min_sim]) > 0.03} {
+                lappend misses "$key mu"
+            }
+            if {[dict get $values ${key}_mu_grid_steps] > 1} {
+                lappend misses "$key mu frequency"
+            }
+        }
+        if {abs([dict get $values ${corner}_lead_drop_pred_db] - [dict get $values ${corner}_lead_drop_sim_db]) > 0.2} {
+            lappend misses "$corner lead drop"
+        }
+    }
+    set misses
+} -result {}
+
+test predict-7.2 "the committed check's predictions are those of the committed record and table" -body {
+    set values [check_values predict_check.out {tt_dm_gmax_pred_db tt_cm_mu_min_pred slow_hot_dm_gmax_pred_db slow_hot_cm_mu_min_pred}]
+    set tt [predict $spec $record $rows tt]
+    set hot [predict $spec $record $rows slow_hot]
+    list [format %.2f [dict get $tt dm gmax_db]] [format %.4f [dict get $tt cm mu_min]] \
+        [format %.2f [dict get $hot dm gmax_db]] [format %.4f [dict get $hot cm mu_min]]
+} -result [list {*}[dict values [check_values predict_check.out {tt_dm_gmax_pred_db tt_cm_mu_min_pred slow_hot_dm_gmax_pred_db slow_hot_cm_mu_min_pred}]]]
+
+test predict-7.3 "a prediction costs under a tenth of a ngspice run of the half circuit" -body {
+    set values [check_values predict_speed.out {ratio predict_ms ngspice_half_ms}]
+    expr {[dict get $values ratio] >= 10 ? "ok" : "[dict get $values predict_ms] ms against [dict get $values ngspice_half_ms] ms, ratio [dict get $values ratio]"}
+} -result ok
+
+test predict-8.1 "the ops include at slow_hot: hbt_wcs, res_wcs, 125 C, vcc 2.25 V and the drawn resistors" -body {
+    ::rumble::char::ops_include_text slow_hot 0.0015094 1.85 1.35e+11 {feed {0.5 1.6935} stab {19.5 0.5494}}
+} -result ".lib cornerHBT.lib hbt_wcs\n.lib cornerRES.lib res_wcs\n.temp 125\n.param ie=0.0015094 vcc=2.25 vcb=1.85 feed_w=0.5000e-6 feed_l=1.6935e-6 stab_w=19.5000e-6 stab_l=0.5494e-6\n.csparam fzero=1.35e+11\n"
+
+test predict-8.2 "ops rows: ce and cb rows of one grid point, y in mS, the ce's operating point first" -body {
+    set op [dict create ce_ic_ma 1.5 ce_vbe_v 0.9 ce_vce_v 0.8 ce_vcs_v 0.95 cb_ic_ma 1.49 cb_vbe_v 0.89 \
+        cb_vce_v 1.54 cb_vcs_v 2.5 ballast_ohm 99.6 feed_ohm 1000 stab_ohm 10.9]
+    set grid [list [list 135e9 {*}[lrepeat 18 0.001] {*}[lrepeat 18 0.002]]]
+    set rows [::rumble::char::ops_rows tt 1.5094 $op $grid]
+    list [llength $rows] [lrange [lindex $rows 0] 0 11] [lindex $rows 0 12] [lrange [lindex $rows 1] 2 4] [lindex $rows 1 end]
+} -result {2 {tt 27 ce 1.5094 1.5 0.900000 0.800000 0.950000 99.6000 1000.0000 10.9000 135} 1 {cb 1.5094 1.49} 2}
+
+cleanupTests

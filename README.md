@@ -24,14 +24,15 @@ The ballast is one rppd, 2 um wide and 0.5 um long with no bar, between the emit
 ground, where it acts on mismatch. The ground is stacked from Metal1 to TopMetal1 beside the resistor.
 The emitter above the ballast is brought out as port e, so that the core can wire a ballast bypass
 without redrawing the unit. The netlist in cells/hbt_unit.spice is hand-written until the netlist step
-takes it over.
+takes it over. The ballast's ground end is named rail, because ngspice takes a node named gnd as ground
+even where it is a subcircuit's port, and a deck that wires it to an emitter lead would short the lead.
 
 | port | net |
 |---|---|
 | c | collector |
 | b | base |
 | e | emitter, above the ballast |
-| gnd | ground end of the ballast |
+| rail | ground end of the ballast, the half's emitter rail |
 | sub | substrate tap |
 
 | figure | value | run |
@@ -57,6 +58,16 @@ peak-fmax current (1.51 mA a unit) the 1.2 % mismatch target with a 100 ohm ball
 half, against 5 for the output power. doc/sizing.md describes the spec keys, the equations and the
 record, and studies/sizing_checks.md holds two of its figures against ngspice (`make mc-unit`,
 `make rb-unit`).
+
+## Prediction
+
+`make ops` characterises the unit again at the cascode's own two operating points, the CE's and the
+CB's, at every corner of the specification, and writes char/cascode135.ops.csv. `make predict` then
+builds the cell's half circuit from those data, the sizing record and the spec's network values, and
+prints Gmax at f0, K at f0 and the least mu over 1-200 GHz of the differential and the common mode
+(`bin/rumble-sizer predict SPEC [--corner NAME]`). doc/predict.md describes the model and its
+inputs. studies/predict_check holds the prediction against ngspice runs of the same cell at tt and
+slow_hot (`make predict-check`) and the predictor's speed (`make predict-speed`).
 
 ## Sign-off
 
@@ -89,6 +100,10 @@ Only `make char-plot` needs Python, with matplotlib.
 | `make size` | writes the sizing record of SPEC, cells/cascode135.size.tcl by default (`bin/rumble-sizer size SPEC [CSV [RECORD]]`) |
 | `make mc-unit` | 40-seed Monte Carlo of the record's units against the mismatch proc (`bin/rumble-sizer study mc-unit`) |
 | `make rb-unit` | the unit with added base and emitter resistance against the gain-penalty procs (`bin/rumble-sizer study rb-unit`) |
+| `make ops` | the unit at the cascode's CE and CB operating points at every corner, char/cascode135.ops.csv (`bin/rumble-sizer char ops SPEC [CSV]`) |
+| `make predict` | Gmax, K and least mu of both modes at tt and slow_hot (`bin/rumble-sizer predict SPEC [--corner NAME]`) |
+| `make predict-check` | the prediction against ngspice runs of the cell (`bin/rumble-sizer study predict`) |
+| `make predict-speed` | 100 predictions against 100 ngspice runs of the half circuit (`bin/rumble-sizer study predict-speed`) |
 | `make studies` | runs the design studies in studies/, each deck in its own run folder under build/studies/ |
 | `make clean` | removes build/ |
 

@@ -125,6 +125,15 @@ nears 1. The square root of U times f falls from 438 GHz at
 40 GHz to 430 GHz at 100 GHz and 334 GHz at 398 GHz, so U falls faster than 20 dB a decade there.
 The table's ft_ghz and fmax_ghz are the extrapolated figures, by the kit's method.
 
+## The cascode's operating points
+
+The sweeps above hold VCE at 1.2 V. The two-port predictor needs the unit where the cascode puts it,
+so char/npn13G2_ops.sp characterises it again at the CE's and the CB's own Vce and substrate voltage,
+at the sizing record's unit current and at every corner of the specification. `make ops` writes
+char/cascode135.ops.csv, and doc/predict.md describes its bench and columns. Each device is measured
+there as a three-port with the substrate as the third port, because the CE's base-collector junction
+sits near zero bias and the model's parasitic pnp then carries a substrate current.
+
 ## Run time
 
 `make -j8 char` ran the 300 points from a clean build folder and wrote the table in 3.8 s of wall time on
@@ -141,6 +150,7 @@ this machine's 8 cores (18.7 s of user time), against a budget of 5 minutes. Add
 | `bin/rumble-sizer char point NAME [RUNDIR]` | runs one point into RUNDIR/NAME (build/char by default) |
 | `bin/rumble-sizer char table [RUNDIR [CSV]]` | writes the table from the points' results, whole or not at all |
 | `bin/rumble-sizer char peaks [CSV]` | prints the peak table above |
+| `bin/rumble-sizer char ops SPEC [CSV]` | runs char/npn13G2_ops.sp at each corner into build/ops/CORNER and writes char/cascode135.ops.csv, whole or not at all |
 | `bin/rumble-sizer char gains NAME [RUNDIR]` | prints \|h21\|, the same without the fed-through current, and U times f over one point's sweep |
 | `make char-plot` | draws char/npn13G2_ft_fmax.png with char/plot_ft_fmax.py (matplotlib) |
 

@@ -30,6 +30,8 @@ and the file in the message.
 | mirror_vsat_v | 0.3 | saturation voltage of the device that feeds the HBT mirror |
 | band_low_ghz, band_high_ghz | 1, 200 | band of the stability rows |
 | mu_dip_low_ghz | 25 | lower edge of the mu dip of the half circuit (rumble-sizer: architecture, section 12) |
+| cb_base_v, ce_feed_ohm, cb_feed_ohm | 1.85, 1000, 25 | bias and feed of the cell, read by the prediction (doc/predict.md) |
+| emitter_lead_ph, cb_lead_ph, tie_lead_ph, ground_lead_ph | 1, 5, 5, 2 | floorplan estimates of the leads, read by the prediction |
 
 The swing of 0.9 V keeps the CB device's Vce above about 0.4 V at the trough with vcc at 2.25 V and the
 CB emitter near 0.95 V.

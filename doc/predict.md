@@ -1,0 +1,115 @@
+# Two-port prediction
+
+`rumble-sizer predict specs/cascode135.tcl [--corner NAME]` (or `make predict`) predicts the cell's
+Gmax, K and stability margin without a circuit simulator. It builds one half of cascode135 from the
+unit's measured three-port data, the sizing record and the spec's network values, once for the
+differential mode and once for the common mode, and converts each to S-parameters at 50 ohm. The
+algebra is in lib/rumble/twoport.tcl, and the cell's topology is in lib/rumble/predict.tcl.
+
+The command prints, for each mode:
+
+| figure | meaning |
+|---|---|
+| Gmax at f0 | MAG where K > 1 and \|delta\| < 1, else MSG, with its kind |
+| K at f0 | Rollett's stability factor |
+| least mu and its frequency | Edwards-Sinsky mu of the load side, least over the grid |
+| least mu' and its frequency | the same on the source side |
+
+A missing or garbled operating-point table, an unknown corner, a table run at another unit current
+than the record's, and a grid that does not reach band_low_ghz and band_high_ghz or lacks f0 each end
+the command with a message that names the problem, and no figure is printed. The corner is one of tt,
+slow_hot, fast_cold, sf_res_bcs and fs_res_wcs, the corners of signoff/cascode135.limits.toml, and tt
+is the default.
+
+## Device data
+
+The unit is characterised again at the cascode's own operating points by char/npn13G2_ops.sp
+(`make ops`, `bin/rumble-sizer char ops SPEC`). Each run holds one corner and writes 52 rows of
+char/cascode135.ops.csv: 26 frequencies for the CE and 26 for the CB. The grid has 10 points a decade
+from 1 GHz to 199.5 GHz, then 200 GHz and f0.
+
+| device | emitter current | Vce | substrate |
+|---|---|---|---|
+| CE | the record's unit current | cb_base_v less the CB's Vbe and the ballast drop | at ground, the ballast drop below the emitter |
+| CB | the same | vcc of the corner less cb_base_v plus its own Vbe | at ground, cb_base_v below the base |
+
+Each device is measured as a three-port of base, collector and substrate against its emitter, with
+one copy of the device for each driven port. The substrate must be a port of its own. In the CE
+the base-collector junction sits near zero bias (0.85 V of Vce against 0.85 V of Vbe at slow_hot), so
+the model's parasitic pnp carries a substrate current that follows the base. A two-port measured with
+the substrate tied to the collector put that current into y21 and cost 0.7 to 1 dB of Gmax at slow_hot
+against ngspice. Tied to the emitter, the same current passed through the emitter lead and halved
+the drop for 1 pH.
+
+The same runs measure the ballast, the CE feed resistor and the stabilising resistor at each corner,
+drawn as the record and the spec size them: rppd 2 x 0.5 um for the ballast, and for the others the
+width that keeps the two ends under a third of the resistance, in 0.5 um steps.
+
+| column | unit | meaning |
+|---|---|---|
+| corner, temp_c, role | | corner of the specification, its temperature, ce or cb |
+| ie_ma, ic_ma | mA | forced emitter current and the collector current it gives |
+| vbe_v, vce_v, vcs_v | V | the device's terminal voltages |
+| ballast_ohm, feed_ohm, stab_ohm | ohm | the drawn rppd at the corner |
+| f_ghz | GHz | grid frequency |
+| y11_re_ms to y33_im_ms | mS | three-port Y, ports 1 to 3 the base, collector and substrate |
+
+## Half circuit
+
+| element | value | source |
+|---|---|---|
+| CE and CB devices | n_units_half units in parallel | record |
+| ballast | ballast_ohm of the table at the corner, one a unit | table |
+| ballast bypass | ballast_bypass_ff a unit | record |
+| emitter lead | emitter_lead_ph a half | spec |
+| shared ground return | ground_lead_ph | spec |
+| CE feed | feed_ohm of the table, to an ac ground | table |
+| stabilising resistor | stab_ohm of the table, in series with each half's CB base | table |
+| CB base lead | cb_lead_ph a half | spec |
+| tie branch | tie_lead_ph in series with tie_bypass_ff | spec, record |
+| CB base bias source | cb_feed_ohm from the tie node to an ac ground | spec |
+
+Capacitors are scaled by the corner's cap_cmim area factor (0.9 at cap_bcs, 1.1 at cap_wcs). The CE
+three-port takes the emitter network as series feedback in its common lead, with the substrate port
+shorted to ground, and the CE feed as a shunt at its input. The CB three-port is exchanged to
+common base through the indefinite admittance matrix and takes the base network as series feedback in
+the same way. The two are cascaded through the node between them.
+
+In the differential mode the tie node and the shared ground return are virtual grounds. In the common
+mode both halves' currents meet there, so each half sees twice the tie branch (in parallel with the
+bias source) in its CB base and twice the ground return in its emitter.
+
+The figures hold for the half circuit with ideal ports and ideal leads. The rppd's own capacitance and
+the cap_cmim's series resistance are left out. The cell deck of studies/predict_check holds both, and
+the prediction lies within 0.2 dB of its Gmax there.
+
+## Spec keys of the prediction
+
+| key | cascode135 | meaning |
+|---|---|---|
+| cb_base_v | 1.85 | CB base bias, which puts the CB emitter near 0.95 V |
+| ce_feed_ohm | 1000 | feed resistor from the HBT mirror to each half's CE bases |
+| cb_feed_ohm | 25 | output resistance of the CB base bias source, about 1/gm of an npn13G2 follower at 1 mA, until the bias cell is designed |
+| emitter_lead_ph | 1 | floorplan estimate of each half's emitter lead |
+| cb_lead_ph | 5 | floorplan estimate of each half's CB base lead |
+| tie_lead_ph | 5 | floorplan estimate of the tie node's bypass branch |
+| ground_lead_ph | 2 | floorplan estimate of the shared ground return |
+
+The four leads are placeholders until the lead study (rumble:study:leads) estimates them from the drawn
+geometry.
+
+## Prediction for cascode135
+
+`make predict` on 2026-12-19 gave, with the sizing record's starting values for the stabilising
+network and the bypasses:
+
+| corner | mode | Gmax at 135 GHz (dB) | kind | K at 135 GHz | least mu | at (GHz) |
+|---|---|---|---|---|---|---|
+| tt | dm | 15.11 | MSG | 0.723 | -0.998 | 15.8 |
+| tt | cm | 12.58 | MSG | 0.634 | -0.982 | 6.3 |
+| slow_hot | dm | 4.23 | MAG | 3.255 | -0.086 | 12.6 |
+| slow_hot | cm | 2.62 | MAG | 2.818 | -0.286 | 7.9 |
+
+Both modes are unstable from about 4 to 30 GHz at both corners. That is the band where the feasibility
+runs found a bypassed ballast to drive mu negative (rumble-sizer: architecture, section 12). The
+stabilisation study (rumble:study:stabilisation) designs the network with this predictor.
