@@ -36,10 +36,9 @@ from 1 GHz to 199.5 GHz, then 200 GHz and f0.
 Each device is measured as a three-port of base, collector and substrate against its emitter, with
 one copy of the device for each driven port. The substrate must be a port of its own. In the CE
 the base-collector junction sits near zero bias (0.85 V of Vce against 0.85 V of Vbe at slow_hot), so
-the model's parasitic pnp carries a substrate current that follows the base. A two-port measured with
-the substrate tied to the collector put that current into y21 and cost 0.7 to 1 dB of Gmax at slow_hot
-against ngspice. Tied to the emitter, the same current passed through the emitter lead and halved
-the drop for 1 pH.
+the model's parasitic pnp carries a substrate current that follows the base. Two-ports with the
+substrate tied to the collector or to the emitter missed ngspice by up to 1.3 dB of Gmax at slow_hot
+(studies/predict_check).
 
 The same runs measure the ballast, the CE feed resistor and the stabilising resistor at each corner,
 drawn as the record and the spec size them: rppd 2 x 0.5 um for the ballast, and for the others the
