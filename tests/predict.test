@@ -141,7 +141,7 @@ test predict-3.3 "the ground return carries both halves in cm: 2 pH of it there 
 test predict-3.4 "the caps of the network follow the corner: cap_wcs at slow_hot is 1.1 x 583.7 fF of tie bypass" -body {
     set ce [unit_ys $rows slow_hot ce]
     set cb [unit_ys $rows slow_hot cb]
-    set net [network $spec $record $ce $cb slow_hot]
+    set net [network $spec $record $ce slow_hot]
     list [dict get $net n] [near [dict get $net tie_bypass_f] 642.07e-15 1e-20] [near [dict get $net ballast_bypass_f] 700.26e-15 1e-20]
 } -result {14 ok ok}
 

@@ -306,7 +306,7 @@ namespace eval ::rumble::checks {
         set k 0
         foreach pair $mus {
             foreach f [list $f1_ghz $f2_ghz] {
-                if {abs([lindex $pair 0] / 1e9 - $f) <= 1e-4 * $f} {
+                if {abs([lindex $pair 0] / 1e9 - $f) <= $::rumble::predict::same_frequency * $f} {
                     dict set index $f $k
                 }
             }

@@ -74,7 +74,7 @@ namespace eval ::rumble::predict {
     }
 
     # element values of one half at a corner, SI
-    proc network {spec record ce cb corner} {
+    proc network {spec record ce corner} {
         variable cap_factors
         set at [::rumble::char::cell_corner $corner]
         set cap [dict get $cap_factors [dict get $at cap]]
@@ -205,7 +205,7 @@ namespace eval ::rumble::predict {
         foreach op [list $ce $cb] {
             grid_hz [dict get $op ys] [expr {[dict get $spec band_low_ghz] * 1e9}] [expr {[dict get $spec band_high_ghz] * 1e9}] $f0
         }
-        set net [network $spec $record $ce $cb $corner]
+        set net [network $spec $record $ce $corner]
         set result [evaluate $net [devices $ce $cb [dict get $net n]] $f0]
         return [dict merge [dict create corner $corner network $net] $result]
     }
