@@ -10,7 +10,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LIBTCL := $(wildcard lib/rumble/*.tcl)
 
 .PHONY: run layout views-pre test signoff clean check-env studies study-ballast study-unit-slowhot study-char-sparam char char-plot \
-  size mc-unit rb-unit ops predict predict-check predict-speed
+  size mc-unit rb-unit ops predict predict-check predict-speed stabilisation-ops stabilisation stabilisation-confirm
 .DELETE_ON_ERROR:
 
 run: $(SPEC) views-pre signoff
@@ -85,9 +85,27 @@ predict-check: $(OPS) $(RECORD) studies/predict_check/cell.sp cells/hbt_unit.spi
 predict-speed: $(OPS) $(RECORD) studies/predict_check/half.sp cells/hbt_unit.spice | check-env
 	bin/rumble-sizer study predict-speed $(SPEC)
 
+# stabilisation study: the unit at each searched count's ballast, one search a job on the cores, then the
+# report, and the ngspice half circuits of the chosen point and its neighbours
+STAB = studies/stabilisation
+STAB_JOBS = build/studies/stabilisation/jobs
+stabilisation-ops: $(RECORD) char/npn13G2_ops.sp | check-env
+	bin/rumble-sizer stabilise ops $(SPEC)
+
+$(STAB_JOBS)/%.txt: $(wildcard $(STAB)/ops_n*.csv) $(SPEC) $(LIBTCL)
+	@mkdir -p $(STAB_JOBS)
+	bin/rumble-sizer stabilise job $(SPEC) $* $@
+
+stabilisation: $(patsubst %,$(STAB_JOBS)/%.txt,$(shell bin/rumble-sizer stabilise jobs))
+	bin/rumble-sizer stabilise report $(SPEC) $(STAB_JOBS)
+	python3 $(STAB)/plot.py $(STAB)/search.csv $(STAB)/tradeoff.png
+
+stabilisation-confirm: $(OPS) $(RECORD) $(STAB)/half_dm.sp $(STAB)/half_cm.sp | check-env
+	bin/rumble-sizer stabilise confirm $(SPEC)
+
 # design studies
 NGSPICE_INIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-studies: study-ballast study-unit-slowhot study-char-sparam mc-unit rb-unit predict-check
+studies: study-ballast study-unit-slowhot study-char-sparam mc-unit rb-unit predict-check stabilisation-confirm
 
 study-ballast: | check-env
 	$(call run_deck,ballast,ballast_r)

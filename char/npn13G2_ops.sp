@@ -1,12 +1,12 @@
 npn13G2 y-parameters at the two operating points of a cascode
-* ops.inc sets the corner's model sections, .temp, ie (A), vcc and vcb (V), the drawn resistors and fzero (Hz)
+* ops.inc sets the corner's model sections, .temp, ie (A), vcc and vcb (V), the drawn resistors, fzero (Hz)
+* and the emitters' starting guess
 * each device is a three-port (base, collector, substrate) against its emitter, one copy a driven port
 .include ops.inc
-.nodeset v(e1)=-0.85 v(e2)=-0.85 v(e3)=-0.85 v(e4)=-0.85 v(e5)=-0.85 v(e6)=-0.85
 
 * one unit's ballast at the unit current, and the drawn ce feed and stabilising resistor
 iball 0 nball dc {ie}
-xball nball 0 0 rppd w=2e-6 l=0.5e-6 b=0
+xball nball 0 0 rppd w={ball_w} l={ball_l} b=0
 ifeed 0 nfeed dc 10u
 xfeed nfeed 0 0 rppd w={feed_w} l={feed_l} b=0
 istab 0 nstab dc 10u

@@ -28,8 +28,9 @@ that stands for it, and CI prints that list.
      - The emitter ballast is built: cells/hbt_unit.spice and layout/hbt_unit.tcl place the rppd between
        the npn13G2 emitter and the unit's ground, and signoff's lvs matches the two. The mismatch proc
        (lib/rumble/size.tcl) holds these values in tests size-3.2 and size-3.3, and ``make mc-unit``, a
-       40-seed Monte Carlo of the sized 14 units a half, meets it within 11.3 % (studies/sizing_checks.md,
-       tests checks-4.1 and checks-5.1). The signoff mc bench is not built yet (rumble:bench:mc).
+       40-seed Monte Carlo of the sized 5 units a half with the 195 ohm ballast, meets it within 0.9 %
+       (studies/sizing_checks.md, tests checks-4.1 and checks-5.1). The signoff mc bench is not built yet
+       (rumble:bench:mc).
    * - DR2
      - One stabilising rppd from the tied CB bases to the bypass sits on the differential virtual ground,
        so mu_dm ignores it. In the common mode it acts as 2R and, with no lead inductance, lowers mu
@@ -40,8 +41,12 @@ that stands for it, and CI prints that list.
        both in netlist and layout and must fail spec:mu_dm with the leads in the bench. one_unit_fewer
        changes the sizing input that both netlist and layout read. If the clean design does not need the
        resistors at the estimated leads, that fault stays a listed miss.
-     - Not built yet: rumble:cell:cascode135_core, rumble:fault:no_cb_resistor and
-       rumble:fault:one_unit_fewer.
+     - The stabilisation study (studies/stabilisation) keeps one rppd in each half's CB base and finds
+       that the clean design does not want it: at 5 units the searches with damping put it at or near
+       its 1 ohm floor, because a resistor there makes the CE's load inductive and lowers mu, while the
+       searches without damping use 1.2-7 ohm and stay unstable. The no_cb_resistor fault will
+       therefore stay a listed miss unless the lead study changes this. Not built yet:
+       rumble:cell:cascode135_core, rumble:fault:no_cb_resistor and rumble:fault:one_unit_fewer.
    * - DR3
      - Gmax and mu were judged on an extraction with no inductance and no HBT wire resistance. 5 pH of CB
        base lead can oscillate and 1 pH of emitter lead costs 0.6 dB, yet the rows would pass.
@@ -49,8 +54,11 @@ that stands for it, and CI prints that list.
      - The sparam bench inserts each lead's estimated L and R from the drawn geometry into the extracted
        netlist before the 4-port run, and prints the Gmax of the bare extraction beside it. The core is
        extracted with parasitics "rc".
-     - Not built yet: rumble:bench:sparam and rumble:study:leads (one lead against a hand strip-inductance
-       value, and tests with a missing net and a garbled netlist line).
+     - The stabilisation study judges every candidate at the CB base lead of 0, 2 and 5 pH and the
+       emitter return of 0.5 and 1 pH, with the spec's shared tie branch and ground return, in both
+       modes (studies/stabilisation, test stabilise-2.1). Not built yet: rumble:bench:sparam and
+       rumble:study:leads (one lead against a hand strip-inductance value, and tests with a missing net
+       and a garbled netlist line).
    * - DR4
      - No equation predicted the cascode's Gmax or mu. (fmax/f)^2 with fmax 459 GHz gives 10.6 dB against
        17.8 dB simulated, so the proof's comparison would fail or compare a run with itself.
@@ -62,9 +70,11 @@ that stands for it, and CI prints that list.
        points (``make ops``, char/cascode135.ops.csv). Tests twoport-1.1 to twoport-12.4 hold the algebra,
        K, mu and MAG/MSG to hand values, and predict-1.1 to predict-8.2 hold the grid, the least-mu pick,
        the modes and the command's failures. ``make predict-check`` (studies/predict_check) meets ngspice
-       runs of the whole cell at tt and slow_hot within 0.18 dB of Gmax, 0.009 of least mu at the same
-       grid point and 0.004 dB of the drop for 1 pH of emitter lead (test predict-7.1). A prediction costs
-       1/4.8 of a ngspice run of the half circuit, not under a tenth (listed miss predict-7.3). The
+       runs of the whole cell at tt and slow_hot within 0.12 dB of Gmax, 0.002 of least mu at the same
+       grid point and 0.001 dB of the drop for 1 pH of emitter lead (test predict-7.1), and the
+       stabilisation study's half decks meet it within 0.19 dB and 0.003 at three corners, six lead
+       cases and three points (test stabilise-10.1). A prediction costs 1/4.1 of a ngspice run of the
+       half circuit, not under a tenth (listed miss predict-7.3). The
        feasibility half circuit's 17.8 dB was not run again, because its operating point (no ballast,
        CB base at 2.0 V) differs from the record's.
    * - DR5
@@ -74,8 +84,9 @@ that stands for it, and CI prints that list.
      - The bounds are evaluated over 1-200 GHz and the worst is taken.
      - The bound of eq. 4.3 is taken as its least over the band (cb_lead_max_h in lib/rumble/size.tcl).
        Tests size-4.2 to size-4.5 hold 3.958 pH at 200 GHz for 160 fF, the pick with the frequencies in
-       either order, 8.687 pH at 135 GHz, and a 6 pH lead turning negative from 162.4 GHz. The sizing
-       record takes its stabilising resistor from this bound (doc/sizing.md).
+       either order, 8.687 pH at 135 GHz, and a 6 pH lead turning negative from 162.4 GHz. The
+       stabilisation study judges mu over 1-200 GHz at three corners, and its least mu falls at fast_cold
+       near 200 GHz with the CB base lead at 5 pH (studies/stabilisation).
    * - DR6
      - The transient power sweep took 31 points at 5 corners, about 78 CPU-minutes, with every node saved
        (about 2 GB a run). On 2 cores CI would reach 80-90 minutes and a pa run past 30 minutes fails.
@@ -124,7 +135,12 @@ that stands for it, and CI prints that list.
      - The cell is settled on the schematic at slow_hot first: Gmax >= 9 dB and mu >= 1.05 with the
        estimated leads, and sigma <= 1.2 %, before its layout is finished. A row still missed after three
        recorded attempts stays open with its best figure.
-     - Not built yet: rumble:study:stabilisation. Case 2 measured the drawn unit.
+     - The stabilisation study (studies/stabilisation) searched the cell's elements in three recorded
+       attempts, judging Gmax at slow_hot and mu at slow_hot, tt and fast_cold at every lead case. The
+       targets are out of reach: the chosen point holds mu 1.05 in both modes everywhere but gives
+       4.50 dB at slow_hot (4.41 dB in ngspice), and no searched point reaches 7 dB with mu above 1.
+       sigma is 1.199 % by the proc and 1.188 % over 40 seeds. The row stays open in
+       rumble:study:stabilisation with these figures.
    * - DR12
      - Class A at 2.6 mA a unit swings to 5.2 mA, past the model's stated ic < 3 mA a unit and
        NPN13G2_ICMAX 3.5 mA. CB Vce goes beyond 2.0 V and self-heating puts the junction near 157 C at
@@ -163,8 +179,10 @@ that stands for it, and CI prints that list.
      - hbt_unit brings its emitter out as port e, so a bypass to ground or between the paired emitters of
        the two halves is wired in the core without redrawing the unit. Bypass, ballast and N are settled at
        slow_hot before the core's layout is final.
-     - The case is measured by ``make study-unit-slowhot`` (studies/unit_slowhot). The fix is open in
-       rumble:study:stabilisation and rumble:cell:cascode135_core.
+     - The case is measured by ``make study-unit-slowhot`` (studies/unit_slowhot, on the 100 ohm unit
+       of that time). The stabilisation study settled a bypass of 700 fF to ground across each 195 ohm
+       ballast and 5 units a half (studies/stabilisation); the gain stays short, so the case stays open
+       in rumble:study:stabilisation, and the core in rumble:cell:cascode135_core.
    * - Case 3
      - A thin-oxide device whose drain reaches toward vcc, or an HBT helper fed from vcc, can exceed its
        rating while no row looks at it, because the models do not break down.
@@ -189,8 +207,6 @@ that stands for it, and CI prints that list.
        resistance is inserted only on schematic or capacitance-only netlists.
      - Not built yet: rumble:bench:sparam, whose row states the rule.
 
-Severity is high where the case would let a block be signed off that fails on silicon or in a row,
-medium where it costs a redo of a step, and low otherwise.
    * - F1
      - hbt_unit named the ballast's ground end gnd. ngspice takes a node named gnd as ground even where it
        is a subcircuit's port, so every deck that wired it to an emitter lead or a ground return shorted
@@ -198,4 +214,25 @@ medium where it costs a redo of a step, and low otherwise.
      - high
      - The port is renamed rail in cells/hbt_unit.spice and in the layout's label (lib/rumble/layout.tcl).
      - signoff's lvs matches the renamed port at every CI run, and the cell deck of studies/predict_check
-       draws its 42.27 mA through the shared ground return.
+       draws its 15.094 mA through the shared ground return.
+   * - F2
+     - The predictor left out the rppd's capacitance to the substrate. A stabilising resistor of 1 ohm is
+       an rppd 210 um wide with 18.5 fF at each end, which sits on the tie node in the common mode, and
+       the prediction missed the ngspice half deck past the mu tolerance at fast_cold, so an unstable
+       point could have been chosen.
+     - high
+     - The predictor holds each end's capacitance of the stabilising resistor from the kit's rppd model
+       (rppd_end_f), and the search keeps every other rppd under 42 um wide.
+     - Tests predict-6.5 to predict-6.7, and the confirmation of studies/stabilisation (test
+       stabilise-10.1).
+   * - F3
+     - A stabilisation search judged at slow_hot alone, as the plan set it, chose a point that is
+       unstable at tt and fast_cold, where the devices are fastest and the CB base lead drives mu under 1
+       near 200 GHz.
+     - high
+     - The search judges gain at slow_hot and stability at slow_hot, tt and fast_cold, at every lead case.
+     - Test stabilise-2.2 (the worst taken over corners), and the corners of every row of
+       studies/stabilisation/search.csv.
+
+Severity is high where the case would let a block be signed off that fails on silicon or in a row,
+medium where it costs a redo of a step, and low otherwise.

@@ -9,7 +9,7 @@ set swing_pk_v 0.9
 set jc_fraction 0.6
 set size_corner hbt_typ
 set size_temp_c 27
-set ballast_ohm 100
+set ballast_ohm 195
 set sigma_design_pct 1.2
 set mirror_vsat_v 0.3
 set band_low_ghz 1
@@ -22,3 +22,12 @@ set emitter_lead_ph 1
 set cb_lead_ph 5
 set tie_lead_ph 5
 set ground_lead_ph 2
+set bypass_ff 700
+set bypass_ohm 0
+set bypass_to ground
+set stab_ohm 1
+set tie_bypass_ff 200
+set in_damp_ohm 300
+set in_damp_ff 20
+set out_damp_ohm 230
+set out_damp_ff 280

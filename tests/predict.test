@@ -109,8 +109,9 @@ set ce_y33 {0.001 0.002}
 set cb_y33 {0.002 0.001}
 
 # nothing between the devices and ground but 1e-12 ohm, no lead, and feeds of 1e15 ohm
-set bare [dict create n 3 ballast_ohm 1e-12 ballast_bypass_f 1e-13 emitter_lead_h 0 ground_lead_h 0 ce_feed_ohm 1e15 \
-    stab_ohm 1e-12 cb_lead_h 0 tie_lead_h 0 tie_bypass_f 1e3 cb_feed_ohm 25]
+set bare [dict create n 3 ballast_ohm 1e-12 ballast_bypass_f 1e-13 bypass_ohm 0 bypass_to ground emitter_lead_h 0 \
+    ground_lead_h 0 ce_feed_ohm 1e15 in_damp_ohm 0 in_damp_f 0 out_damp_ohm 0 out_damp_f 0 \
+    stab_ohm 1e-12 stab_end_f 0 cb_lead_h 0 tie_lead_h 0 tie_bypass_f 1e3 cb_feed_ohm 25]
 
 # half_y takes the three-ports scaled to n units, the cb's with its base common
 proc half_of {net mode} {
@@ -138,22 +139,47 @@ test predict-3.3 "the ground return carries both halves in cm: 2 pH of it there 
         [expr {[matrix_near $cm [half_of $grounded dm] 1e-6] ne "ok"}]
 } -result {ok 1}
 
-test predict-3.4 "the caps of the network follow the corner: cap_wcs at slow_hot is 1.1 x 583.7 fF of tie bypass" -body {
-    set ce [unit_ys $rows slow_hot ce]
-    set cb [unit_ys $rows slow_hot cb]
-    set net [network $spec $record $ce slow_hot]
-    list [dict get $net n] [near [dict get $net tie_bypass_f] 642.07e-15 1e-20] [near [dict get $net ballast_bypass_f] 700.26e-15 1e-20]
-} -result {14 ok ok}
+test predict-3.5 "a paired bypass of 1 pF and 10 ohm across 100 ohm at 10 GHz: 100 || (5 - j7.958) = 5.306 - j7.177 ohm in dm, 100 ohm in cm" -body {
+    set net {ballast_ohm 100.0 ballast_bypass_f 1e-12 bypass_ohm 10.0 bypass_to pair}
+    set w [expr {2 * 3.141592653589793 * 10e9}]
+    list [matrix_near [list [unit_emitter $net $w dm]] {{5.3058 -7.1767}} 1e-4] [unit_emitter $net $w cm]
+} -result {ok {100.0 0.0}}
 
-test predict-4.1 "the committed cell at tt: dm Gmax 15.11 dB (MSG), least mu -0.998 at 15.8 GHz" -body {
+test predict-3.6 "the same bypass to ground: 100 || (10 - j15.915) = 10.955 - j12.884 ohm in both modes" -body {
+    set net {ballast_ohm 100.0 ballast_bypass_f 1e-12 bypass_ohm 10.0 bypass_to ground}
+    set w [expr {2 * 3.141592653589793 * 10e9}]
+    list [matrix_near [list [unit_emitter $net $w dm]] {{10.9550 -12.8836}} 1e-4] \
+        [matrix_near [list [unit_emitter $net $w cm]] [list [unit_emitter $net $w dm]] 1e-12]
+} -result {ok ok}
+
+test predict-3.7 "a damping network of 0 F is none; 50 ohm and 1 pF at 10 GHz take 1/(50 - j15.915) = 0.018160 + j0.005780 S" -body {
+    set w [expr {2 * 3.141592653589793 * 10e9}]
+    list [series_rc 50 0 $w] [matrix_near [list [series_rc 50 1e-12 $w]] {{0.018160 0.005780}} 1e-6]
+} -result {{0.0 0.0} ok}
+
+test predict-3.8 "an output damping network adds its admittance to y22 alone" -body {
+    set damped [dict replace $bare out_damp_ohm 50 out_damp_f 1e-12]
+    set w [expr {2 * 3.141592653589793 * 135e9}]
+    lassign [half_of $bare dm] a b c d
+    matrix_near [half_of $damped dm] [list $a $b $c [::math::complexnumbers::+ $d [series_rc 50 1e-12 $w]]] 1e-12
+} -result ok
+
+test predict-3.4 "the caps of the network follow the corner: cap_wcs at slow_hot is 1.1 x 200 fF of tie bypass and 1.1 x 700 fF of ballast bypass" -body {
+    set ce [unit_ys $rows slow_hot ce]
+    set net [network $spec $record $ce slow_hot]
+    list [dict get $net n] [near [dict get $net tie_bypass_f] 220e-15 1e-20] [near [dict get $net ballast_bypass_f] 770e-15 1e-20] \
+        [near [dict get $net out_damp_f] 308e-15 1e-20]
+} -result {5 ok ok ok}
+
+test predict-4.1 "the committed cell at tt: dm Gmax 10.89 dB (MAG), least mu 1.0632 at 1 GHz" -body {
     set dm [dict get [predict $spec $record $rows tt] dm]
-    list [near [dict get $dm gmax_db] 15.11 0.01] [dict get $dm kind] [near [dict get $dm mu_min] -0.998 0.001] \
+    list [near [dict get $dm gmax_db] 10.89 0.01] [dict get $dm kind] [near [dict get $dm mu_min] 1.0632 0.0001] \
         [format %.1f [dict get $dm mu_min_ghz]]
-} -result {ok MSG ok 15.8}
+} -result {ok MAG ok 1.0}
 
 test predict-4.2 "rumble-sizer predict prints the same dm row" -body {
     set printed [exec {*}$sizer predict $spec_path]
-    list [string match "specs/cascode135.tcl at tt\n*" $printed] [string match "*\n| dm | 15.11 | MSG | * | -0.9980 | 15.8 |*" $printed]
+    list [string match "specs/cascode135.tcl at tt\n*" $printed] [string match "*\n| dm | 10.89 | MAG | * | 1.0632 | 1.0 |*" $printed]
 } -result {1 1}
 
 test predict-4.3 "an unknown corner fails naming it" -body {
@@ -197,7 +223,7 @@ proc first_row {} {
 
 test predict-5.1 "the copy with the committed table prints the figures" -body {
     write_lines $project_table $table_lines
-    predict_copy "*| dm | 15.11 | MSG |*"
+    predict_copy "*| dm | 10.89 | MAG |*"
 } -result {0 1 1}
 
 test predict-5.2 "a missing ops table fails naming it" -body {
@@ -275,6 +301,20 @@ test predict-6.4 "cap_cmim of 583.7 fF: 1.5 s^2 + 0.16 s = 583.7 gives s = 19.67
     set side [::rumble::size::cmim_side_um 583.7e-15]
     list [near $side 19.673 5e-4] [near [expr {1.5 * $side ** 2 + 0.16 * $side}] 583.7 1e-9]
 } -result {ok ok}
+
+test predict-6.5 "each end of a 210 x 0.5385 um rppd: 90 aF/um2 x 0.5 x 1.3985 x 210 + 25 aF/um x 211.3985 = 18.50 fF" -body {
+    list [near [::rumble::size::rppd_end_f 210 0.5385] 18.500e-15 1e-17] \
+        [near [::rumble::size::rppd_end_of_f 1.0] [::rumble::size::rppd_end_f 210.0 [::rumble::size::rppd_length_um 1.0 210.0]] 1e-30]
+} -result {ok ok}
+
+test predict-6.6 "10 ohm with j0.01 S across it is 10/(1 + j0.1) = 9.901 - j0.990 ohm; 50 ohm and 50 ohm in parallel are 25 ohm" -body {
+    list [matrix_near [list [shunted {10.0 0.0} {0.0 0.01}]] {{9.90099 -0.990099}} 1e-5] [parallel_z {50.0 0.0} {50.0 0.0}]
+} -result {ok {25.0 0.0}}
+
+test predict-6.7 "in dm the stabilising resistor's ends put 18.5 fF across it: with no capacitance the cb base is the bare resistor" -body {
+    set net [dict replace $bare stab_ohm 1.0 stab_end_f 18.5e-15]
+    expr {[matrix_near [half_of $net dm] [half_of [dict replace $net stab_end_f 0] dm] 1e-9] ne "ok"}
+} -result 1
 
 # ngspice at 15 dB and mu -0.9 at 15.8489 GHz in both modes, and a drop of 0.2 dB for the added lead;
 # the predictor off by the gaps in one mode
@@ -392,9 +432,9 @@ test predict-7.3 "a prediction costs under a tenth of a ngspice run of the half 
     expr {[dict get $values ratio] >= 10 ? "ok" : "[dict get $values predict_ms] ms against [dict get $values ngspice_half_ms] ms, ratio [dict get $values ratio]"}
 } -result ok
 
-test predict-8.1 "the ops include at slow_hot: hbt_wcs, res_wcs, 125 C, vcc 2.25 V and the drawn resistors" -body {
-    ::rumble::char::ops_include_text slow_hot 0.0015094 1.85 1.35e+11 {feed {0.5 1.6935} stab {19.5 0.5494}}
-} -result ".lib cornerHBT.lib hbt_wcs\n.lib cornerRES.lib res_wcs\n.temp 125\n.param ie=0.0015094 vcc=2.25 vcb=1.85 feed_w=0.5000e-6 feed_l=1.6935e-6 stab_w=19.5000e-6 stab_l=0.5494e-6\n.csparam fzero=1.35e+11\n"
+test predict-8.1 "the ops include at slow_hot: hbt_wcs, res_wcs, 125 C, vcc 2.25 V, the drawn resistors and the starting guess" -body {
+    ::rumble::char::ops_include_text slow_hot 0.0015094 1.85 1.35e+11 {ball {2.0 0.5} feed {0.5 1.6935} stab {19.5 0.5494}} -0.8
+} -result ".lib cornerHBT.lib hbt_wcs\n.lib cornerRES.lib res_wcs\n.temp 125\n.param ie=0.0015094 vcc=2.25 vcb=1.85 ball_w=2.0000e-6 ball_l=0.5000e-6 feed_w=0.5000e-6 feed_l=1.6935e-6 stab_w=19.5000e-6 stab_l=0.5494e-6\n.csparam fzero=1.35e+11\n.nodeset v(e1)=-0.8 v(e2)=-0.8 v(e3)=-0.8 v(e4)=-0.8 v(e5)=-0.8 v(e6)=-0.8\n"
 
 test predict-8.2 "ops rows: ce and cb rows of one grid point, y in mS, the ce's operating point first" -body {
     set op [dict create ce_ic_ma 1.5 ce_vbe_v 0.9 ce_vce_v 0.8 ce_vcs_v 0.95 cb_ic_ma 1.49 cb_vbe_v 0.89 \
@@ -403,5 +443,14 @@ test predict-8.2 "ops rows: ce and cb rows of one grid point, y in mS, the ce's 
     set rows [::rumble::char::ops_rows tt 1.5094 $op $grid]
     list [llength $rows] [lrange [lindex $rows 0] 0 11] [lindex $rows 0 12] [lrange [lindex $rows 1] 2 4] [lindex $rows 1 end]
 } -result {2 {tt 27 ce 1.5094 1.5 0.900000 0.800000 0.950000 99.6000 1000.0000 10.9000 135} 1 {cb 1.5094 1.49} 2}
+
+test predict-8.3 "an ops deck that never converges fails naming each of the four starting guesses" -body {
+    set deck [write_lines [file join $scratch broken_ops.sp] {{broken ops deck} {.include ops.inc} {xq1 c b e s nomodel} \
+        {.control} {op} {.endc} {.end}}]
+    list [catch {::rumble::char::run_ops tt [file join $scratch broken_runs] $deck 1.5094 1.85 1.35e11 \
+        {ball {2.0 1.24} feed {0.5 3.6} stab {210.0 0.54}}} message] \
+        [string match "the operating points at tt did not converge cleanly from any starting guess\n*" $message] \
+        [regexp -all -line {^from -0\.(85|8|9|75) V: } $message]
+} -result {1 1 4}
 
 cleanupTests

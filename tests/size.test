@@ -205,11 +205,11 @@ test size-9.5 "a sweep comes back in rising current whatever the row order" -bod
     list [llength $sweep] [dict get [lindex $sweep 0] ic_ma] [expr {[dict get [lindex $sweep 1] ic_ma] > [dict get [lindex $sweep 0] ic_ma]}]
 } -result {25 0.099878 1}
 
-test size-10.1 "the record of the committed spec: 14 units at 0.6 of the peak-fmax current" -body {
+test size-10.1 "the record of the committed spec: 5 units at 0.6 of the peak-fmax current, held to 1.2 % by a 195 ohm ballast" -body {
     set record [record [::rumble::spec::read_spec $spec_path] [::rumble::char::read_table $table]]
     list [dict get $record n_units_half] [dict get $record n_mismatch] [format %.4f [dict get $record iunit_ma]] \
         [format %.2f [dict get $record ropt_half_ohm]] [format %.3f [dict get $record sigma_pct]]
-} -result {14 14 1.5094 128.38 1.184}
+} -result {5 5 1.5094 128.38 1.199}
 
 test size-10.2 "a cold supply just past the headroom fails the record" -body {
     set spec [::rumble::spec::read_spec $spec_path]
@@ -220,7 +220,7 @@ test size-10.2 "a cold supply just past the headroom fails the record" -body {
     set passed [dict get [record $spec $rows] n_units_half]
     dict set spec vcc_min_v [expr {$stack + 0.1499}]
     list $passed [catch {record $spec $rows} message] [string match {*headroom at hbt_wcs and -40 C, under 0.15 V} $message]
-} -result {14 1 1}
+} -result {5 1 1}
 
 test size-10.3 "a unit current past 3.0 mA at the top of the swing fails the record" -body {
     set spec [::rumble::spec::read_spec $spec_path]
@@ -275,8 +275,9 @@ test size-11.4 "a record that fails its checks leaves no file" -body {
     list [catch {exec {*}$sizer size $low $table $out 2>@1} message] [string match {*under 0.15 V*} $message] [file exists $out]
 } -result {1 1 0}
 
-test size-11.5 "the committed record reads back with every key a number" -body {
-    dict size [::rumble::checks::read_record $record_path]
-} -result 36
+test size-11.5 "the committed record reads back with bypass_to a place and every other key a number" -body {
+    set record [::rumble::checks::read_record $record_path]
+    list [dict size $record] [dict get $record bypass_to]
+} -result {45 ground}
 
 cleanupTests

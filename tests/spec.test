@@ -38,7 +38,7 @@ proc spec_with {name old new} {
 test spec-1.1 "the committed spec reads with every key" -body {
     set spec [read_spec $committed]
     list [dict size $spec] [dict get $spec f0_ghz] [dict get $spec size_corner] [dict get $spec vdd_min_v]
-} -result {24 135 hbt_typ 1.08}
+} -result {33 135 hbt_typ 1.08}
 
 test spec-1.2 "a comment and a quoted value are read" -body {
     set path [write_lines [file join $scratch comment.tcl] {{# a comment} {set a "1.5"} {set b {2}}}]
@@ -72,7 +72,7 @@ test spec-2.6 "a sizing corner that the characterisation does not hold fails" -b
 
 test spec-2.7 "a key set twice fails" -body {
     read_spec [spec_with twice "" {set f0_ghz 140}]
-} -returnCodes error -match glob -result {*twice.tcl line 25: key f0_ghz is set twice*}
+} -returnCodes error -match glob -result {*twice.tcl line 34: key f0_ghz is set twice*}
 
 test spec-2.8 "set with two values fails" -body {
     read_spec [spec_with arity f0_ghz {set f0_ghz 135 140}]
@@ -84,7 +84,7 @@ test spec-2.9 "a missing spec file fails naming it" -body {
 
 test spec-3.1 "any command but set fails with its line" -body {
     read_spec [spec_with puts "" {puts hello}]
-} -returnCodes error -match glob -result {*puts.tcl line 25: invalid command name "puts"*}
+} -returnCodes error -match glob -result {*puts.tcl line 34: invalid command name "puts"*}
 
 test spec-3.2 "a command substitution does not run" -body {
     set marker [file join $scratch ran]
@@ -106,7 +106,7 @@ test spec-3.5 "set cannot be renamed or redefined" -body {
 
 test spec-3.6 "an open brace at the end fails" -body {
     read_spec [spec_with open "" "set f1 \{1"]
-} -returnCodes error -match glob -result {*open.tcl line 25: command not complete at the end of the file}
+} -returnCodes error -match glob -result {*open.tcl line 34: command not complete at the end of the file}
 
 test spec-4.1 "vcc_min above vcc fails" -body {
     read_spec [spec_with order vcc_min_v {set vcc_min_v 2.6}]
@@ -121,6 +121,25 @@ test spec-4.2 "jc_fraction just past 1 fails and 1 reads" -body {
 test spec-4.3 "a ballast of 0 fails" -body {
     read_spec [spec_with zero ballast_ohm {set ballast_ohm 0}]
 } -returnCodes error -match glob -result {*ballast_ohm = 0 must be above 0}
+
+test spec-4.5 "the bypass goes to ground or to the paired emitters, and nowhere else" -body {
+    list [dict get [read_spec [spec_with paired bypass_to {set bypass_to pair}]] bypass_to] \
+        [catch {read_spec [spec_with elsewhere bypass_to {set bypass_to rail}]} message] \
+        [string match {*bypass_to = rail is not one of ground, pair} $message]
+} -result {pair 1 1}
+
+test spec-4.6 "a stabilising resistor of 0 ohm fails, and a bypass resistor just under 0 fails while 0 reads" -body {
+    list [catch {read_spec [spec_with nostab stab_ohm {set stab_ohm 0}]} m1] [string match {*stab_ohm = 0 must be above 0} $m1] \
+        [catch {read_spec [spec_with below bypass_ohm {set bypass_ohm -0.001}]} m2] [string match {*bypass_ohm = -0.001 must not be below 0} $m2] \
+        [dict get [read_spec [spec_with none bypass_ohm {set bypass_ohm 0}]] bypass_ohm]
+} -result {1 1 1 1 0}
+
+test spec-4.7 "a damping resistor without its capacitor fails, in either order" -body {
+    set r [spec_with ronly in_damp_ff {set in_damp_ff 0}]
+    list [catch {read_spec $r} m1] [string match {*in_damp_ohm and in_damp_ff make one network and are both 0 or both above 0} $m1] \
+        [catch {read_spec [spec_with conly out_damp_ohm {set out_damp_ohm 0}]} m2] \
+        [string match {*out_damp_ohm and out_damp_ff make one network*} $m2]
+} -result {1 1 1 1}
 
 test spec-4.4 "the reader leaves no value behind after a failure" -body {
     catch {read_spec [spec_with leftover "" {puts x}]}

@@ -27,6 +27,9 @@ namespace eval ::rumble::char {
     variable ops_header [list frequency ce_y11 ce_y11 ce_y12 ce_y12 ce_y13 ce_y13 ce_y21 ce_y21 ce_y22 ce_y22 \
         ce_y23 ce_y23 ce_y31 ce_y31 ce_y32 ce_y32 ce_y33 ce_y33 cb_y11 cb_y11 cb_y12 cb_y12 cb_y13 cb_y13 \
         cb_y21 cb_y21 cb_y22 cb_y22 cb_y23 cb_y23 cb_y31 cb_y31 cb_y32 cb_y32 cb_y33 cb_y33]
+    # starting guesses of the emitters in V, tried in turn until one run logs no problem; the model's
+    # internal collector node can leave a singular matrix from one guess and converge from the next
+    variable ops_guesses {-0.85 -0.8 -0.9 -0.75}
     variable ops_values {ce_ic_ma ce_vbe_v ce_vce_v ce_vcs_v cb_ic_ma cb_vbe_v cb_vce_v cb_vcs_v ballast_ohm feed_ohm stab_ohm}
 
     # 25 log-spaced collector currents a unit, 0.1 to 4 mA
@@ -414,24 +417,29 @@ namespace eval ::rumble::char {
         return [dict get $cell_corners $name]
     }
 
-    # .param words of the drawn resistors: {feed {w l} stab {w l}} in um
+    # .param words of the drawn resistors: {ball {w l} feed {w l} stab {w l}} in um
     proc geometry_params {geometry} {
         set words {}
-        foreach name {feed stab} {
+        foreach name {ball feed stab} {
             lassign [dict get $geometry $name] w l
             lappend words ${name}_w=[format %.4fe-6 $w] ${name}_l=[format %.4fe-6 $l]
         }
         return $words
     }
 
-    proc ops_include_text {corner ie_a vcb_v f0_hz geometry} {
+    proc ops_include_text {corner ie_a vcb_v f0_hz geometry nodeset_v} {
         set at [cell_corner $corner]
+        set guesses {}
+        for {set k 1} {$k <= 6} {incr k} {
+            lappend guesses v(e$k)=$nodeset_v
+        }
         return [join [list \
             ".lib cornerHBT.lib [dict get $at hbt]" \
             ".lib cornerRES.lib [dict get $at res]" \
             ".temp [dict get $at temp_c]" \
             ".param ie=$ie_a vcc=[dict get $at vcc_v] vcb=$vcb_v [join [geometry_params $geometry]]" \
-            ".csparam fzero=$f0_hz" ""] \n]
+            ".csparam fzero=$f0_hz" \
+            ".nodeset [join $guesses]" ""] \n]
     }
 
     proc ops_columns {} {
@@ -466,11 +474,21 @@ namespace eval ::rumble::char {
     proc run_ops {corner root deck ie_ma vcb_v f0_hz geometry} {
         variable ops_header
         variable ops_values
+        variable ops_guesses
         set folder [file join $root $corner]
         set deck_path [::rumble::ngspice::prepare $folder $deck]
-        write_file [file join $folder ops.inc] \
-            [ops_include_text $corner [format %.6g [expr {$ie_ma * 1e-3}]] $vcb_v $f0_hz $geometry]
-        set log [::rumble::ngspice::run $deck_path]
+        set failures {}
+        foreach guess $ops_guesses {
+            write_file [file join $folder ops.inc] \
+                [ops_include_text $corner [format %.6g [expr {$ie_ma * 1e-3}]] $vcb_v $f0_hz $geometry $guess]
+            if {![catch {::rumble::ngspice::run $deck_path} log]} {
+                break
+            }
+            lappend failures "from $guess V: $log"
+        }
+        if {[llength $failures] == [llength $ops_guesses]} {
+            return -code error "the operating points at $corner did not converge cleanly from any starting guess\n[join $failures \n]"
+        }
         set op [::rumble::ngspice::read_values $log $ops_values "$folder log"]
         set grid [::rumble::ngspice::read_wrdata [file join $folder grid.dat] $ops_header]
         return [ops_rows $corner $ie_ma $op $grid]

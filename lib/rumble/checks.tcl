@@ -4,7 +4,7 @@ namespace eval ::rumble::checks {
     namespace export read_record mc_samples mc_summary units_text mc_include_text run_mc_unit \
         added_include_text spot_figures rb_cases run_rb_unit format_out \
         cell_include_text cell_units_text read_band run_cell grid_steps compare_cell run_predict_check \
-        half_sweep time_predict
+        half_sweep time_predict corner_lines
 
     variable samples 40
     variable vce_v 1.2
@@ -25,6 +25,7 @@ namespace eval ::rumble::checks {
         foreach key [::rumble::size::record_keys] {
             dict set kinds $key number
         }
+        dict set kinds bypass_to {ground pair}
         return [::rumble::spec::read_checked $path $kinds]
     }
 
@@ -235,24 +236,50 @@ namespace eval ::rumble::checks {
             lcb=[dict get $network cb_lead_h] ltie=[dict get $network tie_lead_h] cb_feed=[dict get $spec cb_feed_ohm] \
             {*}[::rumble::char::geometry_params [::rumble::size::resistor_geometry $spec $record]] \
             tie_side=[format %.4fe-6 [::rumble::size::cmim_side_um [expr {[dict get $record tie_bypass_ff] * 1e-15}]]]]
-        return [join [list \
+        return "[join [corner_lines $corner $params $f0_hz] \n]\n"
+    }
+
+    # model sections, temperature, parameters and f0 of a cell deck's include at a corner
+    proc corner_lines {corner params f0_hz} {
+        set at [::rumble::char::cell_corner $corner]
+        return [list \
             ".lib cornerHBT.lib [dict get $at hbt]" \
             ".lib cornerRES.lib [dict get $at res]" \
             ".lib cornerCAP.lib [dict get $at cap]" \
             ".temp [dict get $at temp_c]" \
             ".param [join $params]" \
-            ".csparam fzero=[format %g $f0_hz]" ""] \n]
+            ".csparam fzero=[format %g $f0_hz]"]
     }
 
-    # n units a half: ce unit with its ballast bypass, and the cb device
-    proc cell_units_text {n bypass_f {halves {a b}}} {
-        set side [format %.4fe-6 [::rumble::size::cmim_side_um $bypass_f]]
+    # n units a half: ce unit with its ballast bypass, and the cb device, then each half's damping networks.
+    # Between the halves a paired bypass joins the two units' emitters; in half a alone it is the
+    # differential mode's twice the capacitor through half the resistor to the rail.
+    proc cell_units_text {n record {halves {a b}}} {
+        set cap [expr {[dict get $record ballast_bypass_ff] * 1e-15}]
+        set r [dict get $record bypass_ohm]
+        set pair [expr {[dict get $record bypass_to] eq "pair"}]
         set lines {}
+        for {set k 1} {$k <= $n} {incr k} {
+            foreach half $halves {
+                lappend lines "xu$half$k m_$half bce_$half e$half$k rail_$half 0 hbt_unit"
+                if {!$pair} {
+                    lappend lines {*}[::rumble::stabilise::series_rc_lines byp$half$k e$half$k rail_$half $r $cap]
+                } elseif {[llength $halves] == 1} {
+                    lappend lines {*}[::rumble::stabilise::series_rc_lines byp$half$k e$half$k rail_$half \
+                        [expr {$r / 2.0}] [expr {2.0 * $cap}]]
+                }
+                lappend lines "xq$half$k out_$half bcb_$half m_$half 0 npn13G2 Nx=1"
+            }
+            if {$pair && [llength $halves] == 2} {
+                lappend lines {*}[::rumble::stabilise::series_rc_lines byp$k ea$k eb$k $r $cap]
+            }
+        }
         foreach half $halves {
-            for {set k 1} {$k <= $n} {incr k} {
-                lappend lines "xu$half$k m_$half bce_$half e$half$k rail_$half 0 hbt_unit" \
-                    "xc$half$k e$half$k rail_$half cap_cmim w=$side l=$side" \
-                    "xq$half$k out_$half bcb_$half m_$half 0 npn13G2 Nx=1"
+            foreach side {in out} node [list bce_$half out_$half] {
+                if {[dict get $record ${side}_damp_ff] > 0} {
+                    lappend lines {*}[::rumble::stabilise::series_rc_lines d$side$half $node 0 \
+                        [dict get $record ${side}_damp_ohm] [expr {[dict get $record ${side}_damp_ff] * 1e-15}]]
+                }
             }
         }
         return "[join $lines \n]\n"
@@ -286,7 +313,7 @@ namespace eval ::rumble::checks {
         ::rumble::char::write_file [file join $folder cell.inc] \
             "[cell_include_text $spec $record $network $ce $cb $corner $f0].include units.inc\n"
         ::rumble::char::write_file [file join $folder units.inc] \
-            [cell_units_text [dict get $network n] [expr {[dict get $record ballast_bypass_ff] * 1e-15}]]
+            [cell_units_text [dict get $network n] $record]
         set log [::rumble::ngspice::run $deck_path]
         set op [::rumble::ngspice::read_values $log {ie_ma vcb_base_v vm_v vrail_v} "$folder log"]
         lassign [read_band [file join $folder band.dat]] dm cm
@@ -415,7 +442,7 @@ namespace eval ::rumble::checks {
         ::rumble::char::write_file [file join $folder cell.inc] \
             "[cell_include_text $spec $record $network $ce $cb $corner $f0].include units.inc\n"
         ::rumble::char::write_file [file join $folder units.inc] \
-            [cell_units_text [dict get $network n] [expr {[dict get $record ballast_bypass_ff] * 1e-15}] a]
+            [cell_units_text [dict get $network n] $record a]
         set ngspice_us [lindex [time {
             file delete [file join $folder half.dat]
             ::rumble::ngspice::run $deck_path

@@ -1,7 +1,7 @@
 package require math::complexnumbers
 
 namespace eval ::rumble::predict {
-    namespace export unit_ys grid_hz network half_y times devices sweeps_of mode_sweeps evaluate sweep_figures \
+    namespace export unit_ys grid_hz network parallel_z shunted series_rc unit_emitter half_y times devices sweeps_of mode_sweeps evaluate sweep_figures \
         predict format_prediction
 
     variable z0_ohm 50
@@ -73,24 +73,66 @@ namespace eval ::rumble::predict {
         return 0
     }
 
-    # element values of one half at a corner, SI
+    # element values of one half at a corner, SI; resistors follow the drawn feed's corner ratio
     proc network {spec record ce corner} {
         variable cap_factors
         set at [::rumble::char::cell_corner $corner]
         set cap [dict get $cap_factors [dict get $at cap]]
-        set ballast [dict get $ce ballast_ohm]
+        set res [expr {[dict get $ce feed_ohm] / [dict get $spec ce_feed_ohm]}]
         return [dict create \
             n [dict get $record n_units_half] \
-            ballast_ohm $ballast \
+            ballast_ohm [dict get $ce ballast_ohm] \
             ballast_bypass_f [expr {[dict get $record ballast_bypass_ff] * 1e-15 * $cap}] \
+            bypass_ohm [expr {[dict get $record bypass_ohm] * $res}] \
+            bypass_to [dict get $record bypass_to] \
             emitter_lead_h [expr {[dict get $spec emitter_lead_ph] * 1e-12}] \
             ground_lead_h [expr {[dict get $spec ground_lead_ph] * 1e-12}] \
             ce_feed_ohm [dict get $ce feed_ohm] \
+            in_damp_ohm [expr {[dict get $record in_damp_ohm] * $res}] \
+            in_damp_f [expr {[dict get $record in_damp_ff] * 1e-15 * $cap}] \
+            out_damp_ohm [expr {[dict get $record out_damp_ohm] * $res}] \
+            out_damp_f [expr {[dict get $record out_damp_ff] * 1e-15 * $cap}] \
             stab_ohm [dict get $ce stab_ohm] \
+            stab_end_f [::rumble::size::rppd_end_of_f [dict get $record stab_ohm]] \
             cb_lead_h [expr {[dict get $spec cb_lead_ph] * 1e-12}] \
             tie_lead_h [expr {[dict get $spec tie_lead_ph] * 1e-12}] \
             tie_bypass_f [expr {[dict get $record tie_bypass_ff] * 1e-15 * $cap}] \
             cb_feed_ohm [dict get $spec cb_feed_ohm]]
+    }
+
+    proc parallel_z {a b} {
+        return [::math::complexnumbers::/ [::math::complexnumbers::* $a $b] [::math::complexnumbers::+ $a $b]]
+    }
+
+    # an impedance with an admittance across it
+    proc shunted {z y} {
+        return [::math::complexnumbers::/ $z [::math::complexnumbers::+ [c 1.0] [::math::complexnumbers::* $z $y]]]
+    }
+
+    # admittance of a resistor in series with a capacitor; none where the capacitor is 0
+    proc series_rc {r_ohm c_f w} {
+        if {$c_f <= 0} {
+            return [c 0.0]
+        }
+        return [::math::complexnumbers::/ [c 1.0] [c $r_ohm [expr {-1.0 / ($w * $c_f)}]]]
+    }
+
+    # impedance of one unit's emitter to ground: the ballast and its bypass. A bypass between the paired
+    # emitters of the two halves is, in the differential mode, twice the capacitor to a virtual ground
+    # through half its resistor, and it carries nothing in the common mode.
+    proc unit_emitter {net w mode} {
+        set ballast [c [dict get $net ballast_ohm]]
+        set cap [dict get $net ballast_bypass_f]
+        set r [dict get $net bypass_ohm]
+        if {[dict get $net bypass_to] eq "pair"} {
+            if {$mode eq "cm"} {
+                return $ballast
+            }
+            set cap [expr {2.0 * $cap}]
+            set r [expr {$r / 2.0}]
+        }
+        set y [::math::complexnumbers::+ [c [expr {1.0 / [dict get $net ballast_ohm]}]] [series_rc $r $cap $w]]
+        return [::math::complexnumbers::/ [c 1.0] $y]
     }
 
     # Y of one half at one frequency from the devices' three-ports already scaled to n units, the cb's
@@ -102,22 +144,27 @@ namespace eval ::rumble::predict {
         set twice [expr {$mode eq "cm" ? 2.0 : 0.0}]
 
         # emitter: n ballasts, each with its bypass, then the lead and the shared return
-        set ballast [dict get $net ballast_ohm]
-        set unit [::math::complexnumbers::/ [c $ballast] [c 1.0 [expr {$w * $ballast * [dict get $net ballast_bypass_f]}]]]
-        set ze [::math::complexnumbers::+ [::math::complexnumbers::/ $unit [c [dict get $net n]]] \
+        set ze [::math::complexnumbers::+ [::math::complexnumbers::/ [unit_emitter $net $w $mode] [c [dict get $net n]]] \
             [c 0.0 [expr {$w * ([dict get $net emitter_lead_h] + $twice * [dict get $net ground_lead_h])}]]]
         lassign [::rumble::twoport::fed_shorted3 $yce $ze "ce at $f_hz Hz"] y11 y12 y21 y22
-        set ce [list [::math::complexnumbers::+ $y11 [c [expr {1.0 / [dict get $net ce_feed_ohm]}]]] $y12 $y21 $y22]
+        set shunt [::math::complexnumbers::+ [c [expr {1.0 / [dict get $net ce_feed_ohm]}]] \
+            [series_rc [dict get $net in_damp_ohm] [dict get $net in_damp_f] $w]]
+        set ce [list [::math::complexnumbers::+ $y11 $shunt] $y12 $y21 $y22]
 
-        # cb base: stabilising resistor and lead, then the tie node when it carries current
-        set zb [c [dict get $net stab_ohm] [expr {$w * [dict get $net cb_lead_h]}]]
+        # cb base: the lead, then the stabilising resistor with its ends' capacitance, then the tie node,
+        # which carries current in the common mode alone
+        set end [series_rc 0.0 [dict get $net stab_end_f] $w]
+        set far [c [dict get $net stab_ohm]]
         if {$mode eq "cm"} {
             set branch [c 0.0 [expr {$w * [dict get $net tie_lead_h] - 1.0 / ($w * [dict get $net tie_bypass_f])}]]
-            set feed [c [dict get $net cb_feed_ohm]]
-            set tie [::math::complexnumbers::/ [::math::complexnumbers::* $branch $feed] [::math::complexnumbers::+ $branch $feed]]
-            set zb [::math::complexnumbers::+ $zb [::math::complexnumbers::* [c $twice] $tie]]
+            set shared [::math::complexnumbers::* [c $twice] [parallel_z $branch [c [dict get $net cb_feed_ohm]]]]
+            set far [::math::complexnumbers::+ $far [shunted $shared $end]]
         }
-        return [::rumble::twoport::joined $ce [::rumble::twoport::fed_shorted3 $ycb $zb "cb at $f_hz Hz"] "half at $f_hz Hz"]
+        set zb [::math::complexnumbers::+ [c 0.0 [expr {$w * [dict get $net cb_lead_h]}]] [shunted $far $end]]
+        lassign [::rumble::twoport::joined $ce [::rumble::twoport::fed_shorted3 $ycb $zb "cb at $f_hz Hz"] "half at $f_hz Hz"] \
+            y11 y12 y21 y22
+        return [list $y11 $y12 $y21 [::math::complexnumbers::+ $y22 \
+            [series_rc [dict get $net out_damp_ohm] [dict get $net out_damp_f] $w]]]
     }
 
     proc times {matrix n} {

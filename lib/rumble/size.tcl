@@ -264,10 +264,19 @@ namespace eval ::rumble::size {
         cout1_half_ff %.2f
         lead_max_ph %.3f
         lead_max_at_ghz %.1f
-        stab_ohm %.2f
+        stab_eq_ohm %.2f
         stab_resonance_ghz %.1f
-        tie_bypass_ff %.1f
+        tie_bypass_eq_ff %.1f
+        ballast_bypass_eq_ff %.1f
         ballast_bypass_ff %.1f
+        bypass_ohm %.2f
+        bypass_to %s
+        stab_ohm %.2f
+        tie_bypass_ff %.1f
+        in_damp_ohm %.2f
+        in_damp_ff %.1f
+        out_damp_ohm %.2f
+        out_damp_ff %.1f
         ballast_penalty_db %.2f
         emitter_lead_penalty_db_per_ph %.3f
         headroom_vbe_v %.4f
@@ -360,6 +369,19 @@ namespace eval ::rumble::size {
         return $l
     }
 
+    # capacitance of each end of an rppd to the substrate: half the body and one head at 90 aF/um2 and
+    # their edge at 25 aF/um (the kit's rppd model, cax and cpx, with its 0.86 um head)
+    proc rppd_end_f {w_um l_um} {
+        set long [expr {$l_um + 0.86}]
+        return [expr {90e-18 * 0.5 * $long * $w_um + 25e-18 * ($long + $w_um)}]
+    }
+
+    # the end capacitance of the rppd drawn for r ohm
+    proc rppd_end_of_f {r_ohm} {
+        set w [rppd_width_um $r_ohm]
+        return [rppd_end_f $w [rppd_length_um $r_ohm $w]]
+    }
+
     # side of a square cap_cmim at cap_typ: 1.5 fF/um2 and 0.04 fF/um of edge (the kit's cmim_core model)
     proc cmim_side_um {c_f} {
         if {![string is double -strict $c_f] || $c_f <= 0} {
@@ -368,9 +390,15 @@ namespace eval ::rumble::size {
         return [expr {(-0.16 + sqrt(0.0256 + 6.0 * $c_f * 1e15)) / 3.0}]
     }
 
-    # drawn width and length in um of the ce feed and the stabilising resistor
+    # the unit's ballast: 2 um wide, its length on a 0.01 um grid
+    proc ballast_geometry {r_ohm} {
+        set w 2.0
+        return [list $w [expr {round(100.0 * [rppd_length_um $r_ohm $w]) / 100.0}]]
+    }
+
+    # drawn width and length in um of the ballast, the ce feed and the stabilising resistor
     proc resistor_geometry {spec record} {
-        set result {}
+        set result [dict create ball [ballast_geometry [dict get $record ballast_ohm]]]
         foreach name {feed stab} r [list [dict get $spec ce_feed_ohm] [dict get $record stab_ohm]] {
             set w [rppd_width_um $r]
             dict set result $name [list $w [rppd_length_um $r $w]]
@@ -472,10 +500,19 @@ namespace eval ::rumble::size {
             cout1_half_ff [expr {$cout1 * 1e15}] \
             lead_max_ph [expr {$lead * 1e12}] \
             lead_max_at_ghz [expr {$lead_f / 1e9}] \
-            stab_ohm $stab \
+            stab_eq_ohm $stab \
             stab_resonance_ghz [expr {[cb_loop_resonance_hz $cout1 $cbe $lead] / 1e9}] \
-            tie_bypass_ff [expr {[tie_bypass_f $stab $dip] * 1e15}] \
-            ballast_bypass_ff [expr {[ballast_bypass_f $ballast $dip] * 1e15}] \
+            tie_bypass_eq_ff [expr {[tie_bypass_f $stab $dip] * 1e15}] \
+            ballast_bypass_eq_ff [expr {[ballast_bypass_f $ballast $dip] * 1e15}] \
+            ballast_bypass_ff [dict get $spec bypass_ff] \
+            bypass_ohm [dict get $spec bypass_ohm] \
+            bypass_to [dict get $spec bypass_to] \
+            stab_ohm [dict get $spec stab_ohm] \
+            tie_bypass_ff [dict get $spec tie_bypass_ff] \
+            in_damp_ohm [dict get $spec in_damp_ohm] \
+            in_damp_ff [dict get $spec in_damp_ff] \
+            out_damp_ohm [dict get $spec out_damp_ohm] \
+            out_damp_ff [dict get $spec out_damp_ff] \
             ballast_penalty_db [gain_penalty_db $fmax $fmax_ballast] \
             emitter_lead_penalty_db_per_ph [emitter_lead_penalty_db $gm 1e-12 $f0] \
             headroom_vbe_v $vbe_cold \
@@ -497,6 +534,10 @@ namespace eval ::rumble::size {
                 if {![string is integer -strict $value]} {
                     return -code error "format_record: $key = [list $value] is not a whole number"
                 }
+            }
+            if {$format eq "%s"} {
+                lappend lines "set $key $value"
+                continue
             }
             lappend lines "set $key [format $format $value]"
         }

@@ -27,6 +27,15 @@ namespace eval ::rumble::spec {
         cb_lead_ph number
         tie_lead_ph number
         ground_lead_ph number
+        bypass_ff number
+        bypass_ohm number
+        bypass_to {ground pair}
+        stab_ohm number
+        tie_bypass_ff number
+        in_damp_ohm number
+        in_damp_ff number
+        out_damp_ohm number
+        out_damp_ff number
     }
 
     variable taken {}
@@ -146,6 +155,21 @@ namespace eval ::rumble::spec {
         foreach key {f0_ghz swing_pk_v jc_fraction ballast_ohm sigma_design_pct band_low_ghz mu_dip_low_ghz} {
             if {[dict get $spec $key] <= 0} {
                 return -code error "$path: $key = [dict get $spec $key] must be above 0"
+            }
+        }
+        foreach key {ce_feed_ohm bypass_ff stab_ohm tie_bypass_ff} {
+            if {[dict get $spec $key] <= 0} {
+                return -code error "$path: $key = [dict get $spec $key] must be above 0"
+            }
+        }
+        foreach key {bypass_ohm in_damp_ohm in_damp_ff out_damp_ohm out_damp_ff} {
+            if {[dict get $spec $key] < 0} {
+                return -code error "$path: $key = [dict get $spec $key] must not be below 0"
+            }
+        }
+        foreach side {in out} {
+            if {([dict get $spec ${side}_damp_ohm] > 0) != ([dict get $spec ${side}_damp_ff] > 0)} {
+                return -code error "$path: ${side}_damp_ohm and ${side}_damp_ff make one network and are both 0 or both above 0"
             }
         }
         if {[dict get $spec jc_fraction] > 1} {

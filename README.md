@@ -54,8 +54,8 @@ that made them, and the model's range.
 `make size` reads specs/cascode135.tcl and char/npn13G2.csv and writes the sizing record
 cells/cascode135.size.tcl: the unit current and count, the optimum load, the ballast, the CB base
 resistor and bypass values, the predicted mismatch and the bias mirror's headroom. At 0.6 of the
-peak-fmax current (1.51 mA a unit) the 1.2 % mismatch target with a 100 ohm ballast sets 14 units a
-half, against 5 for the output power. doc/sizing.md describes the spec keys, the equations and the
+peak-fmax current (1.51 mA a unit) the stabilisation study's 195 ohm ballast holds the 1.2 % mismatch
+target with 5 units a half, the count that the output power needs. doc/sizing.md describes the spec keys, the equations and the
 record, and studies/sizing_checks.md holds two of its figures against ngspice (`make mc-unit`,
 `make rb-unit`).
 
@@ -68,6 +68,15 @@ prints Gmax at f0, K at f0 and the least mu over 1-200 GHz of the differential a
 (`bin/rumble-sizer predict SPEC [--corner NAME]`). doc/predict.md describes the model and its
 inputs. studies/predict_check holds the prediction against ngspice runs of the same cell at tt and
 slow_hot (`make predict-check`) and the predictor's speed (`make predict-speed`).
+
+## Stabilisation
+
+studies/stabilisation searches the cell's bypass, CB base network, damping and unit count with the
+predictor, judging gain at slow_hot and stability at slow_hot, tt and fast_cold at every lead case,
+and checks the chosen point and two neighbours with ngspice half circuits. The chosen point holds
+mu 1.05 in both modes everywhere but gives 4.50 dB of Gmax at slow_hot, under the 9 dB that the design
+review asks for and the specification's 7 dB row, so rumble:study:stabilisation stays open. Its values
+are in the spec, and `make size` writes them into the record.
 
 ## Sign-off
 
@@ -83,7 +92,7 @@ The tools must be on PATH: GNU make, tclsh 8.6 with tcllib, Magic 8.3, KLayout, 
 `signoff`. `.ci/run` installs the Debian packages for make, tclsh, tcllib and KLayout where one is
 missing. Magic 8.3 has no Debian 13 package and, like `signoff` and the process kit, must come with the
 machine. PDK_ROOT must name the folder that holds ihp-sg13g2, and the Makefile sets PDK=ihp-sg13g2.
-Only `make char-plot` needs Python, with matplotlib.
+Only `make char-plot` and `make stabilisation` need Python, with matplotlib.
 
 ## Commands
 
@@ -104,6 +113,9 @@ Only `make char-plot` needs Python, with matplotlib.
 | `make predict` | Gmax, K and least mu of both modes at tt and slow_hot (`bin/rumble-sizer predict SPEC [--corner NAME]`) |
 | `make predict-check` | the prediction against ngspice runs of the cell (`bin/rumble-sizer study predict`) |
 | `make predict-speed` | 100 predictions against 100 ngspice runs of the half circuit (`bin/rumble-sizer study predict-speed`) |
+| `make stabilisation-ops` | the unit at each searched count's ballast at slow_hot, tt and fast_cold (`bin/rumble-sizer stabilise ops SPEC`) |
+| `make -j8 stabilisation` | the 44 searches, one a job, then search.csv, its summary and tradeoff.png (`bin/rumble-sizer stabilise job SPEC NAME OUT`, `stabilise report SPEC JOBDIR`) |
+| `make stabilisation-confirm` | the chosen point and two neighbours in the predictor and in ngspice half circuits (`bin/rumble-sizer stabilise confirm SPEC`) |
 | `make studies` | runs the design studies in studies/, each deck in its own run folder under build/studies/ |
 | `make clean` | removes build/ |
 

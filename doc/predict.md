@@ -41,8 +41,14 @@ substrate tied to the collector or to the emitter missed ngspice by up to 1.3 dB
 (studies/predict_check).
 
 The same runs measure the ballast, the CE feed resistor and the stabilising resistor at each corner,
-drawn as the record and the spec size them: rppd 2 x 0.5 um for the ballast, and for the others the
-width that keeps the two ends under a third of the resistance, in 0.5 um steps.
+drawn as the record and the spec size them: rppd 2 um wide for the ballast, its length on a 0.01 um
+grid (ballast_geometry), and for the others the width that keeps the two ends under a third of the
+resistance, in 0.5 um steps.
+
+The emitters' starting guess is written into the run's include. From one guess the model's internal
+collector node can leave a singular matrix, which the project takes as a failed run, and the next
+guess converges cleanly; each run tries -0.85, -0.8, -0.9 and -0.75 V in turn and fails, naming
+every attempt, when none converges.
 
 | column | unit | meaning |
 |---|---|---|
@@ -59,27 +65,39 @@ width that keeps the two ends under a third of the resistance, in 0.5 um steps.
 |---|---|---|
 | CE and CB devices | n_units_half units in parallel | record |
 | ballast | ballast_ohm of the table at the corner, one a unit | table |
-| ballast bypass | ballast_bypass_ff a unit | record |
+| ballast bypass | ballast_bypass_ff a unit in series with bypass_ohm, across the ballast (bypass_to ground) or between the paired emitters of the two halves (bypass_to pair) | record |
 | emitter lead | emitter_lead_ph a half | spec |
 | shared ground return | ground_lead_ph | spec |
 | CE feed | feed_ohm of the table, to an ac ground | table |
-| stabilising resistor | stab_ohm of the table, in series with each half's CB base | table |
+| input damping | in_damp_ohm in series with in_damp_ff from each CE base to ground, none where in_damp_ff is 0 | record |
+| stabilising resistor | stab_ohm of the table, in series with each half's CB base, with each end's capacitance to the substrate | table, record |
 | CB base lead | cb_lead_ph a half | spec |
 | tie branch | tie_lead_ph in series with tie_bypass_ff | spec, record |
 | CB base bias source | cb_feed_ohm from the tie node to an ac ground | spec |
+| output damping | out_damp_ohm in series with out_damp_ff from each CB collector to ground, none where out_damp_ff is 0 | record |
 
-Capacitors are scaled by the corner's cap_cmim area factor (0.9 at cap_bcs, 1.1 at cap_wcs). The CE
+Capacitors are scaled by the corner's cap_cmim area factor (0.9 at cap_bcs, 1.1 at cap_wcs), and the
+bypass and damping resistors by the ratio of the table's drawn feed to ce_feed_ohm. The CE
 three-port takes the emitter network as series feedback in its common lead, with the substrate port
 shorted to ground, and the CE feed as a shunt at its input. The CB three-port is exchanged to
 common base through the indefinite admittance matrix and takes the base network as series feedback in
 the same way. The two are cascaded through the node between them.
 
-In the differential mode the tie node and the shared ground return are virtual grounds. In the common
+A bypass between the paired emitters is, in the differential mode, twice the capacitor through half
+its resistor to a virtual ground, taken across the ballast so that its current passes the emitter lead
+as a bypass to ground does; that leaves the prediction on the safe side of a layout that joins the
+emitters directly. In the common mode it carries nothing. In the differential mode the tie node and
+the shared ground return are virtual grounds. In the common
 mode both halves' currents meet there, so each half sees twice the tie branch (in parallel with the
 bias source) in its CB base and twice the ground return in its emitter.
 
-The figures hold for the half circuit with ideal ports and ideal leads. The rppd's own capacitance and
-the cap_cmim's series resistance are left out. The cell deck of studies/predict_check holds both, and
+The stabilising resistor carries the capacitance of each of its ends to the substrate, from the kit's
+rppd model: half the body and one 0.86 um head at 90 aF/um2, and their edge at 25 aF/um
+(rppd_end_f in lib/rumble/size.tcl). At 1 ohm the resistor is drawn 210 um wide and each end holds
+18.5 fF. In the common mode that capacitance sits on the tie node. Before it was held, the prediction
+missed the half decks of studies/stabilisation past the mu tolerance in the common mode at fast_cold. The figures hold for the
+half circuit with ideal ports and ideal leads. The other resistors' capacitance and the cap_cmim's
+series resistance are left out. The cell deck of studies/predict_check holds both, and
 the prediction lies within 0.2 dB of its Gmax there.
 
 ## Spec keys of the prediction
@@ -99,16 +117,18 @@ geometry.
 
 ## Prediction for cascode135
 
-`make predict` on 2026-12-19 gave, with the sizing record's starting values for the stabilising
-network and the bypasses:
+`make predict` on 2026-12-20 gave, with the network that the stabilisation study chose (5 units a half,
+a 195 ohm ballast with 700 fF across it, 1 ohm in each CB base, 200 fF at the tie node and the damping
+networks of studies/stabilisation) and the spec's leads:
 
 | corner | mode | Gmax at 135 GHz (dB) | kind | K at 135 GHz | least mu | at (GHz) |
 |---|---|---|---|---|---|---|
-| tt | dm | 15.11 | MSG | 0.723 | -0.998 | 15.8 |
-| tt | cm | 12.58 | MSG | 0.634 | -0.982 | 6.3 |
-| slow_hot | dm | 4.23 | MAG | 3.255 | -0.086 | 12.6 |
-| slow_hot | cm | 2.62 | MAG | 2.818 | -0.286 | 7.9 |
+| tt | dm | 10.89 | MAG | 7.138 | 1.0632 | 1.0 |
+| tt | cm | 9.03 | MAG | 12.035 | 1.0628 | 1.0 |
+| slow_hot | dm | 5.20 | MAG | 11.438 | 1.0784 | 1.0 |
+| slow_hot | cm | 4.34 | MAG | 14.706 | 1.0778 | 1.0 |
 
-Both modes are unstable from about 4 to 30 GHz at both corners. That is the band where the feasibility
-runs found a bypassed ballast to drive mu negative (rumble-sizer: architecture, section 12). The
-stabilisation study (rumble:study:stabilisation) designs the network with this predictor.
+Both modes are stable over the band at both corners. With the starting values of the sizing equations
+(14 units, 100 ohm, 636.6 fF across each ballast, 10.91 ohm in the CB base) both modes were unstable
+from about 4 to 30 GHz, with a least mu of -0.998 in the differential mode at tt. The study judges the
+network at every lead case and at fast_cold as well (studies/stabilisation).

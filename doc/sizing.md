@@ -25,13 +25,22 @@ and the file in the message.
 | swing_pk_v | 0.9 | allowed peak swing of each collector about vcc |
 | jc_fraction | 0.6 | current density as a fraction of the peak-fmax current, at most 1 |
 | size_corner, size_temp_c | hbt_typ, 27 | sizing corner, one of the characterised HBT corners |
-| ballast_ohm | 100 | emitter ballast of one unit (hbt_unit) |
+| ballast_ohm | 195 | emitter ballast of one unit (hbt_unit) |
 | sigma_design_pct | 1.2 | design sigma of the half-to-half mismatch |
 | mirror_vsat_v | 0.3 | saturation voltage of the device that feeds the HBT mirror |
 | band_low_ghz, band_high_ghz | 1, 200 | band of the stability rows |
 | mu_dip_low_ghz | 25 | lower edge of the mu dip of the half circuit (rumble-sizer: architecture, section 12) |
 | cb_base_v, ce_feed_ohm, cb_feed_ohm | 1.85, 1000, 25 | bias and feed of the cell, read by the prediction (doc/predict.md) |
 | emitter_lead_ph, cb_lead_ph, tie_lead_ph, ground_lead_ph | 1, 5, 5, 2 | floorplan estimates of the leads, read by the prediction |
+| bypass_ff, bypass_ohm, bypass_to | 700, 0, ground | each ballast's bypass cap_cmim, its series rppd (0 for none), and where it goes: ground (across the ballast) or pair (between the paired emitters of the two halves) |
+| stab_ohm | 1 | stabilising rppd in each half's CB base, above 0 |
+| tie_bypass_ff | 200 | tie-node cap_cmim, above 0 |
+| in_damp_ohm, in_damp_ff | 300, 20 | rppd and cap_cmim in series from each CE base to ground; both 0 for none |
+| out_damp_ohm, out_damp_ff | 230, 280 | rppd and cap_cmim in series from each CB collector to ground; both 0 for none |
+
+The network keys and ballast_ohm and ce_feed_ohm hold the point that the stabilisation study chose
+(studies/stabilisation). A damping network's resistor and capacitor are both 0 or both above 0, and no
+resistor is below 0.
 
 The swing of 0.9 V keeps the CB device's Vce above about 0.4 V at the trough with vcc at 2.25 V and the
 CB emitter near 0.95 V.
@@ -52,6 +61,7 @@ CB emitter near 0.95 V.
 | headroom_v, headroom_ok | supply - Vbe - Iunit Rb - Vsat, at least 0.15 V | DR10 |
 | tie_bypass_f | reactance at the dip's lower edge equal to the stabilising resistor | thesis, section 4.4 |
 | ballast_bypass_f | corner of ballast and bypass a decade below the dip's lower edge | architecture, section 12 |
+| ballast_geometry, rppd_end_f | the unit's ballast 2 um wide, its length on a 0.01 um grid; each end's capacitance, 90 aF/um2 over half the body and a 0.86 um head and 25 aF/um of their edge | the kit's rppd model |
 
 The thesis is Medium Power 135-GHz Power Amplifier, and the combiner paper is A Compact Self-similar
 Power Combining Topology, section III.
@@ -63,37 +73,40 @@ gm is Re(Y21) at 1 GHz, Cbe is Im(Y11 + Y12), Cbc is -Im(Y12) and Cout1 is Im(Y2
 
 ## Record
 
-Written by `make size` on 2026-12-19 from specs/cascode135.tcl and the table of `make -j8 char` of the
-same day. Currents and figures marked "half" are those of one side of the differential cell.
+Written by `make size` on 2026-12-20 from specs/cascode135.tcl and the table of `make -j8 char` of
+2026-12-19. Currents and figures marked "half" are those of one side of the differential cell.
 
 | key | value | meaning |
 |---|---|---|
-| n_units_half | 14 | units a half, set by the mismatch term |
-| n_power, n_peak, n_mismatch | 5, 5, 14 | the three terms of the count |
+| n_units_half | 5 | units a half; the power, the peak and the mismatch terms all give 5 |
+| n_power, n_peak, n_mismatch | 5, 5, 5 | the three terms of the count |
 | jc_peak_fmax_ma_um2, jc_ma_um2 | 39.93, 23.96 | Jc at peak fmax and the chosen Jc |
 | iunit_ma, vbe_v | 1.5094, 0.8989 | unit current and its Vbe at hbt_typ, 27 C |
 | ft_ghz, fmax_ghz | 333.5, 443.2 | the unit at that current |
 | pout_half_mw | 3.1548 | half of Psat |
 | ropt_half_ohm | 128.38 | optimum load of one half, 256.75 ohm across the differential output |
 | idc_need_half_ma | 7.0106 | class-A current at Ropt, whose peak is twice this |
-| idc_half_ma, ic_peak_unit_ma | 21.131, 2.0101 | bias of N units, and a unit's current at the top of the swing |
-| pdc_mw, efficiency_pct | 105.66, 5.97 | supply power from vcc and collector efficiency at Psat |
-| ballast_ohm, ballast_drop_v | 100, 0.1509 | |
-| sigma_pct | 1.184 | predicted mismatch sigma at N |
-| gm_half_ms, cbe_half_ff, cbc_half_ff, cout1_half_ff | 261.41, 98.89, 25.508, 54.59 | N units in parallel |
-| lead_max_ph, lead_max_at_ghz | 6.404, 200.0 | largest CB base lead, at its worst frequency |
-| stab_ohm, stab_resonance_ghz | 10.91, 335.4 | CB base resistor and the resonance it damps |
-| tie_bypass_ff | 583.7 | tie-node cap_cmim |
-| ballast_bypass_ff | 636.6 | bypass across each ballast |
-| ballast_penalty_db | 1.40 | gain lost to the unbypassed ballast by eqs. 4.4 and 4.5 |
-| emitter_lead_penalty_db_per_ph | 0.208 | gain lost to 1 pH in a half's emitter |
+| idc_half_ma, ic_peak_unit_ma | 7.5468, 2.9115 | bias of N units, and a unit's current at the top of the swing |
+| pdc_mw, efficiency_pct | 37.73, 16.72 | supply power from vcc and collector efficiency at Psat |
+| ballast_ohm, ballast_drop_v | 195, 0.2943 | |
+| sigma_pct | 1.199 | predicted mismatch sigma at N |
+| gm_half_ms, cbe_half_ff, cbc_half_ff, cout1_half_ff | 93.36, 35.32, 9.110, 19.50 | N units in parallel |
+| lead_max_ph, lead_max_at_ghz | 17.930, 200.0 | largest CB base lead, at its worst frequency |
+| stab_eq_ohm, stab_resonance_ghz | 30.54, 335.4 | CB base resistor of eq. 4.2 and the resonance it damps |
+| tie_bypass_eq_ff, ballast_bypass_eq_ff | 208.5, 326.5 | the equations' tie-node and ballast bypasses |
+| ballast_bypass_ff, bypass_ohm, bypass_to | 700.0, 0, ground | the study's bypass, from the spec |
+| stab_ohm, tie_bypass_ff | 1.00, 200.0 | the study's stabilising resistor and tie bypass, from the spec |
+| in_damp_ohm, in_damp_ff, out_damp_ohm, out_damp_ff | 300, 20.0, 230, 280.0 | the study's damping networks, from the spec |
+| ballast_penalty_db | 2.42 | gain lost to the unbypassed ballast by eqs. 4.4 and 4.5 |
+| emitter_lead_penalty_db_per_ph | 0.027 | gain lost to 1 pH in a half's emitter |
 | headroom_vbe_v, headroom_vbe_in_range | 0.9666, 0 | Vbe at hbt_wcs and -40 C |
-| headroom_vcc_v, headroom_vdd_v | 0.8325, -0.3375 | the HBT mirror's headroom from each supply at its minimum |
+| headroom_vcc_v, headroom_vdd_v | 0.6891, -0.4809 | the HBT mirror's headroom from each supply at its minimum |
 
-Mismatch, not power, sets N. Five units would carry the class-A current, but 1.2 % with a 100 ohm
-ballast needs 14, so the cell draws three times the current that the power target needs. A larger
-ballast or a bypass between the paired emitters of the two halves changes that trade, and the
-stabilisation study settles it.
+The stabilisation study chose 5 units a half (studies/stabilisation): fewer units make the fixed
+leads a smaller share of the devices' impedance. The ballast that holds 1.2 % with 5 units is 195 ohm,
+so all three terms of the count now give 5, and the cell draws a third of the current of the 14 units
+that a 100 ohm ballast needed. The ballast's 0.29 V drop comes off the CE's Vce and off the mirror's
+headroom.
 
 The mirror must hang from vcc. From vdd at 1.08 V the same stack is 0.34 V short, which is the case of
 DR10. The Vbe it is held against lies above the model's stated 0.96 V, so that figure is outside the
@@ -101,12 +114,12 @@ model's range.
 
 ## Limits of the equations
 
-- stab_ohm, tie_bypass_ff and ballast_bypass_ff are starting values. The stabilisation study designs
-  the CB base network and the ballast bypass with the two-port predictor (rumble:study:stabilisation).
-  The resonance that stab_ohm damps lies at 335 GHz, where the CE output is no longer a plain
-  capacitance.
-- ballast_penalty_db is low. A run of the unit with 100 ohm in the emitter loses 2.44 dB at 135 GHz
-  against 1.40 dB from the equations, although eq. 4.4 gives its fT within 1 %. This is the listed miss
+- stab_eq_ohm, tie_bypass_eq_ff and ballast_bypass_eq_ff are the equations' starting values. The
+  stabilisation study chose the network with the two-port predictor (studies/stabilisation), and the
+  record carries its values from the spec. The resonance that stab_eq_ohm damps lies at 335 GHz,
+  where the CE output is no longer a plain capacitance.
+- ballast_penalty_db is low. A run of the unit with 195 ohm in the emitter loses 3.91 dB at 135 GHz
+  against 2.42 dB from the equations, although eq. 4.4 gives its fT within 1.2 %. This is the listed miss
   checks-4.5 (studies/sizing_checks.md).
 - emitter_lead_penalty_db leaves out the base current through the lead and is not checked by a run.
   The comparison with the thesis's 0.6 dB for 1 pH stays open in rumble:proof:emitter_inductance.
