@@ -152,12 +152,8 @@ namespace eval ::rumble::spec {
                 return -code error "$path: $low = [dict get $spec $low] is above $high = [dict get $spec $high]"
             }
         }
-        foreach key {f0_ghz swing_pk_v jc_fraction ballast_ohm sigma_design_pct band_low_ghz mu_dip_low_ghz} {
-            if {[dict get $spec $key] <= 0} {
-                return -code error "$path: $key = [dict get $spec $key] must be above 0"
-            }
-        }
-        foreach key {ce_feed_ohm bypass_ff stab_ohm tie_bypass_ff} {
+        foreach key {f0_ghz swing_pk_v jc_fraction ballast_ohm sigma_design_pct band_low_ghz mu_dip_low_ghz
+            ce_feed_ohm bypass_ff stab_ohm tie_bypass_ff} {
             if {[dict get $spec $key] <= 0} {
                 return -code error "$path: $key = [dict get $spec $key] must be above 0"
             }
