@@ -275,12 +275,7 @@ namespace eval ::rumble::checks {
             }
         }
         foreach half $halves {
-            foreach side {in out} node [list bce_$half out_$half] {
-                if {[dict get $record ${side}_damp_ff] > 0} {
-                    lappend lines {*}[::rumble::stabilise::series_rc_lines d$side$half $node 0 \
-                        [dict get $record ${side}_damp_ohm] [expr {[dict get $record ${side}_damp_ff] * 1e-15}]]
-                }
-            }
+            lappend lines {*}[::rumble::stabilise::damping_lines $record bce_$half out_$half $half]
         }
         return "[join $lines \n]\n"
     }

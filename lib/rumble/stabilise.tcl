@@ -2,7 +2,7 @@ namespace eval ::rumble::stabilise {
     namespace export attempt ballast_for_units lead_cases resistor_ratio candidate_network prepare worst worst_of score \
         draw neighbours search refine pick_point all_units job_names parse_job_name seed_of search_columns search_row \
         runs_per_candidate grid_candidates format_summary format_search format_job read_job rppd_line cmim_line \
-        series_rc_lines half_units_text half_include_text run_half confirm_point read_search row_values record_values \
+        series_rc_lines damping_lines half_units_text half_include_text run_half confirm_point read_search row_values record_values \
         neighbour_rows compare_cases confirm
 
     # the ballast of the plan (DR1), the least that a searched unit count takes
@@ -498,13 +498,21 @@ namespace eval ::rumble::stabilise {
             }
             lappend lines "xc$k out bcb m 0 npn13G2 Nx=1"
         }
-        foreach side {in out} node {bce out} {
+        lappend lines {*}[damping_lines $values bce out ""]
+        return "[join $lines \n]\n"
+    }
+
+    # the damping networks of a half from its base node and its collector node to ground, from a dict that
+    # holds the four damping keys in the spec's units
+    proc damping_lines {values base collector suffix} {
+        set lines {}
+        foreach side {in out} node [list $base $collector] {
             if {[dict get $values ${side}_damp_ff] > 0} {
-                lappend lines {*}[series_rc_lines d$side $node 0 [dict get $values ${side}_damp_ohm] \
+                lappend lines {*}[series_rc_lines d$side$suffix $node 0 [dict get $values ${side}_damp_ohm] \
                     [expr {[dict get $values ${side}_damp_ff] * 1e-15}]]
             }
         }
-        return "[join $lines \n]\n"
+        return $lines
     }
 
     # model sections, element values and bias of a half deck; each bias source makes up for its base
