@@ -10,7 +10,8 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LIBTCL := $(wildcard lib/rumble/*.tcl)
 
 .PHONY: run layout views-pre test signoff clean check-env studies study-ballast study-unit-slowhot study-char-sparam char char-plot \
-  size mc-unit rb-unit ops predict predict-check predict-speed stabilisation-ops stabilisation stabilisation-confirm
+  size mc-unit rb-unit ops predict predict-check predict-speed stabilisation-ops stabilisation stabilisation-confirm kit-geometry \
+  netlist netlist-check core-netlist-check
 .DELETE_ON_ERROR:
 
 run: $(SPEC) views-pre signoff
@@ -21,7 +22,7 @@ check-env:
 
 layout: $(GDS)
 
-views-pre: layout
+views-pre: netlist-check layout
 
 # each layout is drawn in a fresh run folder, because Magic's load would read an old .mag left there
 build/gds/%.gds: layout/%.tcl $(LIBTCL) rules/add_extblock.drc | check-env
@@ -68,6 +69,22 @@ mc-unit: $(RECORD) cells/hbt_unit.spice studies/sizing_checks/mc_unit.sp | check
 rb-unit: $(RECORD) studies/sizing_checks/rb_unit.sp | check-env
 	bin/rumble-sizer study rb-unit $(SPEC)
 
+# the core from the sizing record; CI writes it again into build/ and holds it to the committed file
+CORE = cells/$(basename $(notdir $(SPEC)))_core.spice
+netlist: $(CORE)
+
+cells/%_core.spice: cells/%.size.tcl cells/hbt_unit.spice bin/rumble-sizer $(LIBTCL) | check-env
+	bin/rumble-sizer netlist specs/$*.tcl
+
+netlist-check: | check-env
+	rm -f build/netlist/$(notdir $(CORE)) && mkdir -p build/netlist
+	bin/rumble-sizer netlist $(SPEC) $(RECORD) build/netlist/$(notdir $(CORE))
+	@diff $(CORE) build/netlist/$(notdir $(CORE)) \
+	  || { echo "$(CORE) differs from the netlist that the committed record gives: run make netlist" >&2; exit 1; }
+
+core-netlist-check: $(OPS) $(RECORD) $(CORE) studies/core_netlist/core.sp | check-env
+	bin/rumble-sizer study core-netlist $(SPEC)
+
 # the unit at the cascode's own operating points, and the two-port prediction from it
 OPS = char/$(basename $(notdir $(SPEC))).ops.csv
 ops: $(OPS)
@@ -105,7 +122,7 @@ stabilisation-confirm: $(OPS) $(RECORD) $(STAB)/half_dm.sp $(STAB)/half_cm.sp | 
 
 # design studies
 NGSPICE_INIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-studies: study-ballast study-unit-slowhot study-char-sparam mc-unit rb-unit predict-check stabilisation-confirm
+studies: study-ballast study-unit-slowhot study-char-sparam mc-unit rb-unit predict-check stabilisation-confirm kit-geometry core-netlist-check
 
 study-ballast: | check-env
 	$(call run_deck,ballast,ballast_r)
@@ -116,6 +133,9 @@ study-char-sparam: | check-env
 study-unit-slowhot: build/gds/hbt_unit.gds | check-env
 	signoff extract signoff/cascode135.toml hbt_unit
 	$(call run_deck,unit_slowhot,unit_slowhot,build/extracted/hbt_unit.spice)
+
+kit-geometry: | check-env
+	bin/rumble-sizer kit check
 
 # run_deck study,deck,extra files
 define run_deck

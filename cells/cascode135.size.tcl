@@ -34,6 +34,7 @@ set bypass_ohm 0.00
 set bypass_to ground
 set stab_ohm 1.00
 set tie_bypass_ff 200.0
+set ce_feed_ohm 1000.00
 set in_damp_ohm 300.00
 set in_damp_ff 20.0
 set out_damp_ohm 230.00

@@ -45,7 +45,11 @@ that stands for it, and CI prints that list.
        that the clean design does not want it: at 5 units the searches with damping put it at or near
        its 1 ohm floor, because a resistor there makes the CE's load inductive and lowers mu, while the
        searches without damping use 1.2-7 ohm and stay unstable. The no_cb_resistor fault will
-       therefore stay a listed miss unless the lead study changes this. Not built yet:
+       therefore stay a listed miss unless the lead study changes this. The emitted core
+       (cells/cascode135_core.spice) puts the CB bases of each half through their own rppd to the tie
+       node, which carries the cap_cmim bypass to the rail (tests netlist-1.2, netlist-2.3 and
+       netlist-2.5), and ``make core-netlist-check`` runs it in both modes at tt and slow_hot within the
+       predictor's tolerances (studies/core_netlist, test netlist-7.1). Not built yet:
        rumble:cell:cascode135_core, rumble:fault:no_cb_resistor and rumble:fault:one_unit_fewer.
    * - DR3
      - Gmax and mu were judged on an extraction with no inductance and no HBT wire resistance. 5 pH of CB
@@ -138,9 +142,12 @@ that stands for it, and CI prints that list.
      - The stabilisation study (studies/stabilisation) searched the cell's elements in three recorded
        attempts, judging Gmax at slow_hot and mu at slow_hot, tt and fast_cold at every lead case. The
        targets are out of reach: the chosen point holds mu 1.05 in both modes everywhere but gives
-       4.50 dB at slow_hot (4.41 dB in ngspice), and no searched point reaches 7 dB with mu above 1.
+       4.50 dB at slow_hot (4.42 dB in ngspice), and no searched point reaches 7 dB with mu above 1.
        sigma is 1.199 % by the proc and 1.188 % over 40 seeds. The row stays open in
-       rumble:study:stabilisation with these figures.
+       rumble:study:stabilisation with these figures. The netlist emitter writes the chosen point
+       from the record alone, and the emitted core gives the predictor's figures without leads within
+       0.10 dB and 0.0016 of mu at tt and slow_hot, with each half's current within 1.1 % of the
+       record's (``make core-netlist-check``, studies/core_netlist, test netlist-7.1).
    * - DR12
      - Class A at 2.6 mA a unit swings to 5.2 mA, past the model's stated ic < 3 mA a unit and
        NPN13G2_ICMAX 3.5 mA. CB Vce goes beyond 2.0 V and self-heating puts the junction near 157 C at
@@ -233,6 +240,17 @@ that stands for it, and CI prints that list.
      - The search judges gain at slow_hot and stability at slow_hot, tt and fast_cold, at every lead case.
      - Test stabilise-2.2 (the worst taken over corners), and the corners of every row of
        studies/stabilisation/search.csv.
+   * - F4
+     - Once the resistors were drawn on the kit's grid, the cell deck of studies/predict_check and the
+       core bench began their operating point singular at slow_hot, on the kit's rppd model behind an
+       input damping capacitor, whose node carries no dc current. ngspice recovered by gmin stepping,
+       but the runs fail as the project reads a singular matrix, so the checks stopped.
+     - medium
+     - The cell deck and the core bench start from the operating point of the table rows, as the half
+       decks of studies/stabilisation already did, with the node behind each input damping capacitor
+       at the base voltage.
+     - ``make predict-check`` and ``make core-netlist-check`` run without the warning at tt and
+       slow_hot (studies/predict_check, studies/core_netlist).
 
 Severity is high where the case would let a block be signed off that fails on silicon or in a row,
 medium where it costs a redo of a step, and low otherwise.

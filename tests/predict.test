@@ -15,6 +15,7 @@ set ops_path [file join $root char cascode135.ops.csv]
 set rows [::rumble::char::read_ops_table $ops_path]
 set scratch [makeDirectory predict_scratch]
 set sizer [list [info nameofexecutable] [file join $root bin rumble-sizer]]
+set kit [::rumble::kit::load]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance ? "ok" : "$value, not $expected"}
@@ -171,15 +172,15 @@ test predict-3.4 "the caps of the network follow the corner: cap_wcs at slow_hot
         [near [dict get $net out_damp_f] 308e-15 1e-20]
 } -result {5 ok ok ok}
 
-test predict-4.1 "the committed cell at tt: dm Gmax 10.89 dB (MAG), least mu 1.0632 at 1 GHz" -body {
+test predict-4.1 "the committed cell at tt: dm Gmax 10.89 dB (MAG), least mu 1.0633 at 1 GHz" -body {
     set dm [dict get [predict $spec $record $rows tt] dm]
-    list [near [dict get $dm gmax_db] 10.89 0.01] [dict get $dm kind] [near [dict get $dm mu_min] 1.0632 0.0001] \
+    list [near [dict get $dm gmax_db] 10.89 0.01] [dict get $dm kind] [near [dict get $dm mu_min] 1.0633 0.0001] \
         [format %.1f [dict get $dm mu_min_ghz]]
 } -result {ok MAG ok 1.0}
 
 test predict-4.2 "rumble-sizer predict prints the same dm row" -body {
     set printed [exec {*}$sizer predict $spec_path]
-    list [string match "specs/cascode135.tcl at tt\n*" $printed] [string match "*\n| dm | 10.89 | MAG | * | 1.0632 | 1.0 |*" $printed]
+    list [string match "specs/cascode135.tcl at tt\n*" $printed] [string match "*\n| dm | 10.89 | MAG | * | 1.0633 | 1.0 |*" $printed]
 } -result {1 1}
 
 test predict-4.3 "an unknown corner fails naming it" -body {
@@ -286,25 +287,25 @@ test predict-5.12 "--corner nowhere fails naming it" -body {
 } -result {1 1}
 
 test predict-6.1 "rppd of 100 ohm at 2 um: (100 - 70/2) x (2 + 0.012)/260 = 65 x 2.012/260 = 0.50300 um" -body {
-    near [::rumble::size::rppd_length_um 100 2] 0.503 1e-12
+    near [::rumble::kit::rppd_body_um $kit 100 2] 0.503 1e-12
 } -result ok
 
 test predict-6.2 "rppd widths: 10.91 ohm needs 3 x 70/10.91 = 19.25 um, so 19.5 um; 1000 ohm needs 0.21 um, so the least 0.5 um" -body {
-    list [::rumble::size::rppd_width_um 10.91] [::rumble::size::rppd_width_um 1000]
+    lmap r {10.91 1000} {dict get [::rumble::kit::rppd_geometry $kit $r] w_um}
 } -result {19.5 0.5}
 
 test predict-6.3 "30 ohm is below the ends' 70/2 = 35 ohm at 2 um" -body {
-    ::rumble::size::rppd_length_um 30 2
+    ::rumble::kit::rppd_body_um $kit 30 2
 } -returnCodes error -result {rppd of 30 ohm cannot be drawn 2 um wide: its ends alone are 35.00 ohm}
 
-test predict-6.4 "cap_cmim of 583.7 fF: 1.5 s^2 + 0.16 s = 583.7 gives s = 19.673 um" -body {
-    set side [::rumble::size::cmim_side_um 583.7e-15]
-    list [near $side 19.673 5e-4] [near [expr {1.5 * $side ** 2 + 0.16 * $side}] 583.7 1e-9]
-} -result {ok ok}
+test predict-6.4 "cap_cmim of 583.7 fF: 1.5 s^2 + 0.16 s = 583.7 gives s = 19.673 um, 19.675 um on the grid" -body {
+    set side [dict get [::rumble::kit::cmim_geometry $kit 583.7e-15] w_um]
+    list $side [near [expr {1.5 * 19.673 ** 2 + 0.16 * 19.673}] 583.7 0.05]
+} -result {19.675 ok}
 
 test predict-6.5 "each end of a 210 x 0.5385 um rppd: 90 aF/um2 x 0.5 x 1.3985 x 210 + 25 aF/um x 211.3985 = 18.50 fF" -body {
-    list [near [::rumble::size::rppd_end_f 210 0.5385] 18.500e-15 1e-17] \
-        [near [::rumble::size::rppd_end_of_f 1.0] [::rumble::size::rppd_end_f 210.0 [::rumble::size::rppd_length_um 1.0 210.0]] 1e-30]
+    list [near [::rumble::kit::rppd_end_f $kit 210 0.5385 1] 18.500e-15 1e-17] \
+        [near [::rumble::kit::rppd_drawn_end_f $kit 1.0] [::rumble::kit::rppd_end_f $kit 210.0 0.54 1] 1e-30]
 } -result {ok ok}
 
 test predict-6.6 "10 ohm with j0.01 S across it is 10/(1 + j0.1) = 9.901 - j0.990 ohm; 50 ohm and 50 ohm in parallel are 25 ohm" -body {

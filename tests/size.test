@@ -278,6 +278,6 @@ test size-11.4 "a record that fails its checks leaves no file" -body {
 test size-11.5 "the committed record reads back with bypass_to a place and every other key a number" -body {
     set record [::rumble::checks::read_record $record_path]
     list [dict size $record] [dict get $record bypass_to]
-} -result {45 ground}
+} -result {46 ground}
 
 cleanupTests

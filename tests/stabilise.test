@@ -11,6 +11,7 @@ set spec [::rumble::spec::read_spec [file join $root specs cascode135.tcl]]
 set record [::rumble::checks::read_record [file join $root cells cascode135.size.tcl]]
 set folder [file join $root studies stabilisation]
 set scratch [makeDirectory stabilise_scratch]
+set kit [::rumble::kit::load]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance ? "ok" : "$value, not $expected"}
@@ -187,14 +188,14 @@ test stabilise-9.1 "a paired bypass is twice the capacitor through half the resi
 test stabilise-9.2 "a bypass to ground without a resistor is the capacitor alone from emitter to rail, in both modes" -body {
     set ground [dict create bypass_ff 500 bypass_ohm 0 bypass_to ground in_damp_ohm 0 in_damp_ff 0 out_damp_ohm 0 out_damp_ff 0]
     list [lindex [split [half_units_text 1 145 $ground cm] \n] 2] [llength [split [string trim [half_units_text 2 145 $ground dm]] \n]]
-} -result {{xcbyp1 e1 rail cap_cmim w=18.2042e-6 l=18.2042e-6} 8}
+} -result {{xcbyp1 e1 rail cap_cmim w=18.205u l=18.205u} 8}
 
 test stabilise-9.3 "the cell deck joins paired emitters across the halves, and half a alone takes twice the capacitor to its rail" -body {
     set pair [dict create ballast_bypass_ff 500 bypass_ohm 0 bypass_to pair in_damp_ohm 0 in_damp_ff 0 out_damp_ohm 0 out_damp_ff 0]
     set both [split [string trim [::rumble::checks::cell_units_text 2 $pair]] \n]
     set one [split [string trim [::rumble::checks::cell_units_text 1 $pair a]] \n]
     list [llength $both] [lsearch -all -inline -glob $both xcbyp*] [lindex $one 1]
-} -result {10 {{xcbyp1 ea1 eb1 cap_cmim w=18.2042e-6 l=18.2042e-6} {xcbyp2 ea2 eb2 cap_cmim w=18.2042e-6 l=18.2042e-6}} {xcbypa1 ea1 rail_a cap_cmim w=25.7666e-6 l=25.7666e-6}}
+} -result {10 {{xcbyp1 ea1 eb1 cap_cmim w=18.205u l=18.205u} {xcbyp2 ea2 eb2 cap_cmim w=18.205u l=18.205u}} {xcbypa1 ea1 rail_a cap_cmim w=25.765u l=25.765u}}
 
 test stabilise-10.1 "the committed check: predictor and ngspice half decks agree at every lead case within the tolerances" -body {
     set channel [open [file join $folder confirm.out] r]

@@ -3,8 +3,9 @@ package require math::statistics
 namespace eval ::rumble::checks {
     namespace export read_record mc_samples mc_summary units_text mc_include_text run_mc_unit \
         added_include_text spot_figures rb_cases run_rb_unit format_out \
-        cell_include_text cell_units_text read_band run_cell grid_steps compare_cell run_predict_check \
-        half_sweep time_predict corner_lines
+        cell_include_text cell_units_text read_band band_figures run_cell grid_steps compare_cell run_predict_check \
+        half_sweep time_predict corner_lines bias_voltages operating_guesses nodeset_line compare_modes \
+        core_include_text run_core compare_core run_core_check
 
     variable samples 40
     variable vce_v 1.2
@@ -14,6 +15,8 @@ namespace eval ::rumble::checks {
     variable mc_tolerance_pct 25
     variable penalty_tolerance_db 1.0
     variable check_corners {tt slow_hot}
+    variable current_tolerance_pct 5.0
+    variable lead_keys {emitter_lead_ph cb_lead_ph tie_lead_ph ground_lead_ph}
     variable added_emitter_ph 1
     variable gmax_tolerance_db 0.5
     variable mu_tolerance 0.03
@@ -219,10 +222,9 @@ namespace eval ::rumble::checks {
             re_within_1_db [expr {abs($re_pred - $re_sim) <= $penalty_tolerance_db}]]
     }
 
-    # model sections, element values and the bias of the cell deck at one corner; both sources make up
-    # for their base currents' drops, so that each device sits at the operating point of its table rows
-    proc cell_include_text {spec record network ce cb corner f0_hz} {
-        set at [::rumble::char::cell_corner $corner]
+    # bias of a cell deck; both sources make up for their base currents' drops, so that each device sits
+    # at the operating point of its table rows
+    proc bias_voltages {spec network ce cb} {
         set n [dict get $network n]
         set base_ma [expr {$n * ([dict get $ce ie_ma] - [dict get $ce ic_ma])}]
         set vbias [expr {[dict get $ce vbe_v] + [dict get $ce ie_ma] * 1e-3 * [dict get $ce ballast_ohm] \
@@ -230,13 +232,50 @@ namespace eval ::rumble::checks {
         set cb_base_ma [expr {$n * ([dict get $cb ie_ma] - [dict get $cb ic_ma])}]
         set vcb [expr {[dict get $spec cb_base_v] + $cb_base_ma * 1e-3 \
             * ([dict get $network stab_ohm] + 2.0 * [dict get $network cb_feed_ohm])}]
+        return [dict create vbias [format %.6f $vbias] vcb [format %.6f $vcb]]
+    }
+
+    # node voltages of the table rows' operating point, as starting guesses: the ce base, the node between
+    # the rows, the cb base and each ce emitter above its ballast
+    proc operating_guesses {spec ce cb} {
+        set drop [expr {[dict get $ce ie_ma] * 1e-3 * [dict get $ce ballast_ohm]}]
+        return [dict create \
+            base [format %.4f [expr {[dict get $ce vbe_v] + $drop}]] \
+            mid [format %.4f [expr {[dict get $spec cb_base_v] - [dict get $cb vbe_v]}]] \
+            cb_base [dict get $spec cb_base_v] \
+            emitter [format %.4f $drop]]
+    }
+
+    # a .nodeset line from {guess nodes} pairs; the node behind each input damping capacitor carries no
+    # dc current and takes the base voltage, because without it the kit's rppd model can start singular
+    proc nodeset_line {guesses pairs} {
+        set words {}
+        foreach {guess nodes} $pairs {
+            foreach node $nodes {
+                lappend words v($node)=[dict get $guesses $guess]
+            }
+        }
+        return ".nodeset [join $words]"
+    }
+
+    # model sections, element values and the bias of the cell deck at one corner
+    proc cell_include_text {spec record network ce cb corner f0_hz} {
+        set at [::rumble::char::cell_corner $corner]
+        set bias [bias_voltages $spec $network $ce $cb]
         set params [list \
-            vcc=[dict get $at vcc_v] vcb=[format %.6f $vcb] vbias=[format %.6f $vbias] \
+            vcc=[dict get $at vcc_v] vcb=[dict get $bias vcb] vbias=[dict get $bias vbias] \
             le=[dict get $network emitter_lead_h] lgnd=[dict get $network ground_lead_h] \
             lcb=[dict get $network cb_lead_h] ltie=[dict get $network tie_lead_h] cb_feed=[dict get $spec cb_feed_ohm] \
-            {*}[::rumble::char::geometry_params [::rumble::size::resistor_geometry $spec $record]] \
-            tie_side=[format %.4fe-6 [::rumble::size::cmim_side_um [expr {[dict get $record tie_bypass_ff] * 1e-15}]]]]
-        return "[join [corner_lines $corner $params $f0_hz] \n]\n"
+            {*}[::rumble::char::geometry_params [::rumble::size::resistor_geometry [::rumble::kit::models] $record]] \
+            tie_side=[format %.3fu [dict get [::rumble::kit::cmim_geometry [::rumble::kit::models] \
+                [expr {[dict get $record tie_bypass_ff] * 1e-15}]] w_um]]]
+        set emitters {}
+        for {set k 1} {$k <= [dict get $network n]} {incr k} {
+            lappend emitters ea$k eb$k
+        }
+        set nodeset [nodeset_line [operating_guesses $spec $ce $cb] [list base {bce_a bce_b ndina ndinb} \
+            mid {m_a m_b} cb_base {bcb_a bcb_b} emitter $emitters]]
+        return "[join [list {*}[corner_lines $corner $params $f0_hz] $nodeset] \n]\n"
     }
 
     # model sections, temperature, parameters and f0 of a cell deck's include at a corner
@@ -255,6 +294,7 @@ namespace eval ::rumble::checks {
     # Between the halves a paired bypass joins the two units' emitters; in half a alone it is the
     # differential mode's twice the capacitor through half the resistor to the rail.
     proc cell_units_text {n record {halves {a b}}} {
+        set kit [::rumble::kit::models]
         set cap [expr {[dict get $record ballast_bypass_ff] * 1e-15}]
         set r [dict get $record bypass_ohm]
         set pair [expr {[dict get $record bypass_to] eq "pair"}]
@@ -263,19 +303,19 @@ namespace eval ::rumble::checks {
             foreach half $halves {
                 lappend lines "xu$half$k m_$half bce_$half e$half$k rail_$half 0 hbt_unit"
                 if {!$pair} {
-                    lappend lines {*}[::rumble::stabilise::series_rc_lines byp$half$k e$half$k rail_$half $r $cap]
+                    lappend lines {*}[::rumble::netlist::series_rc_lines $kit byp$half$k e$half$k rail_$half 0 $r $cap]
                 } elseif {[llength $halves] == 1} {
-                    lappend lines {*}[::rumble::stabilise::series_rc_lines byp$half$k e$half$k rail_$half \
+                    lappend lines {*}[::rumble::netlist::series_rc_lines $kit byp$half$k e$half$k rail_$half 0 \
                         [expr {$r / 2.0}] [expr {2.0 * $cap}]]
                 }
                 lappend lines "xq$half$k out_$half bcb_$half m_$half 0 npn13G2 Nx=1"
             }
             if {$pair && [llength $halves] == 2} {
-                lappend lines {*}[::rumble::stabilise::series_rc_lines byp$k ea$k eb$k $r $cap]
+                lappend lines {*}[::rumble::netlist::series_rc_lines $kit byp$k ea$k eb$k 0 $r $cap]
             }
         }
         foreach half $halves {
-            lappend lines {*}[::rumble::stabilise::damping_lines $record bce_$half out_$half $half]
+            lappend lines {*}[::rumble::netlist::damping_lines $kit $record bce_$half out_$half 0 0 $half]
         }
         return "[join $lines \n]\n"
     }
@@ -311,10 +351,15 @@ namespace eval ::rumble::checks {
             [cell_units_text [dict get $network n] $record]
         set log [::rumble::ngspice::run $deck_path]
         set op [::rumble::ngspice::read_values $log {ie_ma vcb_base_v vm_v vrail_v} "$folder log"]
+        return [dict merge [dict create ie_ma [dict get $op ie_ma]] [band_figures $folder $f0]]
+    }
+
+    # figures of both modes from a run folder's band.dat
+    proc band_figures {folder f0_hz} {
         lassign [read_band [file join $folder band.dat]] dm cm
-        set result [dict create ie_ma [dict get $op ie_ma]]
+        set result {}
         foreach mode {dm cm} sweep [list $dm $cm] {
-            if {[catch {::rumble::predict::sweep_figures $sweep $f0} figures]} {
+            if {[catch {::rumble::predict::sweep_figures $sweep $f0_hz} figures]} {
                 return -code error "$folder: $figures"
             }
             dict set result $mode $figures
@@ -342,11 +387,11 @@ namespace eval ::rumble::checks {
         return [expr {abs([dict get $index $f1_ghz] - [dict get $index $f2_ghz])}]
     }
 
-    # predictor against ngspice at one corner: gmax, least mu and the drop for the added emitter lead
-    proc compare_cell {predicted simulated predicted_lead simulated_lead} {
+    # predictor against ngspice in both modes: gmax at f0 within 0.5 dB, least mu within 0.03 and its
+    # frequency within one grid step
+    proc compare_modes {predicted simulated} {
         variable gmax_tolerance_db
         variable mu_tolerance
-        variable drop_tolerance_db
         set figures {}
         set pass 1
         foreach mode {dm cm} {
@@ -366,6 +411,16 @@ namespace eval ::rumble::checks {
             }
             set pass [expr {$pass && $ok}]
         }
+        dict set figures within [expr {$pass ? 1 : 0}]
+        return $figures
+    }
+
+    # predictor against ngspice at one corner: gmax, least mu and the drop for the added emitter lead
+    proc compare_cell {predicted simulated predicted_lead simulated_lead} {
+        variable drop_tolerance_db
+        set figures [compare_modes $predicted $simulated]
+        set pass [dict get $figures within]
+        dict unset figures within
         set drop_pred [expr {[dict get $predicted dm gmax_db] - [dict get $predicted_lead dm gmax_db]}]
         set drop_sim [expr {[dict get $simulated dm gmax_db] - [dict get $simulated_lead dm gmax_db]}]
         set drop_ok [expr {abs($drop_pred - $drop_sim) <= $drop_tolerance_db}]
@@ -402,6 +457,75 @@ namespace eval ::rumble::checks {
                 dict set figures ${corner}_$name $value
             }
             set pass [expr {$pass && [dict get $figures ${corner}_within]}]
+        }
+        dict set figures within_tolerances [expr {$pass ? 1 : 0}]
+        return $figures
+    }
+
+    # model sections, supply and bias of the core bench at one corner
+    proc core_include_text {spec network ce cb corner f0_hz} {
+        set at [::rumble::char::cell_corner $corner]
+        set bias [bias_voltages $spec $network $ce $cb]
+        set params [list vcc=[dict get $at vcc_v] vcb=[dict get $bias vcb] vbias=[dict get $bias vbias] \
+            cb_feed=[dict get $spec cb_feed_ohm]]
+        set emitters {}
+        for {set k 1} {$k <= [dict get $network n]} {incr k} {
+            lappend emitters xcore.emit_p$k xcore.emit_n$k
+        }
+        set nodeset [nodeset_line [operating_guesses $spec $ce $cb] [list base {inp inn xcore.ndin_p xcore.ndin_n} \
+            mid {xcore.mid_p xcore.mid_n} cb_base {xcore.bcb_p xcore.bcb_n} emitter $emitters]]
+        return "[join [list {*}[corner_lines $corner $params $f0_hz] $nodeset] \n]\n"
+    }
+
+    # one ngspice run of the emitted core: each half's collector current and the figures of both modes
+    proc run_core {spec network ce cb corner folder deck cells} {
+        set f0 [expr {[dict get $spec f0_ghz] * 1e9}]
+        set deck_path [::rumble::ngspice::prepare $folder $deck $cells]
+        ::rumble::char::write_file [file join $folder core.inc] [core_include_text $spec $network $ce $cb $corner $f0]
+        set log [::rumble::ngspice::run $deck_path]
+        set currents [::rumble::ngspice::read_values $log {ic_p_ma ic_n_ma} "$folder log"]
+        return [dict merge $currents [band_figures $folder $f0]]
+    }
+
+    # the emitted core against the record's current a half and the predictor on the same values
+    proc compare_core {record_ma predicted simulated} {
+        variable current_tolerance_pct
+        set figures [dict create ic_record_ma [format %.4f $record_ma]]
+        set pass 1
+        foreach half {p n} {
+            set ic [dict get $simulated ic_${half}_ma]
+            set ok [::rumble::char::within_pct $ic $record_ma $current_tolerance_pct]
+            dict set figures ic_${half}_sim_ma [format %.4f $ic]
+            dict set figures ic_${half}_within [expr {$ok ? 1 : 0}]
+            set pass [expr {$pass && $ok}]
+        }
+        set modes [compare_modes $predicted $simulated]
+        set pass [expr {$pass && [dict get $modes within]}]
+        dict unset modes within
+        return [dict merge $figures $modes [dict create within [expr {$pass ? 1 : 0}]]]
+    }
+
+    # the emitted core in its bench at each check corner, against the predictor with no leads, since the
+    # bench has none
+    proc run_core_check {spec record rows root deck cells} {
+        variable check_corners
+        variable lead_keys
+        set bare $spec
+        foreach key $lead_keys {
+            dict set bare $key 0
+        }
+        set figures [dict create n_units_half [dict get $record n_units_half]]
+        set pass 1
+        foreach corner $check_corners {
+            set predicted [::rumble::predict::predict $bare $record $rows $corner]
+            set network [dict get $predicted network]
+            set simulated [run_core $bare $network [::rumble::predict::unit_ys $rows $corner ce] \
+                [::rumble::predict::unit_ys $rows $corner cb] $corner [file join $root $corner] $deck $cells]
+            set compared [compare_core [dict get $record idc_half_ma] $predicted $simulated]
+            dict for {name value} $compared {
+                dict set figures ${corner}_$name $value
+            }
+            set pass [expr {$pass && [dict get $compared within]}]
         }
         dict set figures within_tolerances [expr {$pass ? 1 : 0}]
         return $figures

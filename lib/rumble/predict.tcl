@@ -93,7 +93,7 @@ namespace eval ::rumble::predict {
             out_damp_ohm [expr {[dict get $record out_damp_ohm] * $res}] \
             out_damp_f [expr {[dict get $record out_damp_ff] * 1e-15 * $cap}] \
             stab_ohm [dict get $ce stab_ohm] \
-            stab_end_f [::rumble::size::rppd_end_of_f [dict get $record stab_ohm]] \
+            stab_end_f [::rumble::kit::rppd_drawn_end_f [::rumble::kit::models] [dict get $record stab_ohm]] \
             cb_lead_h [expr {[dict get $spec cb_lead_ph] * 1e-12}] \
             tie_lead_h [expr {[dict get $spec tie_lead_ph] * 1e-12}] \
             tie_bypass_f [expr {[dict get $record tie_bypass_ff] * 1e-15 * $cap}] \

@@ -273,6 +273,7 @@ namespace eval ::rumble::size {
         bypass_to %s
         stab_ohm %.2f
         tie_bypass_ff %.1f
+        ce_feed_ohm %.2f
         in_damp_ohm %.2f
         in_damp_ff %.1f
         out_damp_ohm %.2f
@@ -352,56 +353,21 @@ namespace eval ::rumble::size {
             cout1_f [expr {[dict get $at y22_im_ms_10ghz] * 1e-3 / $w10}]]
     }
 
-    # rppd width for a resistance: ends at most a third of it, in 0.5 um steps from 0.5 um
-    proc rppd_width_um {r_ohm} {
-        if {![string is double -strict $r_ohm] || $r_ohm <= 0} {
-            return -code error "rppd of [list $r_ohm] ohm cannot be drawn"
-        }
-        return [expr {max(0.5, ceil(2.0 * 3.0 * 70.0 / $r_ohm) / 2.0)}]
-    }
-
-    # rppd length at res_typ: 260 ohm/sq over w + 0.012 um, and 35 ohm um at each end (the kit's rppd model)
-    proc rppd_length_um {r_ohm w_um} {
-        set l [expr {($r_ohm - 70.0 / $w_um) * ($w_um + 0.012) / 260.0}]
-        if {$l <= 0} {
-            return -code error "rppd of $r_ohm ohm cannot be drawn $w_um um wide: its ends alone are [format %.2f [expr {70.0 / $w_um}]] ohm"
-        }
-        return $l
-    }
-
-    # capacitance of each end of an rppd to the substrate: half the body and one head at 90 aF/um2 and
-    # their edge at 25 aF/um (the kit's rppd model, cax and cpx, with its 0.86 um head)
-    proc rppd_end_f {w_um l_um} {
-        set long [expr {$l_um + 0.86}]
-        return [expr {90e-18 * 0.5 * $long * $w_um + 25e-18 * ($long + $w_um)}]
-    }
-
-    # the end capacitance of the rppd drawn for r ohm
-    proc rppd_end_of_f {r_ohm} {
-        set w [rppd_width_um $r_ohm]
-        return [rppd_end_f $w [rppd_length_um $r_ohm $w]]
-    }
-
-    # side of a square cap_cmim at cap_typ: 1.5 fF/um2 and 0.04 fF/um of edge (the kit's cmim_core model)
-    proc cmim_side_um {c_f} {
-        if {![string is double -strict $c_f] || $c_f <= 0} {
-            return -code error "cap_cmim of [list $c_f] F cannot be drawn"
-        }
-        return [expr {(-0.16 + sqrt(0.0256 + 6.0 * $c_f * 1e15)) / 3.0}]
-    }
-
-    # the unit's ballast: 2 um wide, its length on a 0.01 um grid
-    proc ballast_geometry {r_ohm} {
+    # the unit's ballast: 2 um wide, one bar, its length on the kit's grid
+    proc ballast_geometry {kit r_ohm} {
         set w 2.0
-        return [list $w [expr {round(100.0 * [rppd_length_um $r_ohm $w]) / 100.0}]]
+        return [list $w [::rumble::kit::on_grid [::rumble::kit::rppd_body_um $kit $r_ohm $w] [dict get $kit grid_um]]]
     }
 
-    # drawn width and length in um of the ballast, the ce feed and the stabilising resistor
-    proc resistor_geometry {spec record} {
-        set result [dict create ball [ballast_geometry [dict get $record ballast_ohm]]]
-        foreach name {feed stab} r [list [dict get $spec ce_feed_ohm] [dict get $record stab_ohm]] {
-            set w [rppd_width_um $r]
-            dict set result $name [list $w [rppd_length_um $r $w]]
+    # drawn width and length in um of the ballast, the ce feed and the stabilising resistor, each one bar
+    proc resistor_geometry {kit record} {
+        set result [dict create ball [ballast_geometry $kit [dict get $record ballast_ohm]]]
+        foreach name {feed stab} key {ce_feed_ohm stab_ohm} {
+            set size [::rumble::kit::rppd_geometry $kit [dict get $record $key]]
+            if {[dict get $size bars] != 1} {
+                return -code error "the $key of [dict get $record $key] ohm is drawn in [dict get $size bars] bars, and the decks draw one"
+            }
+            dict set result $name [list [dict get $size w_um] [dict get $size l_um]]
         }
         return $result
     }
@@ -509,6 +475,7 @@ namespace eval ::rumble::size {
             bypass_to [dict get $spec bypass_to] \
             stab_ohm [dict get $spec stab_ohm] \
             tie_bypass_ff [dict get $spec tie_bypass_ff] \
+            ce_feed_ohm [dict get $spec ce_feed_ohm] \
             in_damp_ohm [dict get $spec in_damp_ohm] \
             in_damp_ff [dict get $spec in_damp_ff] \
             out_damp_ohm [dict get $spec out_damp_ohm] \

@@ -1,5 +1,5 @@
 namespace eval ::rumble::spec {
-    namespace export read_sets read_checked read_spec
+    namespace export read_sets read_checked check_signs read_spec
 
     # each key and its kind: number, or the list of names it may take
     variable spec_keys {
@@ -144,6 +144,25 @@ namespace eval ::rumble::spec {
         return $values
     }
 
+    # keys above 0, keys not below 0, and each damping network's resistor and capacitor both 0 or both above
+    proc check_signs {path values above not_below} {
+        foreach key $above {
+            if {[dict get $values $key] <= 0} {
+                return -code error "$path: $key = [dict get $values $key] must be above 0"
+            }
+        }
+        foreach key $not_below {
+            if {[dict get $values $key] < 0} {
+                return -code error "$path: $key = [dict get $values $key] must not be below 0"
+            }
+        }
+        foreach side {in out} {
+            if {([dict get $values ${side}_damp_ohm] > 0) != ([dict get $values ${side}_damp_ff] > 0)} {
+                return -code error "$path: ${side}_damp_ohm and ${side}_damp_ff make one network and are both 0 or both above 0"
+            }
+        }
+    }
+
     proc read_spec {path} {
         variable spec_keys
         set spec [read_checked $path $spec_keys]
@@ -152,22 +171,8 @@ namespace eval ::rumble::spec {
                 return -code error "$path: $low = [dict get $spec $low] is above $high = [dict get $spec $high]"
             }
         }
-        foreach key {f0_ghz swing_pk_v jc_fraction ballast_ohm sigma_design_pct band_low_ghz mu_dip_low_ghz
-            ce_feed_ohm bypass_ff stab_ohm tie_bypass_ff} {
-            if {[dict get $spec $key] <= 0} {
-                return -code error "$path: $key = [dict get $spec $key] must be above 0"
-            }
-        }
-        foreach key {bypass_ohm in_damp_ohm in_damp_ff out_damp_ohm out_damp_ff} {
-            if {[dict get $spec $key] < 0} {
-                return -code error "$path: $key = [dict get $spec $key] must not be below 0"
-            }
-        }
-        foreach side {in out} {
-            if {([dict get $spec ${side}_damp_ohm] > 0) != ([dict get $spec ${side}_damp_ff] > 0)} {
-                return -code error "$path: ${side}_damp_ohm and ${side}_damp_ff make one network and are both 0 or both above 0"
-            }
-        }
+        check_signs $path $spec {f0_ghz swing_pk_v jc_fraction ballast_ohm sigma_design_pct band_low_ghz mu_dip_low_ghz
+            ce_feed_ohm bypass_ff stab_ohm tie_bypass_ff} {bypass_ohm in_damp_ohm in_damp_ff out_damp_ohm out_damp_ff}
         if {[dict get $spec jc_fraction] > 1} {
             return -code error "$path: jc_fraction = [dict get $spec jc_fraction] is past the peak-fmax current (at most 1)"
         }

@@ -1,8 +1,8 @@
 namespace eval ::rumble::stabilise {
     namespace export attempt ballast_for_units lead_cases resistor_ratio candidate_network prepare worst worst_of score \
         draw neighbours search refine pick_point all_units job_names parse_job_name seed_of search_columns search_row \
-        runs_per_candidate grid_candidates format_summary format_search format_job read_job rppd_line cmim_line \
-        series_rc_lines damping_lines half_units_text half_include_text run_half confirm_point read_search row_values record_values \
+        runs_per_candidate grid_candidates format_summary format_search format_job read_job \
+        half_units_text half_include_text run_half confirm_point read_search row_values record_values \
         neighbour_rows compare_cases confirm
 
     # the ballast of the plan (DR1), the least that a searched unit count takes
@@ -455,32 +455,13 @@ namespace eval ::rumble::stabilise {
         return $text
     }
 
-    # an rppd of r ohm between two nodes, as a netlist line
-    proc rppd_line {name a b r_ohm} {
-        set w [::rumble::size::rppd_width_um $r_ohm]
-        set l [::rumble::size::rppd_length_um $r_ohm $w]
-        return [format "%s %s %s 0 rppd w=%.4fe-6 l=%.4fe-6 b=0" $name $a $b $w $l]
-    }
-
-    proc cmim_line {name a b c_f} {
-        set side [::rumble::size::cmim_side_um $c_f]
-        return [format "%s %s %s cap_cmim w=%.4fe-6 l=%.4fe-6" $name $a $b $side $side]
-    }
-
-    # a resistor in series with a capacitor from a to b; the capacitor alone where r is 0
-    proc series_rc_lines {name a b r_ohm c_f} {
-        if {$r_ohm <= 0} {
-            return [list [cmim_line xc$name $a $b $c_f]]
-        }
-        return [list [rppd_line xr$name $a n$name $r_ohm] [cmim_line xc$name n$name $b $c_f]]
-    }
-
     # the units of one half in a mode: each an npn13G2 with its rppd ballast of ballast_ohm at res_typ and
     # its bypass, under a cb npn13G2, then the damping networks. A bypass between paired emitters is, in
     # the differential mode, twice the capacitor through half the resistor to the virtual ground, and is
     # absent in the common mode.
     proc half_units_text {n ballast_ohm values mode} {
-        set geometry [::rumble::size::ballast_geometry $ballast_ohm]
+        set kit [::rumble::kit::models]
+        set geometry [::rumble::size::ballast_geometry $kit $ballast_ohm]
         set cap [expr {[dict get $values bypass_ff] * 1e-15}]
         set r [dict get $values bypass_ohm]
         set bypass 1
@@ -494,25 +475,12 @@ namespace eval ::rumble::stabilise {
             lappend lines "xq$k m bce e$k 0 npn13G2 Nx=1" \
                 [format "xrb%d e%d rail 0 rppd w=%.4fe-6 l=%.4fe-6 b=0" $k $k {*}$geometry]
             if {$bypass} {
-                lappend lines {*}[series_rc_lines byp$k e$k rail $r $cap]
+                lappend lines {*}[::rumble::netlist::series_rc_lines $kit byp$k e$k rail 0 $r $cap]
             }
             lappend lines "xc$k out bcb m 0 npn13G2 Nx=1"
         }
-        lappend lines {*}[damping_lines $values bce out ""]
+        lappend lines {*}[::rumble::netlist::damping_lines $kit $values bce out 0 0 ""]
         return "[join $lines \n]\n"
-    }
-
-    # the damping networks of a half from its base node and its collector node to ground, from a dict that
-    # holds the four damping keys in the spec's units
-    proc damping_lines {values base collector suffix} {
-        set lines {}
-        foreach side {in out} node [list $base $collector] {
-            if {[dict get $values ${side}_damp_ff] > 0} {
-                lappend lines {*}[series_rc_lines d$side$suffix $node 0 [dict get $values ${side}_damp_ohm] \
-                    [expr {[dict get $values ${side}_damp_ff] * 1e-15}]]
-            }
-        }
-        return $lines
     }
 
     # model sections, element values and bias of a half deck; each bias source makes up for its base
@@ -531,20 +499,19 @@ namespace eval ::rumble::stabilise {
         set params [list vcc=[dict get $at vcc_v] vbias=[format %.6f $vbias] vcb=[format %.6f $vcb] \
             le=${emitter_ph}e-12 lcb=${cb_ph}e-12 lgnd=[dict get $spec ground_lead_ph]e-12 \
             ltie=[dict get $spec tie_lead_ph]e-12 cb_feed=[dict get $spec cb_feed_ohm] \
-            tie_side=[format %.4fe-6 [::rumble::size::cmim_side_um $tie_f]]]
-        foreach name {feed stab} r [list $feed $stab] {
-            set w [::rumble::size::rppd_width_um $r]
-            lappend params ${name}_w=[format %.4fe-6 $w] ${name}_l=[format %.4fe-6 [::rumble::size::rppd_length_um $r $w]]
+            tie_side=[format %.3fu [dict get [::rumble::kit::cmim_geometry [::rumble::kit::models] $tie_f] w_um]]]
+        dict for {name size} [dict remove [::rumble::size::resistor_geometry [::rumble::kit::models] \
+            [dict create ballast_ohm [dict get $ce ballast_ohm] ce_feed_ohm $feed stab_ohm $stab]] ball] {
+            lappend params ${name}_w=[format %.3fu [lindex $size 0]] ${name}_l=[format %.3fu [lindex $size 1]]
         }
-        # the operating point of the table rows as the starting guess
-        set drop [expr {[dict get $ce ie_ma] * 1e-3 * [dict get $ce ballast_ohm]}]
-        set guesses [list v(bce)=[format %.4f [expr {[dict get $ce vbe_v] + $drop}]] \
-            v(m)=[format %.4f [expr {[dict get $spec cb_base_v] - [dict get $cb vbe_v]}]] v(bcb)=[dict get $spec cb_base_v]]
+        set emitters {}
         for {set k 1} {$k <= $n} {incr k} {
-            lappend guesses v(e$k)=[format %.4f $drop]
+            lappend emitters e$k
         }
+        set nodeset [::rumble::checks::nodeset_line [::rumble::checks::operating_guesses $spec $ce $cb] \
+            [list base bce mid m cb_base bcb emitter $emitters]]
         set lines [::rumble::checks::corner_lines $corner $params [expr {[dict get $spec f0_ghz] * 1e9}]]
-        return "[join [list {*}$lines ".nodeset [join $guesses]"] \n]\n"
+        return "[join [list {*}$lines $nodeset] \n]\n"
     }
 
     # one ngspice run of a half deck: the emitter current and the figures of the mode

@@ -1,0 +1,167 @@
+namespace eval ::rumble::netlist {
+    namespace export core_values unit_ballast_ohm rppd_line cmim_line series_rc_lines damping_lines core_text write_core
+
+    variable cell cascode135_core
+    variable ports {inp inn outp outn bias_ce bias_cb rail sub}
+    # each half by its ce base and cb collector; the collector of the inp half is outn, so the core is
+    # non-inverting from (inp, inn) to (outp, outn)
+    variable halves {p {inp outn} n {inn outp}}
+    variable ballast_tolerance_pct 1.0
+    variable positive_keys {ballast_ohm ballast_bypass_ff stab_ohm tie_bypass_ff ce_feed_ohm}
+    variable other_keys {bypass_ohm in_damp_ohm in_damp_ff out_damp_ohm out_damp_ff}
+
+    # the record's values that the core is built from, checked; source names the record in errors
+    proc core_values {record source} {
+        variable positive_keys
+        variable other_keys
+        set keys [list n_units_half bypass_to {*}$positive_keys {*}$other_keys]
+        foreach key $keys {
+            if {![dict exists $record $key]} {
+                return -code error "$source: key $key is missing"
+            }
+        }
+        set values [dict filter $record script {key value} {expr {$key in $keys}}]
+        foreach key [list {*}$positive_keys {*}$other_keys] {
+            if {![::rumble::spec::is_number [dict get $values $key]]} {
+                return -code error "$source: $key = [list [dict get $values $key]] is not a number"
+            }
+        }
+        set n [dict get $values n_units_half]
+        if {![string is integer -strict $n] || $n < 1} {
+            return -code error "$source: n_units_half = [list $n] must be a whole number of at least 1"
+        }
+        if {[dict get $values bypass_to] ni {ground pair}} {
+            return -code error "$source: bypass_to = [list [dict get $values bypass_to]] is not one of ground, pair"
+        }
+        ::rumble::spec::check_signs $source $values $positive_keys $other_keys
+        return $values
+    }
+
+    # resistance of the one rppd instance in a unit cell's netlist, at res_typ
+    proc unit_ballast_ohm {kit text source} {
+        set found {}
+        foreach line [split $text \n] {
+            set words [split [string trim $line]]
+            if {[string match {[xX]*} [lindex $words 0]] && [lsearch -exact $words rppd] > 0} {
+                lappend found $line
+            }
+        }
+        if {[llength $found] != 1} {
+            return -code error "$source: [llength $found] rppd instances, not 1"
+        }
+        set line [lindex $found 0]
+        set size {}
+        foreach name {w l b} {
+            if {![regexp "\\m$name=(\\S+)" $line -> value]} {
+                return -code error "$source: the rppd has no $name: [list $line]"
+            }
+            dict set size $name [::rumble::kit::spice_number $value]
+        }
+        return [::rumble::kit::rppd_ohm $kit [expr {[dict get $size w] * 1e6}] [expr {[dict get $size l] * 1e6}] \
+            [expr {round([dict get $size b]) + 1}]]
+    }
+
+    proc rppd_line {kit name a b bulk r_ohm} {
+        set size [::rumble::kit::rppd_geometry $kit $r_ohm]
+        return [format "%s %s %s %s rppd w=%.3fu l=%.3fu b=%d" $name $a $b $bulk \
+            [dict get $size w_um] [dict get $size l_um] [expr {[dict get $size bars] - 1}]]
+    }
+
+    proc cmim_line {kit name a b c_f} {
+        set size [::rumble::kit::cmim_geometry $kit $c_f]
+        return [format "%s %s %s cap_cmim w=%.3fu l=%.3fu" $name $a $b [dict get $size w_um] [dict get $size l_um]]
+    }
+
+    # a resistor in series with a capacitor from a to b; the capacitor alone where r is 0
+    proc series_rc_lines {kit name a b bulk r_ohm c_f} {
+        if {$r_ohm <= 0} {
+            return [list [cmim_line $kit xc$name $a $b $c_f]]
+        }
+        return [list [rppd_line $kit xr$name $a n$name $bulk $r_ohm] [cmim_line $kit xc$name n$name $b $c_f]]
+    }
+
+    # the damping networks of a half from its base node and its collector node to ground, from a dict that
+    # holds the four damping keys in the spec's units
+    proc damping_lines {kit values base collector ground bulk suffix} {
+        set lines {}
+        foreach side {in out} node [list $base $collector] {
+            if {[dict get $values ${side}_damp_ff] > 0} {
+                lappend lines {*}[series_rc_lines $kit d$side$suffix $node $ground $bulk \
+                    [dict get $values ${side}_damp_ohm] [expr {[dict get $values ${side}_damp_ff] * 1e-15}]]
+            }
+        }
+        return $lines
+    }
+
+    # the core subcircuit from checked values
+    proc core_text {kit values generator} {
+        variable cell
+        variable ports
+        variable halves
+        set n [dict get $values n_units_half]
+        set bypass_f [expr {[dict get $values ballast_bypass_ff] * 1e-15}]
+        set bypass_ohm [dict get $values bypass_ohm]
+        set lines [list "* $generator" ".subckt $cell [join $ports]"]
+
+        lappend lines "* ce row"
+        dict for {half nodes} $halves {
+            for {set k 1} {$k <= $n} {incr k} {
+                lappend lines "xce_$half$k mid_$half [lindex $nodes 0] emit_$half$k rail sub hbt_unit"
+            }
+        }
+
+        lappend lines "* ballast bypass"
+        if {[dict get $values bypass_to] eq "pair"} {
+            for {set k 1} {$k <= $n} {incr k} {
+                lappend lines {*}[series_rc_lines $kit byp_$k emit_p$k emit_n$k sub $bypass_ohm $bypass_f]
+            }
+        } else {
+            dict for {half nodes} $halves {
+                for {set k 1} {$k <= $n} {incr k} {
+                    lappend lines {*}[series_rc_lines $kit byp_$half$k emit_$half$k rail sub $bypass_ohm $bypass_f]
+                }
+            }
+        }
+
+        lappend lines "* cb row"
+        dict for {half nodes} $halves {
+            for {set k 1} {$k <= $n} {incr k} {
+                lappend lines "xcb_$half$k [lindex $nodes 1] bcb_$half mid_$half sub npn13G2 Nx=1"
+            }
+        }
+
+        lappend lines "* cb bases to the tie node"
+        dict for {half nodes} $halves {
+            lappend lines [rppd_line $kit xstab_$half bcb_$half bias_cb sub [dict get $values stab_ohm]]
+        }
+        lappend lines [cmim_line $kit xtie bias_cb rail [expr {[dict get $values tie_bypass_ff] * 1e-15}]]
+
+        lappend lines "* ce base feed"
+        dict for {half nodes} $halves {
+            lappend lines [rppd_line $kit xfeed_$half bias_ce [lindex $nodes 0] sub [dict get $values ce_feed_ohm]]
+        }
+
+        set damping {}
+        dict for {half nodes} $halves {
+            lappend damping {*}[damping_lines $kit $values {*}$nodes rail sub _$half]
+        }
+        if {[llength $damping] > 0} {
+            lappend lines "* damping" {*}$damping
+        }
+        lappend lines ".ends $cell"
+        return "[join $lines \n]\n"
+    }
+
+    # the core from a record file, against the drawn unit's ballast; a failure writes no file
+    proc write_core {kit record_path unit_path out generator} {
+        variable ballast_tolerance_pct
+        set values [core_values [::rumble::checks::read_record $record_path] $record_path]
+        set drawn [unit_ballast_ohm $kit [::rumble::ngspice::read_file $unit_path] $unit_path]
+        set wanted [dict get $values ballast_ohm]
+        if {![::rumble::char::within_pct $drawn $wanted $ballast_tolerance_pct]} {
+            return -code error "$unit_path: its ballast is [format %.2f $drawn] ohm, not within $ballast_tolerance_pct % of the record's $wanted ohm"
+        }
+        ::rumble::char::write_whole $out [core_text $kit $values $generator]
+        return $values
+    }
+}

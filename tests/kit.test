@@ -1,0 +1,340 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require rumble 0.1
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+namespace import ::rumble::kit::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set folder [file join $root studies kit_geometry]
+set scratch [makeDirectory kit_scratch]
+set load_problem ""
+if {[catch {::rumble::kit::load} problem]} {
+    set load_problem $problem
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance ? "ok" : "$value, not $expected"}
+}
+
+# the kit's files the reader takes, under ihp-sg13g2/libs.tech
+set kit_files {
+    ngspice/models/cornerRES.lib
+    ngspice/models/resistors_mod.lib
+    ngspice/models/cornerCAP.lib
+    ngspice/models/capacitors_mod.lib
+    klayout/python/sg13g2_pycell_lib/sg13g2_tech.json
+}
+
+# a copy of the kit's files under scratch/name, with a string map applied to one of them, or that one left out
+proc fake_kit {name {broken ""} {change {}}} {
+    global env kit_files scratch
+    set fake [file join $scratch $name]
+    file delete -force $fake
+    foreach path $kit_files {
+        set target [file join $fake ihp-sg13g2 libs.tech $path]
+        file mkdir [file dirname $target]
+        if {$path eq $broken && $change eq "leave out"} {
+            continue
+        }
+        set text [::rumble::ngspice::read_file [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech $path]]
+        if {$path eq $broken} {
+            set changed [string map $change $text]
+            if {$changed eq $text} {
+                error "fake_kit $name: [list $change] changes nothing in $path"
+            }
+            set text $changed
+        }
+        set channel [open $target w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $fake
+}
+
+# reading the kit
+test kit-1.1 "the kit's models load from PDK_ROOT" -body {
+    list $load_problem [dict keys [models]]
+} -result {{} {rppd cmim grid_um}}
+
+test kit-1.2 "rppd at res_typ: 260 ohm/sq, offsets of 0.006 um, 35 ohm um ends, kappa 1.85, 0.18 um, 0.86 um heads, 90 aF/um2, 25 aF/um" -body {
+    set rppd [dict get [models] rppd]
+    lmap key {rsh_ohm_sq dw_um xw_um end_ohm_um kappa ps_um head_um area_f_um2 edge_f_um} {dict get $rppd $key}
+} -result {260.0 0.006 0.006 35.0 1.85 0.18 0.86 9e-17 2.5e-17}
+
+test kit-1.3 "rppd limits: 0.5 to 1000 um wide and long, 100 turns" -body {
+    set rppd [dict get [models] rppd]
+    lmap key {min_w_um max_w_um min_l_um max_l_um max_b} {dict get $rppd $key}
+} -result {0.5 1000.0 0.5 1000.0 100.0}
+
+test kit-1.4 "cap_cmim at cap_typ: 1.5 fF/um2, 40 aF/um, 55 mohm in series" -body {
+    set cmim [dict get [models] cmim]
+    lmap key {area_f_um2 edge_f_um series_ohm} {dict get $cmim $key}
+} -result {1.5e-15 4e-17 0.055}
+
+test kit-1.5 "cap_cmim limits: sides of 1.14 to 1000 um, 1 fF to 8 pF" -body {
+    set cmim [dict get [models] cmim]
+    lmap key {min_side_um max_side_um min_f max_f} {dict get $cmim $key}
+} -result {1.14 1000.0 1e-15 8e-12}
+
+test kit-1.6 "the pcells' grid is 0.005 um" -body {
+    dict get [models] grid_um
+} -result 0.005
+
+test kit-1.7 "loading without PDK_ROOT fails naming it" -setup {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+} -body {
+    ::rumble::kit::load
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -returnCodes error -result {PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2}
+
+test kit-1.8 "the models before a load fail" -setup {
+    set child [interp create]
+    $child eval [list lappend auto_path [file join $root lib]]
+} -body {
+    $child eval {
+        package require rumble 0.1
+        ::rumble::kit::models
+    }
+} -cleanup {
+    interp delete $child
+} -returnCodes error -result {the kit's models are not loaded}
+
+test kit-1.9 "a folder without the kit fails naming the first file" -body {
+    read_models [file join $scratch nokit]
+} -returnCodes error -match glob -result {the kit's file */nokit/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib is missing (it holds rsh_rppd)}
+
+# reading fixture copies
+test kit-2.1 "an unchanged copy reads as the kit" -body {
+    expr {[read_models [fake_kit whole]] eq [models]}
+} -result 1
+
+test kit-2.2 "a missing parameter fails naming the file and the parameter" -body {
+    read_models [fake_kit no_rsh ngspice/models/cornerRES.lib {".param rsh_rppd  = 260.0" ""}]
+} -returnCodes error -match glob -result {*/no_rsh/*/cornerRES.lib: no parameter rsh_rppd}
+
+test kit-2.3 "a garbled number fails naming the file, the parameter and the text" -body {
+    read_models [fake_kit garbled ngspice/models/resistors_mod.lib {+kappa=1.85 +kappa=1.8.5}]
+} -returnCodes error -match glob -result {*/garbled/*/resistors_mod.lib: kappa = 1.8.5 is not a SPICE number}
+
+test kit-2.4 "a missing file fails naming it" -body {
+    read_models [fake_kit no_cap ngspice/models/cornerCAP.lib "leave out"]
+} -returnCodes error -match glob -result {the kit's file */no_cap/*/cornerCAP.lib is missing (it holds cap_carea)}
+
+test kit-2.5 "a missing section fails naming it" -body {
+    read_models [fake_kit no_section ngspice/models/cornerCAP.lib {".LIB cap_typ\n" ".LIB cap_nominal\n"}]
+} -returnCodes error -match glob -result {*/no_section/*/cornerCAP.lib has no section .LIB cap_typ}
+
+test kit-2.6 "a garbled limit fails naming its kit name" -body {
+    read_models [fake_kit garbled_limit klayout/python/sg13g2_pycell_lib/sg13g2_tech.json {{"cmim_maxC": "8p"} {"cmim_maxC": "8q"}}]
+} -returnCodes error -match glob -result {*/garbled_limit/*/sg13g2_tech.json: cmim_maxC = 8q is not a SPICE number}
+
+test kit-2.7 "a width offset of another form fails" -body {
+    read_models [fake_kit weff ngspice/models/resistors_mod.lib {+weff=w+0.006e-6 +weff=w*1.003}]
+} -returnCodes error -match glob -result {*/weff/*/resistors_mod.lib: weff = w*1.003, not w plus a SPICE number}
+
+test kit-2.8 "a body length of another form fails" -body {
+    read_models [fake_kit leff ngspice/models/resistors_mod.lib {+leff=(b+1)*l+ +leff=(b+1)*l*1.01+}]
+} -returnCodes error -match glob -result {*/leff/*/resistors_mod.lib: leff = (b+1)*l*1.01+(2/kappa*weff+ps)*b, not (b+1)*l+(2/kappa*weff+ps)*b}
+
+test kit-2.9 "a missing cap_cmim series resistor fails" -body {
+    read_models [fake_kit no_r1 ngspice/models/capacitors_mod.lib {"R1 PLUS 1 r=55m" ""}]
+} -returnCodes error -match glob -result {*/no_r1/*/capacitors_mod.lib has no card R1 in .subckt cap_cmim}
+
+# SPICE numbers
+test kit-3.1 "0.50u" -body {spice_number 0.50u} -result 5e-7
+test kit-3.2 "1m" -body {spice_number 1m} -result 0.001
+test kit-3.3 "8p" -body {spice_number 8p} -result 8e-12
+test kit-3.4 "1.5E-15" -body {spice_number 1.5E-15} -result 1.5e-15
+test kit-3.5 "35e-6" -body {spice_number 35e-6} -result 3.5e-5
+test kit-3.6 "1MEG, in capitals" -body {spice_number 1MEG} -result 1000000.0
+
+test kit-3.7 "1.2.3 fails naming the text" -body {
+    spice_number 1.2.3
+} -returnCodes error -result {1.2.3 is not a SPICE number}
+
+test kit-3.8 "abc fails naming the text" -body {
+    spice_number abc
+} -returnCodes error -result {abc is not a SPICE number}
+
+# rppd
+test kit-4.1 "w 2 um, l 1.24 um, one bar: 260 x 1.24 / 2.012 + 2 x 35 / 2 = 195.2 ohm" -body {
+    format %.1f [rppd_ohm [models] 2 1.24 1]
+} -result 195.2
+
+test kit-4.2 "two bars of 19.19 um at 0.5 um: 260 x (2 x 19.19 + 2/1.85 x 0.506 + 0.18) / 0.512 + 2 x 35 / 0.5 = 19999 ohm" -body {
+    format %.0f [rppd_ohm [models] 0.5 19.19 2]
+} -result 19999
+
+test kit-4.3 "1 ohm is 210 um wide, its ends 2 x 35 / 210 = 1/3 ohm" -body {
+    rppd_geometry [models] 1
+} -result {w_um 210.0 l_um 0.54 bars 1}
+
+test kit-4.4 "195 ohm is 1.5 um wide, 1.077 um rounded up to a 0.5 um step" -body {
+    rppd_geometry [models] 195
+} -result {w_um 1.5 l_um 0.865 bars 1}
+
+test kit-4.5 "20 kohm is 39.1 um of body, folded into two bars" -body {
+    rppd_geometry [models] 20000
+} -result {w_um 0.5 l_um 19.19 bars 2}
+
+test kit-4.6 "0.2 ohm needs 6 x 35 / 0.2 = 1050 um of width and fails naming rppd_maxW" -body {
+    rppd_geometry [models] 0.2
+} -returnCodes error -result {rppd of 0.2 ohm needs 1050 um of width, past the kit's largest, 1000 um (rppd_maxW)}
+
+test kit-4.7 "101 bars of 20 um at 0.5 um hold 1.063 Mohm, so 1.07 Mohm fails naming rppd_maxB" -body {
+    rppd_geometry [models] 1.07e6
+} -returnCodes error -result {rppd of 1.07e6 ohm needs 102 bars, past the kit's most, 101 bars (rppd_maxB of 100 turns)}
+
+test kit-4.8 "with a least length of 1 um, 1 ohm fails naming rppd_minL" -body {
+    set kit [models]
+    dict set kit rppd min_l_um 1.0
+    rppd_geometry $kit 1
+} -returnCodes error -result {rppd of 1 ohm needs 0.54 um of length, under the kit's least, 1 um (rppd_minL)}
+
+test kit-4.9 "with a greatest length of 10 um, 20 kohm fails naming rppd_maxL" -body {
+    set kit [models]
+    dict set kit rppd max_l_um 10.0
+    rppd_geometry $kit 20000
+} -returnCodes error -result {rppd of 20000 ohm needs 19.19 um of length a bar, past the kit's largest, 10 um (rppd_maxL)}
+
+test kit-4.10 "the drawn resistor is within 0.5 % of 1, 195, 1000 and 20000 ohm" -body {
+    lmap r {1 195 1000 20000} {
+        set geometry [rppd_geometry [models] $r]
+        set drawn [rppd_ohm [models] {*}[dict values $geometry]]
+        near [expr {100.0 * ($drawn - $r) / $r}] 0 0.5
+    }
+} -result {ok ok ok ok}
+
+test kit-4.11 "a resistance that is not a number fails naming it" -body {
+    rppd_geometry [models] 1k
+} -returnCodes error -result {rppd of 1k ohm cannot be drawn: it must be a positive number}
+
+test kit-4.12 "a resistance of 0 fails" -body {
+    rppd_geometry [models] 0
+} -returnCodes error -result {rppd of 0 ohm cannot be drawn: it must be a positive number}
+
+test kit-4.13 "each end of 2 um by 0.5 um: 90 aF x 0.5 x 1.36 x 2 + 25 aF x 3.36 = 206.4 aF" -body {
+    format %.1f [expr {[rppd_end_f [models] 2 0.5 1] * 1e18}]
+} -result 206.4
+
+# cap_cmim
+test kit-5.1 "10 um by 10 um: 1.5 x 100 + 0.16 x 10 = 151.6 fF" -body {
+    format %.1f [expr {[cmim_f [models] 10 10] * 1e15}]
+} -result 151.6
+
+test kit-5.2 "20 fF is a square of 3.6 um, 3.5985 on the grid" -body {
+    cmim_geometry [models] 20e-15
+} -result {w_um 3.6 l_um 3.6}
+
+test kit-5.3 "2.1 fF needs a side of 1.13 um and fails naming cmim_minLW" -body {
+    cmim_geometry [models] 2.1e-15
+} -returnCodes error -result {cap_cmim of 2.1e-15 F needs a side of 1.13 um, under the kit's least, 1.14 um (cmim_minLW)}
+
+test kit-5.4 "8.01 pF fails naming cmim_maxC" -body {
+    cmim_geometry [models] 8.01e-12
+} -returnCodes error -result {cap_cmim of 8.01e-12 F is past the kit's largest, 8e-12 F (cmim_maxC)}
+
+test kit-5.5 "0.9 fF fails naming cmim_minC" -body {
+    cmim_geometry [models] 0.9e-15
+} -returnCodes error -result {cap_cmim of 0.9e-15 F is under the kit's least, 1e-15 F (cmim_minC)}
+
+test kit-5.6 "with a greatest side of 20 um, 2 pF fails naming cmim_maxLW" -body {
+    set kit [models]
+    dict set kit cmim max_side_um 20.0
+    cmim_geometry $kit 2e-12
+} -returnCodes error -result {cap_cmim of 2e-12 F needs a side of 36.46 um, past the kit's largest, 20 um (cmim_maxLW)}
+
+test kit-5.7 "a negative capacitance fails naming it" -body {
+    cmim_geometry [models] -2e-15
+} -returnCodes error -result {cap_cmim of -2e-15 F cannot be drawn: it must be a positive number}
+
+# comparison
+test kit-6.1 "0.99 % high is within 1 %" -body {
+    compare {r1 100.0} {r1 100.99} 1.0
+} -match glob -result {rows {r1 {expected 100.0 measured 100.99 error_pct 0.98999* within 1}} pass 1}
+
+test kit-6.2 "1.01 % high fails" -body {
+    set result [compare {r1 100.0 r2 100.0} {r1 100.0 r2 101.01} 1.0]
+    list [dict get $result rows r1 within] [dict get $result rows r2 within] [dict get $result pass]
+} -result {1 0 0}
+
+test kit-6.3 "1.01 % low fails" -body {
+    set result [compare {r1 100.0} {r1 98.99} 1.0]
+    list [dict get $result rows r1 within] [dict get $result pass]
+} -result {0 0}
+
+test kit-6.4 "a value ngspice did not give fails" -body {
+    compare {r1 100.0 r2 100.0} {r1 100.0} 1.0
+} -result {rows {r1 {expected 100.0 measured 100.0 error_pct 0.0 within 1} r2 {expected 100.0 measured missing error_pct missing within 0}} pass 0}
+
+test kit-6.5 "a comparison of nothing fails" -body {
+    dict get [compare {} {} 1.0] pass
+} -result 0
+
+test kit-6.6 "a folded resistor's slot carries b, its bars less one" -body {
+    include_text {r20000 {w_um 0.5 l_um 19.19 bars 2 formula 19999.0}}
+} -result "* r20000\n.param w1_um=0.5 l1_um=19.19 b1=1\n"
+
+# the committed study
+proc out_figures {name} {
+    set text [::rumble::ngspice::read_file [file join $::folder $name]]
+    set first [lindex [split $text \n] 0]
+    if {$first ne "# generated by bin/rumble-sizer kit check (make kit-geometry) from studies/kit_geometry/[file rootname $name].sp and the kit's model files; do not edit"} {
+        error "$name begins [list $first]"
+    }
+    foreach path [list $::root $::env(PDK_ROOT)] {
+        if {[string first $path $text] >= 0} {
+            error "$name holds the machine path $path"
+        }
+    }
+    set figures {}
+    foreach line [lrange [split [string trim $text] \n] 1 end] {
+        if {![regexp {^([a-z_0-9]+) = (\S+)$} $line -> key value]} {
+            error "$name: [list $line] is not a figure"
+        }
+        dict set figures $key $value
+    }
+    return $figures
+}
+
+# geometry, target and formula figures of the procs that differ from the committed ones
+proc stale {cases unit figures} {
+    set scale [expr {$unit eq "ff" ? 1e15 : 1.0}]
+    set differ {}
+    dict for {name geometry} $cases {
+        dict for {key value} $geometry {
+            if {$key in {target formula}} {
+                set figure_key ${name}_${key}_$unit
+                set value [format %.7g [expr {$value * $scale}]]
+            } else {
+                set figure_key ${name}_$key
+            }
+            if {![dict exists $figures $figure_key] || [dict get $figures $figure_key] != $value} {
+                lappend differ $figure_key
+            }
+        }
+    }
+    return $differ
+}
+
+test kit-7.1 "rppd.out holds the procs' geometry for every target, each within 1 % of ngspice" -body {
+    set figures [out_figures rppd.out]
+    list [stale [rppd_cases [models]] ohm $figures] [dict get $figures within_tolerances] \
+        [lmap r {1 195 230 300 1000 20000} {dict get $figures r${r}_within}]
+} -result {{} 1 {1 1 1 1 1 1}}
+
+test kit-7.2 "cmim.out holds the procs' geometry for every target, each within 2 % of ngspice" -body {
+    set figures [out_figures cmim.out]
+    list [stale [cmim_cases [models]] ff $figures] [dict get $figures within_tolerances] \
+        [lmap c {20 200 280 700 2000} {dict get $figures c${c}ff_within}]
+} -result {{} 1 {1 1 1 1 1}}
+
+test kit-7.3 "rumble-sizer kit with another action fails naming it" -body {
+    list [catch {exec [info nameofexecutable] [file join $root bin rumble-sizer] kit show 2>@1} message] $message
+} -match glob -result {1 {rumble-sizer: kit has no action show*}}
+
+cleanupTests

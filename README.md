@@ -8,23 +8,23 @@ in signoff/cascode135.limits.toml at five corners and over mismatch.
 
 ## Cells
 
-The signed-off block is built from the cells below. Only hbt_unit is drawn so far. The others stand in
-signoff/pending until they are built.
+The signed-off block is built from the cells below. Only hbt_unit is drawn so far, and the core has its
+netlist. The others stand in signoff/pending until they are built.
 
 | cell | contents | state |
 |---|---|---|
 | hbt_unit | one npn13G2 (Nx=1) with its rppd emitter ballast | drawn, drc, lvs and pex pass |
-| cascode135_core | N units a half in the CE and CB rows, common centroid with dummies, stabilising rppd in each CB base, guard ring | open |
+| cascode135_core | N units a half in the CE and CB rows, common centroid with dummies, stabilising rppd in each CB base, guard ring | netlist emitted from the record; layout open |
 | cascode135_bias | thin-oxide MOS current reference mirrored into an HBT mirror fed from vcc | open |
 | cascode135 | core and bias | open |
 
 ### hbt_unit
 
-The ballast is one rppd, 2 um wide and 0.5 um long with no bar, between the emitter and the unit's
-ground, where it acts on mismatch. The ground is stacked from Metal1 to TopMetal1 beside the resistor.
-The emitter above the ballast is brought out as port e, so that the core can wire a ballast bypass
-without redrawing the unit. The netlist in cells/hbt_unit.spice is hand-written until the netlist step
-takes it over. The ballast's ground end is named rail, because ngspice takes a node named gnd as ground
+The ballast is one rppd, 2 um wide and 1.24 um long with no bar (195 ohm), between the emitter and the
+unit's ground, where it acts on mismatch. The ground is stacked from Metal1 to TopMetal1 beside the
+resistor. The emitter above the ballast is brought out as port e, so that the core can wire a ballast
+bypass without redrawing the unit. The netlist in cells/hbt_unit.spice is hand-written, and the netlist
+emitter refuses a record whose ballast is more than 1 % from it. The ballast's ground end is named rail, because ngspice takes a node named gnd as ground
 even where it is a subcircuit's port, and a deck that wires it to an emitter lead would short the lead.
 
 | port | net |
@@ -37,9 +37,43 @@ even where it is a subcircuit's port, and a deck that wires it to an emitter lea
 
 | figure | value | run |
 |---|---|---|
-| area | 96.36 um2 | `signoff run signoff/cascode135.toml`, report.json |
-| wiring capacitance | 4.667 fF | the same run |
-| ballast resistance, res_typ, 27 C | 99.61 ohm (hand value 100 ohm) | `make study-ballast` |
+| area | 102.87 um2 | `signoff run signoff/cascode135.toml`, report.json |
+| wiring capacitance | 4.836 fF | the same run |
+| ballast resistance, res_typ, 27 C | 195.239 ohm (hand value 195.24 ohm) | `make study-ballast` |
+
+### cascode135_core
+
+`make netlist` (`bin/rumble-sizer netlist SPEC [RECORD [OUT]]`) writes cells/cascode135_core.spice from
+the sizing record. Each half holds the record's N hbt_unit cells in the CE row, each with a cap_cmim
+from its emitter to the rail (or to the same unit of the other half where the record pairs them, with
+an rppd in series where it has one), and N npn13G2 (Nx=1) in the CB row on the CE collectors of the
+same half. The CB bases of each half go through their own stabilising rppd to the tie node, which is
+the CB bias port and carries the tie bypass to the rail. An rppd feeds each CE base from the CE bias
+port, and the damping networks go from each CE base and each CB collector to the rail. Every rppd and
+cap_cmim is drawn for its value from the kit's own model parameters (studies/kit_geometry). Dummy units
+come with the layout. The file says in its first line that it is generated, and `make netlist-check`,
+which CI runs, writes it again into build/netlist/ and fails when the two differ.
+
+| port | net |
+|---|---|
+| inp, inn | CE bases of the two halves |
+| outn | CB collectors of the inp half |
+| outp | CB collectors of the inn half |
+| bias_ce | CE bias feed |
+| bias_cb | CB base bias feed, the tie node |
+| rail | ground of the ballasts, bypasses and damping networks |
+| sub | substrate |
+
+The collectors of the inp half are outn, so the core does not invert from (inp, inn) to (outp, outn).
+The ground port is named rail for the reason given under hbt_unit. studies/core_netlist holds the
+emitted core in a bench with ideal ports and bias sources against the record's current and the
+predictor (`make core-netlist-check`).
+
+| figure | value | run |
+|---|---|---|
+| collector current a half, tt / slow_hot | 7.519 / 7.462 mA (record 7.547 mA) | `make core-netlist-check` |
+| dm Gmax at 135 GHz without leads, tt / slow_hot | 10.35 / 4.54 dB (predictor 10.35 / 4.64 dB) | the same run |
+| least mu over 1-200 GHz without leads, dm, tt / slow_hot | 1.0634 / 1.0769 (predictor 1.0633 / 1.0785) | the same run |
 
 ## Characterisation
 
@@ -101,7 +135,7 @@ Only `make char-plot` and `make stabilisation` need Python, with matplotlib.
 | `make run` | the main job on the embedded default spec specs/cascode135.tcl (`make run SPEC=...` for another); it draws the cells' layouts and runs signoff on them, and grows with each step of the flow |
 | `make test` | runs every tests/*.test with tcltest; its last line is `N passed, N failed, N listed misses` |
 | `make layout` | draws build/gds/CELL.gds in a fresh run folder under build/layout/ |
-| `make views-pre` | builds everything that signoff reads and that is not committed |
+| `make views-pre` | checks the committed core netlist and builds everything that signoff reads and that is not committed |
 | `make signoff` | `signoff run signoff/cascode135.toml` after `make views-pre` |
 | `make -j8 char` | characterises npn13G2 into char/npn13G2.csv, one run folder a point under build/char/ |
 | `make char-plot` | draws char/npn13G2_ft_fmax.png (Python with matplotlib) |
@@ -116,6 +150,10 @@ Only `make char-plot` and `make stabilisation` need Python, with matplotlib.
 | `make stabilisation-ops` | the unit at each searched count's ballast at slow_hot, tt and fast_cold (`bin/rumble-sizer stabilise ops SPEC`) |
 | `make -j8 stabilisation` | the 44 searches, one a job, then search.csv, its summary and tradeoff.png (`bin/rumble-sizer stabilise job SPEC NAME OUT`, `stabilise report SPEC JOBDIR`) |
 | `make stabilisation-confirm` | the chosen point and two neighbours in the predictor and in ngspice half circuits (`bin/rumble-sizer stabilise confirm SPEC`) |
+| `make netlist` | writes cells/cascode135_core.spice from the record (`bin/rumble-sizer netlist SPEC [RECORD [OUT]]`) |
+| `make netlist-check` | writes the core again into build/netlist/ and fails when it differs from the committed file; part of `make views-pre` |
+| `make core-netlist-check` | the emitted core in its bench at tt and slow_hot against the record and the predictor (`bin/rumble-sizer study core-netlist`) |
+| `make kit-geometry` | the rppd and cap_cmim geometry procs against ngspice runs of the kit's models (`bin/rumble-sizer kit check`) |
 | `make studies` | runs the design studies in studies/, each deck in its own run folder under build/studies/ |
 | `make clean` | removes build/ |
 
@@ -132,7 +170,7 @@ each layout, adds it 0.18 um round the resistor's GatPoly (Rppd.d). GDS is never
 |---|---|
 | bin/ | rumble-sizer, the command |
 | char/ | the characterisation deck, its table, report and plot |
-| cells/ | netlists and sizing records |
+| cells/ | netlists and sizing records; cascode135_core.spice is generated |
 | layout/ | Magic top scripts, one a cell |
 | lib/rumble/ | the Tcl package |
 | rules/ | KLayout rule scripts |

@@ -41,9 +41,9 @@ substrate tied to the collector or to the emitter missed ngspice by up to 1.3 dB
 (studies/predict_check).
 
 The same runs measure the ballast, the CE feed resistor and the stabilising resistor at each corner,
-drawn as the record and the spec size them: rppd 2 um wide for the ballast, its length on a 0.01 um
-grid (ballast_geometry), and for the others the width that keeps the two ends under a third of the
-resistance, in 0.5 um steps.
+drawn as the record sizes them: rppd 2 um wide for the ballast, its length on the kit's grid
+(ballast_geometry), and for the others the geometry that the netlist emitter draws (rppd_geometry in
+lib/rumble/kit.tcl, studies/kit_geometry).
 
 The emitters' starting guess is written into the run's include. From one guess the model's internal
 collector node can leave a singular matrix, which the project takes as a failed run, and the next
@@ -93,8 +93,8 @@ bias source) in its CB base and twice the ground return in its emitter.
 
 The stabilising resistor carries the capacitance of each of its ends to the substrate, from the kit's
 rppd model: half the body and one 0.86 um head at 90 aF/um2, and their edge at 25 aF/um
-(rppd_end_f in lib/rumble/size.tcl). At 1 ohm the resistor is drawn 210 um wide and each end holds
-18.5 fF. In the common mode that capacitance sits on the tie node. Before it was held, the prediction
+(rppd_end_f in lib/rumble/kit.tcl, its values read from the kit). At 1 ohm the resistor is drawn 210 um
+wide and each end holds 18.5 fF. In the common mode that capacitance sits on the tie node. Before it was held, the prediction
 missed the half decks of studies/stabilisation past the mu tolerance in the common mode at fast_cold. The figures hold for the
 half circuit with ideal ports and ideal leads. The other resistors' capacitance and the cap_cmim's
 series resistance are left out. The cell deck of studies/predict_check holds both, and
@@ -117,16 +117,16 @@ geometry.
 
 ## Prediction for cascode135
 
-`make predict` on 2026-12-20 gave, with the network that the stabilisation study chose (5 units a half,
+`make predict` on 2026-12-20, with the resistors drawn on the kit's grid, gave, with the network that the stabilisation study chose (5 units a half,
 a 195 ohm ballast with 700 fF across it, 1 ohm in each CB base, 200 fF at the tie node and the damping
 networks of studies/stabilisation) and the spec's leads:
 
 | corner | mode | Gmax at 135 GHz (dB) | kind | K at 135 GHz | least mu | at (GHz) |
 |---|---|---|---|---|---|---|
-| tt | dm | 10.89 | MAG | 7.138 | 1.0632 | 1.0 |
-| tt | cm | 9.03 | MAG | 12.035 | 1.0628 | 1.0 |
-| slow_hot | dm | 5.20 | MAG | 11.438 | 1.0784 | 1.0 |
-| slow_hot | cm | 4.34 | MAG | 14.706 | 1.0778 | 1.0 |
+| tt | dm | 10.89 | MAG | 7.131 | 1.0633 | 1.0 |
+| tt | cm | 9.03 | MAG | 12.023 | 1.0628 | 1.0 |
+| slow_hot | dm | 5.20 | MAG | 11.429 | 1.0785 | 1.0 |
+| slow_hot | cm | 4.34 | MAG | 14.695 | 1.0778 | 1.0 |
 
 Both modes are stable over the band at both corners. With the starting values of the sizing equations
 (14 units, 100 ohm, 636.6 fF across each ballast, 10.91 ohm in the CB base) both modes were unstable

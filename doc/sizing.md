@@ -61,7 +61,7 @@ CB emitter near 0.95 V.
 | headroom_v, headroom_ok | supply - Vbe - Iunit Rb - Vsat, at least 0.15 V | DR10 |
 | tie_bypass_f | reactance at the dip's lower edge equal to the stabilising resistor | thesis, section 4.4 |
 | ballast_bypass_f | corner of ballast and bypass a decade below the dip's lower edge | architecture, section 12 |
-| ballast_geometry, rppd_end_f | the unit's ballast 2 um wide, its length on a 0.01 um grid; each end's capacitance, 90 aF/um2 over half the body and a 0.86 um head and 25 aF/um of their edge | the kit's rppd model |
+| ballast_geometry, resistor_geometry | the unit's ballast 2 um wide, its length on the kit's grid; the CE feed and the stabilising resistor drawn by the kit's geometry procs, one bar each | the kit's rppd model (studies/kit_geometry) |
 
 The thesis is Medium Power 135-GHz Power Amplifier, and the combiner paper is A Compact Self-similar
 Power Combining Topology, section III.
@@ -96,6 +96,7 @@ Written by `make size` on 2026-12-20 from specs/cascode135.tcl and the table of 
 | tie_bypass_eq_ff, ballast_bypass_eq_ff | 208.5, 326.5 | the equations' tie-node and ballast bypasses |
 | ballast_bypass_ff, bypass_ohm, bypass_to | 700.0, 0, ground | the study's bypass, from the spec |
 | stab_ohm, tie_bypass_ff | 1.00, 200.0 | the study's stabilising resistor and tie bypass, from the spec |
+| ce_feed_ohm | 1000.00 | the CE base feed, from the spec |
 | in_damp_ohm, in_damp_ff, out_damp_ohm, out_damp_ff | 300, 20.0, 230, 280.0 | the study's damping networks, from the spec |
 | ballast_penalty_db | 2.42 | gain lost to the unbypassed ballast by eqs. 4.4 and 4.5 |
 | emitter_lead_penalty_db_per_ph | 0.027 | gain lost to 1 pH in a half's emitter |

@@ -21,18 +21,18 @@ tolerances.
 
 | corner | mode | figure | predicted | ngspice | gap | tolerance |
 |---|---|---|---|---|---|---|
-| tt | dm | Gmax at 135 GHz (dB), MAG in both | 10.89 | 10.89 | 0.00 | 0.5 |
-| tt | dm | least mu | 1.0632 | 1.0633 | -0.0001 | 0.03 |
+| tt | dm | Gmax at 135 GHz (dB), MAG in both | 10.89 | 10.90 | -0.01 | 0.5 |
+| tt | dm | least mu | 1.0633 | 1.0634 | -0.0001 | 0.03 |
 | tt | dm | at (GHz) | 1.0 | 1.0 | 0 steps | 1 step |
-| tt | cm | Gmax at 135 GHz (dB), MAG in both | 9.03 | 9.01 | 0.02 | 0.5 |
-| tt | cm | least mu | 1.0628 | 1.0628 | 0.0000 | 0.03 |
+| tt | cm | Gmax at 135 GHz (dB), MAG in both | 9.03 | 9.02 | 0.01 | 0.5 |
+| tt | cm | least mu | 1.0628 | 1.0629 | -0.0001 | 0.03 |
 | tt | cm | at (GHz) | 1.0 | 1.0 | 0 steps | 1 step |
 | tt | dm | Gmax drop for 1 pH of emitter lead (dB) | 0.372 | 0.373 | -0.001 | 0.2 |
-| slow_hot | dm | Gmax at 135 GHz (dB), MAG in both | 5.20 | 5.09 | 0.11 | 0.5 |
-| slow_hot | dm | least mu | 1.0784 | 1.0768 | 0.0016 | 0.03 |
+| slow_hot | dm | Gmax at 135 GHz (dB), MAG in both | 5.20 | 5.10 | 0.10 | 0.5 |
+| slow_hot | dm | least mu | 1.0785 | 1.0769 | 0.0016 | 0.03 |
 | slow_hot | dm | at (GHz) | 1.0 | 1.0 | 0 steps | 1 step |
 | slow_hot | cm | Gmax at 135 GHz (dB), MAG in both | 4.34 | 4.22 | 0.12 | 0.5 |
-| slow_hot | cm | least mu | 1.0778 | 1.0761 | 0.0017 | 0.03 |
+| slow_hot | cm | least mu | 1.0778 | 1.0763 | 0.0015 | 0.03 |
 | slow_hot | cm | at (GHz) | 1.0 | 1.0 | 0 steps | 1 step |
 | slow_hot | dm | Gmax drop for 1 pH of emitter lead (dB) | 0.142 | 0.142 | 0.000 | 0.2 |
 

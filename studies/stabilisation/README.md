@@ -126,9 +126,9 @@ cells/cascode135.size.tcl (`make size`):
 
 | corner | Gmax at 135 GHz, least over the lead cases (dB) | least mu dm | least mu cm |
 |---|---|---|---|
-| slow_hot | 4.50 predicted, 4.41 ngspice | 1.0784, 1.0768 | 1.0778, 1.0761 |
-| tt | 10.00, 9.99 | 1.0632, 1.0633 | 1.0628, 1.0628 |
-| fast_cold | 14.20, 14.33 | 1.0514, 1.0528 | 1.0510, 1.0523 |
+| slow_hot | 4.50 predicted, 4.42 ngspice | 1.0784, 1.0769 | 1.0778, 1.0763 |
+| tt | 10.00, 10.00 | 1.0632, 1.0634 | 1.0628, 1.0629 |
+| fast_cold | 14.20, 14.34 | 1.0514, 1.0529 | 1.0510, 1.0515 |
 
 The figures are from confirm.out (`make stabilisation-confirm`, 2026-12-20). The point meets mu 1.05 in
 both modes at every lead case and corner, in the predictor and in ngspice; it misses Gmax 9 dB at
@@ -155,16 +155,20 @@ fast_cold, each at the six lead cases in both modes: 108 runs.
 |---|---|---|---|---|
 | mu 1.0 | slow_hot | 5.50, 5.43 | 1.0025, 1.0025 | 1.0023, 1.0022 |
 | mu 1.0 | tt | 12.15, 12.05 | 1.0025, 1.0025 | 1.0023, 1.0023 |
-| mu 1.0 | fast_cold | 17.55, 17.44 | 1.0044, 1.0045 | 1.0004, 1.0033 |
-| chosen | slow_hot | 4.50, 4.41 | 1.0784, 1.0768 | 1.0778, 1.0761 |
-| chosen | tt | 10.00, 9.99 | 1.0632, 1.0633 | 1.0628, 1.0628 |
-| chosen | fast_cold | 14.20, 14.33 | 1.0514, 1.0528 | 1.0510, 1.0523 |
-| mu 1.1 | slow_hot | 4.37, 4.20 | 1.1503, 1.1485 | 1.1501, 1.1483 |
-| mu 1.1 | tt | 10.15, 10.04 | 1.1265, 1.1265 | 1.1263, 1.1264 |
-| mu 1.1 | fast_cold | 14.90, 14.87 | 1.1042, 1.1064 | 1.1041, 1.1063 |
+| mu 1.0 | fast_cold | 17.55, 17.43 | 1.0044, 1.0044 | 1.0004, 1.0035 |
+| chosen | slow_hot | 4.50, 4.42 | 1.0784, 1.0769 | 1.0778, 1.0763 |
+| chosen | tt | 10.00, 10.00 | 1.0632, 1.0634 | 1.0628, 1.0629 |
+| chosen | fast_cold | 14.20, 14.34 | 1.0514, 1.0529 | 1.0510, 1.0515 |
+| mu 1.1 | slow_hot | 4.37, 4.20 | 1.1503, 1.1484 | 1.1501, 1.1482 |
+| mu 1.1 | tt | 10.15, 10.03 | 1.1265, 1.1265 | 1.1263, 1.1263 |
+| mu 1.1 | fast_cold | 14.90, 14.87 | 1.1042, 1.1063 | 1.1041, 1.1062 |
 
-Taken one lead case at a time, the largest gap is 0.19 dB of Gmax and 0.0029 of mu, against the
-predictor's tolerances of 0.5 dB and 0.03 (test stabilise-10.1 holds the committed result).
+Taken one lead case at a time, the largest gap is 0.19 dB of Gmax and 0.0030 of mu, against the
+predictor's tolerances of 0.5 dB and 0.03 (test stabilise-10.1 holds the committed result). The run
+was repeated after the resistors and capacitors came to be drawn from the kit's model files on the
+kit's 5 nm grid (studies/kit_geometry), which moved the CE feed to 1000.7 ohm and the stabilising
+resistor to 1.002 ohm. The searches and their operating-point tables (search.csv, ops_n*.csv) are of
+the earlier drawing.
 
 Two misses of the predictor were found by these runs and fixed before the search above was run:
 
@@ -192,7 +196,7 @@ both places of the bypass and every unit count of the attempt.
 ## Not done, or open
 
 - Gmax >= 9 dB at slow_hot with mu >= 1.05 is out of reach with these elements and the stated lead
-  range; the best is 4.50 dB (predicted) and 4.41 dB (ngspice) at the chosen point.
+  range; the best is 4.50 dB (predicted) and 4.42 dB (ngspice) at the chosen point.
   rumble:study:stabilisation stays open with these figures.
 - The leads are the spec's estimates. The lead study after the layout may narrow the CB base lead and the
   tie branch, which would move the whole trade-off; the search is run again then.
