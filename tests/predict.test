@@ -319,13 +319,6 @@ test predict-6.7 "in dm the stabilising resistor's ends put 18.5 fF across it: w
 
 # ngspice at 15 dB and mu -0.9 at 15.8489 GHz in both modes, and a drop of 0.2 dB for the added lead;
 # the predictor off by the gaps in one mode
-set mu_grid_ghz {10 12.5893 15.8489 19.9526 25.1189}
-
-proc mode_figures {gmax mu mu_ghz} {
-    dict create gmax_db $gmax kind MSG mu_min $mu mu_min_ghz $mu_ghz \
-        mus [lmap f $::mu_grid_ghz {list [expr {$f * 1e9}] $mu}]
-}
-
 proc compared {mode gmax_gap mu_gap drop_gap {mu_ghz 15.8489}} {
     set simulated [dict create dm [mode_figures 15.0 -0.9 15.8489] cm [mode_figures 15.0 -0.9 15.8489]]
     set predicted $simulated

@@ -1,7 +1,7 @@
 package require json
 
 namespace eval ::rumble::kit {
-    namespace export spice_number read_models models rppd_turn_um rppd_leff_um rppd_ohm rppd_body_um rppd_geometry rppd_end_f \
+    namespace export spice_number assignments read_models models rppd_turn_um rppd_leff_um rppd_ohm rppd_body_um rppd_geometry rppd_end_f \
         rppd_drawn_end_f on_grid cmim_f cmim_geometry compare rppd_cases cmim_cases include_text figures check
 
     # a layout choice, not a kit rule: longer resistors are folded into bars of at most this length

@@ -50,12 +50,13 @@ namespace eval ::rumble::netlist {
             return -code error "$source: [llength $found] rppd instances, not 1"
         }
         set line [lindex $found 0]
+        set given [::rumble::kit::assignments $line]
         set size {}
         foreach name {w l b} {
-            if {![regexp "\\m$name=(\\S+)" $line -> value]} {
+            if {![dict exists $given $name]} {
                 return -code error "$source: the rppd has no $name: [list $line]"
             }
-            dict set size $name [::rumble::kit::spice_number $value]
+            dict set size $name [::rumble::kit::spice_number [dict get $given $name]]
         }
         return [::rumble::kit::rppd_ohm $kit [expr {[dict get $size w] * 1e6}] [expr {[dict get $size l] * 1e6}] \
             [expr {round([dict get $size b]) + 1}]]
