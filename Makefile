@@ -10,7 +10,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LIBTCL := $(wildcard lib/rumble/*.tcl)
 
 .PHONY: run layout views-pre test signoff clean check-env studies study-ballast study-unit-slowhot study-char-sparam char char-plot \
-  size mc-unit rb-unit ops predict predict-check predict-speed stabilisation-ops stabilisation stabilisation-confirm kit-geometry \
+  size cb-bias mc-unit rb-unit ops predict predict-check predict-speed stabilisation-ops stabilisation stabilisation-confirm stabilisation-elements kit-geometry \
   netlist netlist-check core-netlist-check
 .DELETE_ON_ERROR:
 
@@ -60,8 +60,15 @@ char/npn13G2_ft_fmax.png: char/npn13G2.csv char/plot_ft_fmax.py
 RECORD = cells/$(basename $(notdir $(SPEC))).size.tcl
 size: $(RECORD)
 
-cells/%.size.tcl: specs/%.tcl char/npn13G2.csv bin/rumble-sizer $(LIBTCL)
+cells/%.size.tcl: specs/%.tcl char/npn13G2.csv char/%.cb_bias.csv bin/rumble-sizer $(LIBTCL)
 	bin/rumble-sizer size $<
+
+# the cb base bias by its law at the bias row's fifteen points, from the spec and the characterisation
+BIAS = char/$(basename $(notdir $(SPEC))).cb_bias.csv
+cb-bias: $(BIAS)
+
+char/%.cb_bias.csv: specs/%.tcl char/npn13G2.csv char/npn13G2_ops.sp bin/rumble-sizer $(LIBTCL) | check-env
+	bin/rumble-sizer char cb-bias $<
 
 mc-unit: $(RECORD) cells/hbt_unit.spice studies/sizing_checks/mc_unit.sp | check-env
 	bin/rumble-sizer study mc-unit $(SPEC)
@@ -120,9 +127,12 @@ stabilisation: $(patsubst %,$(STAB_JOBS)/%.txt,$(shell bin/rumble-sizer stabilis
 stabilisation-confirm: $(OPS) $(RECORD) $(STAB)/half_dm.sp $(STAB)/half_cm.sp | check-env
 	bin/rumble-sizer stabilise confirm $(SPEC)
 
+stabilisation-elements: $(RECORD) $(STAB)/half_dm.sp $(STAB)/half_cm.sp char/npn13G2_ops.sp | check-env
+	bin/rumble-sizer stabilise elements $(SPEC)
+
 # design studies
 NGSPICE_INIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-studies: study-ballast study-unit-slowhot study-char-sparam mc-unit rb-unit predict-check stabilisation-confirm kit-geometry core-netlist-check
+studies: study-ballast study-unit-slowhot study-char-sparam mc-unit rb-unit predict-check stabilisation-confirm stabilisation-elements kit-geometry core-netlist-check
 
 study-ballast: | check-env
 	$(call run_deck,ballast,ballast_r)

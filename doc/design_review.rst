@@ -2,8 +2,10 @@ Design review table
 ===================
 
 This table holds every finding against cascode135 and its flow. DR1 to DR13 are the findings of the
-design review of the plan, and cases 1 to 5 were found in a second review by reading the plan. Rows
-F1 on were found while building. Each
+design review of the plan, and cases 1 to 5 were found in a second review by reading the plan. R1 to R5
+are the third review's findings on the Vbe-tracking CB base bias, the common-mode damping and the lead
+budget (rumble-sizer: design review, third review). Rows F1 on were found while building, and F5 to F8
+are the measurements that reopened the stabilisation study. Each
 row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Where that test or run is not built yet, the row names the open item in signoff/pending
 that stands for it, and CI prints that list.
@@ -74,11 +76,13 @@ that stands for it, and CI prints that list.
        points (``make ops``, char/cascode135.ops.csv). Tests twoport-1.1 to twoport-12.4 hold the algebra,
        K, mu and MAG/MSG to hand values, and predict-1.1 to predict-8.2 hold the grid, the least-mu pick,
        the modes and the command's failures. ``make predict-check`` (studies/predict_check) meets ngspice
-       runs of the whole cell at tt and slow_hot within 0.12 dB of Gmax, 0.002 of least mu at the same
+       runs of the whole cell at tt and slow_hot within 0.02 dB of Gmax, 0.0001 of least mu at the same
        grid point and 0.001 dB of the drop for 1 pH of emitter lead (test predict-7.1), and the
-       stabilisation study's half decks meet it within 0.19 dB and 0.003 at three corners, six lead
-       cases and three points (test stabilise-10.1). A prediction costs 1/4.1 of a ngspice run of the
-       half circuit, not under a tenth (listed miss predict-7.3). The
+       stabilisation study's half decks meet it within 0.31 dB and 0.015 at three corners, six lead
+       cases and three points (test stabilise-10.1). With the inner loop in plain expr, held to the
+       tcllib form by tests predict_fast-1.1 to predict_fast-2.2, a prediction costs 1/13.6 of a ngspice
+       run of the half circuit in the committed run's median block but 1/9.6 in its least block, so it is
+       not under a tenth in every block (listed miss predict-7.3). The
        feasibility half circuit's 17.8 dB was not run again, because its operating point (no ballast,
        CB base at 2.0 V) differs from the record's.
    * - DR5
@@ -129,7 +133,7 @@ that stands for it, and CI prints that list.
        v_headroom at all 15 corner and temperature points.
      - The headroom proc holds 0.15 V and fails 0.1499 V (tests size-7.1 to size-7.3), and the sizing
        record fails when the mirror from vcc has less (test size-10.2). Against the Vbe at hbt_wcs and
-       -40 C, now characterised, the record gives 0.83 V from vcc and -0.34 V from vdd (doc/sizing.md).
+       -40 C, now characterised, the record gives 0.69 V from vcc and -0.48 V from vdd with the 195 ohm ballast (doc/sizing.md).
        Not built yet: rumble:cell:cascode135_bias and rumble:bench:bias. Case 3 adds device ratings.
    * - DR11
      - Gmax at slow_hot had no budget. The half circuit gives 10.5 dB at slow_hot with no ballast and 7.6 dB
@@ -141,12 +145,14 @@ that stands for it, and CI prints that list.
        recorded attempts stays open with its best figure.
      - The stabilisation study (studies/stabilisation) searched the cell's elements in three recorded
        attempts, judging Gmax at slow_hot and mu at slow_hot, tt and fast_cold at every lead case. The
-       targets are out of reach: the chosen point holds mu 1.05 in both modes everywhere but gives
-       4.50 dB at slow_hot (4.42 dB in ngspice), and no searched point reaches 7 dB with mu above 1.
+       targets are out of reach: the chosen point held mu 1.05 in both modes everywhere but gave
+       4.50 dB at slow_hot (4.42 dB in ngspice), and no searched point reached 7 dB with mu above 1. With
+       the CB base by its law (F5) it gives 5.10 dB (5.09 dB), and with the stated bias source (F7) its
+       least mu_cm at fast_cold falls to 0.996 (1.006), so the second stabilisation round searches again.
        sigma is 1.199 % by the proc and 1.188 % over 40 seeds. The row stays open in
        rumble:study:stabilisation with these figures. The netlist emitter writes the chosen point
        from the record alone, and the emitted core gives the predictor's figures without leads within
-       0.10 dB and 0.0016 of mu at tt and slow_hot, with each half's current within 1.1 % of the
+       0.01 dB and 0.0001 of mu at tt and slow_hot, with each half's current within 1.1 % of the
        record's (``make core-netlist-check``, studies/core_netlist, test netlist-7.1).
    * - DR12
      - Class A at 2.6 mA a unit swings to 5.2 mA, past the model's stated ic < 3 mA a unit and
@@ -251,6 +257,111 @@ that stands for it, and CI prints that list.
        at the base voltage.
      - ``make predict-check`` and ``make core-netlist-check`` run without the warning at tt and
        slow_hot (studies/predict_check, studies/core_netlist).
+
+   * - F5
+     - The CE ran in quasi-saturation at every corner. The 195 ohm ballast drops 0.29 V at tt and 0.32 V
+       at slow_hot, which the fixed CB base of 1.85 V, set for the 100 ohm ballast, did not give back. The
+       operating-point table put the CE at Vbc +0.25 V at tt, +0.16 V at slow_hot and +0.28 V at
+       fast_cold, and no fixed voltage can hold Vbc at or under 0 V at every corner, because both Vbe rise
+       together at fast_cold.
+     - high
+     - The CB base follows the law V = Vbe(CE) + I R(ballast) + Vbe(CB) + Vr with Vr = 0.05 V, clamped to
+       vcc - 0.15 V for its generator (cb_base_law_v, cb_base_v and cb_bias_point in
+       lib/rumble/size.tcl). The ops deck makes it from its own devices, so the ops tables and the half
+       decks take each corner's own value, and spec key cb_vr_v replaces cb_base_v. 0.05 V is the
+       largest Vr that leaves the law unclamped at the five corners at their own temperature. It gives
+       the chosen point 0.06 dB over Vr = 0 and 0.02 dB less than Vr = 0.1 V at slow_hot in the predictor. The CE now sits
+       at Vbc -0.05 V at all five corners.
+     - Tests size-12.1 to size-12.8 (hand values at tt and slow_hot, the clamp just past its limit, a
+       negative Vr, the trough just past 0.4 V) and size-12.17 (the CE's Vbc read from
+       char/cascode135.ops.csv at or under -Vr + 5 mV at every corner). The chosen point gains 0.59 dB at
+       slow_hot in the stabilisation study's worst lead case (4.50 to 5.10 dB predicted, 4.42 to
+       5.09 dB in ngspice, ``make stabilisation-confirm``).
+   * - F6
+     - The damping costs the gain at 135 GHz, where the half is not unstable. Without the input and output
+       networks the half gives a dm MAG of 10.39 dB at slow_hot with K 3.5 at 135 GHz, and the chosen
+       networks take it to 5.20 dB. The mu dips lie at 5-100 GHz in both modes at every corner. A shunt
+       series-RC network loads 135 GHz more than 30 GHz.
+     - medium
+     - The predictor and the half decks hold a resistor with a capacitor across it in series with each CE
+       base and each CB collector (in_line_ohm, in_line_ff, out_line_ohm, out_line_ff), which can pass
+       135 GHz and damp below it. The output element carries the half's DC current, so its drop enters
+       the CB's Vce in the ops tables and the trough. The search with these elements is part 2 of the
+       second stabilisation round.
+     - Tests predict-3.9 to predict-3.11 and predict-3.13 (the element's impedance by hand, and the series
+       forms against the Z route), size-12.8 and size-12.9 (the drop moves the CB's Vce by I R), and the
+       ngspice check of the new elements (``make stabilisation-elements``, studies/stabilisation,
+       elements.out): 20 ohm of output resistor drops 0.151 V at tt in the ops table, and every case
+       agrees within 0.03 dB of Gmax and 0.0071 of mu. Not built yet: rumble:study:stabilisation.
+   * - F7
+     - The tie node is a virtual ground in the differential mode, so a resistor in series with its bypass
+       damps the common mode alone, but the predictor had no such element. The tie node's source was an
+       ideal 25 ohm, which no bias cell under vcc can give.
+     - medium
+     - The tie branch holds tie_ohm in series with its bypass, and the source becomes spec keys
+       cb_source_ohm and cb_source_ff (57 ohm, 286/N for a diode stack of 5 units, and 50 fF, the
+       stack's junction and wiring capacitance as estimated), which the cm half deck and the cell decks
+       use. With this source the chosen point's least mu_cm at fast_cold falls from 1.05 to 0.996 in
+       the predictor (1.006 in ngspice), so the common mode needs the damping that part 2 searches.
+     - Test predict-3.12 (the tie resistor and the source leave dm unchanged and move cm), stabilise-9.4
+       (the cm half deck draws twice the tie resistor and half its capacitor), and the tie case of
+       elements.out. Not built yet: rumble:study:stabilisation, and the bias cell's own impedance in
+       rumble:cell:cascode135_bias.
+   * - F8
+     - The kit's resistors spread differently over the corners that set gain and damping. An rsil shunt
+       resistor's sheet is 1.49 times typical at slow_hot and 0.68 times at fast_cold, and rppd's 1.12 and
+       0.89 times, but the predictor scaled every resistor by the rppd feed's ratio.
+     - medium
+     - Each resistor carries its kind (rppd, rsil, rhigh) in the spec and the record, and its value at a
+       corner follows that kind's sheet resistance, TC1 and TC2 for the body and for the ends, read from
+       the kit's model files (corner_ohm in lib/rumble/kit.tcl). The netlist emitter, the ops deck and
+       every deck draw each resistor in its kind.
+     - Tests kit-9.1 to kit-9.11 (the sheet ratios above by hand), predict-3.14 (230 ohm drawn in rsil is
+       1.48 times at slow_hot, in rppd 1.06 times, since the ends do not follow the sheet corner) and
+       predict-3.15 (the kit's formula within 0.1 % of the ops deck's measured feed and stabilising
+       resistor at every corner). ``make kit-geometry`` holds rsil and rhigh at typ within 0.04 % and at both
+       corners within 0.0001 % of ngspice (studies/kit_geometry), and elements.out holds the half decks with rsil
+       damping, an rsil stabilising resistor and an rhigh feed to the predictor.
+   * - R1
+     - The law does not fit vcc at slow_hot and -40 C. Vbe 0.969 V twice plus the ballast's 0.320 V asks
+       2.258 V, 8 mV over vcc, and leaves the generator no room.
+     - high
+     - The CB base is min(law, vcc - 0.15 V). Where the clamp acts, the record states the point and the
+       table states the CE's Vbc there.
+     - ``make cb-bias`` (char/cascode135.cb_bias.csv, doc/sizing.md): the clamp acts at slow_hot at -40 C
+       (law 2.308 V, CE at Vbc +0.158 V) and at 27 C (2.212 V, Vbc +0.062 V), which the record's
+       cb_clamped_at names. Tests size-12.3, size-12.5 and size-12.10. The bias and pa rows of those
+       points stand in rumble:bench:bias and rumble:bench:pa.
+   * - R2
+     - The CE feed's base-current drop eats the bias row. At slow_hot five units draw 42 uA through
+       1093 ohm, 46 mV, which lowers the core's current by about 12 %.
+     - high
+     - A replica resistor of M times the feed in the mirror's reference branch, or a bounded feed.
+     - Not built yet: the bias topology study of rumble:cell:cascode135_bias, and the feed's bound in
+       part 2's search (rumble:study:stabilisation).
+   * - R3
+     - The common-mode figures leaned on an ideal 25 ohm CB bias source. A diode stack with a ballast
+       replica at one unit's density shows about 286/N ohm, and an emitter follower does not fit under
+       vcc.
+     - high
+     - The source is spec keys cb_source_ohm and cb_source_ff, as F7 gives them, and the tie node's own
+       resistor damps the common mode.
+     - As F7. mu_cm is run again with the bias cell's own 1-200 GHz impedance in
+       rumble:cell:cascode135_bias.
+   * - R4
+     - An in-line resistor in a CB collector carries the half's DC current, and probes that credited one
+       left its drop out of the CB's Vce.
+     - high
+     - The output element's drop at the corner's resistance comes off the CB's collector in the ops deck
+       (vout_drop) and in the trough of the bias table.
+     - Tests size-12.8 and size-12.9, and the out_line case of elements.out (0.151 V at tt and 0.159 V at
+       slow_hot for 20 ohm of rppd, read from its own ops table).
+   * - R5
+     - The law's reverse-bias term had the wrong sign, so Vbc = -0.1 V written into it left the CE at
+       +0.10 V forward at slow_hot.
+     - medium
+     - The law adds Vr >= 0, and the tests hold the CE's Vbc read from the operating-point table.
+     - Tests size-12.6 (a negative Vr fails) and size-12.17 (the table's Vbc at every corner).
 
 Severity is high where the case would let a block be signed off that fails on silicon or in a row,
 medium where it costs a redo of a step, and low otherwise.

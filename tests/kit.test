@@ -56,7 +56,7 @@ proc fake_kit {name {broken ""} {change {}}} {
 # reading the kit
 test kit-1.1 "the kit's models load from PDK_ROOT" -body {
     list $load_problem [dict keys [models]]
-} -result {{} {rppd cmim grid_um}}
+} -result {{} {rppd rsil rhigh cmim grid_um}}
 
 test kit-1.2 "rppd at res_typ: 260 ohm/sq, offsets of 0.006 um, 35 ohm um ends, kappa 1.85, 0.18 um, 0.86 um heads, 90 aF/um2, 25 aF/um" -body {
     set rppd [dict get [models] rppd]
@@ -107,6 +107,38 @@ test kit-1.9 "a folder without the kit fails naming the first file" -body {
     read_models [file join $scratch nokit]
 } -returnCodes error -match glob -result {the kit's file */nokit/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib is missing (it holds rsh_rppd)}
 
+test kit-1.10 "rsil at res_typ: 7 ohm/sq, offsets of 0.01 um, 4.5 ohm um ends" -body {
+    set rsil [dict get [models] rsil]
+    lmap key {rsh_ohm_sq dw_um xw_um end_ohm_um kappa ps_um head_um area_f_um2 edge_f_um} {dict get $rsil $key}
+} -result {7.0 0.01 0.01 4.5 1.85 0.18 0.86 9e-17 2.5e-17}
+
+test kit-1.11 "rhigh at res_typ: 1360 ohm/sq, offsets of -0.04 um that narrow it, 80 ohm um ends" -body {
+    set rhigh [dict get [models] rhigh]
+    lmap key {rsh_ohm_sq dw_um xw_um end_ohm_um kappa ps_um head_um area_f_um2 edge_f_um} {dict get $rhigh $key}
+} -result {1360.0 -0.04 -0.04 80.0 1.85 0.18 0.86 9e-17 2.5e-17}
+
+test kit-1.12 "rsil and rhigh limits: rhigh at least 0.96 um long" -body {
+    lmap kind {rsil rhigh} {
+        set resistor [dict get [models] $kind]
+        lmap key {min_w_um max_w_um min_l_um max_l_um max_b} {dict get $resistor $key}
+    }
+} -result {{0.5 1000.0 0.5 1000.0 100.0} {0.5 1000.0 0.96 1000.0 100.0}}
+
+test kit-1.13 "sheet resistances at res_typ, res_bcs and res_wcs" -body {
+    lmap kind {rppd rsil rhigh} {dict get [models] $kind rsh_sections}
+} -result {{res_typ 260.0 res_bcs 234.0 res_wcs 286.0} {res_typ 7.0 res_bcs 6.02 res_wcs 7.98} {res_typ 1360.0 res_bcs 1020.0 res_wcs 1700.0}}
+
+test kit-1.14 "temperature coefficients of body and ends; rppd has no tc2rc and reads 0" -body {
+    lmap kind {rppd rsil rhigh} {
+        set resistor [dict get [models] $kind]
+        lmap key {tc1 tc2 tc1_end tc2_end} {dict get $resistor $key}
+    }
+} -result {{0.00017 4e-7 -0.00095 0.0} {0.0031 3e-7 0.0031 3e-7} {-0.0023 2.1e-6 -0.0023 2.1e-6}}
+
+test kit-1.15 "the resistor kinds" -body {
+    resistor_kinds
+} -result {rppd rsil rhigh}
+
 # reading fixture copies
 test kit-2.1 "an unchanged copy reads as the kit" -body {
     expr {[read_models [fake_kit whole]] eq [models]}
@@ -143,6 +175,44 @@ test kit-2.8 "a body length of another form fails" -body {
 test kit-2.9 "a missing cap_cmim series resistor fails" -body {
     read_models [fake_kit no_r1 ngspice/models/capacitors_mod.lib {"R1 PLUS 1 r=55m" ""}]
 } -returnCodes error -match glob -result {*/no_r1/*/capacitors_mod.lib has no card R1 in .subckt cap_cmim}
+
+test kit-2.10 "a tc1rc left out of the rppd card reads as 0" -body {
+    set kit [read_models [fake_kit no_tc1rc ngspice/models/resistors_mod.lib {"+tc1rc=-950e-6\n" ""}]]
+    lmap key {tc1 tc2 tc1_end tc2_end} {dict get $kit rppd $key}
+} -result {0.00017 4e-7 0.0 0.0}
+
+test kit-2.11 "a coefficient in capitals is read and not taken as absent" -body {
+    set kit [read_models [fake_kit capitals ngspice/models/resistors_mod.lib {+tc1rc=-950e-6 +TC1RC=-950e-6}]]
+    dict get $kit rppd tc1_end
+} -result -0.00095
+
+test kit-2.12 "a garbled rsil coefficient fails naming the file" -body {
+    read_models [fake_kit garbled_rsil ngspice/models/resistors_mod.lib {+tc2=0.3e-6 +tc2=0.3e-6e}]
+} -returnCodes error -match glob -result {*/garbled_rsil/*/resistors_mod.lib: tc2 = 0.3e-6e is not a SPICE number}
+
+test kit-2.13 "a missing rsil model card fails naming the file" -body {
+    read_models [fake_kit no_rsil_model ngspice/models/resistors_mod.lib {".model rmod_rsil r3_cmc" ""}]
+} -returnCodes error -match glob -result {*/no_rsil_model/*/resistors_mod.lib has no card .model rmod_rsil r3_cmc}
+
+test kit-2.14 "a missing rhigh subcircuit fails naming the file" -body {
+    read_models [fake_kit no_rhigh ngspice/models/resistors_mod.lib {".subckt rhigh " ".subckt rhigh_old "}]
+} -returnCodes error -match glob -result {*/no_rhigh/*/resistors_mod.lib has no .subckt rhigh}
+
+test kit-2.15 "an rhigh device card without its thermal node fails naming the file" -body {
+    read_models [fake_kit rhigh_nodes ngspice/models/resistors_mod.lib {"NR1 1 bn 2 dt rmod_rhigh" "NR1 1 bn 2 rmod_rhigh"}]
+} -returnCodes error -match glob -result {*/rhigh_nodes/*/resistors_mod.lib: NR1 in .subckt rhigh names no model after its four nodes}
+
+test kit-2.16 "a garbled rhigh width offset fails" -body {
+    read_models [fake_kit rhigh_weff ngspice/models/resistors_mod.lib {+weff=w-0.04e-6 +weff=w-0.04e-6*w}]
+} -returnCodes error -match glob -result {*/rhigh_weff/*/resistors_mod.lib: weff = w-0.04e-6*w, not w plus a SPICE number}
+
+test kit-2.17 "a missing rsh_rsil in res_bcs fails naming the section and the file" -body {
+    read_models [fake_kit no_rsh_rsil ngspice/models/cornerRES.lib {".param rsh_rsil  = 6.02" ""}]
+} -returnCodes error -match glob -result {section .LIB res_bcs of */no_rsh_rsil/*/cornerRES.lib: no parameter rsh_rsil}
+
+test kit-2.18 "a reference temperature on an rhigh card fails, as the formulas take 27 C" -body {
+    read_models [fake_kit tnom ngspice/models/resistors_mod.lib {+rsh=rsh_rhigh "+rsh=rsh_rhigh tnom=25"}]
+} -returnCodes error -match glob -result {*/tnom/*/resistors_mod.lib: .model rmod_rhigh sets tnom, which the formulas leave out}
 
 # SPICE numbers
 test kit-3.1 "0.50u" -body {spice_number 0.50u} -result 5e-7
@@ -220,6 +290,17 @@ test kit-4.12 "a resistance of 0 fails" -body {
 test kit-4.13 "each end of 2 um by 0.5 um: 90 aF x 0.5 x 1.36 x 2 + 25 aF x 3.36 = 206.4 aF" -body {
     format %.1f [expr {[rppd_end_f [models] 2 0.5 1] * 1e18}]
 } -result 206.4
+
+test kit-4.14 "30 ohm at 2 um fails: its ends alone are 2 x 35 / 2 ohm" -body {
+    rppd_body_um [models] 30 2
+} -returnCodes error -result {rppd of 30 ohm cannot be drawn 2 um wide: its ends alone are 35.00 ohm}
+
+test kit-4.15 "the rppd procs are the resistor procs of rppd" -body {
+    set kit [models]
+    list [expr {[rppd_ohm $kit 0.5 19.19 2] == [resistor_ohm $kit rppd 0.5 19.19 2]}] \
+        [expr {[rppd_geometry $kit 195] eq [resistor_geometry $kit rppd 195]}] \
+        [expr {[rppd_drawn_end_f $kit 195] == [resistor_drawn_end_f $kit rppd 195]}]
+} -result {1 1 1}
 
 # cap_cmim
 test kit-5.1 "10 um by 10 um: 1.5 x 100 + 0.16 x 10 = 151.6 fF" -body {
@@ -336,5 +417,158 @@ test kit-7.2 "cmim.out holds the procs' geometry for every target, each within 2
 test kit-7.3 "rumble-sizer kit with another action fails naming it" -body {
     list [catch {exec [info nameofexecutable] [file join $root bin rumble-sizer] kit show 2>@1} message] $message
 } -match glob -result {1 {rumble-sizer: kit has no action show*}}
+
+test kit-7.4 "rppd.out holds the procs' geometry for every rsil and rhigh target, each within 1 % of ngspice" -body {
+    set figures [out_figures rppd.out]
+    list [stale [dict merge [resistor_cases [models] rsil] [resistor_cases [models] rhigh]] ohm $figures] \
+        [lmap name {rsil_r10 rsil_r230 rsil_r1000 rhigh_r5000 rhigh_r20000 rhigh_r200000} {dict get $figures ${name}_within}]
+} -result {{} {1 1 1 1 1 1}}
+
+test kit-7.5 "rppd.out holds one resistor of each kind at res_wcs and 125 C and at res_bcs and -40 C, each within 1 % of corner_ohm" -body {
+    set figures [out_figures rppd.out]
+    set names {}
+    foreach corner {res_wcs_125c res_bcs_m40c} {
+        foreach name {r230 rsil_r10 rhigh_r5000} {
+            lappend names ${name}_$corner
+        }
+    }
+    list [stale [corner_cases [models]] ohm $figures] [lmap name $names {dict get $figures ${name}_within}]
+} -result {{} {1 1 1 1 1 1}}
+
+# rsil and rhigh
+test kit-8.1 "rsil 1 um by 20 um: 7 x 20 / 1.02 + 2 x 4.5 / 1 = 146.255 ohm, as ngspice reads it" -body {
+    format %.3f [resistor_ohm [models] rsil 1 20 1]
+} -result 146.255
+
+test kit-8.2 "rhigh 0.5 um by 6 um in four bars: 1360 x (24 + 3 x (2/1.85 x 0.46 + 0.18)) / 0.42 + 2 x 80 / 0.5 = 84613.75 ohm" -body {
+    format %.2f [resistor_ohm [models] rhigh 0.5 6 4]
+} -result 84613.75
+
+test kit-8.3 "rppd 1 um by 5 um: 260 x 5 / 1.012 + 2 x 35 / 1 = 1354.585 ohm, as ngspice reads it" -body {
+    format %.3f [resistor_ohm [models] rppd 1 5 1]
+} -result 1354.585
+
+test kit-8.4 "rsil 10 ohm is 3 um wide, its ends 2 x 4.5 / 3 = 3 ohm" -body {
+    resistor_geometry [models] rsil 10
+} -result {w_um 3.0 l_um 3.02 bars 1}
+
+test kit-8.5 "rsil 1 kohm is 72.95 um of body, folded into four bars" -body {
+    resistor_geometry [models] rsil 1000
+} -result {w_um 0.5 l_um 17.69 bars 4}
+
+test kit-8.6 "rhigh 20 kohm is (20000 - 320) x 0.42 / 1360 = 6.078 um of body" -body {
+    resistor_geometry [models] rhigh 20000
+} -result {w_um 0.5 l_um 6.08 bars 1}
+
+test kit-8.7 "the drawn rsil and rhigh are within 0.5 % of their targets" -body {
+    lmap {kind r} {rsil 10 rsil 230 rsil 1000 rhigh 5000 rhigh 20000 rhigh 200000} {
+        set geometry [resistor_geometry [models] $kind $r]
+        set drawn [resistor_ohm [models] $kind {*}[dict values $geometry]]
+        near [expr {100.0 * ($drawn - $r) / $r}] 0 0.5
+    }
+} -result {ok ok ok ok ok ok}
+
+test kit-8.8 "rsil 0.027 ohm is 1000 um wide, and 0.0269 ohm fails naming rsil_maxW" -body {
+    list [dict get [resistor_geometry [models] rsil 0.027] w_um] [catch {resistor_geometry [models] rsil 0.0269} message] $message
+} -result {1000.0 1 {rsil of 0.0269 ohm needs 1004 um of width, past the kit's largest, 1000 um (rsil_maxW)}}
+
+test kit-8.9 "rsil 28.19 kohm fills 101 bars, and 28.2 kohm fails naming rsil_maxB" -body {
+    list [dict get [resistor_geometry [models] rsil 28190] bars] [catch {resistor_geometry [models] rsil 28200} message] $message
+} -result {101 1 {rsil of 28200 ohm needs 102 bars, past the kit's most, 101 bars (rsil_maxB of 100 turns)}}
+
+test kit-8.10 "with a least length of 3 um, rsil 9.95 ohm is 3 um long and 9.94 ohm fails naming rsil_minL" -body {
+    set kit [models]
+    dict set kit rsil min_l_um 3.0
+    list [dict get [resistor_geometry $kit rsil 9.95] l_um] [catch {resistor_geometry $kit rsil 9.94} message] $message
+} -result {3.0 1 {rsil of 9.94 ohm needs 2.995 um of length, under the kit's least, 3 um (rsil_minL)}}
+
+test kit-8.11 "with a greatest length of 15.75 um, rsil 230 ohm fits and 230.1 ohm fails naming rsil_maxL" -body {
+    set kit [models]
+    dict set kit rsil max_l_um 15.75
+    list [dict get [resistor_geometry $kit rsil 230] l_um] [catch {resistor_geometry $kit rsil 230.1} message] $message
+} -result {15.75 1 {rsil of 230.1 ohm needs 15.76 um of length a bar, past the kit's largest, 15.75 um (rsil_maxL)}}
+
+test kit-8.12 "rhigh 0.479 ohm needs 6 x 80 / 0.479 um of width and fails naming rhigh_maxW" -body {
+    resistor_geometry [models] rhigh 0.479
+} -returnCodes error -result {rhigh of 0.479 ohm needs 1002 um of width, past the kit's largest, 1000 um (rhigh_maxW)}
+
+test kit-8.13 "rhigh 3430 ohm is 0.96 um long, and 3420 ohm fails naming rhigh_minL" -body {
+    list [dict get [resistor_geometry [models] rhigh 3430] l_um] [catch {resistor_geometry [models] rhigh 3420} message] $message
+} -result {0.96 1 {rhigh of 3420 ohm needs 0.955 um of length, under the kit's least, 0.96 um (rhigh_minL)}}
+
+test kit-8.14 "rhigh 2 kohm is shorter than the kit's least at the least width, so it cannot be drawn" -body {
+    resistor_geometry [models] rhigh 2000
+} -returnCodes error -result {rhigh of 2000 ohm needs 0.52 um of length, under the kit's least, 0.96 um (rhigh_minL)}
+
+test kit-8.15 "rhigh 6.76 Mohm fills 101 bars, and 6.77 Mohm fails naming rhigh_maxB" -body {
+    list [dict get [resistor_geometry [models] rhigh 6.76e6] bars] [catch {resistor_geometry [models] rhigh 6.77e6} message] $message
+} -result {101 1 {rhigh of 6.77e6 ohm needs 102 bars, past the kit's most, 101 bars (rhigh_maxB of 100 turns)}}
+
+test kit-8.16 "with a greatest length of 6.075 um, rhigh 20 kohm fails naming rhigh_maxL" -body {
+    set kit [models]
+    dict set kit rhigh max_l_um 6.075
+    resistor_geometry $kit rhigh 20000
+} -returnCodes error -result {rhigh of 20000 ohm needs 6.08 um of length a bar, past the kit's largest, 6.075 um (rhigh_maxL)}
+
+test kit-8.17 "rsil of 2 ohm at 2 um fails: its ends alone are 2 x 4.5 / 2 ohm" -body {
+    resistor_body_um [models] rsil 2 2
+} -returnCodes error -result {rsil of 2 ohm cannot be drawn 2 um wide: its ends alone are 4.50 ohm}
+
+test kit-8.18 "an rhigh of 0 ohm fails naming the kind" -body {
+    resistor_geometry [models] rhigh 0
+} -returnCodes error -result {rhigh of 0 ohm cannot be drawn: it must be a positive number}
+
+test kit-8.19 "an unknown kind fails naming it and the kinds" -body {
+    resistor_geometry [models] nokind 100
+} -returnCodes error -result {unknown resistor kind nokind: the kinds are rppd, rsil, rhigh}
+
+test kit-8.20 "each end of rhigh 200 kohm: 90 aF x 0.5 x 62.53 x 0.5 + 25 aF x 63.03 = 2.983 fF" -body {
+    format %.3f [expr {[resistor_drawn_end_f [models] rhigh 200000] * 1e15}]
+} -result 2.983
+
+# corners and temperature
+test kit-9.1 "rsil at res_wcs and 125 C: 1.14 x (1 + 0.3038 + 0.0028812) = 1.4896" -body {
+    near [sheet_ratio [models] rsil res_wcs 125] 1.4896 1e-4
+} -result ok
+
+test kit-9.2 "rsil at res_bcs and -40 C: 0.86 x (1 - 0.2077 + 0.0013467) = 0.6825" -body {
+    near [sheet_ratio [models] rsil res_bcs -40] 0.6825 1e-4
+} -result ok
+
+test kit-9.3 "rppd at res_wcs and 125 C: 1.1 x 1.020502 = 1.1226" -body {
+    near [sheet_ratio [models] rppd res_wcs 125] 1.1226 1e-4
+} -result ok
+
+test kit-9.4 "rppd at res_bcs and -40 C: 0.9 x (1 - 0.01139 + 0.0017956) = 0.8914" -body {
+    near [sheet_ratio [models] rppd res_bcs -40] 0.8914 1e-4
+} -result ok
+
+test kit-9.5 "the ratio at res_typ and 27 C is exactly 1 for every kind" -body {
+    lmap kind [resistor_kinds] {sheet_ratio [models] $kind res_typ 27}
+} -result {1.0 1.0 1.0}
+
+test kit-9.6 "rsil 1 um by 20 um at 125 C: 191.109 ohm, as ngspice reads it" -body {
+    format %.3f [resistor_ohm [models] rsil 1 20 1 res_typ 125]
+} -result 191.109
+
+test kit-9.7 "rppd 1 um by 5 um at 125 C: the body rises, the ends fall, 1374.404 ohm as ngspice reads it" -body {
+    format %.3f [resistor_ohm [models] rppd 1 5 1 res_typ 125]
+} -result 1374.404
+
+test kit-9.8 "rsil drawn for 10 ohm at res_wcs and 125 C: 7 x 1.4896166 + 3 x 1.3066812 = 14.3474 ohm" -body {
+    format %.4f [corner_ohm [models] rsil 10 res_wcs 125]
+} -result 14.3474
+
+test kit-9.9 "rhigh drawn for 5 kohm at res_bcs and -40 C: 4679 x 0.8726452 + 320 x 1.1635269 = 4455.48 ohm" -body {
+    format %.2f [corner_ohm [models] rhigh 5000 res_bcs -40]
+} -result 4455.48
+
+test kit-9.10 "an unknown section fails naming it and the sections" -body {
+    sheet_ratio [models] rsil res_ff 27
+} -returnCodes error -result {unknown section res_ff of rsil: the sections are res_typ, res_bcs, res_wcs}
+
+test kit-9.11 "a temperature that is not a number fails naming it" -body {
+    resistor_ohm [models] rsil 1 20 1 res_typ hot
+} -returnCodes error -result {temperature hot C is not a number}
 
 cleanupTests

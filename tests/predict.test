@@ -112,7 +112,8 @@ set cb_y33 {0.002 0.001}
 # nothing between the devices and ground but 1e-12 ohm, no lead, and feeds of 1e15 ohm
 set bare [dict create n 3 ballast_ohm 1e-12 ballast_bypass_f 1e-13 bypass_ohm 0 bypass_to ground emitter_lead_h 0 \
     ground_lead_h 0 ce_feed_ohm 1e15 in_damp_ohm 0 in_damp_f 0 out_damp_ohm 0 out_damp_f 0 \
-    stab_ohm 1e-12 stab_end_f 0 cb_lead_h 0 tie_lead_h 0 tie_bypass_f 1e3 cb_feed_ohm 25]
+    stab_ohm 1e-12 stab_end_f 0 cb_lead_h 0 tie_lead_h 0 tie_bypass_f 1e3 tie_ohm 0 cb_source_ohm 25 cb_source_f 0 \
+    in_line_ohm 0 in_line_f 0 out_line_ohm 0 out_line_f 0]
 
 # half_y takes the three-ports scaled to n units, the cb's with its base common
 proc half_of {net mode} {
@@ -172,15 +173,15 @@ test predict-3.4 "the caps of the network follow the corner: cap_wcs at slow_hot
         [near [dict get $net out_damp_f] 308e-15 1e-20]
 } -result {5 ok ok ok}
 
-test predict-4.1 "the committed cell at tt: dm Gmax 10.89 dB (MAG), least mu 1.0633 at 1 GHz" -body {
+test predict-4.1 "the committed cell at tt: dm Gmax 11.18 dB (MAG), least mu 1.0628 at 1 GHz" -body {
     set dm [dict get [predict $spec $record $rows tt] dm]
-    list [near [dict get $dm gmax_db] 10.89 0.01] [dict get $dm kind] [near [dict get $dm mu_min] 1.0633 0.0001] \
+    list [near [dict get $dm gmax_db] 11.18 0.01] [dict get $dm kind] [near [dict get $dm mu_min] 1.0628 0.0001] \
         [format %.1f [dict get $dm mu_min_ghz]]
 } -result {ok MAG ok 1.0}
 
 test predict-4.2 "rumble-sizer predict prints the same dm row" -body {
     set printed [exec {*}$sizer predict $spec_path]
-    list [string match "specs/cascode135.tcl at tt\n*" $printed] [string match "*\n| dm | 10.89 | MAG | * | 1.0633 | 1.0 |*" $printed]
+    list [string match "specs/cascode135.tcl at tt\n*" $printed] [string match "*\n| dm | 11.18 | MAG | * | 1.0628 | 1.0 |*" $printed]
 } -result {1 1}
 
 test predict-4.3 "an unknown corner fails naming it" -body {
@@ -224,7 +225,7 @@ proc first_row {} {
 
 test predict-5.1 "the copy with the committed table prints the figures" -body {
     write_lines $project_table $table_lines
-    predict_copy "*| dm | 10.89 | MAG |*"
+    predict_copy "*| dm | 11.18 | MAG |*"
 } -result {0 1 1}
 
 test predict-5.2 "a missing ops table fails naming it" -body {
@@ -316,6 +317,74 @@ test predict-6.7 "in dm the stabilising resistor's ends put 18.5 fF across it: w
     set net [dict replace $bare stab_ohm 1.0 stab_end_f 18.5e-15]
     expr {[matrix_near [half_of $net dm] [half_of [dict replace $net stab_end_f 0] dm] 1e-9] ne "ok"}
 } -result 1
+
+test predict-3.9 "100 ohm with 100 fF across it at 10 GHz: 100/(1 + j0.62832) = 71.6957 - j45.0477 ohm; none where the resistor is 0" -body {
+    set w [expr {2 * 3.141592653589793 * 10e9}]
+    list [matrix_near [list [inline_z 100 100e-15 $w]] {{71.6957 -45.0477}} 1e-4] [inline_z 0 100e-15 $w]
+} -result {ok {0.0 0.0}}
+
+# a real two-port with 10 ohm in series: d = 1 + 10 y11
+test predict-3.10 "10 ohm in series with port 1: y11 0.02/1.2, y22 0.01 + 10 x 0.001 x 0.05/1.2; the same as adding 10 ohm to z11" -body {
+    set y {{0.02 0.0} {-0.001 0.0} {0.05 0.0} {0.01 0.0}}
+    set z [::rumble::twoport::y_to_z $y]
+    lset z 0 [list [expr {[lindex $z 0 0] + 10.0}] [lindex $z 0 1]]
+    list [matrix_near [series_input $y {10.0 0.0}] {{0.0166667 0} {-0.000833333 0} {0.0416667 0} {0.0104167 0}} 1e-7] \
+        [matrix_near [series_input $y {10.0 0.0}] [::rumble::twoport::z_to_y $z] 1e-12]
+} -result {ok ok}
+
+test predict-3.11 "10 ohm in series with port 2 is the same as adding it to z22" -body {
+    set y {{0.02 0.003} {-0.001 0.0} {0.05 -0.01} {0.01 0.002}}
+    set z [::rumble::twoport::y_to_z $y]
+    lset z 3 [list [expr {[lindex $z 3 0] + 10.0}] [lindex $z 3 1]]
+    matrix_near [series_output $y {10.0 0.0}] [::rumble::twoport::z_to_y $z] 1e-12
+} -result ok
+
+test predict-3.12 "the tie resistor and the bias source leave dm alone and move cm" -body {
+    set tied [dict replace $bare tie_bypass_f 200e-15 ground_lead_h 1e-12 stab_ohm 1.0]
+    set changed [dict replace $tied tie_ohm 5.0 cb_source_ohm 57.0 cb_source_f 50e-15]
+    list [matrix_near [half_of $changed dm] [half_of $tied dm] 1e-15] [expr {[matrix_near [half_of $changed cm] [half_of $tied cm] 1e-9] ne "ok"}] \
+        [expr {[matrix_near [half_of [dict replace $tied tie_ohm 5.0] cm] [half_of $tied cm] 1e-9] ne "ok"}] \
+        [expr {[matrix_near [half_of [dict replace $tied cb_source_f 50e-15] cm] [half_of $tied cm] 1e-9] ne "ok"}]
+} -result {ok 1 1 1}
+
+# branch 5 + j(0.3142 - 79.5775) ohm, source 1/(0.017544 + j0.0031416) = 55.229 - j9.890 ohm, their
+# parallel 31.454 - j26.945 ohm, counted twice
+test predict-3.16 "the tie node at 10 GHz: 5 pH, 5 ohm and 200 fF beside 57 ohm with 50 fF is 2 x (31.454 - j26.945) ohm" -body {
+    set w [expr {2 * 3.141592653589793 * 10e9}]
+    matrix_near [list [tie_z {tie_ohm 5.0 tie_lead_h 5e-12 tie_bypass_f 200e-15 cb_source_ohm 57.0 cb_source_f 50e-15} $w]] \
+        {{62.908 -53.890}} 2e-3
+} -result ok
+
+test predict-3.13 "in-line elements at both ports move both modes" -body {
+    set inline [dict replace $bare in_line_ohm 100.0 in_line_f 100e-15 out_line_ohm 20.0 out_line_f 500e-15]
+    list [expr {[matrix_near [half_of $inline dm] [half_of $bare dm] 1e-9] ne "ok"}] \
+        [expr {[matrix_near [half_of $inline cm] [half_of $bare cm] 1e-9] ne "ok"}]
+} -result {1 1}
+
+# the sheet goes 1.49 times in rsil and 1.12 times in rppd at slow_hot, but the ends of the drawn resistor
+# do not follow the sheet's corner: 18 of rsil's 230 ohm and 70 of rppd's, whose ends fall with temperature
+test predict-3.14 "each resistor takes its kind's value at the corner: 230 ohm drawn in rsil is 1.48 times at slow_hot, in rppd 1.06 times" -body {
+    set ce [unit_ys $rows slow_hot ce]
+    set rsil [network $spec [dict replace $record out_damp_kind rsil] $ce slow_hot]
+    set rppd [network $spec $record $ce slow_hot]
+    list [format %.2f [expr {[dict get $rsil out_damp_ohm] / 230.0}]] [format %.2f [expr {[dict get $rppd out_damp_ohm] / 230.0}]] \
+        [near [dict get $rsil out_damp_ohm] [::rumble::kit::corner_ohm $kit rsil 230 res_wcs 125] 1e-9]
+} -result {1.48 1.06 ok}
+
+# the kit's formula against the ops deck's own ngspice measure of the drawn feed and stabilising resistor
+test predict-3.15 "the network's feed and stabilising resistor lie within 0.1 % of the table's measured ones at every corner" -body {
+    set misses {}
+    foreach corner [dict keys $::rumble::char::cell_corners] {
+        set ce [unit_ys $rows $corner ce]
+        set net [network $spec $record $ce $corner]
+        foreach key {ce_feed_ohm stab_ohm} column {feed_ohm stab_ohm} {
+            if {![::rumble::char::within_pct [dict get $net $key] [dict get $ce $column] 0.1]} {
+                lappend misses "$corner $key [dict get $net $key] against [dict get $ce $column]"
+            }
+        }
+    }
+    set misses
+} -result {}
 
 # ngspice at 15 dB and mu -0.9 at 15.8489 GHz in both modes, and a drop of 0.2 dB for the added lead;
 # the predictor off by the gaps in one mode
@@ -421,14 +490,15 @@ test predict-7.2 "the committed check's predictions are those of the committed r
         [format %.2f [dict get $hot dm gmax_db]] [format %.4f [dict get $hot cm mu_min]]
 } -result [list {*}[dict values [check_values predict_check.out {tt_dm_gmax_pred_db tt_cm_mu_min_pred slow_hot_dm_gmax_pred_db slow_hot_cm_mu_min_pred}]]]
 
-test predict-7.3 "a prediction costs under a tenth of a ngspice run of the half circuit" -body {
-    set values [check_values predict_speed.out {ratio predict_ms ngspice_half_ms}]
-    expr {[dict get $values ratio] >= 10 ? "ok" : "[dict get $values predict_ms] ms against [dict get $values ngspice_half_ms] ms, ratio [dict get $values ratio]"}
+test predict-7.3 "a prediction costs under a tenth of a ngspice run of the half circuit in every timed block" -body {
+    set values [check_values predict_speed.out {ratio ratio_least predict_ms ngspice_half_ms}]
+    expr {[dict get $values ratio_least] >= 10 ? "ok" : "[dict get $values predict_ms] ms against [dict get $values ngspice_half_ms] ms, ratio [dict get $values ratio], [dict get $values ratio_least] in the least block"}
 } -result ok
 
-test predict-8.1 "the ops include at slow_hot: hbt_wcs, res_wcs, 125 C, vcc 2.25 V, the drawn resistors and the starting guess" -body {
-    ::rumble::char::ops_include_text slow_hot 0.0015094 1.85 1.35e+11 {ball {2.0 0.5} feed {0.5 1.6935} stab {19.5 0.5494}} -0.8
-} -result ".lib cornerHBT.lib hbt_wcs\n.lib cornerRES.lib res_wcs\n.temp 125\n.param ie=0.0015094 vcc=2.25 vcb=1.85 ball_w=2.0000e-6 ball_l=0.5000e-6 feed_w=0.5000e-6 feed_l=1.6935e-6 stab_w=19.5000e-6 stab_l=0.5494e-6\n.csparam fzero=1.35e+11\n.nodeset v(e1)=-0.8 v(e2)=-0.8 v(e3)=-0.8 v(e4)=-0.8 v(e5)=-0.8 v(e6)=-0.8\n"
+test predict-8.1 "the ops include at slow_hot and -40 C: hbt_wcs, res_wcs, vcc 2.25 V, the law's terms, the drawn ballast, the starting guess and the drawn resistors" -body {
+    ::rumble::char::ops_include_text slow_hot -40 0.0015094 {vr 0.05 vclamp 2.1 vout_drop 0} 1.35e+11 {2.0 1.24} \
+        {{xfeed nfeed 0 0 rppd w=0.500u l=1.695u b=0}} -0.8
+} -result ".lib cornerHBT.lib hbt_wcs\n.lib cornerRES.lib res_wcs\n.temp -40\n.param ie=0.0015094 vcc=2.25 vr=0.050000 vclamp=2.100000 vout_drop=0.000000 ball_w=2.0000e-6 ball_l=1.2400e-6\n.csparam fzero=1.35e+11\n.nodeset v(e1)=-0.8 v(e2)=-0.8 v(e3)=-0.8 v(e4)=-0.8 v(e5)=-0.8 v(e6)=-0.8\nxfeed nfeed 0 0 rppd w=0.500u l=1.695u b=0\n"
 
 test predict-8.2 "ops rows: ce and cb rows of one grid point, y in mS, the ce's operating point first" -body {
     set op [dict create ce_ic_ma 1.5 ce_vbe_v 0.9 ce_vce_v 0.8 ce_vcs_v 0.95 cb_ic_ma 1.49 cb_vbe_v 0.89 \
@@ -441,9 +511,9 @@ test predict-8.2 "ops rows: ce and cb rows of one grid point, y in mS, the ce's 
 test predict-8.3 "an ops deck that never converges fails naming each of the four starting guesses" -body {
     set deck [write_lines [file join $scratch broken_ops.sp] {{broken ops deck} {.include ops.inc} {xq1 c b e s nomodel} \
         {.control} {op} {.endc} {.end}}]
-    list [catch {::rumble::char::run_ops tt [file join $scratch broken_runs] $deck 1.5094 1.85 1.35e11 \
-        {ball {2.0 1.24} feed {0.5 3.6} stab {210.0 0.54}}} message] \
-        [string match "the operating points at tt did not converge cleanly from any starting guess\n*" $message] \
+    list [catch {::rumble::char::run_ops tt [file join $scratch broken_runs] $deck 1.5094 {vr 0.05 vclamp 2.35 vout_drop 0} 1.35e11 \
+        {2.0 1.24} {}} message] \
+        [string match "the operating points at tt and 27 C did not converge cleanly from any starting guess\n*" $message] \
         [regexp -all -line {^from -0\.(85|8|9|75) V: } $message]
 } -result {1 1 4}
 

@@ -10,6 +10,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set spec_path [file join $root specs cascode135.tcl]
 set table [file join $root char npn13G2.csv]
 set record_path [file join $root cells cascode135.size.tcl]
+set bias_path [file join $root char cascode135.cb_bias.csv]
 set scratch [makeDirectory size_scratch]
 set sizer [list [info nameofexecutable] [file join $root bin rumble-sizer]]
 
@@ -272,12 +273,146 @@ test size-11.4 "a record that fails its checks leaves no file" -body {
     }
     set low [write_lines [file join $scratch low_vcc.tcl] $lines]
     set out [file join $scratch low.tcl]
-    list [catch {exec {*}$sizer size $low $table $out 2>@1} message] [string match {*under 0.15 V*} $message] [file exists $out]
+    list [catch {exec {*}$sizer size $low $table $out $bias_path 2>@1} message] [string match {*under 0.15 V*} $message] [file exists $out]
 } -result {1 1 0}
 
-test size-11.5 "the committed record reads back with bypass_to a place and every other key a number" -body {
+test size-11.5 "the committed record reads back with bypass_to a place, kinds, the clamp's points and every other key a number" -body {
     set record [::rumble::checks::read_record $record_path]
-    list [dict size $record] [dict get $record bypass_to]
-} -result {46 ground}
+    list [dict size $record] [dict get $record bypass_to] [dict get $record stab_kind] [dict get $record cb_clamped_at]
+} -result {73 ground rppd slow_hot/-40,slow_hot/27}
+
+test size-11.6 "a spec without its cb bias table fails naming the table and leaves no record" -body {
+    set other [file join $scratch other.tcl]
+    file copy -force $spec_path $other
+    set out [file join $scratch other_record.tcl]
+    list [catch {exec {*}$sizer size $other $table $out 2>@1} message] \
+        [string match "*cb bias table *other.cb_bias.csv is missing*" $message] [file exists $out]
+} -result {1 1 0}
+
+# the cb base law: tt and slow_hot at 27 C from the committed bias table, vr 0.05 V
+test size-12.1 "the law at tt: 0.9019 + 0.2947 + 0.8980 + 0.05 = 2.1446 V; the ce sits at Vbc -0.05 V" -body {
+    set point [cb_bias_point 2.5 0.9019 0.8980 0.2947 0.05 0.9 0]
+    list [near [dict get $point law_v] 2.1446 1e-9] [near [dict get $point vcb_v] 2.1446 1e-9] [dict get $point clamped] \
+        [near [dict get $point vbc_ce_v] -0.05 1e-9] [near [dict get $point vce_ce_v] 0.9519 1e-9]
+} -result {ok ok 0 ok ok}
+
+test size-12.2 "at tt the cb's emitter sits at 2.1446 - 0.8980 = 1.2466 V: Vce 1.2534 V, and 0.3534 V at the trough of 0.9 V, under 0.4 V" -body {
+    set point [cb_bias_point 2.5 0.9019 0.8980 0.2947 0.05 0.9 0]
+    list [near [dict get $point vce_cb_v] 1.2534 1e-9] [near [dict get $point trough_v] 0.3534 1e-9] [dict get $point short]
+} -result {ok ok 1}
+
+test size-12.3 "slow_hot at -40 C asks 0.9714 + 0.3197 + 0.9674 + 0.05 = 2.3085 V, clamped to 2.25 - 0.15 = 2.10 V, leaving the ce at Vbc +0.1585 V" -body {
+    set point [cb_bias_point 2.25 0.9714 0.9674 0.3197 0.05 0.9 0]
+    list [near [dict get $point law_v] 2.3085 1e-9] [near [dict get $point vcb_v] 2.10 1e-9] [dict get $point clamped] \
+        [near [dict get $point vbc_ce_v] 0.1585 1e-9]
+} -result {ok ok 1 ok}
+
+test size-12.4 "slow_hot at 125 C: 0.8478 + 0.3194 + 0.8461 + 0.05 = 2.0633 V, under the clamp" -body {
+    set point [cb_bias_point 2.25 0.8478 0.8461 0.3194 0.05 0.9 0]
+    list [near [dict get $point vcb_v] 2.0633 1e-9] [dict get $point clamped] [near [dict get $point trough_v] 0.1328 1e-9]
+} -result {ok 0 ok}
+
+test size-12.5 "a law of 2.1000 V at vcc 2.25 V is not clamped, 2.1001 V is" -body {
+    list [cb_base_v 2.1 2.25] [cb_base_v 2.1001 2.25]
+} -result {{2.1 0} {2.1 1}}
+
+test size-12.6 "a reverse bias just under 0 fails, 0 passes" -body {
+    list [catch {cb_base_law_v 0.9 0.3 0.9 -0.001} message] $message [near [cb_base_law_v 0.9 0.3 0.9 0] 2.1 1e-12]
+} -result {1 {cb_base_law_v: the reverse bias Vr -0.001 V is not a number at or above 0} ok}
+
+test size-12.7 "a trough of 0.3999 V is under the model's 0.4 V, 0.4001 V is not" -body {
+    lmap vcc {2.4999 2.5001} {dict get [cb_bias_point $vcc 0.9 0.9 0.3 0.0 0.9 0] short}
+} -result {1 0}
+
+test size-12.8 "an output resistor's drop of 7.5468 mA x 20 ohm = 0.1509 V moves the cb's Vce and trough down by as much and leaves the ce alone" -body {
+    set without [cb_bias_point 2.5 0.9019 0.8980 0.2947 0.05 0.9 0]
+    set with [cb_bias_point 2.5 0.9019 0.8980 0.2947 0.05 0.9 [expr {7.5468e-3 * 20}]]
+    list [near [expr {[dict get $without vce_cb_v] - [dict get $with vce_cb_v]}] 0.150936 1e-9] \
+        [near [expr {[dict get $without trough_v] - [dict get $with trough_v]}] 0.150936 1e-9] \
+        [expr {[dict get $with vbc_ce_v] == [dict get $without vbc_ce_v]}]
+} -result {ok ok 1}
+
+test size-12.9 "the ops deck's output drop is the half's current through the output resistor at the corner: 20 ohm rppd at slow_hot" -body {
+    set kit [::rumble::kit::load]
+    set record [::rumble::checks::read_record $record_path]
+    dict set record out_line_ohm 20
+    set bias [ops_bias $kit [::rumble::spec::read_spec $spec_path] $record slow_hot 125]
+    set r [::rumble::kit::corner_ohm $kit rppd 20 res_wcs 125]
+    list [near [dict get $bias vout_drop] [expr {7.5468e-3 * $r}] 1e-12] [near $r 20.9 0.5] [dict get $bias vclamp] [dict get $bias vr]
+} -result {ok ok 2.1 0.05}
+
+# a bias row of fifteen measured points, each with its own vcc, the deck's cb base at the law
+proc bias_rows {{skip {}} {offset 0.0}} {
+    set rows {}
+    foreach point [bias_points] {
+        lassign $point corner temp_c
+        if {$point eq $skip} {
+            continue
+        }
+        set vbe [expr {0.9 - 0.001 * $temp_c}]
+        set vcc [dict get [::rumble::char::cell_corner $corner] vcc_v]
+        set law [expr {2 * $vbe + 0.3 + 0.05}]
+        set vcb [expr {min($law, $vcc - 0.15) + $offset}]
+        lappend rows [dict create corner $corner temp_c $temp_c vcc_v $vcc vbe_ce_v $vbe vbe_cb_v $vbe drop_v 0.3 out_drop_v 0 vcb_v $vcb]
+    }
+    return $rows
+}
+
+test size-12.10 "the bias table holds fifteen points; at slow_hot and -40 C the law 2.29 V is clamped at 2.10 V" -body {
+    set table [bias_table [bias_rows] 0.05 0.9]
+    set cold [lindex $table [lsearch -exact [bias_points] {slow_hot -40}]]
+    list [llength $table] [dict get $cold clamped] [near [dict get $cold vcb_v] 2.1 1e-9]
+} -result {15 1 ok}
+
+test size-12.11 "a bias table without tt at 27 C fails naming the point" -body {
+    bias_table [bias_rows {tt 27}] 0.05 0.9
+} -returnCodes error -result {the cb bias table holds 0 rows for tt at 27 C, not 1}
+
+test size-12.12 "a deck whose cb base is 0.2 mV off the law fails" -body {
+    bias_table [bias_rows {} 0.0002] 0.05 0.9
+} -returnCodes error -match glob -result {the cb bias table gives the cb base * V at tt and -40 C, not the law's * V}
+
+# the least trough is slow_hot at 27 C: a Vbe of 0.873 V asks 2.096 V, under the clamp, so the trough is
+# 2.25 - (2.096 - 0.873) - 0.9 = 0.127 V against 0.19 V at -40 C, where the clamp holds 2.10 V
+test size-12.13 "the least trough and its point, with the points in either order; where the clamp acts and the trough falls short" -body {
+    set table [bias_table [bias_rows] 0.05 0.9]
+    set forward [bias_summary $table]
+    set backward [bias_summary [lreverse $table]]
+    list [dict get $forward cb_trough_least_at] [dict get $backward cb_trough_least_at] \
+        [near [dict get $forward cb_trough_least_v] [dict get $backward cb_trough_least_v] 0] \
+        [dict get $forward cb_clamped_at] [dict get $forward cb_trough_short_points]
+} -result {slow_hot/27 slow_hot/27 ok slow_hot/-40 9}
+
+test size-12.14 "a summary of no point fails" -body {
+    bias_summary {}
+} -returnCodes error -result {bias_summary: no point}
+
+test size-12.15 "a garbled cb bias table fails naming its line and column" -body {
+    set lines [split [string trim [::rumble::ngspice::read_file $bias_path]] \n]
+    set fields [split [lindex $lines 2] ,]
+    set path [write_lines [file join $scratch garbled_bias.csv] [lreplace $lines 2 2 [join [lreplace $fields 4 4 x] ,]]]
+    ::rumble::char::read_bias_table $path
+} -returnCodes error -match glob -result {*garbled_bias.csv line 3: vbe_ce_v = x is not a number}
+
+test size-12.16 "the committed record: the law's terms at tt, 2.1446 V, and the points where the clamp acts and the trough falls short" -body {
+    set record [::rumble::checks::read_record $record_path]
+    list [dict get $record cb_vr_v] [dict get $record cb_base_tt_v] [dict get $record cb_vbc_ce_tt_v] \
+        [dict get $record cb_clamped_points] [dict get $record cb_trough_least_at] [dict get $record cb_trough_short_points]
+} -result {0.050 2.1446 -0.0500 2 slow_hot/125 9}
+
+# the table, not the law, is held: Vbc of every ce row of the committed ops table
+test size-12.17 "the ce's Vbc in the committed ops table is at or under -Vr + 5 mV at every corner" -body {
+    set rows [::rumble::char::read_ops_table [file join $root char cascode135.ops.csv]]
+    set vr [dict get [::rumble::spec::read_spec $spec_path] cb_vr_v]
+    set over {}
+    foreach corner [dict keys $::rumble::char::cell_corners] {
+        set ce [::rumble::predict::unit_ys $rows $corner ce]
+        set vbc [expr {[dict get $ce vbe_v] - [dict get $ce vce_v]}]
+        if {$vbc > -$vr + 0.005} {
+            lappend over "$corner $vbc"
+        }
+    }
+    set over
+} -result {}
 
 cleanupTests

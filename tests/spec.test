@@ -38,7 +38,7 @@ proc spec_with {name old new} {
 test spec-1.1 "the committed spec reads with every key" -body {
     set spec [read_spec $committed]
     list [dict size $spec] [dict get $spec f0_ghz] [dict get $spec size_corner] [dict get $spec vdd_min_v]
-} -result {33 135 hbt_typ 1.08}
+} -result {47 135 hbt_typ 1.08}
 
 test spec-1.2 "a comment and a quoted value are read" -body {
     set path [write_lines [file join $scratch comment.tcl] {{# a comment} {set a "1.5"} {set b {2}}}]
@@ -72,7 +72,7 @@ test spec-2.6 "a sizing corner that the characterisation does not hold fails" -b
 
 test spec-2.7 "a key set twice fails" -body {
     read_spec [spec_with twice "" {set f0_ghz 140}]
-} -returnCodes error -match glob -result {*twice.tcl line 34: key f0_ghz is set twice*}
+} -returnCodes error -match glob -result {*twice.tcl line 48: key f0_ghz is set twice*}
 
 test spec-2.8 "set with two values fails" -body {
     read_spec [spec_with arity f0_ghz {set f0_ghz 135 140}]
@@ -84,7 +84,7 @@ test spec-2.9 "a missing spec file fails naming it" -body {
 
 test spec-3.1 "any command but set fails with its line" -body {
     read_spec [spec_with puts "" {puts hello}]
-} -returnCodes error -match glob -result {*puts.tcl line 34: invalid command name "puts"*}
+} -returnCodes error -match glob -result {*puts.tcl line 48: invalid command name "puts"*}
 
 test spec-3.2 "a command substitution does not run" -body {
     set marker [file join $scratch ran]
@@ -106,7 +106,7 @@ test spec-3.5 "set cannot be renamed or redefined" -body {
 
 test spec-3.6 "an open brace at the end fails" -body {
     read_spec [spec_with open "" "set f1 \{1"]
-} -returnCodes error -match glob -result {*open.tcl line 34: command not complete at the end of the file}
+} -returnCodes error -match glob -result {*open.tcl line 48: command not complete at the end of the file}
 
 test spec-4.1 "vcc_min above vcc fails" -body {
     read_spec [spec_with order vcc_min_v {set vcc_min_v 2.6}]
@@ -140,6 +140,34 @@ test spec-4.7 "a damping resistor without its capacitor fails, in either order" 
         [catch {read_spec [spec_with conly out_damp_ohm {set out_damp_ohm 0}]} m2] \
         [string match {*out_damp_ohm and out_damp_ff make one network*} $m2]
 } -result {1 1 1 1}
+
+test spec-4.8 "each resistor's kind is rppd, rsil or rhigh, and a kind of another process fails" -body {
+    list [dict get [read_spec [spec_with silicide stab_kind {set stab_kind rsil}]] stab_kind] \
+        [catch {read_spec [spec_with nokind tie_kind {set tie_kind nokit_poly}]} message] \
+        [string match {*tie_kind = nokit_poly is not one of rppd, rsil, rhigh} $message]
+} -result {rsil 1 1}
+
+test spec-4.9 "an in-line capacitor with no resistor to stand across fails; a resistor alone reads" -body {
+    set bare [spec_with bare in_line_ff {set in_line_ff 100}]
+    list [catch {read_spec $bare} message] \
+        [string match {*in_line_ff = 100 stands across no resistor, because in_line_ohm is 0} $message] \
+        [dict get [read_spec [spec_with alone out_line_ohm {set out_line_ohm 10}]] out_line_ohm]
+} -result {1 1 10}
+
+test spec-4.10 "a reverse bias Vr just under 0 fails, 0 reads; a source of 0 ohm fails" -body {
+    list [catch {read_spec [spec_with forward cb_vr_v {set cb_vr_v -0.001}]} m1] [string match {*cb_vr_v = -0.001 must not be below 0} $m1] \
+        [dict get [read_spec [spec_with flat cb_vr_v {set cb_vr_v 0}]] cb_vr_v] \
+        [catch {read_spec [spec_with nosource cb_source_ohm {set cb_source_ohm 0}]} m2] [string match {*cb_source_ohm = 0 must be above 0} $m2]
+} -result {1 1 0 1 1}
+
+test spec-4.11 "a names value takes points such as slow_hot/-40 and refuses anything else" -body {
+    set kinds {at names}
+    set good [write_lines [file join $scratch names.tcl] {{set at slow_hot/-40,tt/27}}]
+    set none [write_lines [file join $scratch none.tcl] {{set at none}}]
+    set bad [write_lines [file join $scratch badnames.tcl] {{set at {slow_hot/-40, tt}}}]
+    list [dict get [read_checked $good $kinds] at] [dict get [read_checked $none $kinds] at] \
+        [catch {read_checked $bad $kinds} message] [string match {*at = {slow_hot/-40, tt} is not a list of names*} $message]
+} -result {slow_hot/-40,tt/27 none 1 1}
 
 test spec-4.4 "the reader leaves no value behind after a failure" -body {
     catch {read_spec [spec_with leftover "" {puts x}]}

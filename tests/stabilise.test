@@ -177,25 +177,45 @@ test stabilise-8.2 "a mu gap of 0.0301 in one case fails" -body {
 } -result 0
 
 test stabilise-9.1 "a paired bypass is twice the capacitor through half the resistor in dm, and absent in cm" -body {
-    set pair [dict create bypass_ff 500 bypass_ohm 10 bypass_to pair in_damp_ohm 0 in_damp_ff 0 out_damp_ohm 750 out_damp_ff 1050]
+    set pair [search_values $spec [dict create bypass_ff 500 bypass_ohm 10 bypass_to pair in_damp_ohm 0 in_damp_ff 0 \
+        out_damp_ohm 750 out_damp_ff 1050]]
     set dm [split [string trim [half_units_text 1 145 $pair dm]] \n]
     set cm [split [string trim [half_units_text 1 145 $pair cm]] \n]
     list [llength $dm] [lindex $dm 1] [string match {xrbyp1 e1 nbyp1 0 rppd *} [lindex $dm 2]] \
         [string match {xcbyp1 nbyp1 rail cap_cmim w=25.7*} [lindex $dm 3]] [llength $cm] \
-        [string match {xcdout ndout 0 cap_cmim *} [lindex $cm end]]
-} -result {7 {xrb1 e1 rail 0 rppd w=2.0000e-6 l=0.8500e-6 b=0} 1 1 5 1}
+        [llength [lsearch -all -glob $cm {xcdout ndout 0 cap_cmim *}]] [lsearch -all -inline -glob $cm v*]
+} -result {11 {xrb1 e1 rail 0 rppd w=2.0000e-6 l=0.8500e-6 b=0} 1 1 10 1 {{vlin pin bce dc 0} {vlout out pout dc 0}}}
 
 test stabilise-9.2 "a bypass to ground without a resistor is the capacitor alone from emitter to rail, in both modes" -body {
-    set ground [dict create bypass_ff 500 bypass_ohm 0 bypass_to ground in_damp_ohm 0 in_damp_ff 0 out_damp_ohm 0 out_damp_ff 0]
+    set ground [search_values $spec [dict create bypass_ff 500 bypass_ohm 0 bypass_to ground in_damp_ohm 0 in_damp_ff 0 \
+        out_damp_ohm 0 out_damp_ff 0]]
     list [lindex [split [half_units_text 1 145 $ground cm] \n] 2] [llength [split [string trim [half_units_text 2 145 $ground dm]] \n]]
-} -result {{xcbyp1 e1 rail cap_cmim w=18.205u l=18.205u} 8}
+} -result {{xcbyp1 e1 rail cap_cmim w=18.205u l=18.205u} 12}
+
+# rsil of 5 ohm: 6 x 4.5/5 = 5.4, so 5.5 um wide, (5 - 9/5.5) x 5.52/7 = 2.6525 um long
+test stabilise-9.4 "in cm the shared tie branch is twice its resistor, drawn as two in series, and half its capacitor; dm has no tie branch" -body {
+    set values [search_values $spec [dict create tie_ohm 5 tie_kind rsil tie_bypass_ff 400]]
+    set cm [split [string trim [half_units_text 1 195 $values cm]] \n]
+    set dm [split [string trim [half_units_text 1 195 $values dm]] \n]
+    list [lsearch -all -inline -glob $cm {xrtie*}] [string match {xctie ntie2 0 cap_cmim w=11.495u *} [lindex $cm end]] \
+        [llength [lsearch -all -glob $dm *tie*]]
+} -result {{{xrtie1 ntie ntie1 0 rsil w=5.500u l=2.650u b=0} {xrtie2 ntie1 ntie2 0 rsil w=5.500u l=2.650u b=0}} 1 1}
+
+# rsil of 100 ohm: (100 - 18) x 0.52/7 = 6.091 um at 0.5 um; rppd of 20 ohm: 6 x 35/20 = 10.5 um wide,
+# (20 - 70/10.5) x 10.512/260 = 0.539 um long
+test stabilise-9.5 "in-line elements: a resistor of its kind with its capacitor across, from pin to bce and from out to pout" -body {
+    set values [search_values $spec [dict create in_line_ohm 100 in_line_ff 100 in_line_kind rsil out_line_ohm 20 out_line_ff 500]]
+    set lines [split [string trim [half_units_text 1 195 $values dm]] \n]
+    list [lsearch -all -inline -glob $lines {xl*}] [llength [lsearch -all -glob $lines {xcl*}]] [llength [lsearch -all -glob $lines {vl*}]]
+} -result {{{xlin pin bce 0 rsil w=0.500u l=6.090u b=0} {xlout out pout 0 rppd w=10.500u l=0.540u b=0}} 2 0}
 
 test stabilise-9.3 "the cell deck joins paired emitters across the halves, and half a alone takes twice the capacitor to its rail" -body {
-    set pair [dict create ballast_bypass_ff 500 bypass_ohm 0 bypass_to pair in_damp_ohm 0 in_damp_ff 0 out_damp_ohm 0 out_damp_ff 0]
+    set pair [candidate_record $spec 2 [dict create bypass_ff 500 bypass_ohm 0 bypass_to pair in_damp_ohm 0 in_damp_ff 0 \
+        out_damp_ohm 0 out_damp_ff 0]]
     set both [split [string trim [::rumble::checks::cell_units_text 2 $pair]] \n]
     set one [split [string trim [::rumble::checks::cell_units_text 1 $pair a]] \n]
-    list [llength $both] [lsearch -all -inline -glob $both xcbyp*] [lindex $one 1]
-} -result {10 {{xcbyp1 ea1 eb1 cap_cmim w=18.205u l=18.205u} {xcbyp2 ea2 eb2 cap_cmim w=18.205u l=18.205u}} {xcbypa1 ea1 rail_a cap_cmim w=25.765u l=25.765u}}
+    list [llength $both] [lsearch -all -inline -glob $both xcbyp*] [lindex $one 1] [lindex $both end] [llength $one]
+} -result {19 {{xcbyp1 ea1 eb1 cap_cmim w=18.205u l=18.205u} {xcbyp2 ea2 eb2 cap_cmim w=18.205u l=18.205u}} {xcbypa1 ea1 rail_a cap_cmim w=25.765u l=25.765u} {xtie ntie 0 cap_cmim w=11.495u l=11.495u} 7}
 
 test stabilise-10.1 "the committed check: predictor and ngspice half decks agree at every lead case within the tolerances" -body {
     set channel [open [file join $folder confirm.out] r]
@@ -206,6 +226,25 @@ test stabilise-10.1 "the committed check: predictor and ngspice half decks agree
 } -result {1 1}
 
 set sizer [list [info nameofexecutable] [file join $root bin rumble-sizer]]
+
+test stabilise-10.3 "the committed elements check: every new element agrees within the tolerances, and 20 ohm out of line drops 7.5468 mA x 20 ohm = 0.151 V at tt" -body {
+    set text [::rumble::ngspice::read_file [file join $folder elements.out]]
+    set values [::rumble::ngspice::read_values $text {within_tolerances ngspice_runs out_line_tt_out_drop_v tie_tt_out_drop_v} elements.out]
+    list [string match {# generated by bin/rumble-sizer stabilise elements *} $text] [dict get $values within_tolerances] \
+        [dict get $values ngspice_runs] [expr {abs([dict get $values out_line_tt_out_drop_v] - 0.150936) < 0.002}] \
+        [dict get $values tie_tt_out_drop_v]
+} -result {1 1 24 1 0.0000}
+
+test stabilise-10.2 "a half deck that converges from neither guess fails naming both" -body {
+    set rows [::rumble::char::read_ops_table [file join $root char cascode135.ops.csv]]
+    set ce [::rumble::predict::unit_ys $rows tt ce]
+    set cb [::rumble::predict::unit_ys $rows tt cb]
+    set deck [write_lines [file join $scratch broken_half.sp] {{broken half deck} {.include half.inc} {.include units.inc} \
+        {xq9 c b e s nomodel} {.control} {op} {.endc} {.end}}]
+    list [catch {run_half $spec [record_values $spec $record] $ce $cb tt 5 195 {0 1} dm [file join $scratch broken_half] $deck} message] \
+        [string match "the half deck in *broken_half did not converge cleanly from either guess\n*" $message] \
+        [regexp -all -line {^from the (full|devices) guess: } $message]
+} -result {1 1 2}
 
 test stabilise-11.1 "a job without its output file, and a report of a folder with no results, fail naming what is missing" -body {
     set spec_path [file join $root specs cascode135.tcl]

@@ -6,7 +6,7 @@ namespace eval ::rumble::char {
         h21 h21_without_feed sweep_gains mason_u extrapolated_ghz unity_crossing_ghz peak_index \
         jc_ma_um2 in_model_range within_pct columns spot_ys extrapolated_pair point_row read_sweep \
         run_point write_whole write_table read_table peaks cell_corner ops_include_text ops_columns \
-        geometry_params ops_rows run_ops read_ops_table
+        ops_lines ops_rows run_ops run_ops_point read_ops_table bias_columns bias_row read_bias_table table_bias table_cb_base_v
 
     variable corners {hbt_typ hbt_bcs hbt_wcs}
     variable vce_v 1.2
@@ -30,7 +30,7 @@ namespace eval ::rumble::char {
     # starting guesses of the emitters in V, tried in turn until one run logs no problem; the model's
     # internal collector node can leave a singular matrix from one guess and converge from the next
     variable ops_guesses {-0.85 -0.8 -0.9 -0.75}
-    variable ops_values {ce_ic_ma ce_vbe_v ce_vce_v ce_vcs_v cb_ic_ma cb_vbe_v cb_vce_v cb_vcs_v ballast_ohm feed_ohm stab_ohm}
+    variable ops_values {ce_ic_ma ce_vbe_v ce_vce_v ce_vcs_v cb_ic_ma cb_vbe_v cb_vce_v cb_vcs_v ballast_ohm feed_ohm stab_ohm vcb_v drop_v}
 
     # 25 log-spaced collector currents a unit, 0.1 to 4 mA
     proc ic_targets_ma {} {
@@ -417,29 +417,34 @@ namespace eval ::rumble::char {
         return [dict get $cell_corners $name]
     }
 
-    # .param words of the drawn resistors: {ball {w l} feed {w l} stab {w l}} in um
-    proc geometry_params {geometry} {
-        set words {}
-        foreach name {ball feed stab} {
-            lassign [dict get $geometry $name] w l
-            lappend words ${name}_w=[format %.4fe-6 $w] ${name}_l=[format %.4fe-6 $l]
-        }
-        return $words
+    # the ce feed and the stabilising resistor of the record, each in its kind, on the ops deck's nodes
+    proc ops_lines {kit record} {
+        return [list \
+            [::rumble::netlist::resistor_line $kit [dict get $record ce_feed_kind] xfeed nfeed 0 0 [dict get $record ce_feed_ohm]] \
+            [::rumble::netlist::resistor_line $kit [dict get $record stab_kind] xstab nstab 0 0 [dict get $record stab_ohm]]]
     }
 
-    proc ops_include_text {corner ie_a vcb_v f0_hz geometry nodeset_v} {
+    # the ops deck's include: bias holds vr, vclamp and vout_drop in V, ball the drawn ballast {w l} in um, and
+    # lines the drawn ce feed and stabilising resistor on nfeed and nstab
+    proc ops_include_text {corner temp_c ie_a bias f0_hz ball lines nodeset_v} {
         set at [cell_corner $corner]
         set guesses {}
         for {set k 1} {$k <= 6} {incr k} {
             lappend guesses v(e$k)=$nodeset_v
         }
+        set params [list ie=$ie_a vcc=[dict get $at vcc_v]]
+        foreach name {vr vclamp vout_drop} {
+            lappend params $name=[format %.6f [dict get $bias $name]]
+        }
+        lappend params ball_w=[format %.4fe-6 [lindex $ball 0]] ball_l=[format %.4fe-6 [lindex $ball 1]]
         return [join [list \
             ".lib cornerHBT.lib [dict get $at hbt]" \
             ".lib cornerRES.lib [dict get $at res]" \
-            ".temp [dict get $at temp_c]" \
-            ".param ie=$ie_a vcc=[dict get $at vcc_v] vcb=$vcb_v [join [geometry_params $geometry]]" \
+            ".temp $temp_c" \
+            ".param [join $params]" \
             ".csparam fzero=$f0_hz" \
-            ".nodeset [join $guesses]" ""] \n]
+            ".nodeset [join $guesses]" \
+            {*}$lines ""] \n]
     }
 
     proc ops_columns {} {
@@ -471,27 +476,33 @@ namespace eval ::rumble::char {
     }
 
     # the unit at the cascode's two operating points of one corner, in root/CORNER
-    proc run_ops {corner root deck ie_ma vcb_v f0_hz geometry} {
+    proc run_ops {corner root deck ie_ma bias f0_hz ball lines} {
+        set temp_c [dict get [cell_corner $corner] temp_c]
+        lassign [run_ops_point $corner $temp_c [file join $root $corner] $deck $ie_ma $bias $f0_hz $ball $lines] op grid
+        return [ops_rows $corner $ie_ma $op $grid]
+    }
+
+    # the operating point and the y-parameter grid of one corner at one temperature: {op grid}
+    proc run_ops_point {corner temp_c folder deck ie_ma bias f0_hz ball lines} {
         variable ops_header
         variable ops_values
         variable ops_guesses
-        set folder [file join $root $corner]
         set deck_path [::rumble::ngspice::prepare $folder $deck]
         set failures {}
         foreach guess $ops_guesses {
-            write_file [file join $folder ops.inc] \
-                [ops_include_text $corner [format %.6g [expr {$ie_ma * 1e-3}]] $vcb_v $f0_hz $geometry $guess]
+            write_file [file join $folder ops.inc] [ops_include_text $corner $temp_c [format %.6g [expr {$ie_ma * 1e-3}]] \
+                $bias $f0_hz $ball $lines $guess]
             if {![catch {::rumble::ngspice::run $deck_path} log]} {
                 break
             }
             lappend failures "from $guess V: $log"
         }
         if {[llength $failures] == [llength $ops_guesses]} {
-            return -code error "the operating points at $corner did not converge cleanly from any starting guess\n[join $failures \n]"
+            return -code error "the operating points at $corner and $temp_c C did not converge cleanly from any starting guess\n[join $failures \n]"
         }
         set op [::rumble::ngspice::read_values $log $ops_values "$folder log"]
         set grid [::rumble::ngspice::read_wrdata [file join $folder grid.dat] $ops_header]
-        return [ops_rows $corner $ie_ma $op $grid]
+        return [list $op $grid]
     }
 
     proc ops_fault {name field} {
@@ -517,5 +528,45 @@ namespace eval ::rumble::char {
 
     proc read_ops_table {path} {
         return [read_generated $path "operating-point table" [ops_columns] [namespace code ops_fault]]
+    }
+
+    # the cb base that a corner's ce and cb rows imply: the ce's collector sits vcs_v over ground, because
+    # its substrate is at ground, and the cb base a vbe above it
+    proc table_cb_base_v {ce cb} {
+        return [expr {[dict get $ce vcs_v] + [dict get $cb vbe_v]}]
+    }
+
+    # the cb base, the ce's Vbc and the output drop of a corner's rows; the cb's collector sits vcs_v over ground
+    proc table_bias {ce cb vcc_v} {
+        return [dict create vcb_v [table_cb_base_v $ce $cb] vbc_ce_v [expr {[dict get $ce vbe_v] - [dict get $ce vce_v]}] \
+            out_drop_v [expr {$vcc_v - [dict get $cb vcs_v]}]]
+    }
+
+    # the bias row's table: the measured terms of the cb base's law at each point
+    proc bias_columns {} {
+        return {corner temp_c vcc_v ie_ma vbe_ce_v vbe_cb_v drop_v out_drop_v vcb_v vce_ce_v vce_cb_v}
+    }
+
+    proc bias_row {corner temp_c ie_ma bias op} {
+        set at [cell_corner $corner]
+        return [list $corner $temp_c [dict get $at vcc_v] [format %.6g $ie_ma] \
+            [format %.6f [dict get $op ce_vbe_v]] [format %.6f [dict get $op cb_vbe_v]] [format %.6f [dict get $op drop_v]] \
+            [format %.6f [dict get $bias vout_drop]] [format %.6f [dict get $op vcb_v]] \
+            [format %.6f [dict get $op ce_vce_v]] [format %.6f [dict get $op cb_vce_v]]]
+    }
+
+    proc bias_fault {name field} {
+        if {$name eq "corner"} {
+            if {[catch {cell_corner $field} message]} {
+                return $message
+            }
+        } elseif {![regexp {^-?[0-9]+(\.[0-9]+)?(e[-+]?[0-9]+)?$} $field]} {
+            return "$name = [list $field] is not a number"
+        }
+        return ""
+    }
+
+    proc read_bias_table {path} {
+        return [read_generated $path "cb bias table" [bias_columns] [namespace code bias_fault]]
     }
 }

@@ -4,7 +4,7 @@ namespace eval ::rumble::checks {
     namespace export read_record mc_samples mc_summary units_text mc_include_text run_mc_unit \
         added_include_text spot_figures rb_cases run_rb_unit format_out \
         cell_include_text cell_units_text read_band band_figures run_cell grid_steps compare_cell run_predict_check \
-        half_sweep time_predict corner_lines bias_voltages operating_guesses nodeset_line compare_modes \
+        half_sweep median time_predict corner_lines bias_voltages operating_guesses nodeset_line compare_modes \
         core_include_text run_core compare_core run_core_check
 
     variable samples 40
@@ -29,6 +29,13 @@ namespace eval ::rumble::checks {
             dict set kinds $key number
         }
         dict set kinds bypass_to {ground pair}
+        foreach key [::rumble::size::record_keys] {
+            if {[string match *_kind $key]} {
+                dict set kinds $key [::rumble::kit::resistor_kinds]
+            } elseif {[string match cb_*_at $key]} {
+                dict set kinds $key names
+            }
+        }
         return [::rumble::spec::read_checked $path $kinds]
     }
 
@@ -223,27 +230,29 @@ namespace eval ::rumble::checks {
     }
 
     # bias of a cell deck; both sources make up for their base currents' drops, so that each device sits
-    # at the operating point of its table rows
-    proc bias_voltages {spec network ce cb} {
+    # at the operating point of its table rows, the cb base at the corner's own value of its law
+    proc bias_voltages {network ce cb} {
         set n [dict get $network n]
         set base_ma [expr {$n * ([dict get $ce ie_ma] - [dict get $ce ic_ma])}]
         set vbias [expr {[dict get $ce vbe_v] + [dict get $ce ie_ma] * 1e-3 * [dict get $ce ballast_ohm] \
             + $base_ma * 1e-3 * [dict get $network ce_feed_ohm]}]
         set cb_base_ma [expr {$n * ([dict get $cb ie_ma] - [dict get $cb ic_ma])}]
-        set vcb [expr {[dict get $spec cb_base_v] + $cb_base_ma * 1e-3 \
-            * ([dict get $network stab_ohm] + 2.0 * [dict get $network cb_feed_ohm])}]
+        set vcb [expr {[::rumble::char::table_cb_base_v $ce $cb] + $cb_base_ma * 1e-3 \
+            * ([dict get $network stab_ohm] + 2.0 * [dict get $network cb_source_ohm])}]
         return [dict create vbias [format %.6f $vbias] vcb [format %.6f $vcb]]
     }
 
     # node voltages of the table rows' operating point, as starting guesses: the ce base, the node between
-    # the rows, the cb base and each ce emitter above its ballast
-    proc operating_guesses {spec ce cb} {
+    # the rows, the cb base, each ce emitter above its ballast and the cb collector
+    proc operating_guesses {ce cb} {
         set drop [expr {[dict get $ce ie_ma] * 1e-3 * [dict get $ce ballast_ohm]}]
+        set vcb [::rumble::char::table_cb_base_v $ce $cb]
         return [dict create \
             base [format %.4f [expr {[dict get $ce vbe_v] + $drop}]] \
-            mid [format %.4f [expr {[dict get $spec cb_base_v] - [dict get $cb vbe_v]}]] \
-            cb_base [dict get $spec cb_base_v] \
-            emitter [format %.4f $drop]]
+            mid [format %.4f [expr {$vcb - [dict get $cb vbe_v]}]] \
+            cb_base [format %.4f $vcb] \
+            emitter [format %.4f $drop] \
+            collector [format %.4f [dict get $cb vcs_v]]]
     }
 
     # a .nodeset line from {guess nodes} pairs; the node behind each input damping capacitor carries no
@@ -261,20 +270,18 @@ namespace eval ::rumble::checks {
     # model sections, element values and the bias of the cell deck at one corner
     proc cell_include_text {spec record network ce cb corner f0_hz} {
         set at [::rumble::char::cell_corner $corner]
-        set bias [bias_voltages $spec $network $ce $cb]
+        set bias [bias_voltages $network $ce $cb]
         set params [list \
             vcc=[dict get $at vcc_v] vcb=[dict get $bias vcb] vbias=[dict get $bias vbias] \
             le=[dict get $network emitter_lead_h] lgnd=[dict get $network ground_lead_h] \
-            lcb=[dict get $network cb_lead_h] ltie=[dict get $network tie_lead_h] cb_feed=[dict get $spec cb_feed_ohm] \
-            {*}[::rumble::char::geometry_params [::rumble::size::resistor_geometry [::rumble::kit::models] $record]] \
-            tie_side=[format %.3fu [dict get [::rumble::kit::cmim_geometry [::rumble::kit::models] \
-                [expr {[dict get $record tie_bypass_ff] * 1e-15}]] w_um]]]
+            lcb=[dict get $network cb_lead_h] ltie=[dict get $network tie_lead_h] \
+            cb_source=[dict get $network cb_source_ohm] cb_source_c=[dict get $network cb_source_f]]
         set emitters {}
         for {set k 1} {$k <= [dict get $network n]} {incr k} {
             lappend emitters ea$k eb$k
         }
-        set nodeset [nodeset_line [operating_guesses $spec $ce $cb] [list base {bce_a bce_b ndina ndinb} \
-            mid {m_a m_b} cb_base {bcb_a bcb_b} emitter $emitters]]
+        set nodeset [nodeset_line [operating_guesses $ce $cb] [list base {bce_a bce_b ndina ndinb pin_a pin_b} \
+            mid {m_a m_b} cb_base {bcb_a bcb_b} emitter $emitters collector {out_a out_b pout_a pout_b}]]
         return "[join [list {*}[corner_lines $corner $params $f0_hz] $nodeset] \n]\n"
     }
 
@@ -290,32 +297,45 @@ namespace eval ::rumble::checks {
             ".csparam fzero=[format %g $f0_hz]"]
     }
 
-    # n units a half: ce unit with its ballast bypass, and the cb device, then each half's damping networks.
-    # Between the halves a paired bypass joins the two units' emitters; in half a alone it is the
-    # differential mode's twice the capacitor through half the resistor to the rail.
+    # n units a half: ce unit with its ballast bypass, and the cb device, then each half's ce feed,
+    # stabilising resistor, damping networks and in-line elements (a 0 V source where there is none), and
+    # with both halves the tie node's branch. Between the halves a paired bypass joins the two units'
+    # emitters; in half a alone it is the differential mode's twice the capacitor through half the
+    # resistor to the rail.
     proc cell_units_text {n record {halves {a b}}} {
         set kit [::rumble::kit::models]
         set cap [expr {[dict get $record ballast_bypass_ff] * 1e-15}]
         set r [dict get $record bypass_ohm]
+        set kind [dict get $record bypass_kind]
         set pair [expr {[dict get $record bypass_to] eq "pair"}]
         set lines {}
         for {set k 1} {$k <= $n} {incr k} {
             foreach half $halves {
                 lappend lines "xu$half$k m_$half bce_$half e$half$k rail_$half 0 hbt_unit"
                 if {!$pair} {
-                    lappend lines {*}[::rumble::netlist::series_rc_lines $kit byp$half$k e$half$k rail_$half 0 $r $cap]
+                    lappend lines {*}[::rumble::netlist::series_rc_lines $kit byp$half$k e$half$k rail_$half 0 $kind $r $cap]
                 } elseif {[llength $halves] == 1} {
-                    lappend lines {*}[::rumble::netlist::series_rc_lines $kit byp$half$k e$half$k rail_$half 0 \
+                    lappend lines {*}[::rumble::netlist::series_rc_lines $kit byp$half$k e$half$k rail_$half 0 $kind \
                         [expr {$r / 2.0}] [expr {2.0 * $cap}]]
                 }
                 lappend lines "xq$half$k out_$half bcb_$half m_$half 0 npn13G2 Nx=1"
             }
             if {$pair && [llength $halves] == 2} {
-                lappend lines {*}[::rumble::netlist::series_rc_lines $kit byp$k ea$k eb$k 0 $r $cap]
+                lappend lines {*}[::rumble::netlist::series_rc_lines $kit byp$k ea$k eb$k 0 $kind $r $cap]
             }
         }
         foreach half $halves {
+            lappend lines [::rumble::netlist::resistor_line $kit [dict get $record ce_feed_kind] xrf_$half bce_$half nbias 0 \
+                [dict get $record ce_feed_ohm]] \
+                [::rumble::netlist::resistor_line $kit [dict get $record stab_kind] xrs_$half nst_$half tie 0 [dict get $record stab_ohm]]
             lappend lines {*}[::rumble::netlist::damping_lines $kit $record bce_$half out_$half 0 0 $half]
+            foreach side {in out} a [list pin_$half out_$half] b [list bce_$half pout_$half] {
+                set inline [::rumble::netlist::inline_lines $kit $record $side $a $b 0 _$half]
+                lappend lines {*}[expr {[llength $inline] > 0 ? $inline : [list "vl${side}_$half $a $b dc 0"]}]
+            }
+        }
+        if {[llength $halves] == 2} {
+            lappend lines {*}[::rumble::netlist::tie_lines $kit $record ntie 0 0]
         }
         return "[join $lines \n]\n"
     }
@@ -465,15 +485,15 @@ namespace eval ::rumble::checks {
     # model sections, supply and bias of the core bench at one corner
     proc core_include_text {spec network ce cb corner f0_hz} {
         set at [::rumble::char::cell_corner $corner]
-        set bias [bias_voltages $spec $network $ce $cb]
+        set bias [bias_voltages $network $ce $cb]
         set params [list vcc=[dict get $at vcc_v] vcb=[dict get $bias vcb] vbias=[dict get $bias vbias] \
-            cb_feed=[dict get $spec cb_feed_ohm]]
+            cb_source=[dict get $network cb_source_ohm] cb_source_c=[dict get $network cb_source_f]]
         set emitters {}
         for {set k 1} {$k <= [dict get $network n]} {incr k} {
             lappend emitters xcore.emit_p$k xcore.emit_n$k
         }
-        set nodeset [nodeset_line [operating_guesses $spec $ce $cb] [list base {inp inn xcore.ndin_p xcore.ndin_n} \
-            mid {xcore.mid_p xcore.mid_n} cb_base {xcore.bcb_p xcore.bcb_n} emitter $emitters]]
+        set nodeset [nodeset_line [operating_guesses $ce $cb] [list base {inp inn xcore.ndin_p xcore.ndin_n} \
+            mid {xcore.mid_p xcore.mid_n} cb_base {xcore.bcb_p xcore.bcb_n} emitter $emitters collector {outp outn}]]
         return "[join [list {*}[corner_lines $corner $params $f0_hz] $nodeset] \n]\n"
     }
 
@@ -544,36 +564,62 @@ namespace eval ::rumble::checks {
         return $sweep
     }
 
+    # the middle of an odd count of values
+    proc median {values} {
+        if {[llength $values] % 2 != 1} {
+            return -code error "median: [llength $values] values, not an odd count"
+        }
+        return [lindex [lsort -real $values] [expr {[llength $values] / 2}]]
+    }
+
     # count predictions of dm and cm at tt, whole and on prepared devices, against as many ngspice runs
-    # of the dm half, each run timed whole from the start of the process
+    # of the dm half, each run timed whole from the start of the process. The three are timed in turn in
+    # five blocks, so that each block's ratio sees one state of the machine's other load. The median
+    # block's ratio is the figure, and the least block's is what the prediction holds in every block.
     proc time_predict {spec record rows folder deck cell count} {
         set corner tt
+        set blocks 5
+        set each [expr {$count / $blocks}]
         set f0 [expr {[dict get $spec f0_ghz] * 1e9}]
         set prediction [::rumble::predict::predict $spec $record $rows $corner]
-        set predict_us [lindex [time {::rumble::predict::predict $spec $record $rows $corner} $count] 0]
         set ce [::rumble::predict::unit_ys $rows $corner ce]
         set cb [::rumble::predict::unit_ys $rows $corner cb]
         set network [dict get $prediction network]
         set devices [::rumble::predict::devices $ce $cb [dict get $network n]]
-        set evaluate_us [lindex [time {::rumble::predict::evaluate $network $devices $f0} $count] 0]
-
         set deck_path [::rumble::ngspice::prepare $folder $deck [list $cell]]
         ::rumble::char::write_file [file join $folder cell.inc] \
             "[cell_include_text $spec $record $network $ce $cb $corner $f0].include units.inc\n"
         ::rumble::char::write_file [file join $folder units.inc] \
             [cell_units_text [dict get $network n] $record a]
-        set ngspice_us [lindex [time {
-            file delete [file join $folder half.dat]
-            ::rumble::ngspice::run $deck_path
-        } $count] 0]
+
+        set times {predict {} evaluate {} ngspice {}}
+        for {set block 0} {$block < $blocks} {incr block} {
+            dict lappend times predict [lindex [time {::rumble::predict::predict $spec $record $rows $corner} $each] 0]
+            dict lappend times evaluate [lindex [time {::rumble::predict::evaluate $network $devices $f0} $each] 0]
+            dict lappend times ngspice [lindex [time {
+                file delete [file join $folder half.dat]
+                ::rumble::ngspice::run $deck_path
+            } $each] 0]
+        }
+        set ratios [lmap p [dict get $times predict] e [dict get $times evaluate] n [dict get $times ngspice] {
+            list [expr {double($n) / $p}] [expr {double($n) / $e}]
+        }]
+        set ratio [median [lmap pair $ratios {lindex $pair 0}]]
+        set ratio_least [tcl::mathfunc::min {*}[lmap pair $ratios {lindex $pair 0}]]
+        set ratio_evaluate [median [lmap pair $ratios {lindex $pair 1}]]
+        set predict_us [median [dict get $times predict]]
+        set evaluate_us [median [dict get $times evaluate]]
+        set ngspice_us [median [dict get $times ngspice]]
         set half [::rumble::predict::sweep_figures [half_sweep [file join $folder half.dat]] $f0]
         return [dict create \
             repetitions $count \
+            blocks $blocks \
             predict_ms [format %.2f [expr {$predict_us / 1e3}]] \
             evaluate_ms [format %.2f [expr {$evaluate_us / 1e3}]] \
             ngspice_half_ms [format %.1f [expr {$ngspice_us / 1e3}]] \
-            ratio [format %.1f [expr {double($ngspice_us) / $predict_us}]] \
-            ratio_evaluate [format %.1f [expr {double($ngspice_us) / $evaluate_us}]] \
+            ratio [format %.1f $ratio] \
+            ratio_least [format %.1f $ratio_least] \
+            ratio_evaluate [format %.1f $ratio_evaluate] \
             half_dm_gmax_sim_db [format %.2f [dict get $half gmax_db]] \
             half_dm_mu_min_sim [format %.4f [dict get $half mu_min]] \
             dm_gmax_pred_db [format %.2f [dict get $prediction dm gmax_db]] \

@@ -1,20 +1,41 @@
 package require json
 
 namespace eval ::rumble::kit {
-    namespace export spice_number assignments read_models models rppd_turn_um rppd_leff_um rppd_ohm rppd_body_um rppd_geometry rppd_end_f \
-        rppd_drawn_end_f on_grid cmim_f cmim_geometry compare rppd_cases cmim_cases include_text figures check
+    namespace export spice_number assignments read_models models resistor_kinds resistor_turn_um resistor_leff_um \
+        resistor_ohm resistor_body_um resistor_geometry resistor_end_f resistor_drawn_end_f sheet_ratio corner_ohm \
+        rppd_turn_um rppd_leff_um rppd_ohm rppd_body_um rppd_geometry rppd_end_f rppd_drawn_end_f on_grid cmim_f \
+        cmim_geometry compare resistor_cases rppd_cases corner_cases cmim_cases include_text figures check
 
     # a layout choice, not a kit rule: longer resistors are folded into bars of at most this length
     variable longest_bar_um 20.0
     variable width_step_um 0.5
 
+    variable kinds {rppd rsil rhigh}
+    variable sections {res_typ res_bcs res_wcs}
+
+    # r3_cmc's own tnom, as the kit's cards set none
+    variable reference_temp_c 27.0
+
+    # model parameters that would change the value and that the formulas leave out
+    variable unread_params {tnom dtemp tc1l tc1w tc1wl tc2l tc2w tc2wl}
+
     # the kit's names of its geometry limits
     variable limit_names {
         rppd {min_w_um rppd_minW max_w_um rppd_maxW min_l_um rppd_minL max_l_um rppd_maxL max_b rppd_maxB}
+        rsil {min_w_um rsil_minW max_w_um rsil_maxW min_l_um rsil_minL max_l_um rsil_maxL max_b rsil_maxB}
+        rhigh {min_w_um rhigh_minW max_w_um rhigh_maxW min_l_um rhigh_minL max_l_um rhigh_maxL max_b rhigh_maxB}
         cmim {min_side_um cmim_minLW max_side_um cmim_maxLW min_f cmim_minC max_f cmim_maxC}
     }
 
-    variable rppd_targets_ohm {1 195 230 300 1000 20000}
+    variable resistor_targets_ohm {
+        rppd {1 195 230 300 1000 20000}
+        rsil {10 230 1000}
+        rhigh {5000 20000 200000}
+    }
+
+    # one resistor of each kind, run again at each corner and temperature
+    variable corner_targets_ohm {rppd 230 rsil 10 rhigh 5000}
+    variable corner_checks {res_wcs 125 res_bcs -40}
     variable cmim_targets_f {20e-15 200e-15 280e-15 700e-15 2e-12}
     variable rppd_tolerance_pct 1.0
     variable cmim_tolerance_pct 2.0
@@ -149,13 +170,37 @@ namespace eval ::rumble::kit {
             $path ".param in section .LIB $section"] " "]]
     }
 
-    proc read_rppd {corner_text corner_path model_text model_path} {
-        set rsh [number [section_params $corner_text res_typ $corner_path] rsh_rppd $corner_path]
-        set cards [cards [subckt_block $model_text rppd $model_path] $model_path]
-        set params [assignments [lindex [cards_matching $cards {^\.param\s} $model_path ".param in .subckt rppd"] 0]]
-        set model [assignments [lindex [cards_matching $cards {^\.model\s+res_rppd\s+r3_cmc(\s|$)} $model_path \
-            ".model res_rppd r3_cmc"] 0]]
-        set device [assignments [lindex [cards_matching $cards {^NR1\s} $model_path "NR1 in .subckt rppd"] 0]]
+    # an absent temperature coefficient is 0 in r3_cmc
+    proc coefficient {values name path} {
+        if {![dict exists $values $name]} {
+            return 0.0
+        }
+        return [number $values $name $path]
+    }
+
+    proc read_resistor {kind corner_text corner_path model_text model_path} {
+        variable sections
+        variable unread_params
+        set sheets {}
+        foreach section $sections {
+            dict set sheets $section [number [section_params $corner_text $section $corner_path] rsh_$kind \
+                "section .LIB $section of $corner_path"]
+        }
+
+        set cards [cards [subckt_block $model_text $kind $model_path] $model_path]
+        set params [assignments [lindex [cards_matching $cards {^\.param\s} $model_path ".param in .subckt $kind"] 0]]
+        set device_card [lindex [cards_matching $cards {^NR1\s} $model_path "NR1 in .subckt $kind"] 0]
+        if {![regexp {^\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+([A-Za-z_][A-Za-z_0-9]*)(\s|$)} $device_card -> model_name]} {
+            return -code error "$model_path: NR1 in .subckt $kind names no model after its four nodes"
+        }
+        set device [assignments $device_card]
+
+        # r3_cmc takes its names in any case, so a TC1RC must not read as an absent tc1rc
+        set model {}
+        dict for {name value} [assignments [lindex [cards_matching $cards "^\\.model\\s+$model_name\\s+r3_cmc(\\s|\$)" \
+            $model_path ".model $model_name r3_cmc"] 0]] {
+            dict set model [string tolower $name] $value
+        }
 
         # the forms the formulas below are written for
         expect_form $params leff {(b+1)*l+(2/kappa*weff+ps)*b} $model_path
@@ -166,15 +211,20 @@ namespace eval ::rumble::kit {
         foreach {name form} {L leff W weff c1 1 c2 1} {
             expect_form $device $name $form $model_path
         }
-        foreach {name form} {rsh rsh_rppd rc rz ca cax cp cpx} {
+        foreach {name form} [list rsh rsh_$kind rc rz ca cax cp cpx] {
             expect_form $model $name $form $model_path
         }
-        if {![regexp {^w\+(.+)$} [parameter $params weff $model_path] -> offset] || [catch {spice_number $offset}]} {
+        foreach name $unread_params {
+            if {[dict exists $model $name]} {
+                return -code error "$model_path: .model $model_name sets $name, which the formulas leave out"
+            }
+        }
+        if {![regexp {^w([+-].+)$} [parameter $params weff $model_path] -> offset] || [catch {spice_number $offset}]} {
             return -code error "$model_path: weff = [list [dict get $params weff]], not w plus a SPICE number"
         }
 
         return [dict create \
-            rsh_ohm_sq $rsh \
+            rsh_ohm_sq [dict get $sheets res_typ] \
             dw_um [in_um [spice_number $offset]] \
             xw_um [number $model xw $model_path] \
             end_ohm_um [in_um [number $params rzspec $model_path]] \
@@ -182,7 +232,12 @@ namespace eval ::rumble::kit {
             ps_um [in_um [number $params ps $model_path]] \
             head_um [in_um [number $params lhead $model_path]] \
             area_f_um2 [number $params cax $model_path] \
-            edge_f_um [number $params cpx $model_path]]
+            edge_f_um [number $params cpx $model_path] \
+            rsh_sections $sheets \
+            tc1 [coefficient $model tc1 $model_path] \
+            tc2 [coefficient $model tc2 $model_path] \
+            tc1_end [coefficient $model tc1rc $model_path] \
+            tc2_end [coefficient $model tc2rc $model_path]]
     }
 
     proc read_cmim {corner_text corner_path model_text model_path} {
@@ -236,6 +291,7 @@ namespace eval ::rumble::kit {
     }
 
     proc read_models {pdk_root} {
+        variable kinds
         set tech [file join $pdk_root ihp-sg13g2 libs.tech]
         set models [file join $tech ngspice models]
         set paths [dict create \
@@ -246,7 +302,7 @@ namespace eval ::rumble::kit {
             tech [file join $tech klayout python sg13g2_pycell_lib sg13g2_tech.json]]
         set wanted [dict create \
             corner_res "rsh_rppd" \
-            resistors ".subckt rppd" \
+            resistors ".subckt rppd, rsil and rhigh" \
             corner_cap "cap_carea" \
             capacitors ".subckt cap_cmim" \
             tech "the pcells' techParams"]
@@ -256,14 +312,17 @@ namespace eval ::rumble::kit {
         }
 
         set limits [read_limits [dict get $texts tech] [dict get $paths tech]]
-        set rppd [read_rppd [dict get $texts corner_res] [dict get $paths corner_res] \
-            [dict get $texts resistors] [dict get $paths resistors]]
+        set kit {}
+        foreach kind $kinds {
+            set resistor [read_resistor $kind [dict get $texts corner_res] [dict get $paths corner_res] \
+                [dict get $texts resistors] [dict get $paths resistors]]
+            dict set kit $kind [dict merge $resistor [dict get $limits $kind]]
+        }
         set cmim [read_cmim [dict get $texts corner_cap] [dict get $paths corner_cap] \
             [dict get $texts capacitors] [dict get $paths capacitors]]
-        return [dict create \
-            rppd [dict merge $rppd [dict get $limits rppd]] \
-            cmim [dict merge $cmim [dict get $limits cmim]] \
-            grid_um [dict get $limits grid_um]]
+        dict set kit cmim [dict merge $cmim [dict get $limits cmim]]
+        dict set kit grid_um [dict get $limits grid_um]
+        return $kit
     }
 
     proc load {{pdk_root ""}} {
@@ -307,83 +366,158 @@ namespace eval ::rumble::kit {
         }
     }
 
+    proc resistor_kinds {} {
+        variable kinds
+        return $kinds
+    }
+
+    proc resistor {kit kind} {
+        variable kinds
+        if {$kind ni $kinds} {
+            return -code error "unknown resistor kind [list $kind]: the kinds are [join $kinds {, }]"
+        }
+        return [dict get $kit $kind]
+    }
+
+    proc temp_delta {temp_c} {
+        variable reference_temp_c
+        if {![string is double -strict $temp_c]} {
+            return -code error "temperature [list $temp_c] C is not a number"
+        }
+        return [expr {$temp_c - $reference_temp_c}]
+    }
+
+    # the body's value at a corner section and temperature over its value at res_typ and 27 C
+    proc sheet_ratio {kit kind section temp_c} {
+        set resistor [resistor $kit $kind]
+        set sheets [dict get $resistor rsh_sections]
+        if {![dict exists $sheets $section]} {
+            return -code error "unknown section [list $section] of $kind: the sections are [join [dict keys $sheets] {, }]"
+        }
+        set delta [temp_delta $temp_c]
+        return [expr {[dict get $sheets $section] / [dict get $resistor rsh_ohm_sq] \
+            * (1.0 + [dict get $resistor tc1] * $delta + [dict get $resistor tc2] * $delta * $delta)}]
+    }
+
+    # the ends follow no corner section, only their own coefficients
+    proc end_ratio {kit kind temp_c} {
+        set resistor [resistor $kit $kind]
+        set delta [temp_delta $temp_c]
+        return [expr {1.0 + [dict get $resistor tc1_end] * $delta + [dict get $resistor tc2_end] * $delta * $delta}]
+    }
+
     # length in um that each turn between two bars adds
-    proc rppd_turn_um {kit w_um} {
-        set rppd [dict get $kit rppd]
-        return [expr {2.0 / [dict get $rppd kappa] * ($w_um + [dict get $rppd dw_um]) + [dict get $rppd ps_um]}]
+    proc resistor_turn_um {kit kind w_um} {
+        set resistor [resistor $kit $kind]
+        return [expr {2.0 / [dict get $resistor kappa] * ($w_um + [dict get $resistor dw_um]) + [dict get $resistor ps_um]}]
     }
 
     # body length in um over all bars and turns; the kit's b counts the turns, one less than the bars
-    proc rppd_leff_um {kit w_um l_um bars} {
-        return [expr {$bars * $l_um + [rppd_turn_um $kit $w_um] * ($bars - 1)}]
+    proc resistor_leff_um {kit kind w_um l_um bars} {
+        return [expr {$bars * $l_um + [resistor_turn_um $kit $kind $w_um] * ($bars - 1)}]
     }
 
-    # at res_typ and 27 C, at a bias low enough to keep out the field terms
-    proc rppd_ohm {kit w_um l_um bars} {
-        set rppd [dict get $kit rppd]
-        set leff [rppd_leff_um $kit $w_um $l_um $bars]
-        set weff [expr {$w_um + [dict get $rppd dw_um] + [dict get $rppd xw_um]}]
-        return [expr {[dict get $rppd rsh_ohm_sq] * $leff / $weff + 2.0 * [dict get $rppd end_ohm_um] / $w_um}]
+    # at a bias low enough to keep out the field terms
+    proc resistor_ohm {kit kind w_um l_um bars {section res_typ} {temp_c 27}} {
+        set resistor [resistor $kit $kind]
+        set leff [resistor_leff_um $kit $kind $w_um $l_um $bars]
+        set weff [expr {$w_um + [dict get $resistor dw_um] + [dict get $resistor xw_um]}]
+        set body [expr {[dict get $resistor rsh_ohm_sq] * $leff / $weff}]
+        set ends [expr {2.0 * [dict get $resistor end_ohm_um] / $w_um}]
+        return [expr {$body * [sheet_ratio $kit $kind $section $temp_c] + $ends * [end_ratio $kit $kind $temp_c]}]
     }
 
-    # body length in um over all bars for a resistance at a width
-    proc rppd_body_um {kit r_ohm w_um} {
-        set rppd [dict get $kit rppd]
-        set ends [expr {2.0 * [dict get $rppd end_ohm_um] / $w_um}]
+    # body length in um over all bars for a resistance at a width, at res_typ and 27 C
+    proc resistor_body_um {kit kind r_ohm w_um} {
+        set resistor [resistor $kit $kind]
+        set ends [expr {2.0 * [dict get $resistor end_ohm_um] / $w_um}]
         if {$r_ohm <= $ends} {
-            return -code error "rppd of $r_ohm ohm cannot be drawn $w_um um wide: its ends alone are [format %.2f $ends] ohm"
+            return -code error "$kind of $r_ohm ohm cannot be drawn $w_um um wide: its ends alone are [format %.2f $ends] ohm"
         }
-        set weff [expr {$w_um + [dict get $rppd dw_um] + [dict get $rppd xw_um]}]
-        return [expr {($r_ohm - $ends) * $weff / [dict get $rppd rsh_ohm_sq]}]
+        set weff [expr {$w_um + [dict get $resistor dw_um] + [dict get $resistor xw_um]}]
+        return [expr {($r_ohm - $ends) * $weff / [dict get $resistor rsh_ohm_sq]}]
     }
 
-    proc rppd_geometry {kit r_ohm} {
+    proc resistor_geometry {kit kind r_ohm} {
         variable longest_bar_um
         variable width_step_um
-        need_positive rppd $r_ohm ohm
-        set rppd [dict get $kit rppd]
-        set end [dict get $rppd end_ohm_um]
+        set resistor [resistor $kit $kind]
+        need_positive $kind $r_ohm ohm
+        set end [dict get $resistor end_ohm_um]
 
         # width: the two ends at most a third of the resistance
         set steps [expr {ceil(6.0 * $end / $r_ohm / $width_step_um - 1e-9)}]
-        set w [expr {max([dict get $rppd min_w_um], $steps * $width_step_um)}]
-        if {$w > [dict get $rppd max_w_um]} {
-            return -code error "rppd of $r_ohm ohm needs [figure $w] um of width, past the kit's largest,\
-                [figure [dict get $rppd max_w_um]] um ([limit_name rppd max_w_um])"
+        set w [expr {max([dict get $resistor min_w_um], $steps * $width_step_um)}]
+        if {$w > [dict get $resistor max_w_um]} {
+            return -code error "$kind of $r_ohm ohm needs [figure $w] um of width, past the kit's largest,\
+                [figure [dict get $resistor max_w_um]] um ([limit_name $kind max_w_um])"
         }
 
         # length over all bars, then the fewest bars within the longest bar
-        set leff [rppd_body_um $kit $r_ohm $w]
-        set turn [rppd_turn_um $kit $w]
+        set leff [resistor_body_um $kit $kind $r_ohm $w]
+        set turn [resistor_turn_um $kit $kind $w]
         set bars [expr {max(1, int(ceil(($leff + $turn) / ($longest_bar_um + $turn) - 1e-9)))}]
-        set most [expr {int([dict get $rppd max_b]) + 1}]
+        set most [expr {int([dict get $resistor max_b]) + 1}]
         if {$bars > $most} {
-            return -code error "rppd of $r_ohm ohm needs $bars bars, past the kit's most, $most bars\
-                ([limit_name rppd max_b] of [figure [dict get $rppd max_b]] turns)"
+            return -code error "$kind of $r_ohm ohm needs $bars bars, past the kit's most, $most bars\
+                ([limit_name $kind max_b] of [figure [dict get $resistor max_b]] turns)"
         }
         set l [on_grid [expr {($leff - $turn * ($bars - 1)) / $bars}] [dict get $kit grid_um]]
-        if {$l < [dict get $rppd min_l_um]} {
-            return -code error "rppd of $r_ohm ohm needs [figure $l] um of length, under the kit's least,\
-                [figure [dict get $rppd min_l_um]] um ([limit_name rppd min_l_um])"
+        if {$l < [dict get $resistor min_l_um]} {
+            return -code error "$kind of $r_ohm ohm needs [figure $l] um of length, under the kit's least,\
+                [figure [dict get $resistor min_l_um]] um ([limit_name $kind min_l_um])"
         }
-        if {$l > [dict get $rppd max_l_um]} {
-            return -code error "rppd of $r_ohm ohm needs [figure $l] um of length a bar, past the kit's largest,\
-                [figure [dict get $rppd max_l_um]] um ([limit_name rppd max_l_um])"
+        if {$l > [dict get $resistor max_l_um]} {
+            return -code error "$kind of $r_ohm ohm needs [figure $l] um of length a bar, past the kit's largest,\
+                [figure [dict get $resistor max_l_um]] um ([limit_name $kind max_l_um])"
         }
         return [dict create w_um $w l_um $l bars $bars]
     }
 
-    # each end to the substrate: half the body and one head, as a0 and p0 of the kit's rppd give it
-    proc rppd_end_f {kit w_um l_um bars} {
-        set rppd [dict get $kit rppd]
-        set long [expr {[rppd_leff_um $kit $w_um $l_um $bars] + [dict get $rppd head_um]}]
-        return [expr {[dict get $rppd area_f_um2] * 0.5 * $long * $w_um + [dict get $rppd edge_f_um] * ($long + $w_um)}]
+    # each end to the substrate: half the body and one head, as a0 and p0 of the kit's subcircuits give it
+    proc resistor_end_f {kit kind w_um l_um bars} {
+        set resistor [resistor $kit $kind]
+        set long [expr {[resistor_leff_um $kit $kind $w_um $l_um $bars] + [dict get $resistor head_um]}]
+        return [expr {[dict get $resistor area_f_um2] * 0.5 * $long * $w_um + [dict get $resistor edge_f_um] * ($long + $w_um)}]
     }
 
-    # the end capacitance of the rppd drawn for a resistance
+    proc resistor_drawn_end_f {kit kind r_ohm} {
+        set size [resistor_geometry $kit $kind $r_ohm]
+        return [resistor_end_f $kit $kind [dict get $size w_um] [dict get $size l_um] [dict get $size bars]]
+    }
+
+    # the value at a corner and temperature of the resistor drawn for r_ohm at res_typ and 27 C
+    proc corner_ohm {kit kind r_ohm section temp_c} {
+        set size [resistor_geometry $kit $kind $r_ohm]
+        return [resistor_ohm $kit $kind [dict get $size w_um] [dict get $size l_um] [dict get $size bars] $section $temp_c]
+    }
+
+    proc rppd_turn_um {kit w_um} {
+        return [resistor_turn_um $kit rppd $w_um]
+    }
+
+    proc rppd_leff_um {kit w_um l_um bars} {
+        return [resistor_leff_um $kit rppd $w_um $l_um $bars]
+    }
+
+    proc rppd_ohm {kit w_um l_um bars} {
+        return [resistor_ohm $kit rppd $w_um $l_um $bars]
+    }
+
+    proc rppd_body_um {kit r_ohm w_um} {
+        return [resistor_body_um $kit rppd $r_ohm $w_um]
+    }
+
+    proc rppd_geometry {kit r_ohm} {
+        return [resistor_geometry $kit rppd $r_ohm]
+    }
+
+    proc rppd_end_f {kit w_um l_um bars} {
+        return [resistor_end_f $kit rppd $w_um $l_um $bars]
+    }
+
     proc rppd_drawn_end_f {kit r_ohm} {
-        set size [rppd_geometry $kit $r_ohm]
-        return [rppd_end_f $kit [dict get $size w_um] [dict get $size l_um] [dict get $size bars]]
+        return [resistor_drawn_end_f $kit rppd $r_ohm]
     }
 
     proc cmim_f {kit w_um l_um} {
@@ -442,16 +576,46 @@ namespace eval ::rumble::kit {
         return [dict create rows $rows pass $pass]
     }
 
+    # rppd keeps the figure names it had before the other kinds
+    proc case_name {kind target} {
+        return [expr {$kind eq "rppd" ? "r$target" : "${kind}_r$target"}]
+    }
+
+    proc corner_suffix {section temp_c} {
+        return ${section}_[string map {- m} $temp_c]c
+    }
+
     # name -> geometry with its target and the formula's value, one a target
-    proc rppd_cases {kit} {
-        variable rppd_targets_ohm
+    proc resistor_cases {kit kind} {
+        variable resistor_targets_ohm
+        resistor $kit $kind
         set cases {}
-        foreach target $rppd_targets_ohm {
-            set geometry [rppd_geometry $kit $target]
+        foreach target [dict get $resistor_targets_ohm $kind] {
+            set geometry [resistor_geometry $kit $kind $target]
             dict set geometry target $target
-            dict set geometry formula [rppd_ohm $kit [dict get $geometry w_um] [dict get $geometry l_um] \
+            dict set geometry formula [resistor_ohm $kit $kind [dict get $geometry w_um] [dict get $geometry l_um] \
                 [dict get $geometry bars]]
-            dict set cases r$target $geometry
+            dict set cases [case_name $kind $target] $geometry
+        }
+        return $cases
+    }
+
+    proc rppd_cases {kit} {
+        return [resistor_cases $kit rppd]
+    }
+
+    # the same, drawn at res_typ and 27 C, its formula the value at each checked corner and temperature
+    proc corner_cases {kit} {
+        variable corner_targets_ohm
+        variable corner_checks
+        set cases {}
+        foreach {section temp_c} $corner_checks {
+            dict for {kind target} $corner_targets_ohm {
+                set geometry [resistor_geometry $kit $kind $target]
+                dict set geometry target $target
+                dict set geometry formula [corner_ohm $kit $kind $target $section $temp_c]
+                dict set cases [case_name $kind $target]_[corner_suffix $section $temp_c] $geometry
+            }
         }
         return $cases
     }
@@ -483,8 +647,8 @@ namespace eval ::rumble::kit {
         return "[join $lines \n]\n"
     }
 
-    # figures of the .out: geometry, target, formula, ngspice, its error from the target and within for each
-    # case, then the verdict
+    # figures of the .out: geometry, target, formula, ngspice, its error from the expected value and within for
+    # each case, then the verdict
     proc figures {cases comparison unit} {
         set figures {}
         dict for {name geometry} $cases {
@@ -495,7 +659,7 @@ namespace eval ::rumble::kit {
                 dict set figures ${name}_bars [dict get $geometry bars]
             }
             set scale [expr {$unit eq "ff" ? 1e15 : 1.0}]
-            dict set figures ${name}_target_$unit [format %.7g [expr {[dict get $row expected] * $scale}]]
+            dict set figures ${name}_target_$unit [format %.7g [expr {[dict get $geometry target] * $scale}]]
             dict set figures ${name}_formula_$unit [format %.7g [expr {[dict get $geometry formula] * $scale}]]
             if {[dict get $row measured] eq "missing"} {
                 dict set figures ${name}_ngspice_$unit missing
@@ -510,10 +674,14 @@ namespace eval ::rumble::kit {
         return $figures
     }
 
-    # the deck prints prefix1_unit, prefix2_unit, ... for the slots of the include file
-    proc measure {cases deck folder prefix unit} {
+    # the deck prints prefix1_unit, prefix2_unit, ... for the slots of the include file; inputs are further
+    # files to write beside it, name -> text
+    proc measure {cases deck folder prefix unit {inputs {}}} {
         set deck_path [::rumble::ngspice::prepare $folder $deck]
         ::rumble::char::write_whole [file join $folder geometry.inc] [include_text $cases]
+        dict for {name text} $inputs {
+            ::rumble::char::write_whole [file join $folder $name] $text
+        }
         set names {}
         for {set slot 1} {$slot <= [dict size $cases]} {incr slot} {
             lappend names $prefix${slot}_$unit
@@ -526,15 +694,43 @@ namespace eval ::rumble::kit {
         return $measured
     }
 
-    # part -> figures of each ngspice run against the targets that the geometry procs drew
+    proc corner_text {section temp_c} {
+        return ".lib cornerRES.lib $section\n.temp $temp_c\n"
+    }
+
+    # part -> figures of each ngspice run against the targets that the geometry procs drew; the resistors of
+    # every kind share the rppd deck, run at res_typ and 27 C against their targets and again at each checked
+    # corner against corner_ohm
     proc check {kit folder rppd_deck cmim_deck} {
+        variable kinds
+        variable corner_targets_ohm
+        variable corner_checks
         variable rppd_tolerance_pct
         variable cmim_tolerance_pct
         set result {}
 
-        set cases [rppd_cases $kit]
-        set measured [measure $cases $rppd_deck [file join $folder rppd] xr ohm]
+        set cases {}
+        foreach kind $kinds {
+            set cases [dict merge $cases [resistor_cases $kit $kind]]
+        }
+        set measured [measure $cases $rppd_deck [file join $folder rppd] xr ohm \
+            [dict create corner.inc [corner_text res_typ 27]]]
         set expected [dict map {name geometry} $cases {dict get $geometry target}]
+
+        # at the corners only one resistor of each kind is compared, though the deck draws them all
+        foreach {section temp_c} $corner_checks {
+            set suffix [corner_suffix $section $temp_c]
+            set at_corner [measure $cases $rppd_deck [file join $folder rppd_$suffix] xr ohm \
+                [dict create corner.inc [corner_text $section $temp_c]]]
+            dict for {kind target} $corner_targets_ohm {
+                set name [case_name $kind $target]
+                dict set measured ${name}_$suffix [dict get $at_corner $name]
+            }
+        }
+        dict for {name geometry} [corner_cases $kit] {
+            dict set cases $name $geometry
+            dict set expected $name [dict get $geometry formula]
+        }
         dict set result rppd [figures $cases [compare $expected $measured $rppd_tolerance_pct] ohm]
 
         set cases [cmim_cases $kit]

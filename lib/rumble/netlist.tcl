@@ -1,5 +1,6 @@
 namespace eval ::rumble::netlist {
-    namespace export core_values unit_ballast_ohm rppd_line cmim_line series_rc_lines damping_lines core_text write_core
+    namespace export core_values unit_ballast_ohm resistor_line rppd_line cmim_line series_rc_lines damping_lines inline_lines \
+        tie_lines core_text write_core
 
     variable cell cascode135_core
     variable ports {inp inn outp outn bias_ce bias_cb rail sub}
@@ -8,13 +9,15 @@ namespace eval ::rumble::netlist {
     variable halves {p {inp outn} n {inn outp}}
     variable ballast_tolerance_pct 1.0
     variable positive_keys {ballast_ohm ballast_bypass_ff stab_ohm tie_bypass_ff ce_feed_ohm}
-    variable other_keys {bypass_ohm in_damp_ohm in_damp_ff out_damp_ohm out_damp_ff}
+    variable other_keys {bypass_ohm in_damp_ohm in_damp_ff out_damp_ohm out_damp_ff tie_ohm in_line_ohm in_line_ff out_line_ohm out_line_ff}
+    variable kind_keys {bypass_kind stab_kind tie_kind ce_feed_kind in_damp_kind out_damp_kind in_line_kind out_line_kind}
 
     # the record's values that the core is built from, checked; source names the record in errors
     proc core_values {record source} {
         variable positive_keys
         variable other_keys
-        set keys [list n_units_half bypass_to {*}$positive_keys {*}$other_keys]
+        variable kind_keys
+        set keys [list n_units_half bypass_to {*}$kind_keys {*}$positive_keys {*}$other_keys]
         foreach key $keys {
             if {![dict exists $record $key]} {
                 return -code error "$source: key $key is missing"
@@ -32,6 +35,11 @@ namespace eval ::rumble::netlist {
         }
         if {[dict get $values bypass_to] ni {ground pair}} {
             return -code error "$source: bypass_to = [list [dict get $values bypass_to]] is not one of ground, pair"
+        }
+        foreach key $kind_keys {
+            if {[dict get $values $key] ni [::rumble::kit::resistor_kinds]} {
+                return -code error "$source: $key = [list [dict get $values $key]] is not one of [join [::rumble::kit::resistor_kinds] {, }]"
+            }
         }
         ::rumble::spec::check_signs $source $values $positive_keys $other_keys
         return $values
@@ -62,10 +70,14 @@ namespace eval ::rumble::netlist {
             [expr {round([dict get $size b]) + 1}]]
     }
 
-    proc rppd_line {kit name a b bulk r_ohm} {
-        set size [::rumble::kit::rppd_geometry $kit $r_ohm]
-        return [format "%s %s %s %s rppd w=%.3fu l=%.3fu b=%d" $name $a $b $bulk \
+    proc resistor_line {kit kind name a b bulk r_ohm} {
+        set size [::rumble::kit::resistor_geometry $kit $kind $r_ohm]
+        return [format "%s %s %s %s %s w=%.3fu l=%.3fu b=%d" $name $a $b $bulk $kind \
             [dict get $size w_um] [dict get $size l_um] [expr {[dict get $size bars] - 1}]]
+    }
+
+    proc rppd_line {kit name a b bulk r_ohm} {
+        return [resistor_line $kit rppd $name $a $b $bulk $r_ohm]
     }
 
     proc cmim_line {kit name a b c_f} {
@@ -73,25 +85,48 @@ namespace eval ::rumble::netlist {
         return [format "%s %s %s cap_cmim w=%.3fu l=%.3fu" $name $a $b [dict get $size w_um] [dict get $size l_um]]
     }
 
-    # a resistor in series with a capacitor from a to b; the capacitor alone where r is 0
-    proc series_rc_lines {kit name a b bulk r_ohm c_f} {
+    # a resistor of its kind in series with a capacitor from a to b; the capacitor alone where r is 0
+    proc series_rc_lines {kit name a b bulk kind r_ohm c_f} {
         if {$r_ohm <= 0} {
             return [list [cmim_line $kit xc$name $a $b $c_f]]
         }
-        return [list [rppd_line $kit xr$name $a n$name $bulk $r_ohm] [cmim_line $kit xc$name n$name $b $c_f]]
+        return [list [resistor_line $kit $kind xr$name $a n$name $bulk $r_ohm] [cmim_line $kit xc$name n$name $b $c_f]]
     }
 
     # the damping networks of a half from its base node and its collector node to ground, from a dict that
-    # holds the four damping keys in the spec's units
+    # holds the damping keys in the spec's units
     proc damping_lines {kit values base collector ground bulk suffix} {
         set lines {}
         foreach side {in out} node [list $base $collector] {
             if {[dict get $values ${side}_damp_ff] > 0} {
-                lappend lines {*}[series_rc_lines $kit d$side$suffix $node $ground $bulk \
+                lappend lines {*}[series_rc_lines $kit d$side$suffix $node $ground $bulk [dict get $values ${side}_damp_kind] \
                     [dict get $values ${side}_damp_ohm] [expr {[dict get $values ${side}_damp_ff] * 1e-15}]]
             }
         }
         return $lines
+    }
+
+    # an in-line element, a resistor of its kind with any capacitor across it, from a to b; none where its
+    # resistor is 0, and the caller then joins a and b
+    proc inline_lines {kit values side a b bulk suffix} {
+        set r [dict get $values ${side}_line_ohm]
+        if {$r <= 0} {
+            return {}
+        }
+        set lines [list [resistor_line $kit [dict get $values ${side}_line_kind] xl$side$suffix $a $b $bulk $r]]
+        if {[dict get $values ${side}_line_ff] > 0} {
+            lappend lines [cmim_line $kit xcl$side$suffix $a $b [expr {[dict get $values ${side}_line_ff] * 1e-15}]]
+        }
+        return $lines
+    }
+
+    # the tie node's bypass with any series resistor, from the tie node to the rail
+    proc tie_lines {kit values tie rail bulk} {
+        set c [expr {[dict get $values tie_bypass_ff] * 1e-15}]
+        if {[dict get $values tie_ohm] <= 0} {
+            return [list [cmim_line $kit xtie $tie $rail $c]]
+        }
+        return [series_rc_lines $kit tie $tie $rail $bulk [dict get $values tie_kind] [dict get $values tie_ohm] $c]
     }
 
     # the core subcircuit from checked values
@@ -102,10 +137,23 @@ namespace eval ::rumble::netlist {
         set n [dict get $values n_units_half]
         set bypass_f [expr {[dict get $values ballast_bypass_ff] * 1e-15}]
         set bypass_ohm [dict get $values bypass_ohm]
+        set bypass_kind [dict get $values bypass_kind]
         set lines [list "* $generator" ".subckt $cell [join $ports]"]
 
-        lappend lines "* ce row"
+        # each half's ce base and cb collector, inside its in-line elements where it has them
+        set inline {}
+        set inner {}
         dict for {half nodes} $halves {
+            lassign $nodes port_in port_out
+            set base [expr {[dict get $values in_line_ohm] > 0 ? "base_$half" : $port_in}]
+            set collector [expr {[dict get $values out_line_ohm] > 0 ? "coll_$half" : $port_out}]
+            dict set inner $half [list $base $collector]
+            lappend inline {*}[inline_lines $kit $values in $port_in $base sub _$half] \
+                {*}[inline_lines $kit $values out $collector $port_out sub _$half]
+        }
+
+        lappend lines "* ce row"
+        dict for {half nodes} $inner {
             for {set k 1} {$k <= $n} {incr k} {
                 lappend lines "xce_$half$k mid_$half [lindex $nodes 0] emit_$half$k rail sub hbt_unit"
             }
@@ -114,18 +162,18 @@ namespace eval ::rumble::netlist {
         lappend lines "* ballast bypass"
         if {[dict get $values bypass_to] eq "pair"} {
             for {set k 1} {$k <= $n} {incr k} {
-                lappend lines {*}[series_rc_lines $kit byp_$k emit_p$k emit_n$k sub $bypass_ohm $bypass_f]
+                lappend lines {*}[series_rc_lines $kit byp_$k emit_p$k emit_n$k sub $bypass_kind $bypass_ohm $bypass_f]
             }
         } else {
             dict for {half nodes} $halves {
                 for {set k 1} {$k <= $n} {incr k} {
-                    lappend lines {*}[series_rc_lines $kit byp_$half$k emit_$half$k rail sub $bypass_ohm $bypass_f]
+                    lappend lines {*}[series_rc_lines $kit byp_$half$k emit_$half$k rail sub $bypass_kind $bypass_ohm $bypass_f]
                 }
             }
         }
 
         lappend lines "* cb row"
-        dict for {half nodes} $halves {
+        dict for {half nodes} $inner {
             for {set k 1} {$k <= $n} {incr k} {
                 lappend lines "xcb_$half$k [lindex $nodes 1] bcb_$half mid_$half sub npn13G2 Nx=1"
             }
@@ -133,21 +181,25 @@ namespace eval ::rumble::netlist {
 
         lappend lines "* cb bases to the tie node"
         dict for {half nodes} $halves {
-            lappend lines [rppd_line $kit xstab_$half bcb_$half bias_cb sub [dict get $values stab_ohm]]
+            lappend lines [resistor_line $kit [dict get $values stab_kind] xstab_$half bcb_$half bias_cb sub [dict get $values stab_ohm]]
         }
-        lappend lines [cmim_line $kit xtie bias_cb rail [expr {[dict get $values tie_bypass_ff] * 1e-15}]]
+        lappend lines {*}[tie_lines $kit $values bias_cb rail sub]
 
         lappend lines "* ce base feed"
-        dict for {half nodes} $halves {
-            lappend lines [rppd_line $kit xfeed_$half bias_ce [lindex $nodes 0] sub [dict get $values ce_feed_ohm]]
+        dict for {half nodes} $inner {
+            lappend lines [resistor_line $kit [dict get $values ce_feed_kind] xfeed_$half bias_ce [lindex $nodes 0] sub \
+                [dict get $values ce_feed_ohm]]
         }
 
         set damping {}
-        dict for {half nodes} $halves {
+        dict for {half nodes} $inner {
             lappend damping {*}[damping_lines $kit $values {*}$nodes rail sub _$half]
         }
         if {[llength $damping] > 0} {
             lappend lines "* damping" {*}$damping
+        }
+        if {[llength $inline] > 0} {
+            lappend lines "* in-line elements" {*}$inline
         }
         lappend lines ".ends $cell"
         return "[join $lines \n]\n"

@@ -1,7 +1,8 @@
 package require math::complexnumbers
 
 namespace eval ::rumble::predict {
-    namespace export unit_ys grid_hz network parallel_z shunted series_rc unit_emitter half_y times devices sweeps_of mode_sweeps evaluate sweep_figures \
+    namespace export unit_ys grid_hz network parallel_z shunted series_rc tie_z inline_z series_input series_output unit_emitter half_y times \
+        devices sweeps_of mode_sweeps evaluate sweep_figures \
         predict format_prediction
 
     variable z0_ohm 50
@@ -30,8 +31,9 @@ namespace eval ::rumble::predict {
                 }
             }
             set ys {}
-            foreach y {y11 y12 y13 y21 y22 y23 y31 y32 y33} {
-                lappend ys [c [expr {[dict get $row ${y}_re_ms] * 1e-3}] [expr {[dict get $row ${y}_im_ms] * 1e-3}]]
+            foreach {re im} {y11_re_ms y11_im_ms y12_re_ms y12_im_ms y13_re_ms y13_im_ms y21_re_ms y21_im_ms y22_re_ms y22_im_ms
+                y23_re_ms y23_im_ms y31_re_ms y31_im_ms y32_re_ms y32_im_ms y33_re_ms y33_im_ms} {
+                lappend ys [list [expr {double([dict get $row $re]) * 1e-3}] [expr {double([dict get $row $im]) * 1e-3}]]
             }
             lappend points [list [expr {[dict get $row f_ghz] * 1e9}] {*}$ys]
         }
@@ -73,31 +75,44 @@ namespace eval ::rumble::predict {
         return 0
     }
 
-    # element values of one half at a corner, SI; resistors follow the drawn feed's corner ratio
+    # element values of one half at a corner, SI. Each resistor is drawn in its kind for its value and takes
+    # that kind's value at the corner's resistor section and temperature; the ballast is the table's.
     proc network {spec record ce corner} {
         variable cap_factors
         set at [::rumble::char::cell_corner $corner]
         set cap [dict get $cap_factors [dict get $at cap]]
-        set res [expr {[dict get $ce feed_ohm] / [dict get $spec ce_feed_ohm]}]
+        set kit [::rumble::kit::models]
+        set ohms {}
+        foreach key {ce_feed stab bypass tie in_damp out_damp in_line out_line} {
+            set r [dict get $record ${key}_ohm]
+            dict set ohms $key [expr {$r > 0 ? [::rumble::kit::corner_ohm $kit [dict get $record ${key}_kind] $r \
+                [dict get $at res] [dict get $at temp_c]] : 0.0}]
+        }
         return [dict create \
             n [dict get $record n_units_half] \
             ballast_ohm [dict get $ce ballast_ohm] \
             ballast_bypass_f [expr {[dict get $record ballast_bypass_ff] * 1e-15 * $cap}] \
-            bypass_ohm [expr {[dict get $record bypass_ohm] * $res}] \
+            bypass_ohm [dict get $ohms bypass] \
             bypass_to [dict get $record bypass_to] \
             emitter_lead_h [expr {[dict get $spec emitter_lead_ph] * 1e-12}] \
             ground_lead_h [expr {[dict get $spec ground_lead_ph] * 1e-12}] \
-            ce_feed_ohm [dict get $ce feed_ohm] \
-            in_damp_ohm [expr {[dict get $record in_damp_ohm] * $res}] \
+            ce_feed_ohm [dict get $ohms ce_feed] \
+            in_damp_ohm [dict get $ohms in_damp] \
             in_damp_f [expr {[dict get $record in_damp_ff] * 1e-15 * $cap}] \
-            out_damp_ohm [expr {[dict get $record out_damp_ohm] * $res}] \
+            out_damp_ohm [dict get $ohms out_damp] \
             out_damp_f [expr {[dict get $record out_damp_ff] * 1e-15 * $cap}] \
-            stab_ohm [dict get $ce stab_ohm] \
-            stab_end_f [::rumble::kit::rppd_drawn_end_f [::rumble::kit::models] [dict get $record stab_ohm]] \
+            in_line_ohm [dict get $ohms in_line] \
+            in_line_f [expr {[dict get $record in_line_ff] * 1e-15 * $cap}] \
+            out_line_ohm [dict get $ohms out_line] \
+            out_line_f [expr {[dict get $record out_line_ff] * 1e-15 * $cap}] \
+            stab_ohm [dict get $ohms stab] \
+            stab_end_f [::rumble::kit::resistor_drawn_end_f $kit [dict get $record stab_kind] [dict get $record stab_ohm]] \
             cb_lead_h [expr {[dict get $spec cb_lead_ph] * 1e-12}] \
             tie_lead_h [expr {[dict get $spec tie_lead_ph] * 1e-12}] \
+            tie_ohm [dict get $ohms tie] \
             tie_bypass_f [expr {[dict get $record tie_bypass_ff] * 1e-15 * $cap}] \
-            cb_feed_ohm [dict get $spec cb_feed_ohm]]
+            cb_source_ohm [dict get $spec cb_source_ohm] \
+            cb_source_f [expr {[dict get $spec cb_source_ff] * 1e-15}]]
     }
 
     proc parallel_z {a b} {
@@ -107,6 +122,38 @@ namespace eval ::rumble::predict {
     # an impedance with an admittance across it
     proc shunted {z y} {
         return [::math::complexnumbers::/ $z [::math::complexnumbers::+ [c 1.0] [::math::complexnumbers::* $z $y]]]
+    }
+
+    # impedance of an in-line resistor with its capacitor across it; 0 where there is no resistor
+    proc inline_z {r_ohm c_f w} {
+        if {$r_ohm <= 0} {
+            return [c 0.0]
+        }
+        return [::math::complexnumbers::/ [c $r_ohm] [c 1.0 [expr {$w * $r_ohm * $c_f}]]]
+    }
+
+    # what one half sees of the shared tie node in the common mode: twice the bypass branch (lead, resistor
+    # and capacitor) in parallel with the bias source (its resistance with its capacitance across)
+    proc tie_z {net w} {
+        set branch [c [dict get $net tie_ohm] [expr {$w * [dict get $net tie_lead_h] - 1.0 / ($w * [dict get $net tie_bypass_f])}]]
+        set source [::math::complexnumbers::/ [c 1.0] [c [expr {1.0 / [dict get $net cb_source_ohm]}] [expr {$w * [dict get $net cb_source_f]}]]]
+        return [::math::complexnumbers::* [c 2.0] [parallel_z $branch $source]]
+    }
+
+    # an impedance z in series with port 1 of a two-port Y
+    proc series_input {y z} {
+        lassign $y y11 y12 y21 y22
+        set d [::math::complexnumbers::+ [c 1.0] [::math::complexnumbers::* $z $y11]]
+        return [list [::math::complexnumbers::/ $y11 $d] [::math::complexnumbers::/ $y12 $d] [::math::complexnumbers::/ $y21 $d] \
+            [::math::complexnumbers::- $y22 [::math::complexnumbers::/ [::math::complexnumbers::* $z [::math::complexnumbers::* $y12 $y21]] $d]]]
+    }
+
+    # an impedance z in series with port 2 of a two-port Y
+    proc series_output {y z} {
+        lassign $y y11 y12 y21 y22
+        set d [::math::complexnumbers::+ [c 1.0] [::math::complexnumbers::* $z $y22]]
+        return [list [::math::complexnumbers::- $y11 [::math::complexnumbers::/ [::math::complexnumbers::* $z [::math::complexnumbers::* $y12 $y21]] $d]] \
+            [::math::complexnumbers::/ $y12 $d] [::math::complexnumbers::/ $y21 $d] [::math::complexnumbers::/ $y22 $d]]
     }
 
     # admittance of a resistor in series with a capacitor; none where the capacitor is 0
@@ -152,19 +199,21 @@ namespace eval ::rumble::predict {
         set ce [list [::math::complexnumbers::+ $y11 $shunt] $y12 $y21 $y22]
 
         # cb base: the lead, then the stabilising resistor with its ends' capacitance, then the tie node,
-        # which carries current in the common mode alone
+        # which carries current in the common mode alone through its bypass branch and the bias source
         set end [series_rc 0.0 [dict get $net stab_end_f] $w]
         set far [c [dict get $net stab_ohm]]
         if {$mode eq "cm"} {
-            set branch [c 0.0 [expr {$w * [dict get $net tie_lead_h] - 1.0 / ($w * [dict get $net tie_bypass_f])}]]
-            set shared [::math::complexnumbers::* [c $twice] [parallel_z $branch [c [dict get $net cb_feed_ohm]]]]
-            set far [::math::complexnumbers::+ $far [shunted $shared $end]]
+            set far [::math::complexnumbers::+ $far [shunted [tie_z $net $w] $end]]
         }
         set zb [::math::complexnumbers::+ [c 0.0 [expr {$w * [dict get $net cb_lead_h]}]] [shunted $far $end]]
         lassign [::rumble::twoport::joined $ce [::rumble::twoport::fed_shorted3 $ycb $zb "cb at $f_hz Hz"] "half at $f_hz Hz"] \
             y11 y12 y21 y22
-        return [list $y11 $y12 $y21 [::math::complexnumbers::+ $y22 \
+        set half [list $y11 $y12 $y21 [::math::complexnumbers::+ $y22 \
             [series_rc [dict get $net out_damp_ohm] [dict get $net out_damp_f] $w]]]
+
+        # in-line elements between each port and its device
+        set half [series_output $half [inline_z [dict get $net out_line_ohm] [dict get $net out_line_f] $w]]
+        return [series_input $half [inline_z [dict get $net in_line_ohm] [dict get $net in_line_f] $w]]
     }
 
     proc times {matrix n} {
@@ -180,21 +229,20 @@ namespace eval ::rumble::predict {
             if {abs([lindex $ycb 0] - $f) > $same_frequency * $f} {
                 return -code error "the ce and cb grids differ at [format %.6g [expr {$f / 1e9}]] GHz"
             }
-            lappend result [list $f [times [lrange $yce 1 end] $n] \
-                [::rumble::twoport::exchange3 [times [lrange $ycb 1 end] $n] "cb at $f Hz"]]
+            lappend result [list $f [times [lrange $yce 1 end] $n] [exchanged [lrange $ycb 1 end] $n]]
         }
         return $result
     }
 
     # S of both modes over the grid: dict of mode -> {f_hz S} pairs
     proc sweeps_of {net devices} {
-        variable z0_ohm
+        set values [fast_network $net]
         set sweeps [dict create dm {} cm {}]
         foreach point $devices {
             lassign $point f ce cb
-            foreach mode {dm cm} {
-                dict lappend sweeps $mode [list $f [::rumble::twoport::s_of_y [half_y $net $ce $cb $f $mode] $z0_ohm "$mode at $f Hz"]]
-            }
+            lassign [half_s $values $ce $cb $f {dm cm}] dm cm
+            dict lappend sweeps dm [list $f $dm]
+            dict lappend sweeps cm [list $f $cm]
         }
         return $sweeps
     }
@@ -220,11 +268,30 @@ namespace eval ::rumble::predict {
         set at_f0 {}
         foreach point $sweep {
             lassign $point f s
-            lassign $s s11 - - s22
-            lappend mus [list $f [::rumble::twoport::mu_side $s $s11 $s22 "S at $f Hz" mu]]
-            lappend mu_sources [list $f [::rumble::twoport::mu_side $s $s22 $s11 "S at $f Hz" mu']]
+            lassign $s p11 p12 p21 p22
+            lassign $p11 s11r s11i
+            lassign $p12 s12r s12i
+            lassign $p21 s21r s21i
+            lassign $p22 s22r s22i
+
+            # mu of each side: (1 - |near|^2) / (|far - delta conj(near)| + |s12 s21|)
+            set ur [expr {$s12r * $s21r - $s12i * $s21i}]
+            set ui [expr {$s12r * $s21i + $s12i * $s21r}]
+            set loop [expr {hypot($ur, $ui)}]
+            set delta_re [expr {$s11r * $s22r - $s11i * $s22i - $ur}]
+            set delta_im [expr {$s11r * $s22i + $s11i * $s22r - $ui}]
+            set load [expr {hypot($s22r - ($delta_re * $s11r + $delta_im * $s11i), $s22i - ($delta_im * $s11r - $delta_re * $s11i)) + $loop}]
+            if {$load == 0} {
+                return -code error "S at $f Hz: the denominator of mu is 0"
+            }
+            set source [expr {hypot($s11r - ($delta_re * $s22r + $delta_im * $s22i), $s11i - ($delta_im * $s22r - $delta_re * $s22i)) + $loop}]
+            if {$source == 0} {
+                return -code error "S at $f Hz: the denominator of mu' is 0"
+            }
+            lappend mus [list $f [expr {(1.0 - hypot($s11r, $s11i) ** 2) / $load}]]
+            lappend mu_sources [list $f [expr {(1.0 - hypot($s22r, $s22i) ** 2) / $source}]]
             if {abs($f - $f0_hz) <= $same_frequency * $f0_hz} {
-                set at_f0 [::rumble::twoport::gmax $s]
+                set at_f0 [::rumble::twoport::gmax $s "S at $f Hz"]
             }
         }
         if {[llength $at_f0] == 0} {
@@ -268,5 +335,390 @@ namespace eval ::rumble::predict {
                 [dict get $m mu_min] [dict get $m mu_min_ghz] [dict get $m mu_source_min] [dict get $m mu_source_min_ghz]]
         }
         return [join $lines \n]
+    }
+}
+
+namespace eval ::rumble::predict {
+    namespace export half_s_fast
+
+    # the network keys half_s_fast reads, in the order it takes them
+    variable fast_keys {n ballast_ohm ballast_bypass_f bypass_ohm emitter_lead_h ground_lead_h ce_feed_ohm \
+        in_damp_ohm in_damp_f out_damp_ohm out_damp_f in_line_ohm in_line_f out_line_ohm out_line_f \
+        stab_ohm stab_end_f cb_lead_h tie_lead_h tie_ohm tie_bypass_f cb_source_ohm cb_source_f}
+
+    # the network as half_s_fast takes it: the values of fast_keys as doubles, then 1 for a paired bypass
+    proc fast_network {net} {
+        variable fast_keys
+        set values {}
+        foreach key $fast_keys {
+            set value [dict get $net $key]
+            if {![string is double -strict $value]} {
+                return -code error "the network's $key [list $value] is not a number"
+            }
+            lappend values [expr {double($value)}]
+        }
+        lappend values [expr {[dict get $net bypass_to] eq "pair"}]
+        return $values
+    }
+
+    proc zero {where what} {
+        return -code error "$where: $what is 0"
+    }
+
+    # S of one half at one frequency as s_of_y gives it from half_y
+    proc half_s_fast {net ce cb f_hz mode} {
+        return [lindex [half_s [fast_network $net] $ce $cb $f_hz [list $mode]] 0]
+    }
+
+    # half_s_fast for each of modes on the values of fast_network, in expr on real and imaginary parts;
+    # the work common to the modes is done once
+    proc half_s {values ce cb f_hz modes} {
+        variable z0_ohm
+        lassign $values n ballast_ohm ballast_bypass_f bypass_ohm emitter_lead_h ground_lead_h ce_feed_ohm \
+            in_damp_ohm in_damp_f out_damp_ohm out_damp_f in_line_ohm in_line_f out_line_ohm out_line_f \
+            stab_ohm stab_end_f cb_lead_h tie_lead_h tie_ohm tie_bypass_f cb_source_ohm cb_source_f pair
+        set w [expr {2 * $::rumble::size::pi * $f_hz}]
+        if {$w == 0} {
+            zero "half at $f_hz Hz" "the frequency"
+        }
+        if {$n == 0} {
+            zero "half at $f_hz Hz" n
+        }
+        if {$ce_feed_ohm == 0} {
+            zero "half at $f_hz Hz" ce_feed_ohm
+        }
+
+        # ce sums
+        lassign $ce p11 p12 p13 p21 p22 p23 p31 p32 p33
+        lassign $p11 ce11r ce11i
+        lassign $p12 ce12r ce12i
+        lassign $p13 ce13r ce13i
+        lassign $p21 ce21r ce21i
+        lassign $p22 ce22r ce22i
+        lassign $p23 ce23r ce23i
+        lassign $p31 ce31r ce31i
+        lassign $p32 ce32r ce32i
+        lassign $p33 ce33r ce33i
+        set ce_c1r [expr {$ce11r + $ce12r + $ce13r}]
+        set ce_c1i [expr {$ce11i + $ce12i + $ce13i}]
+        set ce_c2r [expr {$ce21r + $ce22r + $ce23r}]
+        set ce_c2i [expr {$ce21i + $ce22i + $ce23i}]
+        set ce_r1r [expr {$ce11r + $ce21r + $ce31r}]
+        set ce_r1i [expr {$ce11i + $ce21i + $ce31i}]
+        set ce_r2r [expr {$ce12r + $ce22r + $ce32r}]
+        set ce_r2i [expr {$ce12i + $ce22i + $ce32i}]
+        set ce_tr [expr {$ce_c1r + $ce_c2r + $ce31r + $ce32r + $ce33r}]
+        set ce_ti [expr {$ce_c1i + $ce_c2i + $ce31i + $ce32i + $ce33i}]
+
+        # cb sums
+        lassign $cb p11 p12 p13 p21 p22 p23 p31 p32 p33
+        lassign $p11 cb11r cb11i
+        lassign $p12 cb12r cb12i
+        lassign $p13 cb13r cb13i
+        lassign $p21 cb21r cb21i
+        lassign $p22 cb22r cb22i
+        lassign $p23 cb23r cb23i
+        lassign $p31 cb31r cb31i
+        lassign $p32 cb32r cb32i
+        lassign $p33 cb33r cb33i
+        set cb_c1r [expr {$cb11r + $cb12r + $cb13r}]
+        set cb_c1i [expr {$cb11i + $cb12i + $cb13i}]
+        set cb_c2r [expr {$cb21r + $cb22r + $cb23r}]
+        set cb_c2i [expr {$cb21i + $cb22i + $cb23i}]
+        set cb_r1r [expr {$cb11r + $cb21r + $cb31r}]
+        set cb_r1i [expr {$cb11i + $cb21i + $cb31i}]
+        set cb_r2r [expr {$cb12r + $cb22r + $cb32r}]
+        set cb_r2i [expr {$cb12i + $cb22i + $cb32i}]
+        set cb_tr [expr {$cb_c1r + $cb_c2r + $cb31r + $cb32r + $cb33r}]
+        set cb_ti [expr {$cb_c1i + $cb_c2i + $cb31i + $cb32i + $cb33i}]
+
+        # admittances of the ce feed and input damping, the stabilising resistor's ends and the output damping
+        set feed_re [expr {1.0 / $ce_feed_ohm}]
+        set feed_im 0.0
+        if {$in_damp_f > 0} {
+            set x [expr {-1.0 / ($w * $in_damp_f)}]
+            set d [expr {$in_damp_ohm * $in_damp_ohm + $x * $x}]
+            set feed_re [expr {$feed_re + $in_damp_ohm / $d}]
+            set feed_im [expr {-$x / $d}]
+        }
+        set end_im [expr {$stab_end_f > 0 ? $w * $stab_end_f : 0.0}]
+        set damp_re 0.0
+        set damp_im 0.0
+        if {$out_damp_f > 0} {
+            set x [expr {-1.0 / ($w * $out_damp_f)}]
+            set d [expr {$out_damp_ohm * $out_damp_ohm + $x * $x}]
+            set damp_re [expr {$out_damp_ohm / $d}]
+            set damp_im [expr {-$x / $d}]
+        }
+
+        # in-line impedances
+        if {$out_line_ohm > 0} {
+            set x [expr {$w * $out_line_ohm * $out_line_f}]
+            set d [expr {1.0 + $x * $x}]
+            set out_re [expr {$out_line_ohm / $d}]
+            set out_im [expr {-$out_line_ohm * $x / $d}]
+        }
+        if {$in_line_ohm > 0} {
+            set x [expr {$w * $in_line_ohm * $in_line_f}]
+            set d [expr {1.0 + $x * $x}]
+            set in_re [expr {$in_line_ohm / $d}]
+            set in_im [expr {-$in_line_ohm * $x / $d}]
+        }
+
+        set result {}
+        foreach mode $modes {
+            set cm [expr {$mode eq "cm"}]
+
+            # unit emitter
+            if {$pair && $cm} {
+                set unit_re $ballast_ohm
+                set unit_im 0.0
+            } else {
+                if {$ballast_ohm == 0} {
+                    zero "$mode half at $f_hz Hz" ballast_ohm
+                }
+                set cap $ballast_bypass_f
+                set r $bypass_ohm
+                if {$pair} {
+                    set cap [expr {2.0 * $cap}]
+                    set r [expr {$r / 2.0}]
+                }
+                set y_re [expr {1.0 / $ballast_ohm}]
+                set y_im 0.0
+                if {$cap > 0} {
+                    set x [expr {-1.0 / ($w * $cap)}]
+                    set d [expr {$r * $r + $x * $x}]
+                    set y_re [expr {$y_re + $r / $d}]
+                    set y_im [expr {-$x / $d}]
+                }
+                set d [expr {$y_re * $y_re + $y_im * $y_im}]
+                if {$d == 0} {
+                    zero "$mode half at $f_hz Hz" "the unit emitter's admittance"
+                }
+                set unit_re [expr {$y_re / $d}]
+                set unit_im [expr {-$y_im / $d}]
+            }
+
+            # ce through the emitter with its lead and, in cm, twice the ground return
+            set z_re [expr {$unit_re / $n}]
+            set z_im [expr {$unit_im / $n + $w * ($emitter_lead_h + ($cm ? 2.0 : 0.0) * $ground_lead_h)}]
+            set dr [expr {1.0 + $z_re * $ce_tr - $z_im * $ce_ti}]
+            set di [expr {$z_re * $ce_ti + $z_im * $ce_tr}]
+            if {$dr == 0 && $di == 0} {
+                return -code error "ce at $f_hz Hz with feedback [list [list $z_re $z_im]]: 1 + z times the sum of Y is 0"
+            }
+            set d [expr {$dr * $dr + $di * $di}]
+            set sr [expr {($z_re * $dr + $z_im * $di) / $d}]
+            set si [expr {($z_im * $dr - $z_re * $di) / $d}]
+            set ar [expr {$ce_c1r * $sr - $ce_c1i * $si}]
+            set ai [expr {$ce_c1r * $si + $ce_c1i * $sr}]
+            set br [expr {$ce_c2r * $sr - $ce_c2i * $si}]
+            set bi [expr {$ce_c2r * $si + $ce_c2i * $sr}]
+            set e11r [expr {$ce11r - ($ar * $ce_r1r - $ai * $ce_r1i) + $feed_re}]
+            set e11i [expr {$ce11i - ($ar * $ce_r1i + $ai * $ce_r1r) + $feed_im}]
+            set e12r [expr {$ce12r - ($ar * $ce_r2r - $ai * $ce_r2i)}]
+            set e12i [expr {$ce12i - ($ar * $ce_r2i + $ai * $ce_r2r)}]
+            set e21r [expr {$ce21r - ($br * $ce_r1r - $bi * $ce_r1i)}]
+            set e21i [expr {$ce21i - ($br * $ce_r1i + $bi * $ce_r1r)}]
+            set e22r [expr {$ce22r - ($br * $ce_r2r - $bi * $ce_r2i)}]
+            set e22i [expr {$ce22i - ($br * $ce_r2i + $bi * $ce_r2r)}]
+
+            # cb base: the lead, the stabilising resistor and, in cm, twice the tie branch against the bias source
+            set far_re $stab_ohm
+            set far_im 0.0
+            if {$cm} {
+                if {$tie_bypass_f == 0} {
+                    zero "$mode half at $f_hz Hz" tie_bypass_f
+                }
+                if {$cb_source_ohm == 0} {
+                    zero "$mode half at $f_hz Hz" cb_source_ohm
+                }
+                set branch_re $tie_ohm
+                set branch_im [expr {$w * $tie_lead_h - 1.0 / ($w * $tie_bypass_f)}]
+                set gr [expr {1.0 / $cb_source_ohm}]
+                set gi [expr {$w * $cb_source_f}]
+                set d [expr {$gr * $gr + $gi * $gi}]
+                set source_re [expr {$gr / $d}]
+                set source_im [expr {-$gi / $d}]
+                set sum_re [expr {$branch_re + $source_re}]
+                set sum_im [expr {$branch_im + $source_im}]
+                set d [expr {$sum_re * $sum_re + $sum_im * $sum_im}]
+                if {$d == 0} {
+                    zero "$mode half at $f_hz Hz" "the tie branch plus the bias source"
+                }
+                set ur [expr {$branch_re * $source_re - $branch_im * $source_im}]
+                set ui [expr {$branch_re * $source_im + $branch_im * $source_re}]
+                set shared_re [expr {2.0 * ($ur * $sum_re + $ui * $sum_im) / $d}]
+                set shared_im [expr {2.0 * ($ui * $sum_re - $ur * $sum_im) / $d}]
+                set dr [expr {1.0 - $shared_im * $end_im}]
+                set di [expr {$shared_re * $end_im}]
+                set d [expr {$dr * $dr + $di * $di}]
+                if {$d == 0} {
+                    zero "$mode half at $f_hz Hz" "1 + the tie's impedance times the stabilising resistor's end admittance"
+                }
+                set far_re [expr {$far_re + ($shared_re * $dr + $shared_im * $di) / $d}]
+                set far_im [expr {$far_im + ($shared_im * $dr - $shared_re * $di) / $d}]
+            }
+            set dr [expr {1.0 - $far_im * $end_im}]
+            set di [expr {$far_re * $end_im}]
+            set d [expr {$dr * $dr + $di * $di}]
+            if {$d == 0} {
+                zero "$mode half at $f_hz Hz" "1 + the cb base impedance times the stabilising resistor's end admittance"
+            }
+            set z_re [expr {($far_re * $dr + $far_im * $di) / $d}]
+            set z_im [expr {($far_im * $dr - $far_re * $di) / $d + $w * $cb_lead_h}]
+
+            # cb through its base
+            set dr [expr {1.0 + $z_re * $cb_tr - $z_im * $cb_ti}]
+            set di [expr {$z_re * $cb_ti + $z_im * $cb_tr}]
+            if {$dr == 0 && $di == 0} {
+                return -code error "cb at $f_hz Hz with feedback [list [list $z_re $z_im]]: 1 + z times the sum of Y is 0"
+            }
+            set d [expr {$dr * $dr + $di * $di}]
+            set sr [expr {($z_re * $dr + $z_im * $di) / $d}]
+            set si [expr {($z_im * $dr - $z_re * $di) / $d}]
+            set ar [expr {$cb_c1r * $sr - $cb_c1i * $si}]
+            set ai [expr {$cb_c1r * $si + $cb_c1i * $sr}]
+            set br [expr {$cb_c2r * $sr - $cb_c2i * $si}]
+            set bi [expr {$cb_c2r * $si + $cb_c2i * $sr}]
+            set b11r [expr {$cb11r - ($ar * $cb_r1r - $ai * $cb_r1i)}]
+            set b11i [expr {$cb11i - ($ar * $cb_r1i + $ai * $cb_r1r)}]
+            set b12r [expr {$cb12r - ($ar * $cb_r2r - $ai * $cb_r2i)}]
+            set b12i [expr {$cb12i - ($ar * $cb_r2i + $ai * $cb_r2r)}]
+            set b21r [expr {$cb21r - ($br * $cb_r1r - $bi * $cb_r1i)}]
+            set b21i [expr {$cb21i - ($br * $cb_r1i + $bi * $cb_r1r)}]
+            set b22r [expr {$cb22r - ($br * $cb_r2r - $bi * $cb_r2i)}]
+            set b22i [expr {$cb22i - ($br * $cb_r2i + $bi * $cb_r2r)}]
+
+            # ce into cb, then the output damping
+            set nr [expr {$e22r + $b11r}]
+            set ni [expr {$e22i + $b11i}]
+            if {$nr == 0 && $ni == 0} {
+                return -code error "half at $f_hz Hz: y22 of the first plus y11 of the second is 0"
+            }
+            set d [expr {$nr * $nr + $ni * $ni}]
+            set tr [expr {($e12r * $nr + $e12i * $ni) / $d}]
+            set ti [expr {($e12i * $nr - $e12r * $ni) / $d}]
+            set vr [expr {($b21r * $nr + $b21i * $ni) / $d}]
+            set vi [expr {($b21i * $nr - $b21r * $ni) / $d}]
+            set h11r [expr {$e11r - ($tr * $e21r - $ti * $e21i)}]
+            set h11i [expr {$e11i - ($tr * $e21i + $ti * $e21r)}]
+            set h12r [expr {-($tr * $b12r - $ti * $b12i)}]
+            set h12i [expr {-($tr * $b12i + $ti * $b12r)}]
+            set h21r [expr {-($vr * $e21r - $vi * $e21i)}]
+            set h21i [expr {-($vr * $e21i + $vi * $e21r)}]
+            set h22r [expr {$b22r - ($vr * $b12r - $vi * $b12i) + $damp_re}]
+            set h22i [expr {$b22i - ($vr * $b12i + $vi * $b12r) + $damp_im}]
+
+            # in-line elements, output then input
+            if {$out_line_ohm > 0} {
+                lassign [series_port $h22r $h22i $h11r $h11i $h12r $h12i $h21r $h21i $out_re $out_im \
+                    "$mode half at $f_hz Hz" "1 + the output line's impedance times y22"] h22r h22i h11r h11i h12r h12i h21r h21i
+            }
+            if {$in_line_ohm > 0} {
+                lassign [series_port $h11r $h11i $h22r $h22i $h12r $h12i $h21r $h21i $in_re $in_im \
+                    "$mode half at $f_hz Hz" "1 + the input line's impedance times y11"] h11r h11i h22r h22i h12r h12i h21r h21i
+            }
+
+            # S at z0
+            set a11r [expr {$z0_ohm * $h11r}]
+            set a11i [expr {$z0_ohm * $h11i}]
+            set a12r [expr {$z0_ohm * $h12r}]
+            set a12i [expr {$z0_ohm * $h12i}]
+            set a21r [expr {$z0_ohm * $h21r}]
+            set a21i [expr {$z0_ohm * $h21i}]
+            set a22r [expr {$z0_ohm * $h22r}]
+            set a22i [expr {$z0_ohm * $h22i}]
+            set cross_re [expr {$a12r * $a21r - $a12i * $a21i}]
+            set cross_im [expr {$a12r * $a21i + $a12i * $a21r}]
+            set p11r [expr {1.0 + $a11r}]
+            set p22r [expr {1.0 + $a22r}]
+            set diagonal_re [expr {$p11r * $p22r - $a11i * $a22i}]
+            set diagonal_im [expr {$p11r * $a22i + $a11i * $p22r}]
+            set dr [expr {$diagonal_re - $cross_re}]
+            set di [expr {$diagonal_im - $cross_im}]
+            if {hypot($dr, $di) <= 1e-12 * (hypot($diagonal_re, $diagonal_im) + hypot($cross_re, $cross_im))} {
+                return -code error "$mode at $f_hz Hz: I + z0 Y is singular (determinant [list [list $dr $di]])"
+            }
+            set d [expr {$dr * $dr + $di * $di}]
+            set dr [expr {$dr / $d}]
+            set di [expr {-$di / $d}]
+            set nr [expr {(1.0 - $a11r) * $p22r + $a11i * $a22i + $cross_re}]
+            set ni [expr {(1.0 - $a11r) * $a22i - $a11i * $p22r + $cross_im}]
+            set s11r [expr {$nr * $dr - $ni * $di}]
+            set s11i [expr {$nr * $di + $ni * $dr}]
+            set s12r [expr {-2.0 * ($a12r * $dr - $a12i * $di)}]
+            set s12i [expr {-2.0 * ($a12r * $di + $a12i * $dr)}]
+            set s21r [expr {-2.0 * ($a21r * $dr - $a21i * $di)}]
+            set s21i [expr {-2.0 * ($a21r * $di + $a21i * $dr)}]
+            set nr [expr {$p11r * (1.0 - $a22r) + $a11i * $a22i + $cross_re}]
+            set ni [expr {$a11i * (1.0 - $a22r) - $p11r * $a22i + $cross_im}]
+            set s22r [expr {$nr * $dr - $ni * $di}]
+            set s22i [expr {$nr * $di + $ni * $dr}]
+
+            # overflow leaves Inf behind without an error
+            if {!(abs($s11r) + abs($s11i) + abs($s12r) + abs($s12i) + abs($s21r) + abs($s21i) + abs($s22r) + abs($s22i) < Inf)} {
+                return -code error "$mode at $f_hz Hz: S is not finite"
+            }
+            lappend result [list [list $s11r $s11i] [list $s12r $s12i] [list $s21r $s21i] [list $s22r $s22i]]
+        }
+        return $result
+    }
+
+}
+
+namespace eval ::rumble::predict {
+    namespace export exchanged
+
+    # ::rumble::twoport::exchange3 of n times a three-port, in plain expr: ports 1, 2, 3 against terminal 0
+    # become ports 0, 2, 3 against terminal 1, for a three-port that the table has already checked
+    proc exchanged {y n} {
+        lassign $y y11 y12 y13 y21 y22 y23 y31 y32 y33
+        lassign $y11 a0 a1
+        lassign $y12 b0 b1
+        lassign $y13 c0 c1
+        lassign $y21 d0 d1
+        lassign $y22 e0 e1
+        lassign $y23 f0 f1
+        lassign $y31 g0 g1
+        lassign $y32 h0 h1
+        lassign $y33 i0 i1
+        set r20 [expr {$n * ($d0 + $e0 + $f0)}]
+        set r21 [expr {$n * ($d1 + $e1 + $f1)}]
+        set r30 [expr {$n * ($g0 + $h0 + $i0)}]
+        set r31 [expr {$n * ($g1 + $h1 + $i1)}]
+        set c20 [expr {$n * ($b0 + $e0 + $h0)}]
+        set c21 [expr {$n * ($b1 + $e1 + $h1)}]
+        set c30 [expr {$n * ($c0 + $f0 + $i0)}]
+        set c31 [expr {$n * ($c1 + $f1 + $i1)}]
+        return [list \
+            [list [expr {$n * ($a0 + $b0 + $c0) + $r20 + $r30}] [expr {$n * ($a1 + $b1 + $c1) + $r21 + $r31}]] \
+            [list [expr {-$c20}] [expr {-$c21}]] [list [expr {-$c30}] [expr {-$c31}]] \
+            [list [expr {-$r20}] [expr {-$r21}]] [list [expr {$n * $e0}] [expr {$n * $e1}]] [list [expr {$n * $f0}] [expr {$n * $f1}]] \
+            [list [expr {-$r30}] [expr {-$r31}]] [list [expr {$n * $h0}] [expr {$n * $h1}]] [list [expr {$n * $i0}] [expr {$n * $i1}]]]
+    }
+}
+
+namespace eval ::rumble::predict {
+    # an impedance z in series with one port of a two-port, near being that port's own admittance and far
+    # the other's: near/d, far - z y12 y21/d, y12/d and y21/d with d = 1 + z near, as scalars
+    proc series_port {near_r near_i far_r far_i y12r y12i y21r y21i zr zi where what} {
+        set dr [expr {1.0 + $zr * $near_r - $zi * $near_i}]
+        set di [expr {$zr * $near_i + $zi * $near_r}]
+        set d [expr {$dr * $dr + $di * $di}]
+        if {$d == 0} {
+            zero $where $what
+        }
+        set dr [expr {$dr / $d}]
+        set di [expr {-$di / $d}]
+        set ur [expr {$y12r * $y21r - $y12i * $y21i}]
+        set ui [expr {$y12r * $y21i + $y12i * $y21r}]
+        set vr [expr {$zr * $ur - $zi * $ui}]
+        set vi [expr {$zr * $ui + $zi * $ur}]
+        return [list \
+            [expr {$near_r * $dr - $near_i * $di}] [expr {$near_r * $di + $near_i * $dr}] \
+            [expr {$far_r - ($vr * $dr - $vi * $di)}] [expr {$far_i - ($vr * $di + $vi * $dr)}] \
+            [expr {$y12r * $dr - $y12i * $di}] [expr {$y12r * $di + $y12i * $dr}] \
+            [expr {$y21r * $dr - $y21i * $di}] [expr {$y21r * $di + $y21i * $dr}]]
     }
 }

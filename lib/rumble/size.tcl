@@ -3,7 +3,8 @@ namespace eval ::rumble::size {
         thermal_voltage_v mismatch_factor mismatch_sigma_pct units_for_sigma band_hz \
         cb_emitter_re_ohm cb_lead_max_h cb_negative_onset_hz cb_base_re_ohm cb_loop_resonance_hz \
         cb_series_ohm rb_from_fmax_ohm ft_added_hz fmax_added_hz gain_penalty_db \
-        emitter_lead_penalty_db chain_efficiency headroom_v headroom_ok tie_bypass_f ballast_bypass_f
+        emitter_lead_penalty_db chain_efficiency headroom_v headroom_ok tie_bypass_f ballast_bypass_f \
+        cb_base_law_v cb_base_v cb_bias_point point_name
 
     variable pi 3.141592653589793
     variable boltzmann_j_k 1.380649e-23
@@ -14,6 +15,10 @@ namespace eval ::rumble::size {
     variable re_unit_ohm 28.5
     variable area_sigma_pct 10.0
     variable headroom_min_v 0.15
+    # the cb base generator hangs from vcc and needs this much under it
+    variable generator_headroom_v 0.15
+    # the model's stated range starts at this vce
+    variable vce_least_v 0.4
 
     proc need_positive {name args} {
         foreach value $args {
@@ -213,6 +218,43 @@ namespace eval ::rumble::size {
         return [expr {$headroom_v >= $headroom_min_v - 1e-9}]
     }
 
+    # V(cb base) = Vbe(ce) + I R(ballast) + Vbe(cb) + Vr, with Vr the ce's base-collector reverse bias
+    proc cb_base_law_v {vbe_ce_v drop_v vbe_cb_v vr_v} {
+        if {![string is double -strict $vr_v] || $vr_v < 0} {
+            return -code error "cb_base_law_v: the reverse bias Vr [list $vr_v] V is not a number at or above 0"
+        }
+        return [expr {$vbe_ce_v + $drop_v + $vbe_cb_v + $vr_v}]
+    }
+
+    # the law clamped under vcc for the generator that makes it: {v clamped}
+    proc cb_base_v {law_v vcc_v} {
+        variable generator_headroom_v
+        set top [expr {$vcc_v - $generator_headroom_v}]
+        if {$law_v > $top + 1e-9} {
+            return [list $top 1]
+        }
+        return [list $law_v 0]
+    }
+
+    # one point of the bias row: the cb base, the ce's Vbc and Vce, and the cb's Vce quiescent and at the
+    # trough of the swing, where the output in-line resistor's drop comes off the collector
+    proc cb_bias_point {vcc_v vbe_ce_v vbe_cb_v drop_v vr_v swing_pk_v out_drop_v} {
+        variable vce_least_v
+        set law [cb_base_law_v $vbe_ce_v $drop_v $vbe_cb_v $vr_v]
+        lassign [cb_base_v $law $vcc_v] vcb clamped
+        set emitter_cb [expr {$vcb - $vbe_cb_v}]
+        set vce_cb [expr {$vcc_v - $out_drop_v - $emitter_cb}]
+        set trough [expr {$vce_cb - $swing_pk_v}]
+        return [dict create law_v $law vcb_v $vcb clamped $clamped \
+            vbc_ce_v [expr {$drop_v + $vbe_ce_v - $emitter_cb}] vce_ce_v [expr {$emitter_cb - $drop_v}] \
+            vce_cb_v $vce_cb trough_v $trough short [expr {$trough < $vce_least_v - 1e-9}]]
+    }
+
+    # a point of the bias row by corner and temperature, as the record names it
+    proc point_name {corner temp_c} {
+        return $corner/[format %g $temp_c]
+    }
+
     # tie-node cap_cmim whose reactance at f equals the stabilising resistor
     proc tie_bypass_f {r_ohm f_hz} {
         variable pi
@@ -229,7 +271,8 @@ namespace eval ::rumble::size {
 }
 
 namespace eval ::rumble::size {
-    namespace export sweep_of interpolate_ln unit_figures record record_keys format_record
+    namespace export sweep_of interpolate_ln unit_figures record record_keys format_record bias_points bias_table \
+        bias_summary network_keys format_bias_table ops_bias
 
     # the corner that the headroom is held at: the slowest Vbe, cold
     variable cold_corner hbt_wcs
@@ -268,27 +311,157 @@ namespace eval ::rumble::size {
         stab_resonance_ghz %.1f
         tie_bypass_eq_ff %.1f
         ballast_bypass_eq_ff %.1f
-        ballast_bypass_ff %.1f
-        bypass_ohm %.2f
-        bypass_to %s
-        stab_ohm %.2f
-        tie_bypass_ff %.1f
-        ce_feed_ohm %.2f
-        in_damp_ohm %.2f
-        in_damp_ff %.1f
-        out_damp_ohm %.2f
-        out_damp_ff %.1f
         ballast_penalty_db %.2f
         emitter_lead_penalty_db_per_ph %.3f
         headroom_vbe_v %.4f
         headroom_vbe_in_range %d
         headroom_vcc_v %.4f
         headroom_vdd_v %.4f
+        cb_vr_v %.3f
+        cb_law_vbe_ce_v %.4f
+        cb_law_drop_v %.4f
+        cb_law_vbe_cb_v %.4f
+        cb_base_tt_v %.4f
+        cb_vbc_ce_tt_v %.4f
+        cb_vce_tt_v %.4f
+        cb_trough_tt_v %.4f
+        cb_clamped_points %d
+        cb_clamped_at %s
+        cb_trough_least_v %.4f
+        cb_trough_least_at %s
+        cb_trough_short_points %d
+        cb_trough_short_at %s
     }
+
+    # the network keys that the record carries from the spec, with their formats
+    variable network_formats {
+        ballast_bypass_ff %.1f
+        bypass_ohm %.2f
+        bypass_to %s
+        bypass_kind %s
+        stab_ohm %.2f
+        stab_kind %s
+        tie_bypass_ff %.1f
+        tie_ohm %.2f
+        tie_kind %s
+        ce_feed_ohm %.2f
+        ce_feed_kind %s
+        in_damp_ohm %.2f
+        in_damp_ff %.1f
+        in_damp_kind %s
+        out_damp_ohm %.2f
+        out_damp_ff %.1f
+        out_damp_kind %s
+        in_line_ohm %.2f
+        in_line_ff %.1f
+        in_line_kind %s
+        out_line_ohm %.2f
+        out_line_ff %.1f
+        out_line_kind %s
+    }
+
+    # the five corners of the specification, each at these temperatures, make the bias row
+    variable bias_temps_c {-40 27 125}
 
     proc record_keys {} {
         variable record_formats
-        return [dict keys $record_formats]
+        variable network_formats
+        return [concat [dict keys $record_formats] [dict keys $network_formats]]
+    }
+
+    proc network_keys {} {
+        variable network_formats
+        return [dict keys $network_formats]
+    }
+
+    # {corner temp_c} of each point of the bias row
+    proc bias_points {} {
+        variable bias_temps_c
+        set points {}
+        foreach corner [dict keys $::rumble::char::cell_corners] {
+            foreach temp_c $bias_temps_c {
+                lappend points [list $corner $temp_c]
+            }
+        }
+        return $points
+    }
+
+    # the law at each point of the bias row from the measured rows, each row holding the point's vcc, the
+    # devices' Vbe, the ballast drop, the output drop and the cb base that the deck's generator made; a
+    # point missing, or a deck whose cb base is not the law's, fails
+    proc bias_table {rows vr_v swing_pk_v} {
+        set table {}
+        foreach point [bias_points] {
+            lassign $point corner temp_c
+            set found [lmap row $rows {expr {[dict get $row corner] eq $corner && [dict get $row temp_c] == $temp_c ? $row : [continue]}}]
+            if {[llength $found] != 1} {
+                return -code error "the cb bias table holds [llength $found] rows for $corner at $temp_c C, not 1"
+            }
+            set row [lindex $found 0]
+            set at [cb_bias_point [dict get $row vcc_v] [dict get $row vbe_ce_v] [dict get $row vbe_cb_v] \
+                [dict get $row drop_v] $vr_v $swing_pk_v [dict get $row out_drop_v]]
+            if {abs([dict get $row vcb_v] - [dict get $at vcb_v]) > 1e-4} {
+                return -code error "the cb bias table gives the cb base [dict get $row vcb_v] V at $corner and $temp_c C, not the law's [format %.6f [dict get $at vcb_v]] V"
+            }
+            lappend table [dict merge [dict create corner $corner temp_c $temp_c vcc_v [dict get $row vcc_v] \
+                vbe_ce_v [dict get $row vbe_ce_v] vbe_cb_v [dict get $row vbe_cb_v] drop_v [dict get $row drop_v] \
+                out_drop_v [dict get $row out_drop_v]] $at]
+        }
+        return $table
+    }
+
+    # where the clamp acts, the least trough with its point (the first where equal), and where the
+    # trough falls under the model's range
+    proc bias_summary {table} {
+        set clamped {}
+        set short {}
+        set least {}
+        foreach point $table {
+            set name [point_name [dict get $point corner] [dict get $point temp_c]]
+            if {[dict get $point clamped]} {
+                lappend clamped $name
+            }
+            if {[dict get $point short]} {
+                lappend short $name
+            }
+            if {[llength $least] == 0 || [dict get $point trough_v] < [lindex $least 0]} {
+                set least [list [dict get $point trough_v] $name]
+            }
+        }
+        if {[llength $least] == 0} {
+            return -code error "bias_summary: no point"
+        }
+        return [dict create cb_clamped_points [llength $clamped] cb_clamped_at [names_or_none $clamped] \
+            cb_trough_least_v [lindex $least 0] cb_trough_least_at [lindex $least 1] \
+            cb_trough_short_points [llength $short] cb_trough_short_at [names_or_none $short]]
+    }
+
+    # markdown of the bias row's table
+    proc format_bias_table {table} {
+        set lines [list "| corner | temp (C) | vcc (V) | Vbe ce (V) | drop (V) | Vbe cb (V) | law (V) | cb base (V) | clamped | Vbc ce (V) | Vce ce (V) | Vce cb (V) | trough (V) |" \
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        foreach point $table {
+            set cells [list [dict get $point corner] [dict get $point temp_c] [dict get $point vcc_v]]
+            foreach key {vbe_ce_v drop_v vbe_cb_v law_v vcb_v} {
+                lappend cells [format %.4f [dict get $point $key]]
+            }
+            lappend cells [expr {[dict get $point clamped] ? "yes" : "no"}]
+            foreach key {vbc_ce_v vce_ce_v vce_cb_v trough_v} {
+                lappend cells [format %.4f [dict get $point $key]]
+            }
+            if {[dict get $point short]} {
+                lset cells end "[lindex $cells end], under 0.4"
+            }
+            lappend lines "| [join $cells { | }] |"
+        }
+        return [join $lines \n]
+    }
+
+    proc names_or_none {names} {
+        if {[llength $names] == 0} {
+            return none
+        }
+        return [join $names ,]
     }
 
     # rows of one sweep in rising current
@@ -359,21 +532,25 @@ namespace eval ::rumble::size {
         return [list $w [::rumble::kit::on_grid [::rumble::kit::rppd_body_um $kit $r_ohm $w] [dict get $kit grid_um]]]
     }
 
-    # drawn width and length in um of the ballast, the ce feed and the stabilising resistor, each one bar
-    proc resistor_geometry {kit record} {
-        set result [dict create ball [ballast_geometry $kit [dict get $record ballast_ohm]]]
-        foreach name {feed stab} key {ce_feed_ohm stab_ohm} {
-            set size [::rumble::kit::rppd_geometry $kit [dict get $record $key]]
-            if {[dict get $size bars] != 1} {
-                return -code error "the $key of [dict get $record $key] ohm is drawn in [dict get $size bars] bars, and the decks draw one"
-            }
-            dict set result $name [list [dict get $size w_um] [dict get $size l_um]]
+    # the cb base generator's terms at a corner and temperature for the ops deck: the reverse bias, the
+    # ceiling under vcc and the drop of the output in-line resistor at the half's current
+    proc ops_bias {kit spec record corner temp_c} {
+        variable generator_headroom_v
+        set at [::rumble::char::cell_corner $corner]
+        set r [dict get $record out_line_ohm]
+        set drop 0.0
+        if {$r > 0} {
+            set drop [expr {[dict get $record idc_half_ma] * 1e-3 \
+                * [::rumble::kit::corner_ohm $kit [dict get $record out_line_kind] $r [dict get $at res] $temp_c]}]
         }
-        return $result
+        return [dict create vr [dict get $spec cb_vr_v] vclamp [expr {[dict get $at vcc_v] - $generator_headroom_v}] vout_drop $drop]
     }
 
-    # the sizing record of one cell from its spec and the unit's characterisation (SI inside)
-    proc record {spec rows} {
+    # the sizing record of one cell from its spec, the unit's characterisation and the measured bias row
+    # (SI inside); without bias rows the record stops short of the cb base keys, as the run that measures
+    # the bias row needs it
+    proc record {spec rows {bias_rows {}}} {
+        variable network_formats
         variable cold_corner
         variable cold_temp_c
         variable grid_per_decade
@@ -439,7 +616,7 @@ namespace eval ::rumble::size {
         }
 
         set pdc [expr {[dict get $spec vcc_v] * 2.0 * $idc_half}]
-        return [dict create \
+        set result [dict create \
             n_units_half $n \
             n_power [dict get $count n_power] \
             n_peak [dict get $count n_peak] \
@@ -470,29 +647,36 @@ namespace eval ::rumble::size {
             stab_resonance_ghz [expr {[cb_loop_resonance_hz $cout1 $cbe $lead] / 1e9}] \
             tie_bypass_eq_ff [expr {[tie_bypass_f $stab $dip] * 1e15}] \
             ballast_bypass_eq_ff [expr {[ballast_bypass_f $ballast $dip] * 1e15}] \
-            ballast_bypass_ff [dict get $spec bypass_ff] \
-            bypass_ohm [dict get $spec bypass_ohm] \
-            bypass_to [dict get $spec bypass_to] \
-            stab_ohm [dict get $spec stab_ohm] \
-            tie_bypass_ff [dict get $spec tie_bypass_ff] \
-            ce_feed_ohm [dict get $spec ce_feed_ohm] \
-            in_damp_ohm [dict get $spec in_damp_ohm] \
-            in_damp_ff [dict get $spec in_damp_ff] \
-            out_damp_ohm [dict get $spec out_damp_ohm] \
-            out_damp_ff [dict get $spec out_damp_ff] \
             ballast_penalty_db [gain_penalty_db $fmax $fmax_ballast] \
             emitter_lead_penalty_db_per_ph [emitter_lead_penalty_db $gm 1e-12 $f0] \
             headroom_vbe_v $vbe_cold \
             headroom_vbe_in_range [::rumble::char::in_model_range $iunit_ma 1 $vbe_cold] \
             headroom_vcc_v $headroom_vcc \
-            headroom_vdd_v $headroom_vdd]
+            headroom_vdd_v $headroom_vdd \
+            cb_vr_v [dict get $spec cb_vr_v]]
+        foreach key [dict keys $network_formats] {
+            dict set result $key [dict get $spec [expr {$key eq "ballast_bypass_ff" ? "bypass_ff" : $key}]]
+        }
+        if {[llength $bias_rows] == 0} {
+            return $result
+        }
+
+        # cb base by its law at the bias row's points
+        set table [bias_table $bias_rows [dict get $spec cb_vr_v] $vpk]
+        set tt [lindex $table [lsearch -exact [bias_points] [list tt 27]]]
+        foreach {key name} {cb_law_vbe_ce_v vbe_ce_v cb_law_drop_v drop_v cb_law_vbe_cb_v vbe_cb_v cb_base_tt_v vcb_v
+            cb_vbc_ce_tt_v vbc_ce_v cb_vce_tt_v vce_cb_v cb_trough_tt_v trough_v} {
+            dict set result $key [dict get $tt $name]
+        }
+        return [dict merge $result [bias_summary $table]]
     }
 
     # the record as a file of set lines
     proc format_record {record generator} {
         variable record_formats
+        variable network_formats
         set lines [list "# $generator"]
-        dict for {key format} $record_formats {
+        dict for {key format} [dict merge $record_formats $network_formats] {
             if {![dict exists $record $key]} {
                 return -code error "format_record: the record has no $key"
             }

@@ -1,7 +1,8 @@
 namespace eval ::rumble::spec {
     namespace export read_sets read_checked check_signs read_spec
 
-    # each key and its kind: number, or the list of names it may take
+    # each key and its kind: number, names (a comma list such as slow_hot/125,tt/27), or the list of names
+    # it may take
     variable spec_keys {
         f0_ghz number
         p1db_dbm number
@@ -20,9 +21,11 @@ namespace eval ::rumble::spec {
         band_low_ghz number
         band_high_ghz number
         mu_dip_low_ghz number
-        cb_base_v number
+        cb_vr_v number
         ce_feed_ohm number
-        cb_feed_ohm number
+        ce_feed_kind {rppd rsil rhigh}
+        cb_source_ohm number
+        cb_source_ff number
         emitter_lead_ph number
         cb_lead_ph number
         tie_lead_ph number
@@ -30,12 +33,24 @@ namespace eval ::rumble::spec {
         bypass_ff number
         bypass_ohm number
         bypass_to {ground pair}
+        bypass_kind {rppd rsil rhigh}
         stab_ohm number
+        stab_kind {rppd rsil rhigh}
         tie_bypass_ff number
+        tie_ohm number
+        tie_kind {rppd rsil rhigh}
         in_damp_ohm number
         in_damp_ff number
+        in_damp_kind {rppd rsil rhigh}
         out_damp_ohm number
         out_damp_ff number
+        out_damp_kind {rppd rsil rhigh}
+        in_line_ohm number
+        in_line_ff number
+        in_line_kind {rppd rsil rhigh}
+        out_line_ohm number
+        out_line_ff number
+        out_line_kind {rppd rsil rhigh}
     }
 
     variable taken {}
@@ -137,6 +152,10 @@ namespace eval ::rumble::spec {
                 if {![is_number $value]} {
                     return -code error "$path: $key = [list $value] is not a number"
                 }
+            } elseif {$kind eq "names"} {
+                if {![regexp {^[a-z][a-z0-9_]*(/-?[0-9]+)?(,[a-z][a-z0-9_]*(/-?[0-9]+)?)*$} $value]} {
+                    return -code error "$path: $key = [list $value] is not a list of names such as slow_hot/125,tt/27"
+                }
             } elseif {$value ni $kind} {
                 return -code error "$path: $key = [list $value] is not one of [join $kind {, }]"
             }
@@ -144,7 +163,8 @@ namespace eval ::rumble::spec {
         return $values
     }
 
-    # keys above 0, keys not below 0, and each damping network's resistor and capacitor both 0 or both above
+    # keys above 0, keys not below 0, each damping network's resistor and capacitor both 0 or both above, and
+    # no in-line capacitor without its resistor
     proc check_signs {path values above not_below} {
         foreach key $above {
             if {[dict get $values $key] <= 0} {
@@ -160,6 +180,10 @@ namespace eval ::rumble::spec {
             if {([dict get $values ${side}_damp_ohm] > 0) != ([dict get $values ${side}_damp_ff] > 0)} {
                 return -code error "$path: ${side}_damp_ohm and ${side}_damp_ff make one network and are both 0 or both above 0"
             }
+            if {[dict exists $values ${side}_line_ohm]
+                && [dict get $values ${side}_line_ohm] == 0 && [dict get $values ${side}_line_ff] > 0} {
+                return -code error "$path: ${side}_line_ff = [dict get $values ${side}_line_ff] stands across no resistor, because ${side}_line_ohm is 0"
+            }
         }
     }
 
@@ -172,7 +196,8 @@ namespace eval ::rumble::spec {
             }
         }
         check_signs $path $spec {f0_ghz swing_pk_v jc_fraction ballast_ohm sigma_design_pct band_low_ghz mu_dip_low_ghz
-            ce_feed_ohm bypass_ff stab_ohm tie_bypass_ff} {bypass_ohm in_damp_ohm in_damp_ff out_damp_ohm out_damp_ff}
+            ce_feed_ohm bypass_ff stab_ohm tie_bypass_ff cb_source_ohm} {bypass_ohm in_damp_ohm in_damp_ff out_damp_ohm out_damp_ff
+            cb_vr_v cb_source_ff tie_ohm in_line_ohm in_line_ff out_line_ohm out_line_ff}
         if {[dict get $spec jc_fraction] > 1} {
             return -code error "$path: jc_fraction = [dict get $spec jc_fraction] is past the peak-fmax current (at most 1)"
         }

@@ -1,9 +1,9 @@
 namespace eval ::rumble::stabilise {
-    namespace export attempt ballast_for_units lead_cases resistor_ratio candidate_network prepare worst worst_of score \
+    namespace export attempt ballast_for_units lead_cases search_values candidate_record candidate_network prepare worst worst_of score \
         draw neighbours search refine pick_point all_units job_names parse_job_name seed_of search_columns search_row \
         runs_per_candidate grid_candidates format_summary format_search format_job read_job \
         half_units_text half_include_text run_half confirm_point read_search row_values record_values \
-        neighbour_rows compare_cases confirm
+        neighbour_rows compare_cases confirm check_elements
 
     # the ballast of the plan (DR1), the least that a searched unit count takes
     variable ballast_floor_ohm 100
@@ -98,35 +98,39 @@ namespace eval ::rumble::stabilise {
         return $cases
     }
 
-    # the corner's resistor ratio: the table's drawn feed at the corner over the same feed at tt
-    proc resistor_ratio {rows corner} {
-        set at [dict get [::rumble::predict::unit_ys $rows $corner ce] feed_ohm]
-        return [expr {$at / [dict get [::rumble::predict::unit_ys $rows tt ce] feed_ohm]}]
-    }
-
-    # a half's network at a corner for candidate values in the spec's units, each resistor scaled by the
-    # corner's ratio
-    proc candidate_network {spec ce corner n values res} {
-        set record [dict create n_units_half $n \
-            ballast_bypass_ff [dict get $values bypass_ff] bypass_ohm [dict get $values bypass_ohm] \
-            bypass_to [dict get $values bypass_to] tie_bypass_ff [dict get $values tie_bypass_ff] stab_ohm [dict get $values stab_ohm] \
-            in_damp_ohm [dict get $values in_damp_ohm] in_damp_ff [dict get $values in_damp_ff] \
-            out_damp_ohm [dict get $values out_damp_ohm] out_damp_ff [dict get $values out_damp_ff]]
-        set net [::rumble::predict::network $spec $record $ce $corner]
-        foreach key {ce_feed_ohm stab_ohm bypass_ohm in_damp_ohm out_damp_ohm} {
-            dict set net $key [expr {[dict get $values $key] * $res}]
+    # candidate values completed from the spec: each network key that the candidate does not set, in the
+    # spec's names (bypass_ff for the ballast bypass)
+    proc search_values {spec values} {
+        set full {}
+        foreach key [::rumble::size::network_keys] {
+            set name [expr {$key eq "ballast_bypass_ff" ? "bypass_ff" : $key}]
+            dict set full $name [expr {[dict exists $values $name] ? [dict get $values $name] : [dict get $spec $name]}]
         }
-        return $net
+        return $full
     }
 
-    # the corners at which each candidate is prepared: {corner ce cb devices res} from the table rows of n units
+    # the record of a candidate with n units
+    proc candidate_record {spec n values} {
+        set record [dict create n_units_half $n]
+        dict for {name value} [search_values $spec $values] {
+            dict set record [expr {$name eq "bypass_ff" ? "ballast_bypass_ff" : $name}] $value
+        }
+        return $record
+    }
+
+    # a half's network at a corner for candidate values in the spec's units
+    proc candidate_network {spec ce corner n values} {
+        return [::rumble::predict::network $spec [candidate_record $spec $n $values] $ce $corner]
+    }
+
+    # the corners at which each candidate is prepared: {corner ce cb devices} from the table rows of n units
     proc prepare {rows n} {
         variable judged_corners
         set prepared {}
         foreach corner $judged_corners {
             set ce [::rumble::predict::unit_ys $rows $corner ce]
             set cb [::rumble::predict::unit_ys $rows $corner cb]
-            lappend prepared [list $corner $ce $cb [::rumble::predict::devices $ce $cb $n] [resistor_ratio $rows $corner]]
+            lappend prepared [list $corner $ce $cb [::rumble::predict::devices $ce $cb $n]]
         }
         return $prepared
     }
@@ -136,8 +140,8 @@ namespace eval ::rumble::stabilise {
     proc worst {spec prepared n values f0_hz} {
         set figures {}
         foreach item $prepared {
-            lassign $item corner ce cb devices res
-            set net [candidate_network $spec $ce $corner $n $values $res]
+            lassign $item corner ce cb devices
+            set net [candidate_network $spec $ce $corner $n $values]
             foreach case [lead_cases] {
                 lassign $case cb_ph emitter_ph
                 dict set net cb_lead_h [expr {$cb_ph * 1e-12}]
@@ -455,10 +459,12 @@ namespace eval ::rumble::stabilise {
         return $text
     }
 
-    # the units of one half in a mode: each an npn13G2 with its rppd ballast of ballast_ohm at res_typ and
-    # its bypass, under a cb npn13G2, then the damping networks. A bypass between paired emitters is, in
-    # the differential mode, twice the capacitor through half the resistor to the virtual ground, and is
-    # absent in the common mode.
+    # the units of one half in a mode from complete candidate values: each an npn13G2 with its rppd ballast of
+    # ballast_ohm at res_typ and its bypass, under a cb npn13G2, then the ce feed and the stabilising resistor,
+    # the damping networks, the in-line elements (a 0 V source where there is none) and, in the common mode,
+    # the tie branch. A bypass between paired emitters is, in the differential mode, twice the capacitor through
+    # half the resistor to the virtual ground, and is absent in the common mode. The tie branch is shared, so
+    # one half sees twice its resistor, drawn as two in series, and half its capacitor.
     proc half_units_text {n ballast_ohm values mode} {
         set kit [::rumble::kit::models]
         set geometry [::rumble::size::ballast_geometry $kit $ballast_ohm]
@@ -475,51 +481,87 @@ namespace eval ::rumble::stabilise {
             lappend lines "xq$k m bce e$k 0 npn13G2 Nx=1" \
                 [format "xrb%d e%d rail 0 rppd w=%.4fe-6 l=%.4fe-6 b=0" $k $k {*}$geometry]
             if {$bypass} {
-                lappend lines {*}[::rumble::netlist::series_rc_lines $kit byp$k e$k rail 0 $r $cap]
+                lappend lines {*}[::rumble::netlist::series_rc_lines $kit byp$k e$k rail 0 [dict get $values bypass_kind] $r $cap]
             }
             lappend lines "xc$k out bcb m 0 npn13G2 Nx=1"
         }
+        lappend lines [::rumble::netlist::resistor_line $kit [dict get $values ce_feed_kind] xrf bce nbias 0 [dict get $values ce_feed_ohm]] \
+            [::rumble::netlist::resistor_line $kit [dict get $values stab_kind] xrs nst tie 0 [dict get $values stab_ohm]]
         lappend lines {*}[::rumble::netlist::damping_lines $kit $values bce out 0 0 ""]
+        lappend lines {*}[inline_or_short $kit $values in pin bce]
+        lappend lines {*}[inline_or_short $kit $values out out pout]
+        if {$mode eq "cm"} {
+            set tie_c [expr {[dict get $values tie_bypass_ff] * 1e-15 / 2.0}]
+            set r [dict get $values tie_ohm]
+            if {$r > 0} {
+                lappend lines [::rumble::netlist::resistor_line $kit [dict get $values tie_kind] xrtie1 ntie ntie1 0 $r] \
+                    [::rumble::netlist::resistor_line $kit [dict get $values tie_kind] xrtie2 ntie1 ntie2 0 $r] \
+                    [::rumble::netlist::cmim_line $kit xctie ntie2 0 $tie_c]
+            } else {
+                lappend lines [::rumble::netlist::cmim_line $kit xctie ntie 0 $tie_c]
+            }
+        }
         return "[join $lines \n]\n"
     }
 
+    # an in-line element from a to b, or a 0 V source that joins them
+    proc inline_or_short {kit values side a b} {
+        set lines [::rumble::netlist::inline_lines $kit $values $side $a $b 0 ""]
+        if {[llength $lines] == 0} {
+            return [list "vl$side $a $b dc 0"]
+        }
+        return $lines
+    }
+
     # model sections, element values and bias of a half deck; each bias source makes up for its base
-    # current's drop, so that the devices sit at the operating point of their table rows
-    proc half_include_text {spec values ce cb corner n res leads mode} {
+    # current's drop, so that the devices sit at the operating point of their table rows, with the cb base
+    # at the corner's own value of its law
+    proc half_include_text {spec values ce cb corner n leads mode {guess full}} {
         lassign $leads cb_ph emitter_ph
         set at [::rumble::char::cell_corner $corner]
-        set feed [dict get $values ce_feed_ohm]
-        set stab [dict get $values stab_ohm]
+        set net [candidate_network $spec $ce $corner $n $values]
         set base_a [expr {$n * ([dict get $ce ie_ma] - [dict get $ce ic_ma]) * 1e-3}]
-        set vbias [expr {[dict get $ce vbe_v] + [dict get $ce ie_ma] * 1e-3 * [dict get $ce ballast_ohm] + $base_a * $feed * $res}]
+        set vbias [expr {[dict get $ce vbe_v] + [dict get $ce ie_ma] * 1e-3 * [dict get $ce ballast_ohm] \
+            + $base_a * [dict get $net ce_feed_ohm]}]
         set cb_base_a [expr {$n * ([dict get $cb ie_ma] - [dict get $cb ic_ma]) * 1e-3}]
-        set source [expr {$mode eq "cm" ? 2.0 * [dict get $spec cb_feed_ohm] : 0.0}]
-        set vcb [expr {[dict get $spec cb_base_v] + $cb_base_a * ($stab * $res + $source)}]
-        set tie_f [expr {[dict get $values tie_bypass_ff] * 1e-15 / 2.0}]
+        set source [expr {$mode eq "cm" ? 2.0 * [dict get $spec cb_source_ohm] : 0.0}]
+        set vcb [expr {[::rumble::char::table_cb_base_v $ce $cb] + $cb_base_a * ([dict get $net stab_ohm] + $source)}]
         set params [list vcc=[dict get $at vcc_v] vbias=[format %.6f $vbias] vcb=[format %.6f $vcb] \
             le=${emitter_ph}e-12 lcb=${cb_ph}e-12 lgnd=[dict get $spec ground_lead_ph]e-12 \
-            ltie=[dict get $spec tie_lead_ph]e-12 cb_feed=[dict get $spec cb_feed_ohm] \
-            tie_side=[format %.3fu [dict get [::rumble::kit::cmim_geometry [::rumble::kit::models] $tie_f] w_um]]]
-        dict for {name size} [dict remove [::rumble::size::resistor_geometry [::rumble::kit::models] \
-            [dict create ballast_ohm [dict get $ce ballast_ohm] ce_feed_ohm $feed stab_ohm $stab]] ball] {
-            lappend params ${name}_w=[format %.3fu [lindex $size 0]] ${name}_l=[format %.3fu [lindex $size 1]]
-        }
+            ltie=[dict get $spec tie_lead_ph]e-12 cb_source=[dict get $spec cb_source_ohm] \
+            cb_source_c=[dict get $spec cb_source_ff]e-15]
         set emitters {}
         for {set k 1} {$k <= $n} {incr k} {
             lappend emitters e$k
         }
-        set nodeset [::rumble::checks::nodeset_line [::rumble::checks::operating_guesses $spec $ce $cb] \
-            [list base bce mid m cb_base bcb emitter $emitters]]
+        set nodes [list base bce mid m cb_base bcb emitter $emitters]
+        if {$guess eq "full"} {
+            set nodes [list base {bce pin ndin} mid m cb_base bcb emitter $emitters collector {out pout ndout}]
+        }
+        set nodeset [::rumble::checks::nodeset_line [::rumble::checks::operating_guesses $ce $cb] $nodes]
         set lines [::rumble::checks::corner_lines $corner $params [expr {[dict get $spec f0_ghz] * 1e9}]]
         return "[join [list {*}$lines $nodeset] \n]\n"
     }
 
-    # one ngspice run of a half deck: the emitter current and the figures of the mode
-    proc run_half {spec values ce cb corner n ballast_ohm res leads mode folder deck} {
+    # one ngspice run of a half deck: the emitter current and the figures of the mode. The operating point
+    # starts from every node of the table's point and, where that leaves the model's internal nodes singular,
+    # from the devices' nodes alone; the run fails naming both when neither converges cleanly.
+    proc run_half {spec values ce cb corner n ballast_ohm leads mode folder deck} {
         set deck_path [::rumble::ngspice::prepare $folder $deck]
-        ::rumble::char::write_file [file join $folder half.inc] [half_include_text $spec $values $ce $cb $corner $n $res $leads $mode]
+        set values [search_values $spec $values]
         ::rumble::char::write_file [file join $folder units.inc] [half_units_text $n $ballast_ohm $values $mode]
-        set log [::rumble::ngspice::run $deck_path]
+        set failures {}
+        foreach guess {full devices} {
+            ::rumble::char::write_file [file join $folder half.inc] \
+                [half_include_text $spec $values $ce $cb $corner $n $leads $mode $guess]
+            if {![catch {::rumble::ngspice::run $deck_path} log]} {
+                break
+            }
+            lappend failures "from the $guess guess: $log"
+        }
+        if {[llength $failures] == 2} {
+            return -code error "the half deck in $folder did not converge cleanly from either guess\n[join $failures \n]"
+        }
         set op [::rumble::ngspice::read_values $log {ie_ma} "$folder log"]
         set f0 [expr {[dict get $spec f0_ghz] * 1e9}]
         if {[catch {::rumble::predict::sweep_figures [::rumble::checks::half_sweep [file join $folder half.dat]] $f0} figures]} {
@@ -529,9 +571,9 @@ namespace eval ::rumble::stabilise {
     }
 
     # predictor and ngspice at every lead case of one point: per case figures and the worst of each
-    proc confirm_point {spec values ce cb corner n ballast_ohm res root decks} {
+    proc confirm_point {spec values ce cb corner n ballast_ohm root decks} {
         set f0 [expr {[dict get $spec f0_ghz] * 1e9}]
-        set net [candidate_network $spec $ce $corner $n $values $res]
+        set net [candidate_network $spec $ce $corner $n $values]
         set devices [::rumble::predict::devices $ce $cb $n]
         set cases {}
         foreach leads [lead_cases] {
@@ -540,7 +582,7 @@ namespace eval ::rumble::stabilise {
             set predicted [::rumble::predict::evaluate $net $devices $f0]
             set simulated {}
             foreach mode {dm cm} {
-                dict set simulated $mode [run_half $spec $values $ce $cb $corner $n $ballast_ohm $res $leads $mode \
+                dict set simulated $mode [run_half $spec $values $ce $cb $corner $n $ballast_ohm $leads $mode \
                     [file join $root [join $leads _]_$mode] [dict get $decks $mode]]
             }
             lappend cases [list $leads $predicted $simulated]
@@ -589,9 +631,9 @@ namespace eval ::rumble::stabilise {
 
     # the network values that the record holds, in the spec's units
     proc record_values {spec record} {
-        set values [dict create ce_feed_ohm [dict get $spec ce_feed_ohm] bypass_ff [dict get $record ballast_bypass_ff]]
-        foreach key {bypass_ohm bypass_to stab_ohm tie_bypass_ff in_damp_ohm in_damp_ff out_damp_ohm out_damp_ff} {
-            dict set values $key [dict get $record $key]
+        set values {}
+        foreach key [::rumble::size::network_keys] {
+            dict set values [expr {$key eq "ballast_bypass_ff" ? "bypass_ff" : $key}] [dict get $record $key]
         }
         return $values
     }
@@ -651,6 +693,63 @@ namespace eval ::rumble::stabilise {
         return $figures
     }
 
+    # each new element of the half circuit added alone to the record's network, as the elements check runs it
+    variable element_cases {
+        tie {tie_ohm 5 tie_kind rsil}
+        in_line {in_line_ohm 100 in_line_ff 100 in_line_kind rsil}
+        out_line {out_line_ohm 20 out_line_ff 500 out_line_kind rppd}
+        stab_rsil {stab_kind rsil}
+        damping_rsil {in_damp_kind rsil out_damp_kind rsil}
+        feed_rhigh {ce_feed_kind rhigh ce_feed_ohm 5000}
+    }
+    variable element_corners {tt slow_hot}
+
+    # each element case at tt and slow_hot with the spec's leads, in the predictor and in the ngspice half
+    # decks, on an ops table of its own record, since an output in-line resistor moves the cb's operating
+    # point; run_ops gives that table's rows at a corner
+    proc check_elements {spec record root decks run_ops} {
+        variable element_cases
+        variable element_corners
+        set leads [list [dict get $spec cb_lead_ph] [dict get $spec emitter_lead_ph]]
+        set f0 [expr {[dict get $spec f0_ghz] * 1e9}]
+        set n [dict get $record n_units_half]
+        set figures [dict create n_units_half $n cb_lead_ph [lindex $leads 0] emitter_lead_ph [lindex $leads 1]]
+        set runs 0
+        set pass 1
+        dict for {name change} $element_cases {
+            set values [dict merge [record_values $spec $record] $change]
+            set variant [dict merge $record $change]
+            foreach corner $element_corners {
+                set rows [lmap row [{*}$run_ops $variant $corner [file join $root ops_${name}]] {
+                    dict create {*}[concat {*}[lmap column [::rumble::char::ops_columns] field $row {list $column $field}]]
+                }]
+                set ce [::rumble::predict::unit_ys $rows $corner ce]
+                set cb [::rumble::predict::unit_ys $rows $corner cb]
+                set net [candidate_network $spec $ce $corner $n $values]
+                dict set net cb_lead_h [expr {[lindex $leads 0] * 1e-12}]
+                dict set net emitter_lead_h [expr {[lindex $leads 1] * 1e-12}]
+                set predicted [::rumble::predict::evaluate $net [::rumble::predict::devices $ce $cb $n] $f0]
+                set simulated {}
+                foreach mode {dm cm} {
+                    dict set simulated $mode [run_half $spec $values $ce $cb $corner $n [dict get $record ballast_ohm] $leads $mode \
+                        [file join $root ${name}_${corner}_$mode] [dict get $decks $mode]]
+                    incr runs
+                }
+                set at [::rumble::char::cell_corner $corner]
+                dict set figures ${name}_${corner}_out_drop_v [format %.4f [dict get [::rumble::char::table_bias $ce $cb [dict get $at vcc_v]] out_drop_v]]
+                dict for {key value} [compare_cases [list [list $leads $predicted $simulated]]] {
+                    if {![string match *largest_gap $key]} {
+                        dict set figures ${name}_${corner}_$key $value
+                    }
+                }
+                set pass [expr {$pass && [dict get $figures ${name}_${corner}_within]}]
+            }
+        }
+        dict set figures ngspice_runs $runs
+        dict set figures within_tolerances [expr {$pass ? 1 : 0}]
+        return $figures
+    }
+
     # the chosen point and its neighbours at each confirmed corner and lead case, in the predictor and in
     # the ngspice half decks
     proc confirm {spec record rows search root decks} {
@@ -673,7 +772,7 @@ namespace eval ::rumble::stabilise {
             set cb [::rumble::predict::unit_ys $rows $corner cb]
             foreach {name values} $points {
                 set cases [confirm_point $spec $values $ce $cb $corner $n [dict get $record ballast_ohm] \
-                    [resistor_ratio $rows $corner] [file join $root ${corner}_$name] $decks]
+                    [file join $root ${corner}_$name] $decks]
                 incr runs [expr {2 * [llength $cases]}]
                 dict for {key value} [compare_cases $cases] {
                     dict set figures ${corner}_${name}_$key $value

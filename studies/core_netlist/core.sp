@@ -20,9 +20,10 @@ cout_n outp po_n 1
 lcc_n nvcc_n outp 1
 vcc_n nvcc_n 0 dc {vcc}
 
-* bias sources; the cb base source sits behind the bias cell's stated output resistance
+* bias sources; the cb base source has the bias cell's stated output resistance and capacitance
 vbias bias_ce 0 dc {vbias}
-rcbfeed bias_cb ncb {cb_feed}
+rsource bias_cb ncb {cb_source}
+csource bias_cb 0 {cb_source_c}
 vcb ncb 0 dc {vcb}
 
 .control

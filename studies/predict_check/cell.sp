@@ -1,24 +1,24 @@
 cascode135 core as one differential cell with four ports, against the two-port predictor
-* cell.inc sets the corner's model sections, .temp, the element values and includes the units
+* cell.inc sets the corner's model sections, .temp, the element values and includes the units, which hold the
+* ce feeds, the stabilising resistors, the in-line elements from pin to bce and from out to pout, and the tie
+* branch from ntie
 .include cell.inc
 .include hbt_unit.spice
 
 * ports and ideal bias tees: half a on ports 1 and 2, half b on ports 3 and 4
 vp1 in_a 0 dc 0 ac 1 portnum 1 z0 50
-cin_a in_a bce_a 1
+cin_a in_a pin_a 1
 vp3 in_b 0 dc 0 ac 0 portnum 3 z0 50
-cin_b in_b bce_b 1
+cin_b in_b pin_b 1
 vp2 po_a 0 dc 0 ac 0 portnum 2 z0 50
-cout_a out_a po_a 1
-lcc_a nvcc out_a 1
+cout_a pout_a po_a 1
+lcc_a nvcc pout_a 1
 vp4 po_b 0 dc 0 ac 0 portnum 4 z0 50
-cout_b out_b po_b 1
-lcc_b nvcc out_b 1
+cout_b pout_b po_b 1
+lcc_b nvcc pout_b 1
 vcc nvcc 0 dc {vcc}
 
 * ce base feed from an ideal bias source
-xrf_a bce_a nbias 0 rppd w={feed_w} l={feed_l} b=0
-xrf_b bce_b nbias 0 rppd w={feed_w} l={feed_l} b=0
 vbias nbias 0 dc {vbias}
 
 * emitter leads and the shared ground return
@@ -29,14 +29,12 @@ vsense sense 0 dc 0
 
 * cb bases through their leads and stabilising resistors to the tie node
 lcb_a bcb_a nst_a {lcb}
-xrs_a nst_a tie 0 rppd w={stab_w} l={stab_l} b=0
 lcb_b bcb_b nst_b {lcb}
-xrs_b nst_b tie 0 rppd w={stab_w} l={stab_l} b=0
 
-* tie node bypass, and the cb base bias source behind its output resistance
+* tie node bypass branch, and the cb base bias source as the bias cell's stated resistance and capacitance
 ltie tie ntie {ltie}
-xctie ntie 0 cap_cmim w={tie_side} l={tie_side}
-rcbfeed tie ncb {cb_feed}
+rsource tie ncb {cb_source}
+csource tie 0 {cb_source_c}
 vcb ncb 0 dc {vcb}
 
 .control

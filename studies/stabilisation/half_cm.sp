@@ -1,19 +1,19 @@
 cascode135 half circuit in the common mode, for the stabilisation study
 * half.inc sets the corner's model sections, .temp, the element values and the bias; units.inc holds the
-* half's units with their ballasts and bypasses and any damping network
+* half's units with their ballasts and bypasses, the ce feed, the stabilising resistor, any damping network,
+* the in-line elements from pin to bce and from out to pout, and the tie branch from ntie
 .include half.inc
 .include units.inc
 
 * ports and ideal bias tees
 vp1 in 0 dc 0 ac 1 portnum 1 z0 50
-cin in bce 1
+cin in pin 1
 vp2 po 0 dc 0 ac 0 portnum 2 z0 50
-cout out po 1
-lcc nvcc out 1
+cout pout po 1
+lcc nvcc pout 1
 vcc nvcc 0 dc {vcc}
 
 * ce base feed from an ideal bias source
-xrf bce nbias 0 rppd w={feed_w} l={feed_l} b=0
 vbias nbias 0 dc {vbias}
 
 * the emitter return, then the shared ground return, which carries both halves' current
@@ -22,12 +22,12 @@ lgnd ret sense {2*lgnd}
 vsense sense 0 dc 0
 
 * cb base lead and stabilising resistor to the tie node; the tie branch and the cb base bias source are
-* shared, so one half sees twice their impedance: twice the lead, half the bypass, twice the source
+* shared, so one half sees twice their impedance: twice the lead and the source resistance, half the
+* bypass and the source capacitance
 lcb bcb nst {lcb}
-xrs nst tie 0 rppd w={stab_w} l={stab_l} b=0
 ltie tie ntie {2*ltie}
-xctie ntie 0 cap_cmim w={tie_side} l={tie_side}
-rcbfeed tie ncb {2*cb_feed}
+rsource tie ncb {2*cb_source}
+csource tie 0 {cb_source_c/2}
 vcb ncb 0 dc {vcb}
 
 .control

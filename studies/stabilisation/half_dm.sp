@@ -1,19 +1,19 @@
 cascode135 half circuit in the differential mode, for the stabilisation study
 * half.inc sets the corner's model sections, .temp, the element values and the bias; units.inc holds the
-* half's units with their ballasts and bypasses and any damping network
+* half's units with their ballasts and bypasses, the ce feed, the stabilising resistor, any damping network,
+* the in-line elements from pin to bce and from out to pout
 .include half.inc
 .include units.inc
 
 * ports and ideal bias tees
 vp1 in 0 dc 0 ac 1 portnum 1 z0 50
-cin in bce 1
+cin in pin 1
 vp2 po 0 dc 0 ac 0 portnum 2 z0 50
-cout out po 1
-lcc nvcc out 1
+cout pout po 1
+lcc nvcc pout 1
 vcc nvcc 0 dc {vcc}
 
 * ce base feed from an ideal bias source
-xrf bce nbias 0 rppd w={feed_w} l={feed_l} b=0
 vbias nbias 0 dc {vbias}
 
 * the emitter return; the shared ground return is a virtual ground in this mode
@@ -22,7 +22,6 @@ vsense sense 0 dc 0
 
 * cb base lead and stabilising resistor to the tie node, a virtual ground in this mode
 lcb bcb nst {lcb}
-xrs nst tie 0 rppd w={stab_w} l={stab_l} b=0
 vcb tie 0 dc {vcb}
 
 .control

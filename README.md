@@ -47,10 +47,13 @@ even where it is a subcircuit's port, and a deck that wires it to an emitter lea
 the sizing record. Each half holds the record's N hbt_unit cells in the CE row, each with a cap_cmim
 from its emitter to the rail (or to the same unit of the other half where the record pairs them, with
 an rppd in series where it has one), and N npn13G2 (Nx=1) in the CB row on the CE collectors of the
-same half. The CB bases of each half go through their own stabilising rppd to the tie node, which is
-the CB bias port and carries the tie bypass to the rail. An rppd feeds each CE base from the CE bias
-port, and the damping networks go from each CE base and each CB collector to the rail. Every rppd and
-cap_cmim is drawn for its value from the kit's own model parameters (studies/kit_geometry). Dummy units
+same half. The CB bases of each half go through their own stabilising resistor to the tie node, which
+is the CB bias port and carries the tie bypass, with any series resistor, to the rail. A resistor feeds
+each CE base from the CE bias port, and the damping networks go from each CE base and each CB collector
+to the rail. Where the record has in-line elements, each port sits outside its own: the input port on
+one side of the CE bases' element and the output port on one side of the CB collectors'. Every resistor
+is drawn in the record's kind (rppd, rsil or rhigh) and every cap_cmim for its value from the kit's own
+model parameters (studies/kit_geometry). Dummy units
 come with the layout. The file says in its first line that it is generated, and `make netlist-check`,
 which CI runs, writes it again into build/netlist/ and fails when the two differ.
 
@@ -72,8 +75,8 @@ predictor (`make core-netlist-check`).
 | figure | value | run |
 |---|---|---|
 | collector current a half, tt / slow_hot | 7.519 / 7.462 mA (record 7.547 mA) | `make core-netlist-check` |
-| dm Gmax at 135 GHz without leads, tt / slow_hot | 10.35 / 4.54 dB (predictor 10.35 / 4.64 dB) | the same run |
-| least mu over 1-200 GHz without leads, dm, tt / slow_hot | 1.0634 / 1.0769 (predictor 1.0633 / 1.0785) | the same run |
+| dm Gmax at 135 GHz without leads, tt / slow_hot | 10.68 / 5.25 dB (predictor 10.68 / 5.26 dB) | the same run |
+| least mu over 1-200 GHz without leads, dm, tt / slow_hot | 1.0628 / 1.0769 (predictor 1.0628 / 1.0769) | the same run |
 
 ## Characterisation
 
@@ -85,9 +88,12 @@ that made them, and the model's range.
 
 ## Sizing
 
-`make size` reads specs/cascode135.tcl and char/npn13G2.csv and writes the sizing record
-cells/cascode135.size.tcl: the unit current and count, the optimum load, the ballast, the CB base
-resistor and bypass values, the predicted mismatch and the bias mirror's headroom. At 0.6 of the
+`make size` reads specs/cascode135.tcl, char/npn13G2.csv and the cb bias table of `make cb-bias` and
+writes the sizing record cells/cascode135.size.tcl: the unit current and count, the optimum load, the
+ballast, the CB base resistor and bypass values, the predicted mismatch, the bias mirror's headroom and
+the CB base bias. The CB base follows the law Vbe(CE) + I R(ballast) + Vbe(CB) + 0.05 V, clamped to
+vcc - 0.15 V, which keeps the CE at Vbc -0.05 V at every corner of the specification. `make cb-bias`
+runs it at the bias row's 15 points, and the clamp acts at slow_hot at -40 and 27 C. At 0.6 of the
 peak-fmax current (1.51 mA a unit) the stabilisation study's 195 ohm ballast holds the 1.2 % mismatch
 target with 5 units a half, the count that the output power needs. doc/sizing.md describes the spec keys, the equations and the
 record, and studies/sizing_checks.md holds two of its figures against ngspice (`make mc-unit`,
@@ -107,10 +113,13 @@ slow_hot (`make predict-check`) and the predictor's speed (`make predict-speed`)
 
 studies/stabilisation searches the cell's bypass, CB base network, damping and unit count with the
 predictor, judging gain at slow_hot and stability at slow_hot, tt and fast_cold at every lead case,
-and checks the chosen point and two neighbours with ngspice half circuits. The chosen point holds
-mu 1.05 in both modes everywhere but gives 4.50 dB of Gmax at slow_hot, under the 9 dB that the design
-review asks for and the specification's 7 dB row, so rumble:study:stabilisation stays open. Its values
-are in the spec, and `make size` writes them into the record.
+and checks the chosen point and two neighbours with ngspice half circuits. With the CB base by its law
+the chosen point gives 5.10 dB of Gmax at slow_hot (5.09 dB in ngspice), under the 9 dB that the design
+review asks for and the specification's 7 dB row, and with the stated bias source its least mu in the
+common mode at fast_cold is 0.996, so rumble:study:stabilisation stays open. Its values are in the spec,
+and `make size` writes them into the record. The predictor and the half decks also hold a tie
+resistor, in-line elements at the input and output and a kind for every resistor, each checked against
+ngspice (`make stabilisation-elements`), for the search of the second round.
 
 ## Sign-off
 
@@ -140,7 +149,8 @@ Only `make char-plot` and `make stabilisation` need Python, with matplotlib.
 | `make -j8 char` | characterises npn13G2 into char/npn13G2.csv, one run folder a point under build/char/ |
 | `make char-plot` | draws char/npn13G2_ft_fmax.png (Python with matplotlib) |
 | `bin/rumble-sizer char ...` | the characterisation's own commands (char/README.md) |
-| `make size` | writes the sizing record of SPEC, cells/cascode135.size.tcl by default (`bin/rumble-sizer size SPEC [CSV [RECORD]]`) |
+| `make cb-bias` | the CB base bias by its law at the bias row's 15 points, char/cascode135.cb_bias.csv (`bin/rumble-sizer char cb-bias SPEC [CSV]`) |
+| `make size` | writes the sizing record of SPEC, cells/cascode135.size.tcl by default (`bin/rumble-sizer size SPEC [CSV [RECORD [BIAS]]]`) |
 | `make mc-unit` | 40-seed Monte Carlo of the record's units against the mismatch proc (`bin/rumble-sizer study mc-unit`) |
 | `make rb-unit` | the unit with added base and emitter resistance against the gain-penalty procs (`bin/rumble-sizer study rb-unit`) |
 | `make ops` | the unit at the cascode's CE and CB operating points at every corner, char/cascode135.ops.csv (`bin/rumble-sizer char ops SPEC [CSV]`) |
@@ -150,10 +160,11 @@ Only `make char-plot` and `make stabilisation` need Python, with matplotlib.
 | `make stabilisation-ops` | the unit at each searched count's ballast at slow_hot, tt and fast_cold (`bin/rumble-sizer stabilise ops SPEC`) |
 | `make -j8 stabilisation` | the 44 searches, one a job, then search.csv, its summary and tradeoff.png (`bin/rumble-sizer stabilise job SPEC NAME OUT`, `stabilise report SPEC JOBDIR`) |
 | `make stabilisation-confirm` | the chosen point and two neighbours in the predictor and in ngspice half circuits (`bin/rumble-sizer stabilise confirm SPEC`) |
+| `make stabilisation-elements` | each new element of the half circuit alone, in the predictor and in ngspice half circuits (`bin/rumble-sizer stabilise elements SPEC`) |
 | `make netlist` | writes cells/cascode135_core.spice from the record (`bin/rumble-sizer netlist SPEC [RECORD [OUT]]`) |
 | `make netlist-check` | writes the core again into build/netlist/ and fails when it differs from the committed file; part of `make views-pre` |
 | `make core-netlist-check` | the emitted core in its bench at tt and slow_hot against the record and the predictor (`bin/rumble-sizer study core-netlist`) |
-| `make kit-geometry` | the rppd and cap_cmim geometry procs against ngspice runs of the kit's models (`bin/rumble-sizer kit check`) |
+| `make kit-geometry` | the rppd, rsil, rhigh and cap_cmim geometry procs, and each resistor kind's value at two corners, against ngspice runs of the kit's models (`bin/rumble-sizer kit check`) |
 | `make studies` | runs the design studies in studies/, each deck in its own run folder under build/studies/ |
 | `make clean` | removes build/ |
 

@@ -30,8 +30,13 @@ from 1 GHz to 199.5 GHz, then 200 GHz and f0.
 
 | device | emitter current | Vce | substrate |
 |---|---|---|---|
-| CE | the record's unit current | cb_base_v less the CB's Vbe and the ballast drop | at ground, the ballast drop below the emitter |
-| CB | the same | vcc of the corner less cb_base_v plus its own Vbe | at ground, cb_base_v below the base |
+| CE | the record's unit current | the CB base less the CB's Vbe and the ballast drop, which the law makes Vbe + Vr | at ground, the ballast drop below the emitter |
+| CB | the same | vcc of the corner, less the output in-line resistor's drop, less the CB base plus its own Vbe | at ground, the CB base below the base |
+
+The CB base is made in the deck by its law from the deck's own devices, V = Vbe(CE) + I R(ballast) +
+Vbe(CB) + cb_vr_v, clamped to vcc - 0.15 V (doc/sizing.md), so each corner runs at its own value and the
+CE sits at Vbc = -cb_vr_v wherever the clamp does not act. The output drop is the record's current a
+half through the output in-line resistor at the corner's value.
 
 Each device is measured as a three-port of base, collector and substrate against its emitter, with
 one copy of the device for each driven port. The substrate must be a port of its own. In the CE
@@ -42,8 +47,11 @@ substrate tied to the collector or to the emitter missed ngspice by up to 1.3 dB
 
 The same runs measure the ballast, the CE feed resistor and the stabilising resistor at each corner,
 drawn as the record sizes them: rppd 2 um wide for the ballast, its length on the kit's grid
-(ballast_geometry), and for the others the geometry that the netlist emitter draws (rppd_geometry in
-lib/rumble/kit.tcl, studies/kit_geometry).
+(ballast_geometry), and for the others the geometry that the netlist emitter draws in the record's kind
+(resistor_geometry in lib/rumble/kit.tcl, studies/kit_geometry). The predictor takes the ballast from
+the table. Every other resistor takes its kind's value at the corner from the kit's model files
+(corner_ohm), which lies within 0.1 % of the measured feed and stabilising resistor at every corner
+(test predict-3.15).
 
 The emitters' starting guess is written into the run's include. From one guess the model's internal
 collector node can leave a singular matrix, which the project takes as a failed run, and the next
@@ -54,7 +62,7 @@ every attempt, when none converges.
 |---|---|---|
 | corner, temp_c, role | | corner of the specification, its temperature, ce or cb |
 | ie_ma, ic_ma | mA | forced emitter current and the collector current it gives |
-| vbe_v, vce_v, vcs_v | V | the device's terminal voltages |
+| vbe_v, vce_v, vcs_v | V | the device's terminal voltages; the CE's vcs_v is its collector over ground, so the CB base is that plus the CB's vbe_v, and the CB's vcs_v is vcc less the output drop |
 | ballast_ohm, feed_ohm, stab_ohm | ohm | the drawn rppd at the corner |
 | f_ghz | GHz | grid frequency |
 | y11_re_ms to y33_im_ms | mS | three-port Y, ports 1 to 3 the base, collector and substrate |
@@ -68,20 +76,27 @@ every attempt, when none converges.
 | ballast bypass | ballast_bypass_ff a unit in series with bypass_ohm, across the ballast (bypass_to ground) or between the paired emitters of the two halves (bypass_to pair) | record |
 | emitter lead | emitter_lead_ph a half | spec |
 | shared ground return | ground_lead_ph | spec |
-| CE feed | feed_ohm of the table, to an ac ground | table |
+| CE feed | ce_feed_ohm, to an ac ground | record |
 | input damping | in_damp_ohm in series with in_damp_ff from each CE base to ground, none where in_damp_ff is 0 | record |
-| stabilising resistor | stab_ohm of the table, in series with each half's CB base, with each end's capacitance to the substrate | table, record |
+| input in-line element | in_line_ohm with in_line_ff across it, between the input port and the CE bases, none where in_line_ohm is 0 | record |
+| stabilising resistor | stab_ohm in series with each half's CB base, with each end's capacitance to the substrate | record |
 | CB base lead | cb_lead_ph a half | spec |
-| tie branch | tie_lead_ph in series with tie_bypass_ff | spec, record |
-| CB base bias source | cb_feed_ohm from the tie node to an ac ground | spec |
+| tie branch | tie_lead_ph in series with tie_ohm and tie_bypass_ff | spec, record |
+| CB base bias source | cb_source_ohm with cb_source_ff across it, from the tie node to an ac ground | spec |
 | output damping | out_damp_ohm in series with out_damp_ff from each CB collector to ground, none where out_damp_ff is 0 | record |
+| output in-line element | out_line_ohm with out_line_ff across it, between the CB collectors and the output port, none where out_line_ohm is 0 | record |
 
-Capacitors are scaled by the corner's cap_cmim area factor (0.9 at cap_bcs, 1.1 at cap_wcs), and the
-bypass and damping resistors by the ratio of the table's drawn feed to ce_feed_ohm. The CE
-three-port takes the emitter network as series feedback in its common lead, with the substrate port
-shorted to ground, and the CE feed as a shunt at its input. The CB three-port is exchanged to
-common base through the indefinite admittance matrix and takes the base network as series feedback in
-the same way. The two are cascaded through the node between them.
+Capacitors of the cell are scaled by the corner's cap_cmim area factor (0.9 at cap_bcs, 1.1 at cap_wcs).
+Each resistor has a kind, rppd, rsil or rhigh (the record's keys ending in _kind), and takes the value
+at the corner's resistor section and temperature of the resistor drawn in that kind for its value. The
+body follows the kind's sheet resistance at the section and its TC1 and TC2, and the ends their own
+coefficients. A 230 ohm rsil resistor is 1.48 times its value at slow_hot and 0.69 times at fast_cold,
+and the same in rppd 1.06 and 0.95 times. The CE three-port takes the emitter network as series
+feedback in its common lead, with the substrate port shorted to ground, and the CE feed as a shunt at
+its input. The CB three-port is exchanged to common base through the indefinite admittance matrix and
+takes the base network as series feedback in the same way. The two are cascaded through the node
+between them, the output damping is added at the collector, and each in-line element is put in series
+with its port.
 
 A bypass between the paired emitters is, in the differential mode, twice the capacitor through half
 its resistor to a virtual ground, taken across the ballast so that its current passes the emitter lead
@@ -89,7 +104,8 @@ as a bypass to ground does; that leaves the prediction on the safe side of a lay
 emitters directly. In the common mode it carries nothing. In the differential mode the tie node and
 the shared ground return are virtual grounds. In the common
 mode both halves' currents meet there, so each half sees twice the tie branch (in parallel with the
-bias source) in its CB base and twice the ground return in its emitter.
+bias source) in its CB base and twice the ground return in its emitter. The tie resistor therefore damps
+the common mode alone.
 
 The stabilising resistor carries the capacitance of each of its ends to the substrate, from the kit's
 rppd model: half the body and one 0.86 um head at 90 aF/um2, and their edge at 25 aF/um
@@ -104,9 +120,10 @@ the prediction lies within 0.2 dB of its Gmax there.
 
 | key | cascode135 | meaning |
 |---|---|---|
-| cb_base_v | 1.85 | CB base bias, which puts the CB emitter near 0.95 V |
+| cb_vr_v | 0.05 | reverse bias of the CE's base-collector junction in the CB base's law |
 | ce_feed_ohm | 1000 | feed resistor from the HBT mirror to each half's CE bases |
-| cb_feed_ohm | 25 | output resistance of the CB base bias source, about 1/gm of an npn13G2 follower at 1 mA, until the bias cell is designed |
+| cb_source_ohm | 57 | output resistance of the CB base bias generator, 286/N ohm for a diode stack with a ballast replica at one unit's density, N units wide |
+| cb_source_ff | 50 | its capacitance to ground, the stack's junctions and wiring as estimated until the bias cell is designed |
 | emitter_lead_ph | 1 | floorplan estimate of each half's emitter lead |
 | cb_lead_ph | 5 | floorplan estimate of each half's CB base lead |
 | tie_lead_ph | 5 | floorplan estimate of the tie node's bypass branch |
@@ -117,16 +134,21 @@ geometry.
 
 ## Prediction for cascode135
 
-`make predict` on 2026-12-20, with the resistors drawn on the kit's grid, gave, with the network that the stabilisation study chose (5 units a half,
-a 195 ohm ballast with 700 fF across it, 1 ohm in each CB base, 200 fF at the tie node and the damping
-networks of studies/stabilisation) and the spec's leads:
+`make predict` on 2026-12-20, with the CB base by its law (cb_vr_v 0.05 V) and the bias source of
+57 ohm and 50 fF, gave, with the network that the stabilisation study chose (5 units a half, a 195 ohm
+ballast with 700 fF across it, 1 ohm in each CB base, 200 fF at the tie node and the damping networks of
+studies/stabilisation, every resistor rppd) and the spec's leads:
 
 | corner | mode | Gmax at 135 GHz (dB) | kind | K at 135 GHz | least mu | at (GHz) |
 |---|---|---|---|---|---|---|
-| tt | dm | 10.89 | MAG | 7.131 | 1.0633 | 1.0 |
-| tt | cm | 9.03 | MAG | 12.023 | 1.0628 | 1.0 |
-| slow_hot | dm | 5.20 | MAG | 11.429 | 1.0785 | 1.0 |
-| slow_hot | cm | 4.34 | MAG | 14.695 | 1.0778 | 1.0 |
+| tt | dm | 11.18 | MAG | 6.955 | 1.0628 | 1.0 |
+| tt | cm | 9.29 | MAG | 11.903 | 1.0617 | 1.0 |
+| slow_hot | dm | 5.76 | MAG | 11.041 | 1.0769 | 1.0 |
+| slow_hot | cm | 4.81 | MAG | 14.445 | 1.0756 | 1.0 |
+
+With the CB base fixed at 1.85 V and the ideal 25 ohm source the same network gave 10.89 dB at tt and
+5.20 dB at slow_hot in dm. At fast_cold its least mu in the common mode is now 1.0037 at 12.6 GHz, against
+1.05 with the ideal source, because the bias source's 57 ohm no longer damps the tie node below 30 GHz.
 
 Both modes are stable over the band at both corners. With the starting values of the sizing equations
 (14 units, 100 ohm, 636.6 fF across each ballast, 10.91 ohm in the CB base) both modes were unstable

@@ -30,20 +30,81 @@ and the file in the message.
 | mirror_vsat_v | 0.3 | saturation voltage of the device that feeds the HBT mirror |
 | band_low_ghz, band_high_ghz | 1, 200 | band of the stability rows |
 | mu_dip_low_ghz | 25 | lower edge of the mu dip of the half circuit (rumble-sizer: architecture, section 12) |
-| cb_base_v, ce_feed_ohm, cb_feed_ohm | 1.85, 1000, 25 | bias and feed of the cell, read by the prediction (doc/predict.md) |
+| cb_vr_v | 0.05 | reverse bias of the CE's base-collector junction in the CB base's law, at or above 0 |
+| ce_feed_ohm, ce_feed_kind | 1000, rppd | feed resistor from the HBT mirror to each half's CE bases |
+| cb_source_ohm, cb_source_ff | 57, 50 | resistance and capacitance of the CB base bias generator at the tie node, read by the prediction (doc/predict.md) |
 | emitter_lead_ph, cb_lead_ph, tie_lead_ph, ground_lead_ph | 1, 5, 5, 2 | floorplan estimates of the leads, read by the prediction |
-| bypass_ff, bypass_ohm, bypass_to | 700, 0, ground | each ballast's bypass cap_cmim, its series rppd (0 for none), and where it goes: ground (across the ballast) or pair (between the paired emitters of the two halves) |
-| stab_ohm | 1 | stabilising rppd in each half's CB base, above 0 |
-| tie_bypass_ff | 200 | tie-node cap_cmim, above 0 |
-| in_damp_ohm, in_damp_ff | 300, 20 | rppd and cap_cmim in series from each CE base to ground; both 0 for none |
-| out_damp_ohm, out_damp_ff | 230, 280 | rppd and cap_cmim in series from each CB collector to ground; both 0 for none |
+| bypass_ff, bypass_ohm, bypass_to, bypass_kind | 700, 0, ground, rppd | each ballast's bypass cap_cmim, its series resistor (0 for none), and where it goes: ground (across the ballast) or pair (between the paired emitters of the two halves) |
+| stab_ohm, stab_kind | 1, rppd | stabilising resistor in each half's CB base, above 0 |
+| tie_bypass_ff, tie_ohm, tie_kind | 200, 0, rppd | tie-node cap_cmim, above 0, and the resistor in series with it (0 for none) |
+| in_damp_ohm, in_damp_ff, in_damp_kind | 300, 20, rppd | resistor and cap_cmim in series from each CE base to ground; both 0 for none |
+| out_damp_ohm, out_damp_ff, out_damp_kind | 230, 280, rppd | resistor and cap_cmim in series from each CB collector to ground; both 0 for none |
+| in_line_ohm, in_line_ff, in_line_kind | 0, 0, rppd | resistor in series with each CE base, with a cap_cmim across it; 0 ohm for none |
+| out_line_ohm, out_line_ff, out_line_kind | 0, 0, rppd | resistor in series with each CB collector, with a cap_cmim across it; 0 ohm for none |
 
 The network keys and ballast_ohm and ce_feed_ohm hold the point that the stabilisation study chose
-(studies/stabilisation). A damping network's resistor and capacitor are both 0 or both above 0, and no
-resistor is below 0.
+(studies/stabilisation). Each resistor's kind is one of the kit's rppd, rsil and rhigh, and its value
+at a corner follows that kind (doc/predict.md). A damping network's resistor and capacitor are both 0 or
+both above 0, an in-line capacitor needs its resistor, and no resistor is below 0.
 
-The swing of 0.9 V keeps the CB device's Vce above about 0.4 V at the trough with vcc at 2.25 V and the
-CB emitter near 0.95 V.
+cb_source_ohm is 286/N ohm for N = 5, the output resistance of a diode stack with a ballast replica at
+one unit's density, N units wide (rumble-sizer: architecture, section 3). An ideal 25 ohm cannot be made
+under vcc. cb_source_ff is an estimate of the stack's junction and wiring capacitance. Both stand until
+the bias cell gives its own impedance.
+
+## CB base bias
+
+The CB base follows the CE's Vbe, so that the CE stays out of quasi-saturation at every corner:
+
+    V(CB base) = Vbe(CE) + I R(ballast) + Vbe(CB) + Vr,  clamped to vcc - 0.15 V
+
+Vr is cb_vr_v, a reverse bias of the CE's base-collector junction, and the clamp leaves the generator
+that makes the voltage its 0.15 V under vcc. Where the law is not clamped, the CE sits at Vbc = -Vr and
+at Vce = Vbe + Vr. The CB's Vce is vcc less the output in-line resistor's drop less its emitter, and at
+the trough of the swing it is that less swing_pk_v. The procs are cb_base_law_v, cb_base_v and
+cb_bias_point in lib/rumble/size.tcl.
+
+Vr = 0.05 V is the largest value that leaves the law unclamped at the five corners at their own
+temperatures (slow_hot asks 2.063 V of its 2.10 V ceiling). In the predictor it gives the chosen network
+5.76 dB of dm Gmax at slow_hot with the spec's leads, against 5.70 dB at Vr = 0 and 5.78 dB at 0.1 V,
+where the clamp acts at slow_hot. Note that at the top of the swing, where a unit carries about 3.0 mA,
+the characterised Vbe is about 55 mV above its value at 1.51 mA. The CE's base rises and its collector
+falls by about that much each, while the bypassed ballast holds its emitter, so the CE passes into
+forward bias near the peak with any Vr the clamp allows. The pa bench will show what that costs in
+compression.
+
+`make cb-bias` (`bin/rumble-sizer char cb-bias SPEC`) runs the ops deck, char/npn13G2_ops.sp, at the 15
+points of the bias row: the five corners of the specification, each at -40, 27 and 125 C. The deck makes
+the CB base by the law from its own devices at the unit current and writes the measured terms to
+char/cascode135.cb_bias.csv. `make size` reads that table, holds each point's CB base to the law within
+0.1 mV, and writes the law's terms at tt, where the clamp acts and where the trough falls under the
+model's 0.4 V into the record. The run of 2026-12-20 (`make cb-bias`) gave:
+
+| corner | temp (C) | vcc (V) | Vbe CE (V) | drop (V) | Vbe CB (V) | law (V) | CB base (V) | clamped | Vbc CE (V) | Vce CE (V) | Vce CB (V) | trough (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 2.5 | 0.9497 | 0.2957 | 0.9470 | 2.2425 | 2.2425 | no | -0.0500 | 0.9997 | 1.2045 | 0.3045 |
+| tt | 27 | 2.5 | 0.9019 | 0.2947 | 0.8980 | 2.1446 | 2.1446 | no | -0.0500 | 0.9519 | 1.2534 | 0.3534 |
+| tt | 125 | 2.5 | 0.8265 | 0.2947 | 0.8205 | 1.9917 | 1.9917 | no | -0.0500 | 0.8765 | 1.3287 | 0.4287 |
+| slow_hot | -40 | 2.25 | 0.9714 | 0.3197 | 0.9674 | 2.3084 | 2.1000 | yes | 0.1584 | 0.8129 | 1.1174 | 0.2174 |
+| slow_hot | 27 | 2.25 | 0.9230 | 0.3189 | 0.9204 | 2.2123 | 2.1000 | yes | 0.0623 | 0.8608 | 1.0704 | 0.1704 |
+| slow_hot | 125 | 2.25 | 0.8478 | 0.3194 | 0.8461 | 2.0633 | 2.0633 | no | -0.0500 | 0.8978 | 1.0328 | 0.1328 |
+| fast_cold | -40 | 2.75 | 0.9323 | 0.2718 | 0.9255 | 2.1796 | 2.1796 | no | -0.0500 | 0.9823 | 1.4959 | 0.5959 |
+| fast_cold | 27 | 2.75 | 0.8843 | 0.2705 | 0.8762 | 2.0810 | 2.0810 | no | -0.0500 | 0.9343 | 1.5452 | 0.6452 |
+| fast_cold | 125 | 2.75 | 0.8079 | 0.2701 | 0.7975 | 1.9254 | 1.9254 | no | -0.0500 | 0.8579 | 1.6220 | 0.7220 |
+| sf_res_bcs | -40 | 2.5 | 0.9497 | 0.2718 | 0.9467 | 2.2182 | 2.2182 | no | -0.0500 | 0.9997 | 1.2285 | 0.3285 |
+| sf_res_bcs | 27 | 2.5 | 0.9019 | 0.2705 | 0.8977 | 2.1201 | 2.1201 | no | -0.0500 | 0.9519 | 1.2775 | 0.3775 |
+| sf_res_bcs | 125 | 2.5 | 0.8265 | 0.2701 | 0.8201 | 1.9667 | 1.9667 | no | -0.0500 | 0.8765 | 1.3534 | 0.4534 |
+| fs_res_wcs | -40 | 2.5 | 0.9497 | 0.3197 | 0.9473 | 2.2668 | 2.2668 | no | -0.0500 | 0.9997 | 1.1806 | 0.2806 |
+| fs_res_wcs | 27 | 2.5 | 0.9019 | 0.3189 | 0.8983 | 2.1692 | 2.1692 | no | -0.0500 | 0.9519 | 1.2292 | 0.3292 |
+| fs_res_wcs | 125 | 2.5 | 0.8265 | 0.3194 | 0.8208 | 2.0167 | 2.0167 | no | -0.0500 | 0.8765 | 1.3041 | 0.4041 |
+
+The clamp acts at slow_hot at -40 and 27 C, where vcc is 2.25 V, and leaves the CE forward-biased there by
+0.158 V and 0.062 V. The bias and pa rows at those two points are stated with that Vbc. The CB's Vce at
+the trough of the 0.9 V swing falls under the model's 0.4 V at 9 of the 15 points, and to 0.13 V at
+slow_hot at 125 C, where the swing, the CB, the CE and the ballast need about 2.47 V against 2.25 V of
+vcc. P1dB and Psat will be lower at those points. They are stretch rows, and the binding rows come first,
+so the swing is not cut for them here. The output in-line resistor's drop would come off the trough as
+well. The record has none.
 
 ## Equations
 
@@ -73,8 +134,9 @@ gm is Re(Y21) at 1 GHz, Cbe is Im(Y11 + Y12), Cbc is -Im(Y12) and Cout1 is Im(Y2
 
 ## Record
 
-Written by `make size` on 2026-12-20 from specs/cascode135.tcl and the table of `make -j8 char` of
-2026-12-19. Currents and figures marked "half" are those of one side of the differential cell.
+Written by `make size` on 2026-12-20 from specs/cascode135.tcl, the table of `make -j8 char` of
+2026-12-19 and the cb bias table of `make cb-bias` of 2026-12-20. The network keys come last, under the
+spec's names except ballast_bypass_ff, which holds the spec's bypass_ff. Currents and figures marked "half" are those of one side of the differential cell.
 
 | key | value | meaning |
 |---|---|---|
@@ -94,14 +156,18 @@ Written by `make size` on 2026-12-20 from specs/cascode135.tcl and the table of 
 | lead_max_ph, lead_max_at_ghz | 17.930, 200.0 | largest CB base lead, at its worst frequency |
 | stab_eq_ohm, stab_resonance_ghz | 30.54, 335.4 | CB base resistor of eq. 4.2 and the resonance it damps |
 | tie_bypass_eq_ff, ballast_bypass_eq_ff | 208.5, 326.5 | the equations' tie-node and ballast bypasses |
-| ballast_bypass_ff, bypass_ohm, bypass_to | 700.0, 0, ground | the study's bypass, from the spec |
-| stab_ohm, tie_bypass_ff | 1.00, 200.0 | the study's stabilising resistor and tie bypass, from the spec |
-| ce_feed_ohm | 1000.00 | the CE base feed, from the spec |
-| in_damp_ohm, in_damp_ff, out_damp_ohm, out_damp_ff | 300, 20.0, 230, 280.0 | the study's damping networks, from the spec |
 | ballast_penalty_db | 2.42 | gain lost to the unbypassed ballast by eqs. 4.4 and 4.5 |
 | emitter_lead_penalty_db_per_ph | 0.027 | gain lost to 1 pH in a half's emitter |
 | headroom_vbe_v, headroom_vbe_in_range | 0.9666, 0 | Vbe at hbt_wcs and -40 C |
 | headroom_vcc_v, headroom_vdd_v | 0.6891, -0.4809 | the HBT mirror's headroom from each supply at its minimum |
+| cb_vr_v | 0.050 | the law's reverse bias, from the spec |
+| cb_law_vbe_ce_v, cb_law_drop_v, cb_law_vbe_cb_v | 0.9019, 0.2947, 0.8980 | the law's terms at tt and 27 C, from the cb bias table |
+| cb_base_tt_v, cb_vbc_ce_tt_v | 2.1446, -0.0500 | the CB base at tt and the CE's Vbc there |
+| cb_vce_tt_v, cb_trough_tt_v | 1.2534, 0.3534 | the CB's Vce at tt, quiescent and at the trough of the swing |
+| cb_clamped_points, cb_clamped_at | 2, slow_hot/-40,slow_hot/27 | the points of the bias row where the clamp acts |
+| cb_trough_least_v, cb_trough_least_at | 0.1328, slow_hot/125 | the least trough and its point |
+| cb_trough_short_points, cb_trough_short_at | 9, and the points | where the trough falls under 0.4 V |
+| the network keys | as the spec | the network and each resistor's kind, carried from the spec |
 
 The stabilisation study chose 5 units a half (studies/stabilisation): fewer units make the fixed
 leads a smaller share of the devices' impedance. The ballast that holds 1.2 % with 5 units is 195 ohm,

@@ -2,13 +2,15 @@
 
 cell.sp is the whole cascode135 core as ngspice sees it: both halves of the record's hbt_unit cells with
 their ballast bypasses (a cap_cmim across each ballast, or between the paired emitters of the halves,
-with its rppd where the record has one), the npn13G2 of each CB row, an rppd CE feed and stabilising
-resistor for each half, the damping networks as rppd and cap_cmim, the tie node with its cap_cmim
-bypass, and the leads, the shared ground return and the CB base bias source as in doc/predict.md.
+with its resistor where the record has one), the npn13G2 of each CB row, a CE feed and stabilising
+resistor for each half, the damping networks, the in-line elements (a 0 V source where the record has
+none), the tie node with its cap_cmim bypass and any series resistor, each resistor in the record's
+kind, and the leads, the shared ground return and the CB base bias source as in doc/predict.md.
 Ports, bias tees, leads and the bias sources are ideal bench parts. Four ports give the mixed-mode Sdd
 and Scc over the predictor's own grid, and the predictor's K, mu and Gmax procs turn them into the
-figures below. The bias sources are set from the operating-point table and make up for the drop of
-the base currents, so each device sits at the operating point it was characterised at. With the
+figures below. The bias sources are set from the operating-point table, the CB base at the corner's own value
+of its law, and make up for the drop of the base currents, so each device sits at the operating point
+it was characterised at. The CB base bias source has the spec's 57 ohm and 50 fF. With the
 record of the stabilisation study (5 units a half) the cell draws 15.094 mA at tt and at slow_hot,
 against 15.094 mA for 10 units at 1.5094 mA.
 
@@ -19,24 +21,29 @@ tolerances.
 
 ## Agreement (run of 2026-12-20)
 
+The run below is of the record with the CB base by its law (cb_vr_v 0.05 V) and the bias source of
+57 ohm and 50 fF.
+
 | corner | mode | figure | predicted | ngspice | gap | tolerance |
 |---|---|---|---|---|---|---|
-| tt | dm | Gmax at 135 GHz (dB), MAG in both | 10.89 | 10.90 | -0.01 | 0.5 |
-| tt | dm | least mu | 1.0633 | 1.0634 | -0.0001 | 0.03 |
+| tt | dm | Gmax at 135 GHz (dB), MAG in both | 11.18 | 11.18 | 0.00 | 0.5 |
+| tt | dm | least mu | 1.0628 | 1.0628 | 0.0000 | 0.03 |
 | tt | dm | at (GHz) | 1.0 | 1.0 | 0 steps | 1 step |
-| tt | cm | Gmax at 135 GHz (dB), MAG in both | 9.03 | 9.02 | 0.01 | 0.5 |
-| tt | cm | least mu | 1.0628 | 1.0629 | -0.0001 | 0.03 |
+| tt | cm | Gmax at 135 GHz (dB), MAG in both | 9.29 | 9.27 | 0.02 | 0.5 |
+| tt | cm | least mu | 1.0617 | 1.0618 | -0.0001 | 0.03 |
 | tt | cm | at (GHz) | 1.0 | 1.0 | 0 steps | 1 step |
-| tt | dm | Gmax drop for 1 pH of emitter lead (dB) | 0.372 | 0.373 | -0.001 | 0.2 |
-| slow_hot | dm | Gmax at 135 GHz (dB), MAG in both | 5.20 | 5.10 | 0.10 | 0.5 |
-| slow_hot | dm | least mu | 1.0785 | 1.0769 | 0.0016 | 0.03 |
+| tt | dm | Gmax drop for 1 pH of emitter lead (dB) | 0.394 | 0.395 | -0.001 | 0.2 |
+| slow_hot | dm | Gmax at 135 GHz (dB), MAG in both | 5.76 | 5.75 | 0.01 | 0.5 |
+| slow_hot | dm | least mu | 1.0769 | 1.0769 | 0.0000 | 0.03 |
 | slow_hot | dm | at (GHz) | 1.0 | 1.0 | 0 steps | 1 step |
-| slow_hot | cm | Gmax at 135 GHz (dB), MAG in both | 4.34 | 4.22 | 0.12 | 0.5 |
-| slow_hot | cm | least mu | 1.0778 | 1.0763 | 0.0015 | 0.03 |
+| slow_hot | cm | Gmax at 135 GHz (dB), MAG in both | 4.81 | 4.79 | 0.02 | 0.5 |
+| slow_hot | cm | least mu | 1.0756 | 1.0756 | 0.0000 | 0.03 |
 | slow_hot | cm | at (GHz) | 1.0 | 1.0 | 0 steps | 1 step |
-| slow_hot | dm | Gmax drop for 1 pH of emitter lead (dB) | 0.142 | 0.142 | 0.000 | 0.2 |
+| slow_hot | dm | Gmax drop for 1 pH of emitter lead (dB) | 0.176 | 0.176 | 0.000 | 0.2 |
 
-Every figure meets its tolerance. The largest gap is 0.12 dB of Gmax in the common mode at slow_hot.
+Every figure meets its tolerance. The largest gap is 0.02 dB of Gmax in the common mode at both corners.
+With the CB base fixed at 1.85 V, where the CE sat in quasi-saturation, the largest gap was 0.12 dB at
+slow_hot.
 The check at the record before the stabilisation study (14 units, 100 ohm, a bypass of 636.6 fF and
 10.91 ohm in the CB base, where both modes were unstable) met the same tolerances, with 0.18 dB as its
 largest gap (the commit that added the predictor).
@@ -52,18 +59,32 @@ for 1 pH at tt came out 0.14 dB against 0.24 dB, and Gmax at slow_hot was still 
 ## Speed (run of 2026-12-20)
 
 `make predict-speed` (`bin/rumble-sizer study predict-speed`) times 100 predictions of both modes over
-the band at tt, and 100 ngspice runs of half.sp, the differential half of the same cell with two
-ports, each timed from the start of the ngspice process to its end. It writes predict_speed.out.
+the band at tt, 100 evaluations on prepared device data, as a search calls it, and 100 ngspice runs of
+half.sp, the differential half of the same cell with two ports, each ngspice run timed from the start of
+its process to its end. The three are timed in turn in five blocks of 20, so that a prediction and a
+ngspice run are compared under the same load of the machine. The median block's ratio is the figure,
+and the least block's ratio is what holds in every block. It writes predict_speed.out.
 
-| what | time a run (ms) |
+The inner loop of the predictor is written in plain expr on real and imaginary parts (half_s in
+lib/rumble/predict.tcl, with fast_network and series_port). half_y, in tcllib's math::complexnumbers,
+stays as the reference form, and tests predict_fast-1.1 to predict_fast-2.2 hold the plain form to it
+within 1e-9 relative on every S parameter, mu, mu', K and Gmax at 1, 40 and 200 GHz in both modes.
+
+| what | time a run, median block (ms) |
 |---|---|
-| `predict`: tables to figures, dm and cm, 26 frequencies | 13.46 |
-| the same on prepared device data, as a search calls it | 12.14 |
-| ngspice, half.sp | 54.7 |
+| `predict`: tables to figures, dm and cm, 26 frequencies | 5.99 |
+| the same on prepared device data, as a search calls it | 3.92 |
+| ngspice, half.sp | 75.1 |
 
-A prediction costs 1/4.1 of a ngspice run, and 1/4.5 on prepared device data. The issue asks for well
-under a tenth, so test predict-7.3 is a listed miss. Each complex operation of tcllib's
-math::complexnumbers costs about 2.6 us on this machine, and one mode at one frequency takes about a
-hundred of them. The half deck has 5 units a half now against 14 before, which halved its run time.
-The half deck's own dm figures (Gmax 10.89 dB, least mu 1.0633) equal those of
-the four-port cell deck, which shows the virtual grounds of the differential mode.
+In the committed run a prediction costs 1/13.6 of a ngspice run in the median block and 1/9.6 in the
+least block, and 1/21.4 on prepared device data. Four runs of the final code on this machine gave median
+ratios of 11.1, 10.4, 10.0 and 13.6, and least-block ratios of 10.5, 7.0, 9.8 and 9.6. The Tcl side's
+time swings by up to a factor of two with the machine's other load, and ngspice's by less, so a
+prediction is under a tenth of a ngspice run in the median but not in every block, and test predict-7.3,
+which holds the least block, stays a listed miss. Before the plain-expr loop a prediction took 13.5 ms
+against 54.7 ms for ngspice on the machine of the earlier run (ratio 4.1). The plain loop costs about
+350 lines of expr a frequency for both modes, at about 0.34 us a line, and the rest of a prediction
+(reading the table, the network and the devices) about 2 ms.
+
+The half deck's own dm figures (Gmax 11.18 dB, least mu 1.0628) equal those of the four-port cell deck,
+which shows the virtual grounds of the differential mode.

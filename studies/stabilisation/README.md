@@ -126,49 +126,92 @@ cells/cascode135.size.tcl (`make size`):
 
 | corner | Gmax at 135 GHz, least over the lead cases (dB) | least mu dm | least mu cm |
 |---|---|---|---|
-| slow_hot | 4.50 predicted, 4.42 ngspice | 1.0784, 1.0769 | 1.0778, 1.0763 |
-| tt | 10.00, 10.00 | 1.0632, 1.0634 | 1.0628, 1.0629 |
-| fast_cold | 14.20, 14.34 | 1.0514, 1.0529 | 1.0510, 1.0515 |
+| slow_hot | 5.10 predicted, 5.09 ngspice | 1.0769, 1.0769 | 1.0756, 1.0756 |
+| tt | 10.31, 10.30 | 1.0628, 1.0628 | 1.0617, 1.0618 |
+| fast_cold | 14.55, 14.54 | 1.0500, 1.0502 | 0.9961, 1.0061 |
 
-The figures are from confirm.out (`make stabilisation-confirm`, 2026-12-20). The point meets mu 1.05 in
-both modes at every lead case and corner, in the predictor and in ngspice; it misses Gmax 9 dB at
-slow_hot by 4.5 dB and the specification's 7 dB row by 2.5 dB, before extraction. The mismatch proc gives
-sigma 1.199 % for 5 units with 195 ohm, and `make mc-unit` (40 seeds, studies/sizing_checks.md) gives
-1.188 %.
+The figures are from confirm.out (`make stabilisation-confirm`, 2026-12-20), with the CB base by its law
+(doc/sizing.md) and the CB bias source of 57 ohm and 50 fF in place of the ideal 25 ohm that the search
+used. The law takes the CE out of quasi-saturation and adds 0.6 dB at slow_hot (4.50 dB predicted and
+4.42 dB in ngspice with the CB base at 1.85 V). The source takes the common mode at fast_cold under mu 1
+in the predictor (0.996 at 12.6 GHz, 1.006 in ngspice), because 57 ohm with 50 fF no longer damps the tie
+node below 30 GHz, so the point no longer meets mu 1.05. It misses Gmax 9 dB at slow_hot by 3.9 dB and
+the specification's 7 dB row by 1.9 dB, before extraction. The mismatch proc gives sigma 1.199 % for 5
+units with 195 ohm, and `make mc-unit` (40 seeds, studies/sizing_checks.md) gives 1.188 %. The search is
+run again with the law, the source and the new elements of the next section in the second stabilisation
+round's part 2.
 
-The point sits close to its constraint: in the predictor, 230 ohm and 275 fF at the output instead of
-280 fF give mu 1.0494 in the common mode at fast_cold. Rounding moved it by less than 0.001.
+With the CB base at 1.85 V and the 25 ohm source the point sat close to its constraint: in the
+predictor, 230 ohm and 275 fF at the output instead of 280 fF gave mu 1.0494 in the common mode at
+fast_cold.
 
 ## ngspice confirmation
 
 half_dm.sp and half_cm.sp are one half of the cell in each mode, written by hand: the kit's npn13G2 for
-both rows, an rppd ballast, a cap_cmim bypass (in series with an rppd where bypass_ohm is above 0) and
-the damping networks as rppd and cap_cmim, the CE feed and the stabilising resistor as rppd, and the tie
-bypass as cap_cmim. In the common mode the half sees twice the shared tie branch (twice the lead, half
-the capacitor) and twice the CB bias source and ground return. Ports, bias tees, leads and the bias
-sources are ideal bench parts. The bias sources are set from the operating-point table and make up for
-the base currents' drops, and each deck starts from that operating point. `make stabilisation-confirm`
+both rows, an rppd ballast, a cap_cmim bypass (in series with a resistor where bypass_ohm is above 0),
+the damping networks, the CE feed and the stabilising resistor, the in-line elements (a 0 V source where
+there is none), and in the common mode the tie bypass as cap_cmim with any series resistor. Every
+resistor is drawn in its kind. In the common mode the half sees twice the shared tie branch (twice the
+lead and the resistor, drawn as two in series, half the capacitor), twice the CB bias source's
+resistance and half its capacitance, and twice the ground return. Ports, bias tees, leads and the bias
+sources are ideal bench parts. The bias sources are set from the operating-point table, the CB base at
+the corner's own value of its law, and make up for the base currents' drops. Each deck starts from the
+table's operating point at every node, and where that leaves the model's internal nodes singular, from
+the devices' nodes alone; a deck that converges cleanly from neither fails naming both. `make stabilisation-confirm`
 runs the chosen point and the points of attempt 3 at 5 units for mu 1.0 and 1.1 at slow_hot, tt and
 fast_cold, each at the six lead cases in both modes: 108 runs.
 
 | point | corner | Gmax predicted, ngspice (dB) | least mu dm | least mu cm |
 |---|---|---|---|---|
-| mu 1.0 | slow_hot | 5.50, 5.43 | 1.0025, 1.0025 | 1.0023, 1.0022 |
-| mu 1.0 | tt | 12.15, 12.05 | 1.0025, 1.0025 | 1.0023, 1.0023 |
-| mu 1.0 | fast_cold | 17.55, 17.43 | 1.0044, 1.0044 | 1.0004, 1.0035 |
-| chosen | slow_hot | 4.50, 4.42 | 1.0784, 1.0769 | 1.0778, 1.0763 |
-| chosen | tt | 10.00, 10.00 | 1.0632, 1.0634 | 1.0628, 1.0629 |
-| chosen | fast_cold | 14.20, 14.34 | 1.0514, 1.0529 | 1.0510, 1.0515 |
-| mu 1.1 | slow_hot | 4.37, 4.20 | 1.1503, 1.1484 | 1.1501, 1.1482 |
-| mu 1.1 | tt | 10.15, 10.03 | 1.1265, 1.1265 | 1.1263, 1.1263 |
-| mu 1.1 | fast_cold | 14.90, 14.87 | 1.1042, 1.1063 | 1.1041, 1.1062 |
+| mu 1.0 | slow_hot | 6.09, 6.01 | 1.0025, 1.0025 | 1.0020, 1.0020 |
+| mu 1.0 | tt | 12.39, 12.29 | 1.0019, 1.0019 | 1.0015, 1.0015 |
+| mu 1.0 | fast_cold | 17.78, 17.63 | 1.0018, 1.0018 | 0.9952, 0.9991 |
+| chosen | slow_hot | 5.10, 5.09 | 1.0769, 1.0769 | 1.0756, 1.0756 |
+| chosen | tt | 10.31, 10.30 | 1.0628, 1.0628 | 1.0617, 1.0618 |
+| chosen | fast_cold | 14.55, 14.54 | 1.0500, 1.0502 | 0.9961, 1.0061 |
+| mu 1.1 | slow_hot | 4.99, 4.89 | 1.1484, 1.1484 | 1.1480, 1.1480 |
+| mu 1.1 | tt | 10.47, 10.35 | 1.1257, 1.1258 | 1.1162, 1.1236 |
+| mu 1.1 | fast_cold | 15.26, 15.09 | 1.1033, 1.1035 | 1.0772, 1.0918 |
 
-Taken one lead case at a time, the largest gap is 0.19 dB of Gmax and 0.0030 of mu, against the
-predictor's tolerances of 0.5 dB and 0.03 (test stabilise-10.1 holds the committed result). The run
-was repeated after the resistors and capacitors came to be drawn from the kit's model files on the
-kit's 5 nm grid (studies/kit_geometry), which moved the CE feed to 1000.7 ohm and the stabilising
-resistor to 1.002 ohm. The searches and their operating-point tables (search.csv, ops_n*.csv) are of
-the earlier drawing.
+Taken one lead case at a time, the largest gap is 0.31 dB of Gmax and 0.0146 of mu, against the
+predictor's tolerances of 0.5 dB and 0.03 (test stabilise-10.1 holds the committed result). The run is
+of 2026-12-20, with the CB base by its law and the 57 ohm, 50 fF source. The searches and their
+operating-point tables (search.csv, ops_n*.csv) are of the earlier bias, the CB base at 1.85 V with the
+25 ohm source, and of the earlier drawing. They are run again in part 2.
+
+## New elements against ngspice
+
+The second stabilisation round adds to the predictor and the half decks a resistor in series with the
+tie bypass, an in-line resistor with a capacitor across it in series with each CE base and each CB
+collector, and a kind for every resistor (doc/predict.md). `make stabilisation-elements` (`bin/rumble-sizer
+stabilise elements SPEC`) adds each alone to the record's network and runs the predictor and the half
+decks at tt and slow_hot in both modes, with the spec's leads (CB base 5 pH, emitter 1 pH). Each case
+has its own operating-point table from the ops deck, because the output in-line resistor's drop moves
+the CB's Vce. It writes elements.out, and test stabilise-10.3 holds it.
+
+| case | corner | Gmax predicted, ngspice (dB) | least mu dm | least mu cm | output drop (V) |
+|---|---|---|---|---|---|
+| tie resistor, 5 ohm rsil | tt | 11.18, 11.18 | 1.0628, 1.0628 | 1.0617, 1.0618 | 0 |
+| tie resistor, 5 ohm rsil | slow_hot | 5.76, 5.75 | 1.0769, 1.0769 | 1.0756, 1.0756 | 0 |
+| input in-line, 100 ohm rsil with 100 fF | tt | 10.71, 10.68 | 1.0628, 1.0628 | 1.0617, 1.0618 | 0 |
+| input in-line, 100 ohm rsil with 100 fF | slow_hot | 5.54, 5.51 | 1.0769, 1.0769 | 1.0756, 1.0756 | 0 |
+| output in-line, 20 ohm rppd with 500 fF | tt | 11.10, 11.07 | 1.0669, 1.0670 | 1.0659, 1.0660 | 0.1511 |
+| output in-line, 20 ohm rppd with 500 fF | slow_hot | 5.50, 5.48 | 1.0814, 1.0815 | 1.0800, 1.0801 | 0.1588 |
+| stabilising resistor in rsil | tt | 11.19, 11.18 | 1.0628, 1.0628 | 1.0617, 1.0618 | 0 |
+| stabilising resistor in rsil | slow_hot | 5.72, 5.71 | 1.0769, 1.0769 | 1.0756, 1.0756 | 0 |
+| both damping resistors in rsil | tt | 11.17, 11.16 | 1.0626, 1.0630 | 1.0616, 1.0620 | 0 |
+| both damping resistors in rsil | slow_hot | 6.77, 6.76 | 1.0923, 1.0926 | 1.0910, 1.0913 | 0 |
+| CE feed, 5 kohm rhigh | tt | 11.33, 11.33 | -1.4827, -1.4824 | -1.4513, -1.4512 | 0 |
+| CE feed, 5 kohm rhigh | slow_hot | 5.86, 5.85 | 1.0766, 1.0766 | 0.8558, 0.8629 | 0 |
+
+Every case agrees within 0.03 dB of Gmax and 0.0071 of mu. The output drop is the ops table's, and
+matches the record's 7.5468 mA a half through the resistor at the corner. The damping resistors drawn in
+rsil give 1.0 dB more at slow_hot than in rppd at the same mu, because rsil's value rises 1.48 times
+there against rppd's 1.06 times. The 5 kohm feed leaves the cell unstable at tt, which the two agree on.
+A probe that put the stabilising resistor and both damping resistors in rsil and the feed of 5 kohm in
+rhigh all at once gave, at slow_hot, mu_cm 0.855 predicted against 0.888 in ngspice, 0.033 apart, past
+the tolerance. That point is unstable and near a sharp dip. The cases above take each change alone, and
+the miss is open with the predictor's other left-out parasitics below.
 
 Two misses of the predictor were found by these runs and fixed before the search above was run:
 
@@ -196,8 +239,9 @@ both places of the bypass and every unit count of the attempt.
 ## Not done, or open
 
 - Gmax >= 9 dB at slow_hot with mu >= 1.05 is out of reach with these elements and the stated lead
-  range; the best is 4.50 dB (predicted) and 4.42 dB (ngspice) at the chosen point.
-  rumble:study:stabilisation stays open with these figures.
+  range; the best was 4.50 dB (predicted) and 4.42 dB (ngspice) at the chosen point, which with the
+  CB base by its law gives 5.10 and 5.09 dB, while its least mu_cm at fast_cold falls to 0.996 with the
+  stated source. rumble:study:stabilisation stays open with these figures.
 - The leads are the spec's estimates. The lead study after the layout may narrow the CB base lead and the
   tie branch, which would move the whole trade-off; the search is run again then.
 - The search is a random start and a pattern search, not an exhaustive one. Searches of attempt 3 at the
@@ -209,7 +253,10 @@ both places of the bypass and every unit count of the attempt.
   study does not credit.
 - Cross-coupled neutralisation of the CE row, inductive damping and a per-half CB base bypass were
   not searched; the issue limits the search to the cell's listed elements.
-- The bias network's impedances are the spec's: the CE feed's bias node and the CB bias source's 25 ohm.
+- The searches were run with the CB base fixed at 1.85 V and the ideal 25 ohm CB bias source. The
+  confirmation above is run again with the law and the stated 57 ohm, 50 fF source; the searches are not.
+- The predictor leaves out the capacitance of every resistor but the stabilising one, and the combined
+  probe of the previous section missed ngspice by 0.033 of mu_cm at an unstable point.
 
 ## Files
 
@@ -220,4 +267,5 @@ both places of the bypass and every unit count of the attempt.
 | ops_n*.csv | the unit at each searched count's ballast at slow_hot, tt and fast_cold; generated |
 | search.csv | each search's best; generated |
 | confirm.out | predictor and ngspice figures of the chosen point and its neighbours; generated |
+| elements.out | predictor and ngspice figures of each new element alone; generated |
 | tradeoff.png | Gmax against least mu of every search's best; generated |
