@@ -3,7 +3,7 @@ package require math::statistics
 namespace eval ::rumble::checks {
     namespace export read_record mc_samples mc_summary units_text mc_include_text run_mc_unit \
         added_include_text spot_figures rb_cases run_rb_unit format_out \
-        cell_include_text cell_units_text read_band band_figures run_cell grid_steps compare_cell run_predict_check \
+        cell_include_text cell_units_text inline_or_short read_band band_figures run_cell grid_steps compare_cell run_predict_check \
         half_sweep median time_predict corner_lines bias_voltages operating_guesses nodeset_line compare_modes \
         core_include_text run_core compare_core run_core_check
 
@@ -329,15 +329,22 @@ namespace eval ::rumble::checks {
                 [dict get $record ce_feed_ohm]] \
                 [::rumble::netlist::resistor_line $kit [dict get $record stab_kind] xrs_$half nst_$half tie 0 [dict get $record stab_ohm]]
             lappend lines {*}[::rumble::netlist::damping_lines $kit $record bce_$half out_$half 0 0 $half]
-            foreach side {in out} a [list pin_$half out_$half] b [list bce_$half pout_$half] {
-                set inline [::rumble::netlist::inline_lines $kit $record $side $a $b 0 _$half]
-                lappend lines {*}[expr {[llength $inline] > 0 ? $inline : [list "vl${side}_$half $a $b dc 0"]}]
-            }
+            lappend lines {*}[inline_or_short $kit $record in pin_$half bce_$half _$half] \
+                {*}[inline_or_short $kit $record out out_$half pout_$half _$half]
         }
         if {[llength $halves] == 2} {
             lappend lines {*}[::rumble::netlist::tie_lines $kit $record ntie 0 0]
         }
         return "[join $lines \n]\n"
+    }
+
+    # a deck's in-line element from a to b, or a 0 V source that joins them where there is none
+    proc inline_or_short {kit values side a b suffix} {
+        set lines [::rumble::netlist::inline_lines $kit $values $side $a $b 0 $suffix]
+        if {[llength $lines] == 0} {
+            return [list "vl$side$suffix $a $b dc 0"]
+        }
+        return $lines
     }
 
     # {dm cm} sweeps of {f_hz S} from the deck's band.dat, sorted by frequency

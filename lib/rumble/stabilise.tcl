@@ -488,8 +488,8 @@ namespace eval ::rumble::stabilise {
         lappend lines [::rumble::netlist::resistor_line $kit [dict get $values ce_feed_kind] xrf bce nbias 0 [dict get $values ce_feed_ohm]] \
             [::rumble::netlist::resistor_line $kit [dict get $values stab_kind] xrs nst tie 0 [dict get $values stab_ohm]]
         lappend lines {*}[::rumble::netlist::damping_lines $kit $values bce out 0 0 ""]
-        lappend lines {*}[inline_or_short $kit $values in pin bce]
-        lappend lines {*}[inline_or_short $kit $values out out pout]
+        lappend lines {*}[::rumble::checks::inline_or_short $kit $values in pin bce ""]
+        lappend lines {*}[::rumble::checks::inline_or_short $kit $values out out pout ""]
         if {$mode eq "cm"} {
             set tie_c [expr {[dict get $values tie_bypass_ff] * 1e-15 / 2.0}]
             set r [dict get $values tie_ohm]
@@ -502,15 +502,6 @@ namespace eval ::rumble::stabilise {
             }
         }
         return "[join $lines \n]\n"
-    }
-
-    # an in-line element from a to b, or a 0 V source that joins them
-    proc inline_or_short {kit values side a b} {
-        set lines [::rumble::netlist::inline_lines $kit $values $side $a $b 0 ""]
-        if {[llength $lines] == 0} {
-            return [list "vl$side $a $b dc 0"]
-        }
-        return $lines
     }
 
     # model sections, element values and bias of a half deck; each bias source makes up for its base
