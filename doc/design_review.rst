@@ -80,9 +80,9 @@ that stands for it, and CI prints that list.
        grid point and 0.001 dB of the drop for 1 pH of emitter lead (test predict-7.1), and the
        stabilisation study's half decks meet it within 0.31 dB and 0.015 at three corners, six lead
        cases and three points (test stabilise-10.1). With the inner loop in plain expr, held to the
-       tcllib form by tests predict_fast-1.1 to predict_fast-2.2, a prediction costs 1/13.6 of a ngspice
-       run of the half circuit in the committed run's median block but 1/9.6 in its least block, so it is
-       not under a tenth in every block (listed miss predict-7.3). The
+       tcllib form by tests predict_fast-1.1 to predict_fast-2.2, a prediction costs 1/8.4 of a ngspice
+       run of the half circuit in the committed run's median block and 1/7.0 in its least block, against
+       1/4.1 before, so it is not under a tenth in every block (listed miss predict-7.3). The
        feasibility half circuit's 17.8 dB was not run again, because its operating point (no ballast,
        CB base at 2.0 V) differs from the record's.
    * - DR5

@@ -365,6 +365,61 @@ namespace eval ::rumble::predict {
         return -code error "$where: $what is 0"
     }
 
+    # a three-port's two-port elements, the row sums c1 and c2 of ports 1 and 2, the column sums r1 and r2 and
+    # the total, as the rank-one update of fed_shorted3 takes them, each as real and imaginary parts
+    proc three_port_sums {y} {
+        lassign $y p11 p12 p13 p21 p22 p23 p31 p32 p33
+        lassign $p11 a0 a1
+        lassign $p12 b0 b1
+        lassign $p13 c0 c1
+        lassign $p21 d0 d1
+        lassign $p22 e0 e1
+        lassign $p23 f0 f1
+        lassign $p31 g0 g1
+        lassign $p32 h0 h1
+        lassign $p33 i0 i1
+        set row1r [expr {$a0 + $b0 + $c0}]
+        set row1i [expr {$a1 + $b1 + $c1}]
+        set row2r [expr {$d0 + $e0 + $f0}]
+        set row2i [expr {$d1 + $e1 + $f1}]
+        return [list $a0 $a1 $b0 $b1 $d0 $d1 $e0 $e1 $row1r $row1i $row2r $row2i \
+            [expr {$a0 + $d0 + $g0}] [expr {$a1 + $d1 + $g1}] [expr {$b0 + $e0 + $h0}] [expr {$b1 + $e1 + $h1}] \
+            [expr {$row1r + $row2r + $g0 + $h0 + $i0}] [expr {$row1i + $row2i + $g1 + $h1 + $i1}]]
+    }
+
+    # series_rc as {re im}: a resistor in series with a capacitor, none where the capacitor is 0
+    proc rc_admittance {r_ohm c_f w} {
+        if {$c_f <= 0} {
+            return {0.0 0.0}
+        }
+        set x [expr {-1.0 / ($w * $c_f)}]
+        set d [expr {$r_ohm * $r_ohm + $x * $x}]
+        return [list [expr {$r_ohm / $d}] [expr {-$x / $d}]]
+    }
+
+    # ::rumble::twoport::fed_shorted3 on the sums of three_port_sums with z = z_re + j z_im, as the two-port's
+    # eight parts: Y'ij = Yij - ci rj z/(1 + z total)
+    proc fed_update {sums z_re z_im name} {
+        lassign $sums y11r y11i y12r y12i y21r y21i y22r y22i c1r c1i c2r c2i r1r r1i r2r r2i tr ti
+        set dr [expr {1.0 + $z_re * $tr - $z_im * $ti}]
+        set di [expr {$z_re * $ti + $z_im * $tr}]
+        if {$dr == 0 && $di == 0} {
+            return -code error "$name with feedback [list [list $z_re $z_im]]: 1 + z times the sum of Y is 0"
+        }
+        set d [expr {$dr * $dr + $di * $di}]
+        set sr [expr {($z_re * $dr + $z_im * $di) / $d}]
+        set si [expr {($z_im * $dr - $z_re * $di) / $d}]
+        set ar [expr {$c1r * $sr - $c1i * $si}]
+        set ai [expr {$c1r * $si + $c1i * $sr}]
+        set br [expr {$c2r * $sr - $c2i * $si}]
+        set bi [expr {$c2r * $si + $c2i * $sr}]
+        return [list \
+            [expr {$y11r - ($ar * $r1r - $ai * $r1i)}] [expr {$y11i - ($ar * $r1i + $ai * $r1r)}] \
+            [expr {$y12r - ($ar * $r2r - $ai * $r2i)}] [expr {$y12i - ($ar * $r2i + $ai * $r2r)}] \
+            [expr {$y21r - ($br * $r1r - $bi * $r1i)}] [expr {$y21i - ($br * $r1i + $bi * $r1r)}] \
+            [expr {$y22r - ($br * $r2r - $bi * $r2i)}] [expr {$y22i - ($br * $r2i + $bi * $r2r)}]]
+    }
+
     # S of one half at one frequency as s_of_y gives it from half_y
     proc half_s_fast {net ce cb f_hz mode} {
         return [lindex [half_s [fast_network $net] $ce $cb $f_hz [list $mode]] 0]
@@ -389,67 +444,16 @@ namespace eval ::rumble::predict {
         }
 
         # ce sums
-        lassign $ce p11 p12 p13 p21 p22 p23 p31 p32 p33
-        lassign $p11 ce11r ce11i
-        lassign $p12 ce12r ce12i
-        lassign $p13 ce13r ce13i
-        lassign $p21 ce21r ce21i
-        lassign $p22 ce22r ce22i
-        lassign $p23 ce23r ce23i
-        lassign $p31 ce31r ce31i
-        lassign $p32 ce32r ce32i
-        lassign $p33 ce33r ce33i
-        set ce_c1r [expr {$ce11r + $ce12r + $ce13r}]
-        set ce_c1i [expr {$ce11i + $ce12i + $ce13i}]
-        set ce_c2r [expr {$ce21r + $ce22r + $ce23r}]
-        set ce_c2i [expr {$ce21i + $ce22i + $ce23i}]
-        set ce_r1r [expr {$ce11r + $ce21r + $ce31r}]
-        set ce_r1i [expr {$ce11i + $ce21i + $ce31i}]
-        set ce_r2r [expr {$ce12r + $ce22r + $ce32r}]
-        set ce_r2i [expr {$ce12i + $ce22i + $ce32i}]
-        set ce_tr [expr {$ce_c1r + $ce_c2r + $ce31r + $ce32r + $ce33r}]
-        set ce_ti [expr {$ce_c1i + $ce_c2i + $ce31i + $ce32i + $ce33i}]
+        set ce_sums [three_port_sums $ce]
 
         # cb sums
-        lassign $cb p11 p12 p13 p21 p22 p23 p31 p32 p33
-        lassign $p11 cb11r cb11i
-        lassign $p12 cb12r cb12i
-        lassign $p13 cb13r cb13i
-        lassign $p21 cb21r cb21i
-        lassign $p22 cb22r cb22i
-        lassign $p23 cb23r cb23i
-        lassign $p31 cb31r cb31i
-        lassign $p32 cb32r cb32i
-        lassign $p33 cb33r cb33i
-        set cb_c1r [expr {$cb11r + $cb12r + $cb13r}]
-        set cb_c1i [expr {$cb11i + $cb12i + $cb13i}]
-        set cb_c2r [expr {$cb21r + $cb22r + $cb23r}]
-        set cb_c2i [expr {$cb21i + $cb22i + $cb23i}]
-        set cb_r1r [expr {$cb11r + $cb21r + $cb31r}]
-        set cb_r1i [expr {$cb11i + $cb21i + $cb31i}]
-        set cb_r2r [expr {$cb12r + $cb22r + $cb32r}]
-        set cb_r2i [expr {$cb12i + $cb22i + $cb32i}]
-        set cb_tr [expr {$cb_c1r + $cb_c2r + $cb31r + $cb32r + $cb33r}]
-        set cb_ti [expr {$cb_c1i + $cb_c2i + $cb31i + $cb32i + $cb33i}]
+        set cb_sums [three_port_sums $cb]
 
         # admittances of the ce feed and input damping, the stabilising resistor's ends and the output damping
-        set feed_re [expr {1.0 / $ce_feed_ohm}]
-        set feed_im 0.0
-        if {$in_damp_f > 0} {
-            set x [expr {-1.0 / ($w * $in_damp_f)}]
-            set d [expr {$in_damp_ohm * $in_damp_ohm + $x * $x}]
-            set feed_re [expr {$feed_re + $in_damp_ohm / $d}]
-            set feed_im [expr {-$x / $d}]
-        }
+        lassign [rc_admittance $in_damp_ohm $in_damp_f $w] feed_re feed_im
+        set feed_re [expr {$feed_re + 1.0 / $ce_feed_ohm}]
         set end_im [expr {$stab_end_f > 0 ? $w * $stab_end_f : 0.0}]
-        set damp_re 0.0
-        set damp_im 0.0
-        if {$out_damp_f > 0} {
-            set x [expr {-1.0 / ($w * $out_damp_f)}]
-            set d [expr {$out_damp_ohm * $out_damp_ohm + $x * $x}]
-            set damp_re [expr {$out_damp_ohm / $d}]
-            set damp_im [expr {-$x / $d}]
-        }
+        lassign [rc_admittance $out_damp_ohm $out_damp_f $w] damp_re damp_im
 
         # in-line impedances
         if {$out_line_ohm > 0} {
@@ -483,14 +487,8 @@ namespace eval ::rumble::predict {
                     set cap [expr {2.0 * $cap}]
                     set r [expr {$r / 2.0}]
                 }
-                set y_re [expr {1.0 / $ballast_ohm}]
-                set y_im 0.0
-                if {$cap > 0} {
-                    set x [expr {-1.0 / ($w * $cap)}]
-                    set d [expr {$r * $r + $x * $x}]
-                    set y_re [expr {$y_re + $r / $d}]
-                    set y_im [expr {-$x / $d}]
-                }
+                lassign [rc_admittance $r $cap $w] y_re y_im
+                set y_re [expr {$y_re + 1.0 / $ballast_ohm}]
                 set d [expr {$y_re * $y_re + $y_im * $y_im}]
                 if {$d == 0} {
                     zero "$mode half at $f_hz Hz" "the unit emitter's admittance"
@@ -502,26 +500,9 @@ namespace eval ::rumble::predict {
             # ce through the emitter with its lead and, in cm, twice the ground return
             set z_re [expr {$unit_re / $n}]
             set z_im [expr {$unit_im / $n + $w * ($emitter_lead_h + ($cm ? 2.0 : 0.0) * $ground_lead_h)}]
-            set dr [expr {1.0 + $z_re * $ce_tr - $z_im * $ce_ti}]
-            set di [expr {$z_re * $ce_ti + $z_im * $ce_tr}]
-            if {$dr == 0 && $di == 0} {
-                return -code error "ce at $f_hz Hz with feedback [list [list $z_re $z_im]]: 1 + z times the sum of Y is 0"
-            }
-            set d [expr {$dr * $dr + $di * $di}]
-            set sr [expr {($z_re * $dr + $z_im * $di) / $d}]
-            set si [expr {($z_im * $dr - $z_re * $di) / $d}]
-            set ar [expr {$ce_c1r * $sr - $ce_c1i * $si}]
-            set ai [expr {$ce_c1r * $si + $ce_c1i * $sr}]
-            set br [expr {$ce_c2r * $sr - $ce_c2i * $si}]
-            set bi [expr {$ce_c2r * $si + $ce_c2i * $sr}]
-            set e11r [expr {$ce11r - ($ar * $ce_r1r - $ai * $ce_r1i) + $feed_re}]
-            set e11i [expr {$ce11i - ($ar * $ce_r1i + $ai * $ce_r1r) + $feed_im}]
-            set e12r [expr {$ce12r - ($ar * $ce_r2r - $ai * $ce_r2i)}]
-            set e12i [expr {$ce12i - ($ar * $ce_r2i + $ai * $ce_r2r)}]
-            set e21r [expr {$ce21r - ($br * $ce_r1r - $bi * $ce_r1i)}]
-            set e21i [expr {$ce21i - ($br * $ce_r1i + $bi * $ce_r1r)}]
-            set e22r [expr {$ce22r - ($br * $ce_r2r - $bi * $ce_r2i)}]
-            set e22i [expr {$ce22i - ($br * $ce_r2i + $bi * $ce_r2r)}]
+            lassign [fed_update $ce_sums $z_re $z_im "ce at $f_hz Hz"] e11r e11i e12r e12i e21r e21i e22r e22i
+            set e11r [expr {$e11r + $feed_re}]
+            set e11i [expr {$e11i + $feed_im}]
 
             # cb base: the lead, the stabilising resistor and, in cm, twice the tie branch against the bias source
             set far_re $stab_ohm
@@ -569,26 +550,7 @@ namespace eval ::rumble::predict {
             set z_im [expr {($far_im * $dr - $far_re * $di) / $d + $w * $cb_lead_h}]
 
             # cb through its base
-            set dr [expr {1.0 + $z_re * $cb_tr - $z_im * $cb_ti}]
-            set di [expr {$z_re * $cb_ti + $z_im * $cb_tr}]
-            if {$dr == 0 && $di == 0} {
-                return -code error "cb at $f_hz Hz with feedback [list [list $z_re $z_im]]: 1 + z times the sum of Y is 0"
-            }
-            set d [expr {$dr * $dr + $di * $di}]
-            set sr [expr {($z_re * $dr + $z_im * $di) / $d}]
-            set si [expr {($z_im * $dr - $z_re * $di) / $d}]
-            set ar [expr {$cb_c1r * $sr - $cb_c1i * $si}]
-            set ai [expr {$cb_c1r * $si + $cb_c1i * $sr}]
-            set br [expr {$cb_c2r * $sr - $cb_c2i * $si}]
-            set bi [expr {$cb_c2r * $si + $cb_c2i * $sr}]
-            set b11r [expr {$cb11r - ($ar * $cb_r1r - $ai * $cb_r1i)}]
-            set b11i [expr {$cb11i - ($ar * $cb_r1i + $ai * $cb_r1r)}]
-            set b12r [expr {$cb12r - ($ar * $cb_r2r - $ai * $cb_r2i)}]
-            set b12i [expr {$cb12i - ($ar * $cb_r2i + $ai * $cb_r2r)}]
-            set b21r [expr {$cb21r - ($br * $cb_r1r - $bi * $cb_r1i)}]
-            set b21i [expr {$cb21i - ($br * $cb_r1i + $bi * $cb_r1r)}]
-            set b22r [expr {$cb22r - ($br * $cb_r2r - $bi * $cb_r2i)}]
-            set b22i [expr {$cb22i - ($br * $cb_r2i + $bi * $cb_r2r)}]
+            lassign [fed_update $cb_sums $z_re $z_im "cb at $f_hz Hz"] b11r b11i b12r b12i b21r b21i b22r b22i
 
             # ce into cb, then the output damping
             set nr [expr {$e22r + $b11r}]

@@ -66,25 +66,27 @@ ngspice run are compared under the same load of the machine. The median block's 
 and the least block's ratio is what holds in every block. It writes predict_speed.out.
 
 The inner loop of the predictor is written in plain expr on real and imaginary parts (half_s in
-lib/rumble/predict.tcl, with fast_network and series_port). half_y, in tcllib's math::complexnumbers,
-stays as the reference form, and tests predict_fast-1.1 to predict_fast-2.2 hold the plain form to it
-within 1e-9 relative on every S parameter, mu, mu', K and Gmax at 1, 40 and 200 GHz in both modes.
+lib/rumble/predict.tcl, with fast_network, three_port_sums, fed_update, rc_admittance and series_port).
+half_y, in tcllib's math::complexnumbers, stays as the reference form, and tests predict_fast-1.1 to
+predict_fast-2.2 hold the plain form to it within 1e-9 relative on every S parameter, mu, mu', K and Gmax
+at 1, 40 and 200 GHz in both modes.
 
 | what | time a run, median block (ms) |
 |---|---|
-| `predict`: tables to figures, dm and cm, 26 frequencies | 5.99 |
-| the same on prepared device data, as a search calls it | 3.92 |
-| ngspice, half.sp | 75.1 |
+| `predict`: tables to figures, dm and cm, 26 frequencies | 12.30 |
+| the same on prepared device data, as a search calls it | 6.54 |
+| ngspice, half.sp | 102.0 |
 
-In the committed run a prediction costs 1/13.6 of a ngspice run in the median block and 1/9.6 in the
-least block, and 1/21.4 on prepared device data. Four runs of the final code on this machine gave median
-ratios of 11.1, 10.4, 10.0 and 13.6, and least-block ratios of 10.5, 7.0, 9.8 and 9.6. The Tcl side's
-time swings by up to a factor of two with the machine's other load, and ngspice's by less, so a
-prediction is under a tenth of a ngspice run in the median but not in every block, and test predict-7.3,
-which holds the least block, stays a listed miss. Before the plain-expr loop a prediction took 13.5 ms
-against 54.7 ms for ngspice on the machine of the earlier run (ratio 4.1). The plain loop costs about
-350 lines of expr a frequency for both modes, at about 0.34 us a line, and the rest of a prediction
-(reading the table, the network and the devices) about 2 ms.
+In the committed run a prediction costs 1/8.4 of a ngspice run in the median block and 1/7.0 in the
+least block, and 1/15.8 on prepared device data. Five runs of the final code on this machine gave median
+ratios of 10.5, 7.4, 9.7, 9.1 and 8.4 and least-block ratios of 6.6, 5.1, 6.2, 6.8 and 7.0, and a run of
+a slightly earlier form of the loop reached 13.6 and 10.5 in a quieter spell. The Tcl side's time swings
+by up to a factor of two with the machine's other load, and ngspice's by less, so a prediction is not
+under a tenth of a ngspice run in every block, and test predict-7.3, which holds the least block, stays
+a listed miss. Before the plain-expr loop a prediction took 13.5 ms against 54.7 ms for ngspice on the
+machine of the earlier run (ratio 4.1). Timed in one process, five blocks of 20 each, the final loop
+takes 2.6 to 4.3 ms an evaluation against 3.6 to 5.5 ms for the form before its repeated blocks became
+procs, so the spread between runs is the machine's.
 
 The half deck's own dm figures (Gmax 11.18 dB, least mu 1.0628) equal those of the four-port cell deck,
 which shows the virtual grounds of the differential mode.
