@@ -14,7 +14,14 @@ LIBTCL := $(wildcard lib/rumble/*.tcl)
   netlist netlist-check core-netlist-check
 .DELETE_ON_ERROR:
 
-run: $(SPEC) views-pre signoff
+# the views go to a second make, because make -j would otherwise check the netlist against a record
+# that the sizing is still writing
+run: $(SPEC) headline
+	$(MAKE) --no-print-directory signoff
+
+.PHONY: headline
+headline: size predict netlist
+	bin/rumble-sizer headline $(SPEC)
 
 check-env:
 	@test -n "$${PDK_ROOT:-}" || { echo "PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2" >&2; exit 1; }
@@ -43,10 +50,12 @@ signoff: views-pre
 
 # characterisation: one run folder a point, so make -j spreads the points over the cores
 CHAR_POINTS = $(shell bin/rumble-sizer char list)
-char: char/npn13G2.csv
 
-char/npn13G2.csv: $(CHAR_POINTS:%=build/char/%/row.csv)
-	bin/rumble-sizer char table build/char $@
+# the committed tables (npn13G2.csv, the cb bias and ops tables) are made again only by make char, cb-bias
+# or ops, because a clone checks them out at the same time as the decks and code they came from and without
+# the run folders, and file rules would then send make size back to ngspice
+char: $(CHAR_POINTS:%=build/char/%/row.csv)
+	bin/rumble-sizer char table build/char char/npn13G2.csv
 
 build/char/%/row.csv: char/npn13G2.sp bin/rumble-sizer lib/rumble/char.tcl lib/rumble/ngspice.tcl
 	bin/rumble-sizer char point $* build/char
@@ -64,14 +73,14 @@ cells/%.size.tcl: specs/%.tcl char/npn13G2.csv char/%.cb_bias.csv bin/rumble-siz
 	bin/rumble-sizer size $<
 
 # the cb base bias by its law at the bias row's fifteen points, from the spec and the characterisation
-BIAS = char/$(basename $(notdir $(SPEC))).cb_bias.csv
-cb-bias: $(BIAS)
+cb-bias: | check-env
+	bin/rumble-sizer char cb-bias $(SPEC)
 
-char/%.cb_bias.csv: specs/%.tcl char/npn13G2.csv char/npn13G2_ops.sp bin/rumble-sizer $(LIBTCL) | check-env
-	bin/rumble-sizer char cb-bias $<
-
+# seeds of the mismatch run, from FIRST_SEED
+SEEDS ?= 40
+FIRST_SEED ?= 1
 mc-unit: $(RECORD) cells/hbt_unit.spice studies/sizing_checks/mc_unit.sp | check-env
-	bin/rumble-sizer study mc-unit $(SPEC)
+	bin/rumble-sizer study mc-unit $(SPEC) --seeds $(SEEDS) --first $(FIRST_SEED)
 
 rb-unit: $(RECORD) studies/sizing_checks/rb_unit.sp | check-env
 	bin/rumble-sizer study rb-unit $(SPEC)
@@ -94,14 +103,13 @@ core-netlist-check: $(OPS) $(RECORD) $(CORE) studies/core_netlist/core.sp | chec
 
 # the unit at the cascode's own operating points, and the two-port prediction from it
 OPS = char/$(basename $(notdir $(SPEC))).ops.csv
-ops: $(OPS)
+ops: $(RECORD) | check-env
+	bin/rumble-sizer char ops $(SPEC)
 
-char/%.ops.csv: specs/%.tcl cells/%.size.tcl char/npn13G2_ops.sp bin/rumble-sizer $(LIBTCL) | check-env
-	bin/rumble-sizer char ops $<
-
+# the five corners of the specification
+CORNERS = tt slow_hot fast_cold sf_res_bcs fs_res_wcs
 predict: $(OPS) $(RECORD)
-	bin/rumble-sizer predict $(SPEC) --corner tt
-	bin/rumble-sizer predict $(SPEC) --corner slow_hot
+	for corner in $(CORNERS); do bin/rumble-sizer predict $(SPEC) --corner $$corner; done
 
 predict-check: $(OPS) $(RECORD) studies/predict_check/cell.sp cells/hbt_unit.spice | check-env
 	bin/rumble-sizer study predict $(SPEC)

@@ -571,4 +571,10 @@ test kit-9.11 "a temperature that is not a number fails naming it" -body {
     resistor_ohm [models] rsil 1 20 1 res_typ hot
 } -returnCodes error -result {temperature hot C is not a number}
 
+# rsil's heads hold 4.5 ohm um, so 9 ohm each at 0.5 um, and rppd's 35 ohm um, 5 ohm each at the 7 um of 30 ohm
+test kit-11.1 "each head of a drawn resistor: 9 ohm for the 1721 ohm rsil 0.5 um wide, 5 ohm for the 30 ohm rppd at 27 C, another value at 125 C" -body {
+    list [format %.3f [resistor_head_ohm [models] rsil 1721 27]] [format %.3f [resistor_head_ohm [models] rppd 30 27]] \
+        [expr {[resistor_head_ohm [models] rsil 1721 125] != [resistor_head_ohm [models] rsil 1721 27]}]
+} -result {9.000 5.000 1}
+
 cleanupTests

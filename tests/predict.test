@@ -113,7 +113,9 @@ set cb_y33 {0.002 0.001}
 set bare [dict create n 3 ballast_ohm 1e-12 ballast_bypass_f 1e-13 bypass_ohm 0 bypass_to ground emitter_lead_h 0 \
     ground_lead_h 0 ce_feed_ohm 1e15 in_damp_ohm 0 in_damp_f 0 out_damp_ohm 0 out_damp_f 0 \
     stab_ohm 1e-12 stab_end_f 0 cb_lead_h 0 tie_lead_h 0 tie_bypass_f 1e3 tie_ohm 0 cb_source_ohm 25 cb_source_f 0 \
-    in_line_ohm 0 in_line_f 0 out_line_ohm 0 out_line_f 0]
+    in_line_ohm 0 in_line_f 0 out_line_ohm 0 out_line_f 0 ce_feed_end_f 0 bypass_end_f 0 in_damp_end_f 0 out_damp_end_f 0 \
+    in_line_end_f 0 out_line_end_f 0 ce_feed_head_ohm 0 bypass_head_ohm 0 in_damp_head_ohm 0 out_damp_head_ohm 0 \
+    in_line_head_ohm 0 out_line_head_ohm 0]
 
 # half_y takes the three-ports scaled to n units, the cb's with its base common
 proc half_of {net mode} {
@@ -142,13 +144,13 @@ test predict-3.3 "the ground return carries both halves in cm: 2 pH of it there 
 } -result {ok 1}
 
 test predict-3.5 "a paired bypass of 1 pF and 10 ohm across 100 ohm at 10 GHz: 100 || (5 - j7.958) = 5.306 - j7.177 ohm in dm, 100 ohm in cm" -body {
-    set net {ballast_ohm 100.0 ballast_bypass_f 1e-12 bypass_ohm 10.0 bypass_to pair}
+    set net {ballast_ohm 100.0 ballast_bypass_f 1e-12 bypass_ohm 10.0 bypass_to pair bypass_end_f 0 bypass_head_ohm 0}
     set w [expr {2 * 3.141592653589793 * 10e9}]
     list [matrix_near [list [unit_emitter $net $w dm]] {{5.3058 -7.1767}} 1e-4] [unit_emitter $net $w cm]
 } -result {ok {100.0 0.0}}
 
 test predict-3.6 "the same bypass to ground: 100 || (10 - j15.915) = 10.955 - j12.884 ohm in both modes" -body {
-    set net {ballast_ohm 100.0 ballast_bypass_f 1e-12 bypass_ohm 10.0 bypass_to ground}
+    set net {ballast_ohm 100.0 ballast_bypass_f 1e-12 bypass_ohm 10.0 bypass_to ground bypass_end_f 0 bypass_head_ohm 0}
     set w [expr {2 * 3.141592653589793 * 10e9}]
     list [matrix_near [list [unit_emitter $net $w dm]] {{10.9550 -12.8836}} 1e-4] \
         [matrix_near [list [unit_emitter $net $w cm]] [list [unit_emitter $net $w dm]] 1e-12]
@@ -168,20 +170,20 @@ test predict-3.8 "an output damping network adds its admittance to y22 alone" -b
 
 test predict-3.4 "the caps of the network follow the corner: cap_wcs at slow_hot is 1.1 x 200 fF of tie bypass and 1.1 x 700 fF of ballast bypass" -body {
     set ce [unit_ys $rows slow_hot ce]
-    set net [network $spec $record $ce slow_hot]
+    set net [network $spec [dict replace $record tie_bypass_ff 200 ballast_bypass_ff 700 out_damp_ff 280] $ce slow_hot]
     list [dict get $net n] [near [dict get $net tie_bypass_f] 220e-15 1e-20] [near [dict get $net ballast_bypass_f] 770e-15 1e-20] \
         [near [dict get $net out_damp_f] 308e-15 1e-20]
 } -result {5 ok ok ok}
 
-test predict-4.1 "the committed cell at tt: dm Gmax 11.18 dB (MAG), least mu 1.0628 at 1 GHz" -body {
+test predict-4.1 "the committed cell at tt with the spec's leads: dm Gmax 15.41 dB (MAG), least mu 1.0694 at 1 GHz" -body {
     set dm [dict get [predict $spec $record $rows tt] dm]
-    list [near [dict get $dm gmax_db] 11.18 0.01] [dict get $dm kind] [near [dict get $dm mu_min] 1.0628 0.0001] \
+    list [near [dict get $dm gmax_db] 15.41 0.01] [dict get $dm kind] [near [dict get $dm mu_min] 1.0694 0.0001] \
         [format %.1f [dict get $dm mu_min_ghz]]
 } -result {ok MAG ok 1.0}
 
 test predict-4.2 "rumble-sizer predict prints the same dm row" -body {
     set printed [exec {*}$sizer predict $spec_path]
-    list [string match "specs/cascode135.tcl at tt\n*" $printed] [string match "*\n| dm | 11.18 | MAG | * | 1.0628 | 1.0 |*" $printed]
+    list [string match "specs/cascode135.tcl at tt\n*" $printed] [string match "*\n| dm | 15.41 | MAG | * | 1.0694 | 1.0 |*" $printed]
 } -result {1 1}
 
 test predict-4.3 "an unknown corner fails naming it" -body {
@@ -225,7 +227,7 @@ proc first_row {} {
 
 test predict-5.1 "the copy with the committed table prints the figures" -body {
     write_lines $project_table $table_lines
-    predict_copy "*| dm | 11.18 | MAG |*"
+    predict_copy "*| dm | 15.41 | MAG |*"
 } -result {0 1 1}
 
 test predict-5.2 "a missing ops table fails naming it" -body {
@@ -363,10 +365,39 @@ test predict-3.13 "in-line elements at both ports move both modes" -body {
 
 # the sheet goes 1.49 times in rsil and 1.12 times in rppd at slow_hot, but the ends of the drawn resistor
 # do not follow the sheet's corner: 18 of rsil's 230 ohm and 70 of rppd's, whose ends fall with temperature
+# rsil of 625 ohm is 0.5 um wide in three bars, each end 0.5 x (3 x 14.545 + 2 turns + head) um of area
+# and its edge; the feed's 874 ohm rppd is one bar, 0.5 x 1.445 um
+test predict-3.15 "every resistor brings its drawn ends' capacitance, and an absent one none" -body {
+    set ce [unit_ys $rows slow_hot ce]
+    set net [network $spec [dict replace $record out_damp_ohm 625 out_damp_kind rsil ce_feed_ohm 874 ce_feed_kind rppd \
+        in_damp_ohm 0 in_damp_ff 0 out_line_ohm 0 out_line_ff 0 in_line_ohm 83 in_line_ff 1061] $ce slow_hot]
+    list [near [dict get $net out_damp_end_f] [::rumble::kit::resistor_drawn_end_f $kit rsil 625] 1e-24] \
+        [near [dict get $net ce_feed_end_f] [::rumble::kit::resistor_drawn_end_f $kit rppd 874] 1e-24] \
+        [dict get $net in_damp_end_f] [dict get $net out_line_end_f] [expr {[dict get $net in_line_end_f] > 0}]
+} -result {ok ok 0.0 0.0 1}
+
+# 10 fF at each end of a 100 ohm, 100 fF damping branch with heads of 0 ohm, at 100 GHz: j w Ce + 1/(R + 1/(j w (C + Ce)))
+test predict-3.16 "a damping branch whose ends have no head resistance: its ends' capacitance at the node and beside the capacitor" -body {
+    set w [expr {2 * 3.141592653589793 * 100e9}]
+    set x [expr {1.0 / ($w * 110e-15)}]
+    set expected [list [expr {100.0 / (1e4 + $x * $x)}] [expr {$x / (1e4 + $x * $x) + $w * 10e-15}]]
+    matrix_near [list [::rumble::predict::damping_y 100.0 100e-15 10e-15 0.0 $w]] [list $expected] 1e-12
+} -result ok
+
+# rsil of 1721 ohm at res_typ and 27 C, grounded at its far end, at 135 GHz: 0.8149 mS + j 5.078 mS in ngspice 45 with
+# the kit's model, against 0.5811 mS with the ends' 6.06 fF at the terminals and 0.8186 mS with them behind the 9 ohm heads
+test predict-3.17 "an end's capacitance behind its head: the conductance of a grounded rsil of 1721 ohm at 135 GHz within 1 % of ngspice" -body {
+    set w [expr {2 * 3.141592653589793 * 135e9}]
+    set r [::rumble::kit::corner_ohm $kit rsil 1721 res_typ 27]
+    set end [::rumble::predict::series_rc [::rumble::kit::resistor_head_ohm $kit rsil 1721 27] [::rumble::kit::resistor_drawn_end_f $kit rsil 1721] $w]
+    set g [expr {1.0 / $r + [lindex $end 0]}]
+    expr {abs($g - 0.8149e-3) / 0.8149e-3 < 0.01 ? "ok" : $g}
+} -result ok
+
 test predict-3.14 "each resistor takes its kind's value at the corner: 230 ohm drawn in rsil is 1.48 times at slow_hot, in rppd 1.06 times" -body {
     set ce [unit_ys $rows slow_hot ce]
-    set rsil [network $spec [dict replace $record out_damp_kind rsil] $ce slow_hot]
-    set rppd [network $spec $record $ce slow_hot]
+    set rsil [network $spec [dict replace $record out_damp_ohm 230 out_damp_kind rsil] $ce slow_hot]
+    set rppd [network $spec [dict replace $record out_damp_ohm 230 out_damp_kind rppd] $ce slow_hot]
     list [format %.2f [expr {[dict get $rsil out_damp_ohm] / 230.0}]] [format %.2f [expr {[dict get $rppd out_damp_ohm] / 230.0}]] \
         [near [dict get $rsil out_damp_ohm] [::rumble::kit::corner_ohm $kit rsil 230 res_wcs 125] 1e-9]
 } -result {1.48 1.06 ok}
@@ -482,10 +513,11 @@ test predict-7.1 "the committed check meets every tolerance at tt and slow_hot, 
     set misses
 } -result {}
 
-test predict-7.2 "the committed check's predictions are those of the committed record and table" -body {
+test predict-7.2 "the committed check's predictions are those of the committed record and table at the design range's longest leads" -body {
     set values [check_values predict_check.out {tt_dm_gmax_pred_db tt_cm_mu_min_pred slow_hot_dm_gmax_pred_db slow_hot_cm_mu_min_pred}]
-    set tt [predict $spec $record $rows tt]
-    set hot [predict $spec $record $rows slow_hot]
+    set design [::rumble::stabilise::design_spec $spec]
+    set tt [predict $design $record $rows tt]
+    set hot [predict $design $record $rows slow_hot]
     list [format %.2f [dict get $tt dm gmax_db]] [format %.4f [dict get $tt cm mu_min]] \
         [format %.2f [dict get $hot dm gmax_db]] [format %.4f [dict get $hot cm mu_min]]
 } -result [list {*}[dict values [check_values predict_check.out {tt_dm_gmax_pred_db tt_cm_mu_min_pred slow_hot_dm_gmax_pred_db slow_hot_cm_mu_min_pred}]]]

@@ -34,7 +34,9 @@ set network [dict create n 5 ballast_ohm 195.0 ballast_bypass_f 700e-15 bypass_o
     emitter_lead_h 1e-12 ground_lead_h 2e-12 ce_feed_ohm 1000.0 in_damp_ohm 50.0 in_damp_f 100e-15 \
     out_damp_ohm 80.0 out_damp_f 100e-15 in_line_ohm 5.0 in_line_f 30e-15 out_line_ohm 8.0 out_line_f 20e-15 \
     stab_ohm 10.9 stab_end_f 18.5e-15 cb_lead_h 5e-12 tie_lead_h 5e-12 tie_ohm 5.0 tie_bypass_f 200e-15 \
-    cb_source_ohm 57.0 cb_source_f 50e-15]
+    cb_source_ohm 57.0 cb_source_f 50e-15 ce_feed_end_f 0.13e-15 bypass_end_f 1.9e-15 in_damp_end_f 0.5e-15 \
+    out_damp_end_f 0.6e-15 in_line_end_f 1.1e-15 out_line_end_f 0.9e-15 ce_feed_head_ohm 70.0 bypass_head_ohm 1.7 \
+    in_damp_head_ohm 9.0 out_damp_head_ohm 9.0 in_line_head_ohm 14.0 out_line_head_ohm 3.3]
 
 set networks [dict create \
     ground $network \
@@ -187,7 +189,9 @@ test predict_fast-3.6 "S of a half with I + z0 Y singular fails naming the mode 
     set net [dict create n 1 ballast_ohm 1.0 ballast_bypass_f 0.0 bypass_ohm 0.0 bypass_to ground emitter_lead_h 0.0 \
         ground_lead_h 0.0 ce_feed_ohm -50.0 in_damp_ohm 0.0 in_damp_f 0.0 out_damp_ohm 0.0 out_damp_f 0.0 \
         in_line_ohm 0.0 in_line_f 0.0 out_line_ohm 0.0 out_line_f 0.0 stab_ohm 0.0 stab_end_f 0.0 cb_lead_h 0.0 \
-        tie_lead_h 0.0 tie_ohm 0.0 tie_bypass_f 1.0 cb_source_ohm 1.0 cb_source_f 0.0]
+        tie_lead_h 0.0 tie_ohm 0.0 tie_bypass_f 1.0 cb_source_ohm 1.0 cb_source_f 0.0 ce_feed_end_f 0.0 bypass_end_f 0.0 \
+        in_damp_end_f 0.0 out_damp_end_f 0.0 in_line_end_f 0.0 out_line_end_f 0.0 ce_feed_head_ohm 0.0 bypass_head_ohm 0.0 \
+        in_damp_head_ohm 0.0 out_damp_head_ohm 0.0 in_line_head_ohm 0.0 out_line_head_ohm 0.0]
     set zeros [lrepeat 9 {0.0 0.0}]
     set cb [lreplace $zeros 0 0 {1.0 0.0}]
     set cb [lreplace $cb 4 4 {-0.02 0.0}]

@@ -279,7 +279,7 @@ test size-11.4 "a record that fails its checks leaves no file" -body {
 test size-11.5 "the committed record reads back with bypass_to a place, kinds, the clamp's points and every other key a number" -body {
     set record [::rumble::checks::read_record $record_path]
     list [dict size $record] [dict get $record bypass_to] [dict get $record stab_kind] [dict get $record cb_clamped_at]
-} -result {73 ground rppd slow_hot/-40,slow_hot/27}
+} -result {74 pair rsil slow_hot/-40,slow_hot/27}
 
 test size-11.6 "a spec without its cb bias table fails naming the table and leaves no record" -body {
     set other [file join $scratch other.tcl]
@@ -394,11 +394,11 @@ test size-12.15 "a garbled cb bias table fails naming its line and column" -body
     ::rumble::char::read_bias_table $path
 } -returnCodes error -match glob -result {*garbled_bias.csv line 3: vbe_ce_v = x is not a number}
 
-test size-12.16 "the committed record: the law's terms at tt, 2.1446 V, and the points where the clamp acts and the trough falls short" -body {
+test size-12.16 "the committed record: the law's terms at tt, 2.1444 V, and the points where the clamp acts and the trough falls short" -body {
     set record [::rumble::checks::read_record $record_path]
     list [dict get $record cb_vr_v] [dict get $record cb_base_tt_v] [dict get $record cb_vbc_ce_tt_v] \
         [dict get $record cb_clamped_points] [dict get $record cb_trough_least_at] [dict get $record cb_trough_short_points]
-} -result {0.050 2.1446 -0.0500 2 slow_hot/125 9}
+} -result {0.050 2.1444 -0.0500 2 slow_hot/125 10}
 
 # the table, not the law, is held: Vbc of every ce row of the committed ops table
 test size-12.17 "the ce's Vbc in the committed ops table is at or under -Vr + 5 mV at every corner" -body {
@@ -414,5 +414,10 @@ test size-12.17 "the ce's Vbc in the committed ops table is at or under -Vr + 5 
     }
     set over
 } -result {}
+
+# a one-unit reference at the core's density draws 1/5 of the half's base current, so 5 x 1000 ohm drops the same
+test size-13.1 "the ce feed's replica for a one-unit reference branch is n times the feed, and a unit count under 1 fails" -body {
+    list [ce_feed_replica_ohm 5 1000] [ce_feed_replica_ohm 6 150.5] [catch {ce_feed_replica_ohm 0 1000} m] $m
+} -result {5000.0 903.0 1 {unit count 0 is not a whole number of at least 1}}
 
 cleanupTests

@@ -2,12 +2,16 @@ package require math::statistics
 
 namespace eval ::rumble::checks {
     namespace export read_record mc_samples mc_summary units_text mc_include_text run_mc_unit \
+        whole_number seed_count first_seed seeds_include_text mc_out_name \
         added_include_text spot_figures rb_cases run_rb_unit format_out \
         cell_include_text cell_units_text inline_or_short read_band band_figures run_cell grid_steps compare_cell run_predict_check \
         half_sweep median time_predict corner_lines bias_voltages operating_guesses nodeset_line compare_modes \
         core_include_text run_core compare_core run_core_check
 
-    variable samples 40
+    variable default_seeds 40
+    variable default_first 1
+    # design sigma over 400 seeds
+    variable sigma_limit_pct 1.25
     variable vce_v 1.2
     variable added_rb_ohm 20
     # ngspice refuses a resistor of 0 ohm
@@ -58,8 +62,45 @@ namespace eval ::rumble::checks {
             ".param vb=$vb_v vce=$vce_v" ""] \n]
     }
 
-    # seed -> {dic_pct ia_ma ib_ma} from the deck's sample lines; every seed 1..count exactly once
-    proc mc_samples {text count source} {
+    # decimal whole number, no less than least
+    proc whole_number {text least source} {
+        if {![regexp {^[0-9]+$} $text] || [scan $text %d] < $least} {
+            return -code error "$source: [list $text] is not a whole number of at least $least"
+        }
+        return [scan $text %d]
+    }
+
+    proc seed_count {text} {
+        return [whole_number $text 2 "seed count"]
+    }
+
+    proc first_seed {text} {
+        return [whole_number $text 1 "first seed"]
+    }
+
+    # .csparam, because the deck's control loop cannot read a .param
+    proc seeds_include_text {first count} {
+        return ".csparam first_seed=$first last_seed=[expr {$first + $count - 1}]\n"
+    }
+
+    # mc_unit.out for seeds 1 to 40, else named by the count and any other first seed
+    proc mc_out_name {first count} {
+        variable default_seeds
+        variable default_first
+        set name mc_unit
+        if {$count != $default_seeds || $first != $default_first} {
+            append name _s$count
+        }
+        if {$first != $default_first} {
+            append name _from$first
+        }
+        return $name.out
+    }
+
+    # seed -> {dic_pct ia_ma ib_ma} from the deck's sample lines; every seed of first..first + count - 1
+    # exactly once
+    proc mc_samples {text first count source} {
+        set last [expr {$first + $count - 1}]
         set found {}
         set number 0
         foreach line [split $text \n] {
@@ -76,18 +117,19 @@ namespace eval ::rumble::checks {
                     return -code error "$source line $number: [list $value] is not a number"
                 }
             }
+            set seed [scan $seed %d]
+            if {$seed < $first || $seed > $last} {
+                return -code error "$source line $number: seed $seed lies outside $first to $last"
+            }
             if {[dict exists $found $seed]} {
                 return -code error "$source line $number: seed $seed is printed twice"
             }
             dict set found $seed [list $dic $ia $ib]
         }
-        for {set seed 1} {$seed <= $count} {incr seed} {
+        for {set seed $first} {$seed <= $last} {incr seed} {
             if {![dict exists $found $seed]} {
                 return -code error "$source: no sample for seed $seed ([dict size $found] of $count printed)"
             }
-        }
-        if {[dict size $found] != $count} {
-            return -code error "$source: [dict size $found] samples, not $count"
         }
         return $found
     }
@@ -116,11 +158,12 @@ namespace eval ::rumble::checks {
         return "[join $lines \n]\n"
     }
 
-    # 40-seed Monte Carlo of n units a half at the sizing point, against the mismatch proc
-    proc run_mc_unit {spec record folder deck cell} {
-        variable samples
+    # Monte Carlo of n units a half at the sizing point over count seeds from first, against the
+    # mismatch proc and the design's sigma
+    proc run_mc_unit {spec record folder deck cell first count} {
         variable vce_v
         variable mc_tolerance_pct
+        variable sigma_limit_pct
         set n [dict get $record n_units_half]
         set iunit_ma [dict get $record iunit_ma]
         set ballast [dict get $record ballast_ohm]
@@ -131,8 +174,9 @@ namespace eval ::rumble::checks {
         ::rumble::char::write_file [file join $folder mc.inc] \
             [mc_include_text [dict get $spec size_corner] res_typ $temp_c $vb $vce_v]
         ::rumble::char::write_file [file join $folder units.inc] [units_text $n]
+        ::rumble::char::write_file [file join $folder seeds.inc] [seeds_include_text $first $count]
         set log [::rumble::ngspice::run $deck_path]
-        set summary [mc_summary [mc_samples $log $samples "$folder log"] $n]
+        set summary [mc_summary [mc_samples $log $first $count "$folder log"] $n]
         set predicted [::rumble::size::mismatch_sigma_pct $n [expr {$iunit_ma * 1e-3}] $ballast $temp_c]
         set simulated [dict get $summary sigma_dic_pct]
         return [dict create \
@@ -140,13 +184,16 @@ namespace eval ::rumble::checks {
             iunit_ma [format %.4f $iunit_ma] \
             ballast_ohm [format %.2f $ballast] \
             vb_v $vb \
+            first_seed $first \
             samples [dict get $summary samples] \
             mean_ic_unit_ma [format %.4f [dict get $summary mean_ic_unit_ma]] \
             mean_dic_pct [format %.3f [dict get $summary mean_dic_pct]] \
             sigma_dic_pct [format %.3f $simulated] \
             predicted_sigma_pct [format %.3f $predicted] \
             difference_pct [format %.1f [expr {100.0 * ($predicted - $simulated) / $simulated}]] \
-            within_25_pct [::rumble::char::within_pct $predicted $simulated $mc_tolerance_pct]]
+            within_25_pct [::rumble::char::within_pct $predicted $simulated $mc_tolerance_pct] \
+            proc_low_pct [format %.1f [expr {100.0 * ($simulated - $predicted) / $simulated}]] \
+            sigma_within_1p25_pct [expr {$simulated <= $sigma_limit_pct ? 1 : 0}]]
     }
 
     proc added_include_text {rb_ohm re_ohm} {
@@ -267,8 +314,9 @@ namespace eval ::rumble::checks {
         return ".nodeset [join $words]"
     }
 
-    # model sections, element values and the bias of the cell deck at one corner
-    proc cell_include_text {spec record network ce cb corner f0_hz} {
+    # model sections, element values and the bias of the cell deck at one corner, starting from every node of
+    # the table's point or from the devices' nodes alone
+    proc cell_include_text {spec record network ce cb corner f0_hz {guess full}} {
         set at [::rumble::char::cell_corner $corner]
         set bias [bias_voltages $network $ce $cb]
         set params [list \
@@ -280,8 +328,12 @@ namespace eval ::rumble::checks {
         for {set k 1} {$k <= [dict get $network n]} {incr k} {
             lappend emitters ea$k eb$k
         }
-        set nodeset [nodeset_line [operating_guesses $ce $cb] [list base {bce_a bce_b ndina ndinb pin_a pin_b} \
-            mid {m_a m_b} cb_base {bcb_a bcb_b} emitter $emitters collector {out_a out_b pout_a pout_b}]]
+        set nodes [list base {bce_a bce_b} mid {m_a m_b} cb_base {bcb_a bcb_b} emitter $emitters]
+        if {$guess eq "full"} {
+            set nodes [list base {bce_a bce_b ndina ndinb pin_a pin_b} mid {m_a m_b} cb_base {bcb_a bcb_b} emitter $emitters \
+                collector {out_a out_b pout_a pout_b}]
+        }
+        set nodeset [nodeset_line [operating_guesses $ce $cb] $nodes]
         return "[join [list {*}[corner_lines $corner $params $f0_hz] $nodeset] \n]\n"
     }
 
@@ -300,8 +352,9 @@ namespace eval ::rumble::checks {
     # n units a half: ce unit with its ballast bypass, and the cb device, then each half's ce feed,
     # stabilising resistor, damping networks and in-line elements (a 0 V source where there is none), and
     # with both halves the tie node's branch. Between the halves a paired bypass joins the two units'
-    # emitters; in half a alone it is the differential mode's twice the capacitor through half the
-    # resistor to the rail.
+    # emitters, each side through n times the emitter lead, because the bypass's current is what the lead
+    # carries; in half a alone it is the differential mode's twice the capacitor through half the resistor
+    # to the rail.
     proc cell_units_text {n record {halves {a b}}} {
         set kit [::rumble::kit::models]
         set cap [expr {[dict get $record ballast_bypass_ff] * 1e-15}]
@@ -321,7 +374,8 @@ namespace eval ::rumble::checks {
                 lappend lines "xq$half$k out_$half bcb_$half m_$half 0 npn13G2 Nx=1"
             }
             if {$pair && [llength $halves] == 2} {
-                lappend lines {*}[::rumble::netlist::series_rc_lines $kit byp$k ea$k eb$k 0 $kind $r $cap]
+                lappend lines "lbyp_a$k ea$k nlea$k {$n*le}" "lbyp_b$k eb$k nleb$k {$n*le}"
+                lappend lines {*}[::rumble::netlist::series_rc_lines $kit byp$k nlea$k nleb$k 0 $kind $r $cap]
             }
         }
         foreach half $halves {
@@ -372,11 +426,20 @@ namespace eval ::rumble::checks {
     proc run_cell {spec record network ce cb corner folder deck cell} {
         set f0 [expr {[dict get $spec f0_ghz] * 1e9}]
         set deck_path [::rumble::ngspice::prepare $folder $deck [list $cell]]
-        ::rumble::char::write_file [file join $folder cell.inc] \
-            "[cell_include_text $spec $record $network $ce $cb $corner $f0].include units.inc\n"
         ::rumble::char::write_file [file join $folder units.inc] \
             [cell_units_text [dict get $network n] $record]
-        set log [::rumble::ngspice::run $deck_path]
+        set failures {}
+        foreach guess {full devices} {
+            ::rumble::char::write_file [file join $folder cell.inc] \
+                "[cell_include_text $spec $record $network $ce $cb $corner $f0 $guess].include units.inc\n"
+            if {![catch {::rumble::ngspice::run $deck_path} log]} {
+                break
+            }
+            lappend failures "from the $guess guess: $log"
+        }
+        if {[llength $failures] == 2} {
+            return -code error "the cell deck in $folder did not converge cleanly from either guess\n[join $failures \n]"
+        }
         set op [::rumble::ngspice::read_values $log {ie_ma vcb_base_v vm_v vrail_v} "$folder log"]
         return [dict merge [dict create ie_ma [dict get $op ie_ma]] [band_figures $folder $f0]]
     }
@@ -458,10 +521,12 @@ namespace eval ::rumble::checks {
         return $figures
     }
 
-    # the cell deck at each check corner, with and without the added emitter lead, against the predictor
+    # the cell deck at each check corner, at the longest leads of the design range with and without the added
+    # emitter lead, against the predictor
     proc run_predict_check {spec record rows root deck cell} {
         variable check_corners
         variable added_emitter_ph
+        set spec [::rumble::stabilise::design_spec $spec]
         set leaded [dict replace $spec emitter_lead_ph [expr {[dict get $spec emitter_lead_ph] + $added_emitter_ph}]]
         set figures [dict create n_units_half [dict get $record n_units_half] iunit_ma [format %.4f [dict get $record iunit_ma]] \
             added_emitter_ph $added_emitter_ph]

@@ -1,7 +1,7 @@
 package require json
 
 namespace eval ::rumble::kit {
-    namespace export spice_number assignments read_models models resistor_kinds resistor_turn_um resistor_leff_um \
+    namespace export spice_number assignments read_models models resistor_kinds resistor_turn_um resistor_leff_um resistor_head_ohm \
         resistor_ohm resistor_body_um resistor_geometry resistor_end_f resistor_drawn_end_f sheet_ratio corner_ohm \
         rppd_turn_um rppd_leff_um rppd_ohm rppd_body_um rppd_geometry rppd_end_f rppd_drawn_end_f on_grid cmim_f \
         cmim_geometry compare resistor_cases rppd_cases corner_cases cmim_cases include_text figures check
@@ -484,6 +484,13 @@ namespace eval ::rumble::kit {
     proc resistor_drawn_end_f {kit kind r_ohm} {
         set size [resistor_geometry $kit $kind $r_ohm]
         return [resistor_end_f $kit $kind [dict get $size w_um] [dict get $size l_um] [dict get $size bars]]
+    }
+
+    # each head's resistance of the resistor drawn for r_ohm, at a temperature; the ends' capacitance sits
+    # behind it, as the kit's model places it
+    proc resistor_head_ohm {kit kind r_ohm temp_c} {
+        set size [resistor_geometry $kit $kind $r_ohm]
+        return [expr {[dict get [resistor $kit $kind] end_ohm_um] / [dict get $size w_um] * [end_ratio $kit $kind $temp_c]}]
     }
 
     # the value at a corner and temperature of the resistor drawn for r_ohm at res_typ and 27 C

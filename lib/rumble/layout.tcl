@@ -119,11 +119,12 @@ namespace eval ::rumble::layout {
         rect metal1 [expr {$hx1 - 0.09}] $ey1 [expr {$hx2 + 0.1}] $ey2
         rect metal2 [expr {$hx1 - 0.12}] $ey1 [expr {$hx2 + 0.1}] $ey2
         rect via1 [expr {$hx1 - 0.02}] [expr {$ey1 + 0.1}] [expr {$hx2 + 0.03}] [expr {$ey2 - 0.1}]
-        # ground stack
+        # ground stack, its metal1 over the whole head
         lassign $head_g gx1 gy1 gx2 gy2
         set sx1 [expr {$gx2 + 0.31}]
         set sx2 [expr {$sx1 + 2.0}]
-        rect metal1 [expr {$gx1 - 0.08}] -1.2 $sx2 1.2
+        set gy [expr {max(1.2, $ballast_w_um / 2.0)}]
+        rect metal1 [expr {$gx1 - 0.08}] -$gy $sx2 $gy
         via_stack 1 6 $sx1 -1.0 $sx2 1.0
         # collector and base pads
         lassign $npn_c cx1 cy1 cx2 cy2
@@ -134,7 +135,7 @@ namespace eval ::rumble::layout {
         port_pad b metal1 $bx1 -4.4 $bx2 -4.0 2
         port_pad e metal2 2.0 -0.5 2.4 0.5 3
         port_pad rail metal6 $sx1 -1.0 $sx2 1.0 4
-        sub_tap sub [expr {$sx1 + 0.5}] -2.7 5
+        sub_tap sub [expr {$sx1 + 0.5}] [expr {-$gy - 1.5}] 5
         return
     }
 }

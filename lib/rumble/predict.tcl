@@ -83,10 +83,17 @@ namespace eval ::rumble::predict {
         set cap [dict get $cap_factors [dict get $at cap]]
         set kit [::rumble::kit::models]
         set ohms {}
+        set ends {}
+        set heads {}
         foreach key {ce_feed stab bypass tie in_damp out_damp in_line out_line} {
             set r [dict get $record ${key}_ohm]
             dict set ohms $key [expr {$r > 0 ? [::rumble::kit::corner_ohm $kit [dict get $record ${key}_kind] $r \
                 [dict get $at res] [dict get $at temp_c]] : 0.0}]
+            # a paired bypass is drawn as half its resistor in each half
+            set drawn [expr {$key eq "bypass" && [dict get $record bypass_to] eq "pair" ? $r / 2.0 : $r}]
+            dict set ends $key [expr {$r > 0 ? [::rumble::kit::resistor_drawn_end_f $kit [dict get $record ${key}_kind] $drawn] : 0.0}]
+            dict set heads $key [expr {$r > 0 ? [::rumble::kit::resistor_head_ohm $kit [dict get $record ${key}_kind] $drawn \
+                [dict get $at temp_c]] : 0.0}]
         }
         return [dict create \
             n [dict get $record n_units_half] \
@@ -106,7 +113,19 @@ namespace eval ::rumble::predict {
             out_line_ohm [dict get $ohms out_line] \
             out_line_f [expr {[dict get $record out_line_ff] * 1e-15 * $cap}] \
             stab_ohm [dict get $ohms stab] \
-            stab_end_f [::rumble::kit::resistor_drawn_end_f $kit [dict get $record stab_kind] [dict get $record stab_ohm]] \
+            stab_end_f [dict get $ends stab] \
+            ce_feed_end_f [dict get $ends ce_feed] \
+            bypass_end_f [dict get $ends bypass] \
+            in_damp_end_f [dict get $ends in_damp] \
+            out_damp_end_f [dict get $ends out_damp] \
+            in_line_end_f [dict get $ends in_line] \
+            out_line_end_f [dict get $ends out_line] \
+            ce_feed_head_ohm [dict get $heads ce_feed] \
+            bypass_head_ohm [dict get $heads bypass] \
+            in_damp_head_ohm [dict get $heads in_damp] \
+            out_damp_head_ohm [dict get $heads out_damp] \
+            in_line_head_ohm [dict get $heads in_line] \
+            out_line_head_ohm [dict get $heads out_line] \
             cb_lead_h [expr {[dict get $spec cb_lead_ph] * 1e-12}] \
             tie_lead_h [expr {[dict get $spec tie_lead_ph] * 1e-12}] \
             tie_ohm [dict get $ohms tie] \
@@ -164,9 +183,22 @@ namespace eval ::rumble::predict {
         return [::math::complexnumbers::/ [c 1.0] [c $r_ohm [expr {-1.0 / ($w * $c_f)}]]]
     }
 
-    # impedance of one unit's emitter to ground: the ballast and its bypass. A bypass between the paired
-    # emitters of the two halves is, in the differential mode, twice the capacitor to a virtual ground
-    # through half its resistor, and it carries nothing in the common mode.
+    # admittance of a resistor in series with a capacitor to ground, with each of the resistor's ends: its
+    # capacitance to the substrate behind its head's resistance, the near end across the branch and the far
+    # end beside the capacitor
+    proc damping_y {r_ohm c_f end_f head_ohm w} {
+        if {$c_f <= 0} {
+            return [c 0.0]
+        }
+        set end [series_rc $head_ohm $end_f $w]
+        set far [::math::complexnumbers::+ [c 0.0 [expr {$w * $c_f}]] $end]
+        return [::math::complexnumbers::+ $end \
+            [::math::complexnumbers::/ [c 1.0] [::math::complexnumbers::+ [c $r_ohm] [::math::complexnumbers::/ [c 1.0] $far]]]]
+    }
+
+    # impedance of one unit's emitter to ground: the ballast and its bypass, whose current the emitter lead
+    # then carries. A bypass between the paired emitters of the two halves is, in the differential mode, twice
+    # the capacitor to a virtual ground through half its resistor, and it carries nothing in the common mode.
     proc unit_emitter {net w mode} {
         set ballast [c [dict get $net ballast_ohm]]
         set cap [dict get $net ballast_bypass_f]
@@ -178,7 +210,8 @@ namespace eval ::rumble::predict {
             set cap [expr {2.0 * $cap}]
             set r [expr {$r / 2.0}]
         }
-        set y [::math::complexnumbers::+ [c [expr {1.0 / [dict get $net ballast_ohm]}]] [series_rc $r $cap $w]]
+        set y [::math::complexnumbers::+ [c [expr {1.0 / [dict get $net ballast_ohm]}]] \
+            [damping_y $r $cap [dict get $net bypass_end_f] [dict get $net bypass_head_ohm] $w]]
         return [::math::complexnumbers::/ [c 1.0] $y]
     }
 
@@ -195,7 +228,9 @@ namespace eval ::rumble::predict {
             [c 0.0 [expr {$w * ([dict get $net emitter_lead_h] + $twice * [dict get $net ground_lead_h])}]]]
         lassign [::rumble::twoport::fed_shorted3 $yce $ze "ce at $f_hz Hz"] y11 y12 y21 y22
         set shunt [::math::complexnumbers::+ [c [expr {1.0 / [dict get $net ce_feed_ohm]}]] \
-            [series_rc [dict get $net in_damp_ohm] [dict get $net in_damp_f] $w]]
+            [series_rc [dict get $net ce_feed_head_ohm] [dict get $net ce_feed_end_f] $w]]
+        set shunt [::math::complexnumbers::+ $shunt [damping_y [dict get $net in_damp_ohm] [dict get $net in_damp_f] \
+            [dict get $net in_damp_end_f] [dict get $net in_damp_head_ohm] $w]]
         set ce [list [::math::complexnumbers::+ $y11 $shunt] $y12 $y21 $y22]
 
         # cb base: the lead, then the stabilising resistor with its ends' capacitance, then the tie node,
@@ -209,11 +244,27 @@ namespace eval ::rumble::predict {
         lassign [::rumble::twoport::joined $ce [::rumble::twoport::fed_shorted3 $ycb $zb "cb at $f_hz Hz"] "half at $f_hz Hz"] \
             y11 y12 y21 y22
         set half [list $y11 $y12 $y21 [::math::complexnumbers::+ $y22 \
-            [series_rc [dict get $net out_damp_ohm] [dict get $net out_damp_f] $w]]]
+            [damping_y [dict get $net out_damp_ohm] [dict get $net out_damp_f] [dict get $net out_damp_end_f] \
+                [dict get $net out_damp_head_ohm] $w]]]
 
-        # in-line elements between each port and its device
-        set half [series_output $half [inline_z [dict get $net out_line_ohm] [dict get $net out_line_f] $w]]
-        return [series_input $half [inline_z [dict get $net in_line_ohm] [dict get $net in_line_f] $w]]
+        # in-line elements between each port and its device, each resistor's ends across both sides
+        if {[dict get $net out_line_ohm] > 0} {
+            set end [series_rc [dict get $net out_line_head_ohm] [dict get $net out_line_end_f] $w]
+            set half [shunt_port [series_output [shunt_port $half 2 $end] \
+                [inline_z [dict get $net out_line_ohm] [dict get $net out_line_f] $w]] 2 $end]
+        }
+        if {[dict get $net in_line_ohm] > 0} {
+            set end [series_rc [dict get $net in_line_head_ohm] [dict get $net in_line_end_f] $w]
+            set half [shunt_port [series_input [shunt_port $half 1 $end] \
+                [inline_z [dict get $net in_line_ohm] [dict get $net in_line_f] $w]] 1 $end]
+        }
+        return $half
+    }
+
+    # an admittance y across port 1 or 2 of a two-port Y
+    proc shunt_port {matrix port y} {
+        set k [expr {$port == 1 ? 0 : 3}]
+        return [lreplace $matrix $k $k [::math::complexnumbers::+ [lindex $matrix $k] $y]]
     }
 
     proc times {matrix n} {
@@ -344,7 +395,9 @@ namespace eval ::rumble::predict {
     # the network keys half_s_fast reads, in the order it takes them
     variable fast_keys {n ballast_ohm ballast_bypass_f bypass_ohm emitter_lead_h ground_lead_h ce_feed_ohm \
         in_damp_ohm in_damp_f out_damp_ohm out_damp_f in_line_ohm in_line_f out_line_ohm out_line_f \
-        stab_ohm stab_end_f cb_lead_h tie_lead_h tie_ohm tie_bypass_f cb_source_ohm cb_source_f}
+        stab_ohm stab_end_f cb_lead_h tie_lead_h tie_ohm tie_bypass_f cb_source_ohm cb_source_f \
+        ce_feed_end_f bypass_end_f in_damp_end_f out_damp_end_f in_line_end_f out_line_end_f \
+        ce_feed_head_ohm bypass_head_ohm in_damp_head_ohm out_damp_head_ohm in_line_head_ohm out_line_head_ohm}
 
     # the network as half_s_fast takes it: the values of fast_keys as doubles, then 1 for a paired bypass
     proc fast_network {net} {
@@ -397,6 +450,20 @@ namespace eval ::rumble::predict {
         return [list [expr {$r_ohm / $d}] [expr {-$x / $d}]]
     }
 
+    # damping_y as {re im}
+    proc damping_admittance {r_ohm c_f w end_f head_ohm} {
+        if {$c_f <= 0} {
+            return {0.0 0.0}
+        }
+        lassign [rc_admittance $head_ohm $end_f $w] er ei
+        set fi [expr {$ei + $w * $c_f}]
+        set d [expr {$er * $er + $fi * $fi}]
+        set zr [expr {$r_ohm + $er / $d}]
+        set zi [expr {-$fi / $d}]
+        set d [expr {$zr * $zr + $zi * $zi}]
+        return [list [expr {$zr / $d + $er}] [expr {-$zi / $d + $ei}]]
+    }
+
     # ::rumble::twoport::fed_shorted3 on the sums of three_port_sums with z = z_re + j z_im, as the two-port's
     # eight parts: Y'ij = Yij - ci rj z/(1 + z total)
     proc fed_update {sums z_re z_im name} {
@@ -431,7 +498,9 @@ namespace eval ::rumble::predict {
         variable z0_ohm
         lassign $values n ballast_ohm ballast_bypass_f bypass_ohm emitter_lead_h ground_lead_h ce_feed_ohm \
             in_damp_ohm in_damp_f out_damp_ohm out_damp_f in_line_ohm in_line_f out_line_ohm out_line_f \
-            stab_ohm stab_end_f cb_lead_h tie_lead_h tie_ohm tie_bypass_f cb_source_ohm cb_source_f pair
+            stab_ohm stab_end_f cb_lead_h tie_lead_h tie_ohm tie_bypass_f cb_source_ohm cb_source_f \
+            ce_feed_end_f bypass_end_f in_damp_end_f out_damp_end_f in_line_end_f out_line_end_f \
+            ce_feed_head_ohm bypass_head_ohm in_damp_head_ohm out_damp_head_ohm in_line_head_ohm out_line_head_ohm pair
         set w [expr {2 * $::rumble::size::pi * $f_hz}]
         if {$w == 0} {
             zero "half at $f_hz Hz" "the frequency"
@@ -450,10 +519,14 @@ namespace eval ::rumble::predict {
         set cb_sums [three_port_sums $cb]
 
         # admittances of the ce feed and input damping, the stabilising resistor's ends and the output damping
-        lassign [rc_admittance $in_damp_ohm $in_damp_f $w] feed_re feed_im
-        set feed_re [expr {$feed_re + 1.0 / $ce_feed_ohm}]
+        lassign [damping_admittance $in_damp_ohm $in_damp_f $w $in_damp_end_f $in_damp_head_ohm] feed_re feed_im
+        lassign [rc_admittance $ce_feed_head_ohm $ce_feed_end_f $w] er ei
+        set feed_re [expr {$feed_re + 1.0 / $ce_feed_ohm + $er}]
+        set feed_im [expr {$feed_im + $ei}]
         set end_im [expr {$stab_end_f > 0 ? $w * $stab_end_f : 0.0}]
-        lassign [rc_admittance $out_damp_ohm $out_damp_f $w] damp_re damp_im
+        lassign [damping_admittance $out_damp_ohm $out_damp_f $w $out_damp_end_f $out_damp_head_ohm] damp_re damp_im
+        lassign [rc_admittance $in_line_head_ohm $in_line_end_f $w] in_end_re in_end_im
+        lassign [rc_admittance $out_line_head_ohm $out_line_end_f $w] out_end_re out_end_im
 
         # in-line impedances
         if {$out_line_ohm > 0} {
@@ -487,7 +560,7 @@ namespace eval ::rumble::predict {
                     set cap [expr {2.0 * $cap}]
                     set r [expr {$r / 2.0}]
                 }
-                lassign [rc_admittance $r $cap $w] y_re y_im
+                lassign [damping_admittance $r $cap $w $bypass_end_f $bypass_head_ohm] y_re y_im
                 set y_re [expr {$y_re + 1.0 / $ballast_ohm}]
                 set d [expr {$y_re * $y_re + $y_im * $y_im}]
                 if {$d == 0} {
@@ -574,12 +647,20 @@ namespace eval ::rumble::predict {
 
             # in-line elements, output then input
             if {$out_line_ohm > 0} {
+                set h22r [expr {$h22r + $out_end_re}]
+                set h22i [expr {$h22i + $out_end_im}]
                 lassign [series_port $h22r $h22i $h11r $h11i $h12r $h12i $h21r $h21i $out_re $out_im \
                     "$mode half at $f_hz Hz" "1 + the output line's impedance times y22"] h22r h22i h11r h11i h12r h12i h21r h21i
+                set h22r [expr {$h22r + $out_end_re}]
+                set h22i [expr {$h22i + $out_end_im}]
             }
             if {$in_line_ohm > 0} {
+                set h11r [expr {$h11r + $in_end_re}]
+                set h11i [expr {$h11i + $in_end_im}]
                 lassign [series_port $h11r $h11i $h22r $h22i $h12r $h12i $h21r $h21i $in_re $in_im \
                     "$mode half at $f_hz Hz" "1 + the input line's impedance times y11"] h11r h11i h22r h22i h12r h12i h21r h21i
+                set h11r [expr {$h11r + $in_end_re}]
+                set h11i [expr {$h11i + $in_end_im}]
             }
 
             # S at z0

@@ -272,7 +272,7 @@ namespace eval ::rumble::size {
 
 namespace eval ::rumble::size {
     namespace export sweep_of interpolate_ln unit_figures record record_keys format_record bias_points bias_table \
-        bias_summary network_keys format_bias_table ops_bias
+        bias_summary network_keys format_bias_table ops_bias ce_feed_replica_ohm
 
     # the corner that the headroom is held at: the slowest Vbe, cold
     variable cold_corner hbt_wcs
@@ -317,6 +317,7 @@ namespace eval ::rumble::size {
         headroom_vbe_in_range %d
         headroom_vcc_v %.4f
         headroom_vdd_v %.4f
+        ce_feed_replica_ohm %.1f
         cb_vr_v %.3f
         cb_law_vbe_ce_v %.4f
         cb_law_drop_v %.4f
@@ -527,8 +528,9 @@ namespace eval ::rumble::size {
     }
 
     # the unit's ballast: 2 um wide, one bar, its length on the kit's grid
+    # 4 um wide, because the rppd's own mismatch at 2 um added 0.5 % to the halves' sigma
     proc ballast_geometry {kit r_ohm} {
-        set w 2.0
+        set w 4.0
         return [list $w [::rumble::kit::on_grid [::rumble::kit::rppd_body_um $kit $r_ohm $w] [dict get $kit grid_um]]]
     }
 
@@ -653,6 +655,7 @@ namespace eval ::rumble::size {
             headroom_vbe_in_range [::rumble::char::in_model_range $iunit_ma 1 $vbe_cold] \
             headroom_vcc_v $headroom_vcc \
             headroom_vdd_v $headroom_vdd \
+            ce_feed_replica_ohm [ce_feed_replica_ohm $n [dict get $spec ce_feed_ohm]] \
             cb_vr_v [dict get $spec cb_vr_v]]
         foreach key [dict keys $network_formats] {
             dict set result $key [dict get $spec [expr {$key eq "ballast_bypass_ff" ? "bypass_ff" : $key}]]
@@ -669,6 +672,15 @@ namespace eval ::rumble::size {
             dict set result $key [dict get $tt $name]
         }
         return [dict merge $result [bias_summary $table]]
+    }
+
+    # the resistor in a one-unit reference branch of the mirror, at the core's current density, that drops
+    # what the ce feed drops with the half's base current: that unit's base current is 1/n of the half's
+    proc ce_feed_replica_ohm {n feed_ohm} {
+        if {![string is integer -strict $n] || $n < 1} {
+            return -code error "unit count [list $n] is not a whole number of at least 1"
+        }
+        return [expr {$n * double($feed_ohm)}]
     }
 
     # the record as a file of set lines

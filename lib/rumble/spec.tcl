@@ -30,6 +30,10 @@ namespace eval ::rumble::spec {
         cb_lead_ph number
         tie_lead_ph number
         ground_lead_ph number
+        budget_cb_lead_ph number
+        budget_emitter_lead_ph number
+        budget_tie_lead_ph number
+        budget_ground_lead_ph number
         bypass_ff number
         bypass_ohm number
         bypass_to {ground pair}

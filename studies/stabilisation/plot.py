@@ -17,14 +17,14 @@ def main(table, picture):
     if not rows:
         sys.exit(f"{table}: no search results")
     figure, axes = plt.subplots(figsize=(7, 4.5))
-    markers = {"1": "s", "2": "o", "3": "^"}
-    labels = {"1": "1: 14 units, no damping", "2": "2: 5-10 units, no damping", "3": "3: 5-10 units, damping"}
-    for attempt, marker in markers.items():
-        found = [r for r in rows if r["attempt"] == attempt]
+    styles = {"spec": ("o", "the spec's leads: CB base 0-5 pH, tie 5 pH, ground 2 pH"),
+              "budget": ("^", "the layout budget: CB base 0-1 pH, tie 2 pH, ground 1 pH")}
+    for lead_range, (marker, label) in styles.items():
+        found = [r for r in rows if r["range"] == lead_range]
         if not found:
-            sys.exit(f"{table}: no rows of attempt {attempt}")
+            sys.exit(f"{table}: no rows of the {lead_range} range")
         least = [min(float(r["mu_dm"]), float(r["mu_cm"])) for r in found]
-        axes.scatter(least, [float(r["gmax_db"]) for r in found], marker=marker, label=labels[attempt], alpha=0.7)
+        axes.scatter(least, [float(r["gmax_db"]) for r in found], marker=marker, label=label, alpha=0.7)
     for r in rows:
         if r["chosen"] == "1":
             axes.scatter([min(float(r["mu_dm"]), float(r["mu_cm"]))], [float(r["gmax_db"])], s=160,
@@ -32,7 +32,7 @@ def main(table, picture):
     # the targets of the design review (DR11)
     axes.axhline(9.0, color="0.5", linestyle="--", linewidth=0.8)
     axes.axvline(1.05, color="0.5", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("least mu of dm and cm over 1-200 GHz at slow_hot, tt and fast_cold, every lead case")
+    axes.set_xlabel("least mu of dm and cm over 1-200 GHz at the five corners, every lead case of the range")
     axes.set_ylabel("dm Gmax at 135 GHz at slow_hot, worst lead case (dB)")
     axes.set_title("cascode135: the best of each search")
     axes.grid(True, linewidth=0.3)
