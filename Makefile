@@ -20,7 +20,7 @@ run: $(SPEC) headline
 	$(MAKE) --no-print-directory signoff
 
 .PHONY: headline
-headline: size predict netlist
+headline: size netlist
 	bin/rumble-sizer headline $(SPEC)
 
 check-env:

@@ -20,8 +20,10 @@ netlist. The others stand in signoff/pending until they are built.
 
 ### hbt_unit
 
-The ballast is one rppd, 2 um wide and 1.24 um long with no bar (195 ohm), between the emitter and the
-unit's ground, where it acts on mismatch. The ground is stacked from Metal1 to TopMetal1 beside the
+The ballast is one rppd, 4 um wide and 2.74 um long with no bar (195 ohm), between the emitter and the
+unit's ground, where it acts on mismatch. It is drawn 4 um wide, not the 2 um its value needs, because
+the rppd's own mismatch at 2 um took the halves' sigma over 400 seeds to 1.279 %, past the design's
+1.25 % (studies/sizing_checks.md). The ground is stacked from Metal1 to TopMetal1 beside the
 resistor. The emitter above the ballast is brought out as port e, so that the core can wire a ballast
 bypass without redrawing the unit. The netlist in cells/hbt_unit.spice is hand-written, and the netlist
 emitter refuses a record whose ballast is more than 1 % from it. The ballast's ground end is named rail, because ngspice takes a node named gnd as ground
@@ -37,17 +39,17 @@ even where it is a subcircuit's port, and a deck that wires it to an emitter lea
 
 | figure | value | run |
 |---|---|---|
-| area | 102.87 um2 | `signoff run signoff/cascode135.toml`, report.json |
-| wiring capacitance | 4.836 fF | the same run |
-| ballast resistance, res_typ, 27 C | 195.239 ohm (hand value 195.24 ohm) | `make study-ballast` |
+| area | 116.07 um2 | `signoff run signoff/cascode135.toml`, report.json |
+| wiring capacitance | 6.514 fF | the same run, the sum of the extracted unit's capacitors |
+| ballast resistance, res_typ, 27 C | 195.068 ohm (hand value 195.07 ohm) | `make study-ballast` |
 
 ### cascode135_core
 
 `make netlist` (`bin/rumble-sizer netlist SPEC [RECORD [OUT]]`) writes cells/cascode135_core.spice from
 the sizing record. Each half holds the record's N hbt_unit cells in the CE row, each with a cap_cmim
-from its emitter to the rail (or to the same unit of the other half where the record pairs them, with
-an rppd in series where it has one), and N npn13G2 (Nx=1) in the CB row on the CE collectors of the
-same half. The CB bases of each half go through their own stabilising resistor to the tie node, which
+from its emitter to the rail, or to the same unit of the other half where the record pairs them, as the
+chosen point does (with a resistor in series where it has one), and N npn13G2 (Nx=1) in the CB row on the
+CE collectors of the same half. The CB bases of each half go through their own stabilising resistor to the tie node, which
 is the CB bias port and carries the tie bypass, with any series resistor, to the rail. A resistor feeds
 each CE base from the CE bias port, and the damping networks go from each CE base and each CB collector
 to the rail. Where the record has in-line elements, each port sits outside its own: the input port on
@@ -75,8 +77,8 @@ predictor (`make core-netlist-check`).
 | figure | value | run |
 |---|---|---|
 | collector current a half, tt / slow_hot | 7.519 / 7.462 mA (record 7.547 mA) | `make core-netlist-check` |
-| dm Gmax at 135 GHz without leads, tt / slow_hot | 10.68 / 5.25 dB (predictor 10.68 / 5.26 dB) | the same run |
-| least mu over 1-200 GHz without leads, dm, tt / slow_hot | 1.0628 / 1.0769 (predictor 1.0628 / 1.0769) | the same run |
+| dm Gmax at 135 GHz without leads, tt / slow_hot | 14.08 / 8.19 dB (predictor 14.11 / 8.21 dB) | the same run |
+| least mu over 1-200 GHz without leads, dm, tt / slow_hot | 1.0694 / 1.0511 (predictor 1.0694 / 1.0508) | the same run |
 
 ## Characterisation
 
@@ -95,31 +97,35 @@ the CB base bias. The CB base follows the law Vbe(CE) + I R(ballast) + Vbe(CB) +
 vcc - 0.15 V, which keeps the CE at Vbc -0.05 V at every corner of the specification. `make cb-bias`
 runs it at the bias row's 15 points, and the clamp acts at slow_hot at -40 and 27 C. At 0.6 of the
 peak-fmax current (1.51 mA a unit) the stabilisation study's 195 ohm ballast holds the 1.2 % mismatch
-target with 5 units a half, the count that the output power needs. doc/sizing.md describes the spec keys, the equations and the
-record, and studies/sizing_checks.md holds two of its figures against ngspice (`make mc-unit`,
-`make rb-unit`).
+target with 5 units a half, the count that the output power needs, and 1.210 % over 400 seeds. The
+record also states the replica resistor that the bias mirror's reference branch carries against the CE
+feed's drop (ce_feed_replica_ohm). doc/sizing.md describes the spec keys, the equations and the record,
+and studies/sizing_checks.md holds two of its figures against ngspice (`make mc-unit`, `make rb-unit`).
 
 ## Prediction
 
 `make ops` characterises the unit again at the cascode's own two operating points, the CE's and the
 CB's, at every corner of the specification, and writes char/cascode135.ops.csv. `make predict` then
 builds the cell's half circuit from those data, the sizing record and the spec's network values, and
-prints Gmax at f0, K at f0 and the least mu over 1-200 GHz of the differential and the common mode
-(`bin/rumble-sizer predict SPEC [--corner NAME]`). doc/predict.md describes the model and its
-inputs. studies/predict_check holds the prediction against ngspice runs of the same cell at tt and
-slow_hot (`make predict-check`) and the predictor's speed (`make predict-speed`).
+prints Gmax at f0, K at f0 and the least mu over 1-200 GHz of the differential and the common mode at
+the five corners with the spec's leads (`bin/rumble-sizer predict SPEC [--corner NAME]`). doc/predict.md
+describes the model and its inputs. studies/predict_check holds the prediction against ngspice runs of
+the same cell at tt and slow_hot with the layout budget's leads (`make predict-check`) and the
+predictor's speed (`make predict-speed`).
 
 ## Stabilisation
 
-studies/stabilisation searches the cell's bypass, CB base network, damping and unit count with the
-predictor, judging gain at slow_hot and stability at slow_hot, tt and fast_cold at every lead case,
-and checks the chosen point and two neighbours with ngspice half circuits. With the CB base by its law
-the chosen point gives 5.10 dB of Gmax at slow_hot (5.09 dB in ngspice), under the 9 dB that the design
-review asks for and the specification's 7 dB row, and with the stated bias source its least mu in the
-common mode at fast_cold is 0.996, so rumble:study:stabilisation stays open. Its values are in the spec,
-and `make size` writes them into the record. The predictor and the half decks also hold a tie
-resistor, in-line elements at the input and output and a kind for every resistor, each checked against
-ngspice (`make stabilisation-elements`), for the search of the second round.
+studies/stabilisation searches the cell's bypass, CB base network, damping, in-line elements, resistor
+kinds and unit count with the predictor, judging gain at slow_hot and stability at all five corners at
+every lead case, once with the spec's leads and once with a lead budget that the core's layout must hold
+(CB base 1 pH a half, emitter 1 pH a half, tie branch 2 pH, ground return 1 pH; spec keys budget_*). It
+checks the chosen point and two neighbours with ngspice half circuits. The chosen point, 5 units with a
+2965 fF bypass between the paired emitters, a 0.5 ohm rsil stabilising resistor, 625 ohm of rsil with
+215 fF at each collector and 55.3 ohm with 1061 fF in line at each input, gives 8.04 dB of Gmax at
+slow_hot with the budget's leads (8.02 dB in ngspice) and holds mu 1.05 in both modes at every corner.
+That is under the 9 dB that the design review asks for, after three further recorded attempts, so
+rumble:study:stabilisation stays open. With the spec's 5 pH tie branch its common mode is unstable, so
+the layout must meet the budget. Its values are in the spec, and `make size` writes them into the record.
 
 ## Sign-off
 
@@ -137,29 +143,61 @@ missing. Magic 8.3 has no Debian 13 package and, like `signoff` and the process 
 machine. PDK_ROOT must name the folder that holds ihp-sg13g2, and the Makefile sets PDK=ihp-sg13g2.
 Only `make char-plot` and `make stabilisation` need Python, with matplotlib.
 
+## The main job
+
+`make run` sizes the cell from the committed characterisation before it draws anything: `make size`,
+`make netlist`, and `bin/rumble-sizer headline`, which prints the record's headline values and the
+prediction at the five corners, each the least over the layout budget's lead cases. It then draws the
+layouts and runs signoff. On a fresh clone of this commit (2026-12-20, 8 cores) it took under a minute
+and ended with exit 0, the sizing and the core written again the same as the committed files:
+
+```
+bin/rumble-sizer size specs/cascode135.tcl
+cells/cascode135.size.tcl: 5 units a half at 1.509 mA, sigma 1.199 %
+bin/rumble-sizer netlist specs/cascode135.tcl
+cells/cascode135_core.spice: 5 units a half
+bin/rumble-sizer headline specs/cascode135.tcl
+specs/cascode135.tcl headline, from cells/cascode135.size.tcl and char/cascode135.ops.csv; the corners' figures are the least over the lead budget's cases (CB base 0, 0.5, 1 pH, emitter 0.5, 1 pH, tie 2 pH, ground 1 pH)
+HEADLINE_TABLE
+make --no-print-directory signoff
+...
+signoff run signoff/cascode135.toml
+...
+PASS  pex          1 of 1 items passed, 1 s
+PASS  lvs          1 of 1 items passed, 1 s
+PASS  drc          1 of 1 items passed, 15 s
+...
+figures: hbt_unit.area_um2=116.07
+SIGNOFF OPEN cascode135 (not signed off): 3 passed; open: spec; not applicable: lock, lef, rebuilt, goals, faults
+```
+
+The lines marked ... are left out here: the netlist check, the layout commands and signoff's open spec
+rows. signoff ends OPEN, because every row that fails stands in signoff/pending, and it exits 0 then.
+
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make run` | the main job on the embedded default spec specs/cascode135.tcl (`make run SPEC=...` for another); it draws the cells' layouts and runs signoff on them, and grows with each step of the flow |
+| `make run` | the main job on the default spec specs/cascode135.tcl (`make run SPEC=...` for another): sizes, writes the core netlist and prints the headline, then draws the cells' layouts and runs signoff on them |
+| `make headline` | `make size` and `make netlist`, then the record's headline values and the predicted Gmax and least mu of both modes at the five corners with the layout budget's leads (`bin/rumble-sizer headline [SPEC]`) |
 | `make test` | runs every tests/*.test with tcltest; its last line is `N passed, N failed, N listed misses` |
 | `make layout` | draws build/gds/CELL.gds in a fresh run folder under build/layout/ |
 | `make views-pre` | checks the committed core netlist and builds everything that signoff reads and that is not committed |
 | `make signoff` | `signoff run signoff/cascode135.toml` after `make views-pre` |
-| `make -j8 char` | characterises npn13G2 into char/npn13G2.csv, one run folder a point under build/char/ |
+| `make -j8 char` | characterises npn13G2 into char/npn13G2.csv, one run folder a point under build/char/; like `make cb-bias` and `make ops` it always runs again, because the committed tables have no file rules that a fresh clone's times would set off |
 | `make char-plot` | draws char/npn13G2_ft_fmax.png (Python with matplotlib) |
 | `bin/rumble-sizer char ...` | the characterisation's own commands (char/README.md) |
 | `make cb-bias` | the CB base bias by its law at the bias row's 15 points, char/cascode135.cb_bias.csv (`bin/rumble-sizer char cb-bias SPEC [CSV]`) |
 | `make size` | writes the sizing record of SPEC, cells/cascode135.size.tcl by default (`bin/rumble-sizer size SPEC [CSV [RECORD [BIAS]]]`) |
-| `make mc-unit` | 40-seed Monte Carlo of the record's units against the mismatch proc (`bin/rumble-sizer study mc-unit`) |
+| `make mc-unit` | Monte Carlo of the record's units against the mismatch proc, 40 seeds from seed 1 unless SEEDS and FIRST_SEED say otherwise (`bin/rumble-sizer study mc-unit SPEC --seeds N --first SEED`) |
 | `make rb-unit` | the unit with added base and emitter resistance against the gain-penalty procs (`bin/rumble-sizer study rb-unit`) |
 | `make ops` | the unit at the cascode's CE and CB operating points at every corner, char/cascode135.ops.csv (`bin/rumble-sizer char ops SPEC [CSV]`) |
-| `make predict` | Gmax, K and least mu of both modes at tt and slow_hot (`bin/rumble-sizer predict SPEC [--corner NAME]`) |
+| `make predict` | Gmax, K and least mu of both modes at the five corners with the spec's leads (`bin/rumble-sizer predict SPEC [--corner NAME]`) |
 | `make predict-check` | the prediction against ngspice runs of the cell (`bin/rumble-sizer study predict`) |
 | `make predict-speed` | 100 predictions against 100 ngspice runs of the half circuit (`bin/rumble-sizer study predict-speed`) |
-| `make stabilisation-ops` | the unit at each searched count's ballast at slow_hot, tt and fast_cold (`bin/rumble-sizer stabilise ops SPEC`) |
-| `make -j8 stabilisation` | the 44 searches, one a job, then search.csv, its summary and tradeoff.png (`bin/rumble-sizer stabilise job SPEC NAME OUT`, `stabilise report SPEC JOBDIR`) |
-| `make stabilisation-confirm` | the chosen point and two neighbours in the predictor and in ngspice half circuits (`bin/rumble-sizer stabilise confirm SPEC`) |
+| `make stabilisation-ops` | the unit at each searched count's ballast at the five corners, with each output in-line value (`bin/rumble-sizer stabilise ops SPEC`) |
+| `make -j8 stabilisation` | the 47 searches, one a job, then search.csv, summary.md and tradeoff.png (`bin/rumble-sizer stabilise job SPEC NAME OUT`, `stabilise report SPEC JOBDIR`) |
+| `make stabilisation-confirm` | the chosen point and two neighbours at the five corners in the predictor and in ngspice half circuits (`bin/rumble-sizer stabilise confirm SPEC`) |
 | `make stabilisation-elements` | each new element of the half circuit alone, in the predictor and in ngspice half circuits (`bin/rumble-sizer stabilise elements SPEC`) |
 | `make netlist` | writes cells/cascode135_core.spice from the record (`bin/rumble-sizer netlist SPEC [RECORD [OUT]]`) |
 | `make netlist-check` | writes the core again into build/netlist/ and fails when it differs from the committed file; part of `make views-pre` |
