@@ -4,8 +4,9 @@ Design review table
 This table holds every finding against cascode135 and its flow. DR1 to DR13 are the findings of the
 design review of the plan, and cases 1 to 5 were found in a second review by reading the plan. R1 to R5
 are the third review's findings on the Vbe-tracking CB base bias, the common-mode damping and the lead
-budget (rumble-sizer: design review, third review). Rows F1 on were found while building, and F5 to F8
-are the measurements that reopened the stabilisation study. Each
+budget (rumble-sizer: design review, third review). Rows F1 on were found while building, F5 to F8
+are the measurements that reopened the stabilisation study, and F9 to F11 were found by its second
+round. Each
 row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Where that test or run is not built yet, the row names the open item in signoff/pending
 that stands for it, and CI prints that list.
@@ -29,9 +30,10 @@ that stands for it, and CI prints that list.
        2.1 % simulated.
      - The emitter ballast is built: cells/hbt_unit.spice and layout/hbt_unit.tcl place the rppd between
        the npn13G2 emitter and the unit's ground, and signoff's lvs matches the two. The mismatch proc
-       (lib/rumble/size.tcl) holds these values in tests size-3.2 and size-3.3, and ``make mc-unit``, a
-       40-seed Monte Carlo of the sized 5 units a half with the 195 ohm ballast, meets it within 0.9 %
-       (studies/sizing_checks.md, tests checks-4.1 and checks-5.1). The signoff mc bench is not built yet
+       (lib/rumble/size.tcl) holds these values in tests size-3.2 and size-3.3, and ``make mc-unit`` of
+       the sized 5 units a half with the 195 ohm ballast, drawn 4 um wide (F9), gives 1.159 % over 40
+       seeds and 1.210 % over 400 seeds against the proc's 1.199 % (studies/sizing_checks.md, tests
+       checks-4.1, checks-5.1, checks-6.2 and checks-6.3). The signoff mc bench is not built yet
        (rumble:bench:mc).
    * - DR2
      - One stabilising rppd from the tied CB bases to the bypass sits on the differential virtual ground,
@@ -43,10 +45,10 @@ that stands for it, and CI prints that list.
        both in netlist and layout and must fail spec:mu_dm with the leads in the bench. one_unit_fewer
        changes the sizing input that both netlist and layout read. If the clean design does not need the
        resistors at the estimated leads, that fault stays a listed miss.
-     - The stabilisation study (studies/stabilisation) keeps one rppd in each half's CB base and finds
-       that the clean design does not want it: at 5 units the searches with damping put it at or near
-       its 1 ohm floor, because a resistor there makes the CE's load inductive and lowers mu, while the
-       searches without damping use 1.2-7 ohm and stay unstable. The no_cb_resistor fault will
+     - The stabilisation study (studies/stabilisation) keeps a resistor in each half's CB base and finds
+       that the clean design does not want it: the searches of both rounds put it at or near its floor
+       (1 ohm of rppd in the first, 0.5-1 ohm of rppd or rsil in the second, the chosen point 0.5 ohm of
+       rsil), because a resistor there makes the CE's load inductive and lowers mu. The no_cb_resistor fault will
        therefore stay a listed miss unless the lead study changes this. The emitted core
        (cells/cascode135_core.spice) puts the CB bases of each half through their own rppd to the tie
        node, which carries the cap_cmim bypass to the rail (tests netlist-1.2, netlist-2.3 and
@@ -60,11 +62,13 @@ that stands for it, and CI prints that list.
      - The sparam bench inserts each lead's estimated L and R from the drawn geometry into the extracted
        netlist before the 4-port run, and prints the Gmax of the bare extraction beside it. The core is
        extracted with parasitics "rc".
-     - The stabilisation study judges every candidate at the CB base lead of 0, 2 and 5 pH and the
-       emitter return of 0.5 and 1 pH, with the spec's shared tie branch and ground return, in both
-       modes (studies/stabilisation, test stabilise-2.1). Not built yet: rumble:bench:sparam and
-       rumble:study:leads (one lead against a hand strip-inductance value, and tests with a missing net
-       and a garbled netlist line).
+     - The stabilisation study judges every candidate at every lead case of a range, in both modes: the
+       spec's (CB base 0, 2 and 5 pH, emitter 0.5 and 1 pH, tie 5 pH, ground 2 pH) and the layout budget
+       it proposes from the drawn unit and the floorplan (CB base 0-1 pH, emitter 0.5 and 1 pH, tie 2 pH,
+       ground 1 pH), which the spec holds as budget keys (studies/stabilisation, tests stabilise-2.1 and
+       stabilise-2.4). The chosen point holds mu 1.05 only within the budget (F11). Not built yet:
+       rumble:bench:sparam and rumble:study:leads (the drawn core against the budget, one lead against a
+       hand strip-inductance value, and tests with a missing net and a garbled netlist line).
    * - DR4
      - No equation predicted the cascode's Gmax or mu. (fmax/f)^2 with fmax 459 GHz gives 10.6 dB against
        17.8 dB simulated, so the proof's comparison would fail or compare a run with itself.
@@ -143,17 +147,16 @@ that stands for it, and CI prints that list.
      - The cell is settled on the schematic at slow_hot first: Gmax >= 9 dB and mu >= 1.05 with the
        estimated leads, and sigma <= 1.2 %, before its layout is finished. A row still missed after three
        recorded attempts stays open with its best figure.
-     - The stabilisation study (studies/stabilisation) searched the cell's elements in three recorded
-       attempts, judging Gmax at slow_hot and mu at slow_hot, tt and fast_cold at every lead case. The
-       targets are out of reach: the chosen point held mu 1.05 in both modes everywhere but gave
-       4.50 dB at slow_hot (4.42 dB in ngspice), and no searched point reached 7 dB with mu above 1. With
-       the CB base by its law (F5) it gives 5.10 dB (5.09 dB), and with the stated bias source (F7) its
-       least mu_cm at fast_cold falls to 0.996 (1.006), so the second stabilisation round searches again.
-       sigma is 1.199 % by the proc and 1.188 % over 40 seeds. The row stays open in
-       rumble:study:stabilisation with these figures. The netlist emitter writes the chosen point
+     - The stabilisation study (studies/stabilisation) searched the cell's elements in two rounds,
+       judging Gmax at slow_hot and, in the second, mu at all five corners at every lead case of the
+       spec's range and of the layout budget. The target is out of reach after the second round's search
+       and three further recorded attempts: the chosen point gives 8.04 dB at slow_hot with the budget's
+       leads (8.02 dB in ngspice) and holds mu 1.05 in both modes at every corner; the best point with the
+       spec's leads gives 7.59 dB. sigma is 1.199 % by the proc and 1.210 % over 400 seeds. The row stays
+       open in rumble:study:stabilisation with these figures. The netlist emitter writes the chosen point
        from the record alone, and the emitted core gives the predictor's figures without leads within
-       0.01 dB and 0.0001 of mu at tt and slow_hot, with each half's current within 1.1 % of the
-       record's (``make core-netlist-check``, studies/core_netlist, test netlist-7.1).
+       0.34 dB and 0.0023 of mu at tt and slow_hot, with each half's current within 1.1 % of the record's
+       (``make core-netlist-check``, studies/core_netlist, test netlist-7.1).
    * - DR12
      - Class A at 2.6 mA a unit swings to 5.2 mA, past the model's stated ic < 3 mA a unit and
        NPN13G2_ICMAX 3.5 mA. CB Vce goes beyond 2.0 V and self-heating puts the junction near 157 C at
@@ -194,8 +197,9 @@ that stands for it, and CI prints that list.
        slow_hot before the core's layout is final.
      - The case is measured by ``make study-unit-slowhot`` (studies/unit_slowhot, on the 100 ohm unit
        of that time). The stabilisation study settled a bypass of 700 fF to ground across each 195 ohm
-       ballast and 5 units a half (studies/stabilisation); the gain stays short, so the case stays open
-       in rumble:study:stabilisation, and the core in rumble:cell:cascode135_core.
+       ballast and 5 units a half in its first round, and 2965 fF between the paired emitters in its
+       second (studies/stabilisation); the gain stays short, so the case stays open in
+       rumble:study:stabilisation, and the core in rumble:cell:cascode135_core.
    * - Case 3
      - A thin-oxide device whose drain reaches toward vcc, or an HBT helper fed from vcc, can exceed its
        rating while no row looks at it, because the models do not break down.
@@ -236,8 +240,8 @@ that stands for it, and CI prints that list.
      - high
      - The predictor holds each end's capacitance of the stabilising resistor from the kit's rppd model
        (rppd_end_f), and the search keeps every other rppd under 42 um wide.
-     - Tests predict-6.5 to predict-6.7, and the confirmation of studies/stabilisation (test
-       stabilise-10.1).
+     - Tests predict-6.13 to predict-6.15, and the confirmation of studies/stabilisation (test
+       stabilise-10.1). F10 takes the same to every resistor.
    * - F3
      - A stabilisation search judged at slow_hot alone, as the plan set it, chose a point that is
        unstable at tt and fast_cold, where the devices are fastest and the CB base lead drives mu under 1
@@ -286,13 +290,14 @@ that stands for it, and CI prints that list.
      - The predictor and the half decks hold a resistor with a capacitor across it in series with each CE
        base and each CB collector (in_line_ohm, in_line_ff, out_line_ohm, out_line_ff), which can pass
        135 GHz and damp below it. The output element carries the half's DC current, so its drop enters
-       the CB's Vce in the ops tables and the trough. The search with these elements is part 2 of the
-       second stabilisation round.
+       the CB's Vce in the ops tables and the trough. The second round's search chose 55.3 ohm with
+       1061 fF at each input and kept no output element even at 40 and 80 ohm (attempt 7); the output
+       damping that mu at 1 GHz asks for still costs the gain at 135 GHz (DR11).
      - Tests predict-3.9 to predict-3.11 and predict-3.13 (the element's impedance by hand, and the series
        forms against the Z route), size-12.8 and size-12.9 (the drop moves the CB's Vce by I R), and the
        ngspice check of the new elements (``make stabilisation-elements``, studies/stabilisation,
        elements.out): 20 ohm of output resistor drops 0.151 V at tt in the ops table, and every case
-       agrees within 0.03 dB of Gmax and 0.0071 of mu. Not built yet: rumble:study:stabilisation.
+       agrees within 0.04 dB of Gmax and 0.0099 of mu. Not met yet: rumble:study:stabilisation.
    * - F7
      - The tie node is a virtual ground in the differential mode, so a resistor in series with its bypass
        damps the common mode alone, but the predictor had no such element. The tie node's source was an
@@ -301,8 +306,9 @@ that stands for it, and CI prints that list.
      - The tie branch holds tie_ohm in series with its bypass, and the source becomes spec keys
        cb_source_ohm and cb_source_ff (57 ohm, 286/N for a diode stack of 5 units, and 50 fF, the
        stack's junction and wiring capacitance as estimated), which the cm half deck and the cell decks
-       use. With this source the chosen point's least mu_cm at fast_cold falls from 1.05 to 0.996 in
-       the predictor (1.006 in ngspice), so the common mode needs the damping that part 2 searches.
+       use. With this source the first round's point fell to mu_cm 0.996 at fast_cold; the second
+       round's search takes the source at every corner, and its chosen point holds mu_cm 1.0517 or more
+       with the budget's leads, with no tie resistor.
      - Test predict-3.12 (the tie resistor and the source leave dm unchanged and move cm), stabilise-9.4
        (the cm half deck draws twice the tie resistor and half its capacitor), and the tie case of
        elements.out. Not built yet: rumble:study:stabilisation, and the bias cell's own impedance in
@@ -320,8 +326,45 @@ that stands for it, and CI prints that list.
        1.48 times at slow_hot, in rppd 1.06 times, since the ends do not follow the sheet corner) and
        predict-3.15 (the kit's formula within 0.1 % of the ops deck's measured feed and stabilising
        resistor at every corner). ``make kit-geometry`` holds rsil and rhigh at typ within 0.04 % and at both
-       corners within 0.0001 % of ngspice (studies/kit_geometry), and elements.out holds the half decks with rsil
-       damping, an rsil stabilising resistor and an rhigh feed to the predictor.
+       corners within 0.0001 % of ngspice (studies/kit_geometry), and elements.out holds the half decks with the
+       record's rsil damping and stabilising resistor, each of them in rppd instead, and an rhigh feed to
+       the predictor.
+   * - F9
+     - The proc of DR1 leaves out the ballast's own mismatch. With the ballast drawn 2 um wide and 1.24 um
+       long, seeds 1 to 400 gave 1.279 % and seeds 4001 to 4400 1.293 % against the proc's 1.199 %, over
+       the design's 1.25 % and more than 5 % over the proc. The devices alone gave 1.185 % and the rppd
+       alone 0.502 %.
+     - medium
+     - The unit draws its 195 ohm ballast 4 um wide and 2.74 um long, 4.4 times the area, which halves the
+       rppd's share (ballast_geometry, cells/hbt_unit.spice, layout/hbt_unit.tcl). The unit stays clean
+       in drc, lvs and pex at 116.07 um2.
+     - ``make mc-unit SEEDS=400`` gives 1.210 % over seeds 1 to 400 and 1.213 % over seeds 4001 to 4400
+       (studies/sizing_checks.md, tests checks-6.2 and checks-6.3); ``make study-ballast`` holds the
+       drawn value at 195.068 ohm against 195.07 ohm by hand (studies/ballast).
+   * - F10
+     - The predictor put every resistor's end capacitance at its terminals, or left it out. The kit's
+       models place it behind each end's own resistance, so a long rsil is lossier at 135 GHz than a
+       capacitor at its terminals: 1721 ohm of rsil grounded at its far end gives 0.8149 mS in ngspice
+       against 0.5811 mS so modelled, and a search neighbour with that resistor at the output missed
+       ngspice by 0.85 dB of Gmax.
+     - high
+     - Every resistor carries its ends' capacitance behind its heads' resistance (damping_y, the
+       resistor_head_ohm and resistor_drawn_end_f of the kit), the damping resistors' near ends across
+       the branch and their far ends beside the capacitor, and the in-line resistors' ends at both sides.
+     - Tests predict-3.18 to predict-3.20 and predict_fast-1.1 (the plain-expr form against the tcllib
+       form with every end and head), and the confirmation of studies/stabilisation: every point of the
+       budget's range within 0.03 dB and 0.0021 of mu of ngspice.
+   * - F11
+     - The chosen point of the second round holds mu 1.05 only with the layout budget's leads. With the
+       spec's 5 pH tie branch on each side of its 353 fF tie bypass the common mode resonates near 120 GHz
+       and is unstable at four corners (mu_cm 0.48 to 0.73 in ngspice), and there the predictor's mu_cm
+       lies up to 0.077 above ngspice.
+     - high
+     - The budget goes into the spec (budget_* keys) and into rumble:cell:cascode135_core as a
+       requirement of the layout, and rumble:study:leads must show that the drawn core holds it.
+     - ``make stabilisation-confirm`` (confirm.out, spec_range_within); test stabilise-10.4 holds the
+       predictor to ngspice at the spec's leads and stays a listed miss. Not built yet:
+       rumble:cell:cascode135_core and rumble:study:leads.
    * - R1
      - The law does not fit vcc at slow_hot and -40 C. Vbe 0.969 V twice plus the ballast's 0.320 V asks
        2.258 V, 8 mV over vcc, and leaves the generator no room.
@@ -336,9 +379,12 @@ that stands for it, and CI prints that list.
      - The CE feed's base-current drop eats the bias row. At slow_hot five units draw 42 uA through
        1093 ohm, 46 mV, which lowers the core's current by about 12 %.
      - high
-     - A replica resistor of M times the feed in the mirror's reference branch, or a bounded feed.
-     - Not built yet: the bias topology study of rumble:cell:cascode135_bias, and the feed's bound in
-       part 2's search (rumble:study:stabilisation).
+     - A replica resistor of M times the feed in the mirror's reference branch, or a bounded feed. The
+       stabilisation search bounds the feed to 1000 ohm of rppd, and the record states the replica for a
+       one-unit reference branch at the core's density, N times the feed (ce_feed_replica_ohm, 4370 ohm
+       for the chosen 874 ohm).
+     - Test size-13.1 (the replica by hand, a unit count under 1). Not built yet: the bias topology study
+       of rumble:cell:cascode135_bias, which draws the replica and holds the row with it.
    * - R3
      - The common-mode figures leaned on an ideal 25 ohm CB bias source. A diode stack with a ballast
        replica at one unit's density shows about 286/N ohm, and an emitter follower does not fit under
@@ -346,8 +392,9 @@ that stands for it, and CI prints that list.
      - high
      - The source is spec keys cb_source_ohm and cb_source_ff, as F7 gives them, and the tie node's own
        resistor damps the common mode.
-     - As F7. mu_cm is run again with the bias cell's own 1-200 GHz impedance in
-       rumble:cell:cascode135_bias.
+     - As F7. The second round's search judges mu_cm with the 57 ohm and 50 fF source at every corner,
+       and its chosen point holds 1.0517 or more in the common mode with the budget's leads. mu_cm is run
+       again with the bias cell's own 1-200 GHz impedance in rumble:cell:cascode135_bias.
    * - R4
      - An in-line resistor in a CB collector carries the half's DC current, and probes that credited one
        left its drop out of the CB's Vce.

@@ -306,16 +306,16 @@ test predict-6.4 "cap_cmim of 583.7 fF: 1.5 s^2 + 0.16 s = 583.7 gives s = 19.67
     list $side [near [expr {1.5 * 19.673 ** 2 + 0.16 * 19.673}] 583.7 0.05]
 } -result {19.675 ok}
 
-test predict-6.5 "each end of a 210 x 0.5385 um rppd: 90 aF/um2 x 0.5 x 1.3985 x 210 + 25 aF/um x 211.3985 = 18.50 fF" -body {
+test predict-6.13 "each end of a 210 x 0.5385 um rppd: 90 aF/um2 x 0.5 x 1.3985 x 210 + 25 aF/um x 211.3985 = 18.50 fF" -body {
     list [near [::rumble::kit::rppd_end_f $kit 210 0.5385 1] 18.500e-15 1e-17] \
         [near [::rumble::kit::rppd_drawn_end_f $kit 1.0] [::rumble::kit::rppd_end_f $kit 210.0 0.54 1] 1e-30]
 } -result {ok ok}
 
-test predict-6.6 "10 ohm with j0.01 S across it is 10/(1 + j0.1) = 9.901 - j0.990 ohm; 50 ohm and 50 ohm in parallel are 25 ohm" -body {
+test predict-6.14 "10 ohm with j0.01 S across it is 10/(1 + j0.1) = 9.901 - j0.990 ohm; 50 ohm and 50 ohm in parallel are 25 ohm" -body {
     list [matrix_near [list [shunted {10.0 0.0} {0.0 0.01}]] {{9.90099 -0.990099}} 1e-5] [parallel_z {50.0 0.0} {50.0 0.0}]
 } -result {ok {25.0 0.0}}
 
-test predict-6.7 "in dm the stabilising resistor's ends put 18.5 fF across it: with no capacitance the cb base is the bare resistor" -body {
+test predict-6.15 "in dm the stabilising resistor's ends put 18.5 fF across it: with no capacitance the cb base is the bare resistor" -body {
     set net [dict replace $bare stab_ohm 1.0 stab_end_f 18.5e-15]
     expr {[matrix_near [half_of $net dm] [half_of [dict replace $net stab_end_f 0] dm] 1e-9] ne "ok"}
 } -result 1
@@ -367,7 +367,7 @@ test predict-3.13 "in-line elements at both ports move both modes" -body {
 # do not follow the sheet's corner: 18 of rsil's 230 ohm and 70 of rppd's, whose ends fall with temperature
 # rsil of 625 ohm is 0.5 um wide in three bars, each end 0.5 x (3 x 14.545 + 2 turns + head) um of area
 # and its edge; the feed's 874 ohm rppd is one bar, 0.5 x 1.445 um
-test predict-3.15 "every resistor brings its drawn ends' capacitance, and an absent one none" -body {
+test predict-3.18 "every resistor brings its drawn ends' capacitance, and an absent one none" -body {
     set ce [unit_ys $rows slow_hot ce]
     set net [network $spec [dict replace $record out_damp_ohm 625 out_damp_kind rsil ce_feed_ohm 874 ce_feed_kind rppd \
         in_damp_ohm 0 in_damp_ff 0 out_line_ohm 0 out_line_ff 0 in_line_ohm 83 in_line_ff 1061] $ce slow_hot]
@@ -377,7 +377,7 @@ test predict-3.15 "every resistor brings its drawn ends' capacitance, and an abs
 } -result {ok ok 0.0 0.0 1}
 
 # 10 fF at each end of a 100 ohm, 100 fF damping branch with heads of 0 ohm, at 100 GHz: j w Ce + 1/(R + 1/(j w (C + Ce)))
-test predict-3.16 "a damping branch whose ends have no head resistance: its ends' capacitance at the node and beside the capacitor" -body {
+test predict-3.19 "a damping branch whose ends have no head resistance: its ends' capacitance at the node and beside the capacitor" -body {
     set w [expr {2 * 3.141592653589793 * 100e9}]
     set x [expr {1.0 / ($w * 110e-15)}]
     set expected [list [expr {100.0 / (1e4 + $x * $x)}] [expr {$x / (1e4 + $x * $x) + $w * 10e-15}]]
@@ -386,7 +386,7 @@ test predict-3.16 "a damping branch whose ends have no head resistance: its ends
 
 # rsil of 1721 ohm at res_typ and 27 C, grounded at its far end, at 135 GHz: 0.8149 mS + j 5.078 mS in ngspice 45 with
 # the kit's model, against 0.5811 mS with the ends' 6.06 fF at the terminals and 0.8186 mS with them behind the 9 ohm heads
-test predict-3.17 "an end's capacitance behind its head: the conductance of a grounded rsil of 1721 ohm at 135 GHz within 1 % of ngspice" -body {
+test predict-3.20 "an end's capacitance behind its head: the conductance of a grounded rsil of 1721 ohm at 135 GHz within 1 % of ngspice" -body {
     set w [expr {2 * 3.141592653589793 * 135e9}]
     set r [::rumble::kit::corner_ohm $kit rsil 1721 res_typ 27]
     set end [::rumble::predict::series_rc [::rumble::kit::resistor_head_ohm $kit rsil 1721 27] [::rumble::kit::resistor_drawn_end_f $kit rsil 1721] $w]

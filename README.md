@@ -148,8 +148,8 @@ Only `make char-plot` and `make stabilisation` need Python, with matplotlib.
 `make run` sizes the cell from the committed characterisation before it draws anything: `make size`,
 `make netlist`, and `bin/rumble-sizer headline`, which prints the record's headline values and the
 prediction at the five corners, each the least over the layout budget's lead cases. It then draws the
-layouts and runs signoff. On a fresh clone of this commit (2026-12-20, 8 cores) it took under a minute
-and ended with exit 0, the sizing and the core written again the same as the committed files:
+layouts and runs signoff. On a fresh clone (2026-12-20, 8 cores) it took 25 s and ended with exit 0,
+the sizing and the core written again the same as the committed files:
 
 ```
 bin/rumble-sizer size specs/cascode135.tcl
@@ -158,21 +158,56 @@ bin/rumble-sizer netlist specs/cascode135.tcl
 cells/cascode135_core.spice: 5 units a half
 bin/rumble-sizer headline specs/cascode135.tcl
 specs/cascode135.tcl headline, from cells/cascode135.size.tcl and char/cascode135.ops.csv; the corners' figures are the least over the lead budget's cases (CB base 0, 0.5, 1 pH, emitter 0.5, 1 pH, tie 2 pH, ground 1 pH)
-HEADLINE_TABLE
+| figure | value |
+|---|---|
+| units a half | 5 |
+| units for power, peak current, mismatch | 5, 5, 5 |
+| unit current | 1.509 mA |
+| Jc of the unit | 23.96 mA/um2 |
+| Jc at peak fmax | 39.93 mA/um2 |
+| Vbe of the unit | 0.8989 V |
+| fT / fmax of the unit | 333.5 / 443.2 GHz |
+| ballast | 195.0 ohm |
+| ballast drop | 0.2943 V |
+| sigma of the current mismatch between halves | 1.199 % |
+| quiescent current of the cell | 15.094 mA |
+| power of the cell from vcc | 37.73 mW |
+| efficiency at Psat | 16.72 % |
+| Ropt a half | 128.38 ohm |
+| CB base at tt | 2.1444 V |
+| least CB trough | 0.1274 V at slow_hot/125 |
+| mirror headroom from vcc min, slow and cold | 0.6891 V |
+
+| corner | dm Gmax at 135 GHz (dB) | dm least mu, 1-200 GHz | at (GHz) | cm Gmax at 135 GHz (dB) | cm least mu, 1-200 GHz | at (GHz) |
+|---|---|---|---|---|---|---|
+| tt | 13.69 | 1.0694 | 1.0 | 7.70 | 1.0689 | 1.0 |
+| slow_hot | 8.04 | 1.0515 | 39.8 | 3.62 | 1.0707 | 25.1 |
+| fast_cold | 17.62 | 1.0521 | 1.0 | 10.22 | 1.0517 | 1.0 |
+| sf_res_bcs | 13.29 | 1.0671 | 1.0 | 7.59 | 1.0665 | 1.0 |
+| fs_res_wcs | 14.01 | 1.0661 | 50.1 | 7.77 | 1.0697 | 1.0 |
 make --no-print-directory signoff
 ...
 signoff run signoff/cascode135.toml
+signoff 1.6c: cascode135 (analog, ihp-sg13g2); logs in build/signoff/cascode135
+N/A   lock         there is no ../shared/lock, so nothing was compared
+N/A   lef          no block is handed over with a LEF
+N/A   rebuilt      no [[rebuilt]] view is listed
+OPEN  spec         1 of 12 items passed, 0 s
 ...
-PASS  pex          1 of 1 items passed, 1 s
 PASS  lvs          1 of 1 items passed, 1 s
+PASS  pex          1 of 1 items passed, 1 s
+...
 PASS  drc          1 of 1 items passed, 15 s
 ...
+N/A   goals        no [[goal]] has a bound
+N/A   faults       no [[fault]] is listed for this run
 figures: hbt_unit.area_um2=116.07
 SIGNOFF OPEN cascode135 (not signed off): 3 passed; open: spec; not applicable: lock, lef, rebuilt, goals, faults
 ```
 
-The lines marked ... are left out here: the netlist check, the layout commands and signoff's open spec
-rows. signoff ends OPEN, because every row that fails stands in signoff/pending, and it exits 0 then.
+Each line ... stands for lines left out here: the netlist check and the layout commands, and signoff's
+failing spec rows and notes. signoff ends OPEN, because every row that fails stands in signoff/pending,
+and it exits 0 then.
 
 ## Commands
 

@@ -18,8 +18,9 @@ The command prints, for each mode:
 A missing or garbled operating-point table, an unknown corner, a table run at another unit current
 than the record's, and a grid that does not reach band_low_ghz and band_high_ghz or lacks f0 each end
 the command with a message that names the problem, and no figure is printed. The corner is one of tt,
-slow_hot, fast_cold, sf_res_bcs and fs_res_wcs, the corners of signoff/cascode135.limits.toml, and tt
-is the default.
+slow_hot, fast_cold, sf_res_bcs and fs_res_wcs, the corners of the specification, and tt is the default.
+The command takes the spec's leads. `bin/rumble-sizer headline` prints the same figures at the five
+corners, each the least over the lead budget's cases (studies/stabilisation).
 
 ## Device data
 
@@ -46,7 +47,7 @@ substrate tied to the collector or to the emitter missed ngspice by up to 1.3 dB
 (studies/predict_check).
 
 The same runs measure the ballast, the CE feed resistor and the stabilising resistor at each corner,
-drawn as the record sizes them: rppd 2 um wide for the ballast, its length on the kit's grid
+drawn as the record sizes them: rppd 4 um wide for the ballast, its length on the kit's grid
 (ballast_geometry), and for the others the geometry that the netlist emitter draws in the record's kind
 (resistor_geometry in lib/rumble/kit.tcl, studies/kit_geometry). The predictor takes the ballast from
 the table. Every other resistor takes its kind's value at the corner from the kit's model files
@@ -73,10 +74,10 @@ every attempt, when none converges.
 |---|---|---|
 | CE and CB devices | n_units_half units in parallel | record |
 | ballast | ballast_ohm of the table at the corner, one a unit | table |
-| ballast bypass | ballast_bypass_ff a unit in series with bypass_ohm, across the ballast (bypass_to ground) or between the paired emitters of the two halves (bypass_to pair) | record |
+| ballast bypass | ballast_bypass_ff a unit in series with bypass_ohm, across the ballast (bypass_to ground) or between the paired emitters of the two halves (bypass_to pair), its current through the emitter lead | record |
 | emitter lead | emitter_lead_ph a half | spec |
 | shared ground return | ground_lead_ph | spec |
-| CE feed | ce_feed_ohm, to an ac ground | record |
+| CE feed | ce_feed_ohm, to an ac ground, with its near end's capacitance | record |
 | input damping | in_damp_ohm in series with in_damp_ff from each CE base to ground, none where in_damp_ff is 0 | record |
 | input in-line element | in_line_ohm with in_line_ff across it, between the input port and the CE bases, none where in_line_ohm is 0 | record |
 | stabilising resistor | stab_ohm in series with each half's CB base, with each end's capacitance to the substrate | record |
@@ -100,57 +101,68 @@ with its port.
 
 A bypass between the paired emitters is, in the differential mode, twice the capacitor through half
 its resistor to a virtual ground, taken across the ballast so that its current passes the emitter lead
-as a bypass to ground does; that leaves the prediction on the safe side of a layout that joins the
-emitters directly. In the common mode it carries nothing. In the differential mode the tie node and
+as a bypass to ground does. In the layout budget the emitter lead is the riser from each emitter to its
+bypass plate and the plate's own inductance, which a paired bypass has as well. In the common mode it
+carries nothing. In the differential mode the tie node and
 the shared ground return are virtual grounds. In the common
 mode both halves' currents meet there, so each half sees twice the tie branch (in parallel with the
 bias source) in its CB base and twice the ground return in its emitter. The tie resistor therefore damps
 the common mode alone.
 
-The stabilising resistor carries the capacitance of each of its ends to the substrate, from the kit's
-rppd model: half the body and one 0.86 um head at 90 aF/um2, and their edge at 25 aF/um
-(rppd_end_f in lib/rumble/kit.tcl, its values read from the kit). At 1 ohm the resistor is drawn 210 um
-wide and each end holds 18.5 fF. In the common mode that capacitance sits on the tie node. Before it was held, the prediction
-missed the half decks of studies/stabilisation past the mu tolerance in the common mode at fast_cold. The figures hold for the
-half circuit with ideal ports and ideal leads. The other resistors' capacitance and the cap_cmim's
-series resistance are left out. The cell deck of studies/predict_check holds both, and
-the prediction lies within 0.2 dB of its Gmax there.
+Every resistor carries the capacitance of each of its ends to the substrate, from its kind's model:
+half the body and one head by the kind's area and edge capacitance (resistor_end_f in
+lib/rumble/kit.tcl, its values read from the kit). The stabilising resistor's ends sit at its terminals;
+at 0.5 ohm in rsil the resistor is drawn 54 um wide and each end holds 9.8 fF, which in the common mode
+sits on the tie node. Every other resistor's ends sit behind the resistance of its heads (35 ohm um in
+rppd, 4.5 ohm um in rsil, 80 ohm um in rhigh, over the drawn width), as the kit's models place them: a
+damping resistor's near end across its branch and its far end beside its capacitor, a feed's near end at
+the CE base, an in-line resistor's ends at both its sides. A 1721 ohm rsil grounded at its far end gives
+0.8149 mS at 135 GHz in ngspice, against 0.5811 mS with its ends at the terminals and 0.8186 mS behind
+its 9 ohm heads (test predict-3.20); a prediction with 1721 ohm of rsil at the output missed the half
+decks by 0.85 dB before. The figures hold for the half circuit with ideal ports and ideal leads. The
+cap_cmim's 55 mohm of series resistance is left out. The cell deck of studies/predict_check holds it, and
+the prediction lies within 0.3 dB of its Gmax there.
 
 ## Spec keys of the prediction
 
 | key | cascode135 | meaning |
 |---|---|---|
 | cb_vr_v | 0.05 | reverse bias of the CE's base-collector junction in the CB base's law |
-| ce_feed_ohm | 1000 | feed resistor from the HBT mirror to each half's CE bases |
+| ce_feed_ohm | 874 | feed resistor from the HBT mirror to each half's CE bases |
 | cb_source_ohm | 57 | output resistance of the CB base bias generator, 286/N ohm for a diode stack with a ballast replica at one unit's density, N units wide |
 | cb_source_ff | 50 | its capacitance to ground, the stack's junctions and wiring as estimated until the bias cell is designed |
 | emitter_lead_ph | 1 | floorplan estimate of each half's emitter lead |
 | cb_lead_ph | 5 | floorplan estimate of each half's CB base lead |
 | tie_lead_ph | 5 | floorplan estimate of the tie node's bypass branch |
 | ground_lead_ph | 2 | floorplan estimate of the shared ground return |
+| budget_cb_lead_ph, budget_emitter_lead_ph | 1, 1 | the layout budget's CB base and emitter lead, a half |
+| budget_tie_lead_ph, budget_ground_lead_ph | 2, 1 | the layout budget's tie branch and ground return |
 
-The four leads are placeholders until the lead study (rumble:study:leads) estimates them from the drawn
-geometry.
+The first four are the spec's estimates, which `make predict` takes. The budget is what the core's
+layout must hold (studies/stabilisation), and the lead study (rumble:study:leads) checks the drawn core
+against it.
 
 ## Prediction for cascode135
 
-`make predict` on 2026-12-20, with the CB base by its law (cb_vr_v 0.05 V) and the bias source of
-57 ohm and 50 fF, gave, with the network that the stabilisation study chose (5 units a half, a 195 ohm
-ballast with 700 fF across it, 1 ohm in each CB base, 200 fF at the tie node and the damping networks of
-studies/stabilisation, every resistor rppd) and the spec's leads:
+`make predict` on 2026-12-20, with the network that the stabilisation study chose (5 units a half, a
+195 ohm ballast, 2965 fF between the paired emitters, 0.5 ohm of rsil in each CB base, 353 fF at the tie
+node, 625 ohm of rsil with 215 fF at each collector and 55.3 ohm with 1061 fF in line at each input) and
+the spec's leads:
 
 | corner | mode | Gmax at 135 GHz (dB) | kind | K at 135 GHz | least mu | at (GHz) |
 |---|---|---|---|---|---|---|
-| tt | dm | 11.18 | MAG | 6.955 | 1.0628 | 1.0 |
-| tt | cm | 9.29 | MAG | 11.903 | 1.0617 | 1.0 |
-| slow_hot | dm | 5.76 | MAG | 11.041 | 1.0769 | 1.0 |
-| slow_hot | cm | 4.81 | MAG | 14.445 | 1.0756 | 1.0 |
+| tt | dm | 15.41 | MAG | 2.856 | 1.0694 | 1.0 |
+| tt | cm | 11.39 | MAG | 1.677 | 0.7508 | 200.0 |
+| slow_hot | dm | 9.04 | MAG | 5.387 | 1.0485 | 39.8 |
+| slow_hot | cm | 5.89 | MAG | 2.933 | 1.0726 | 25.1 |
+| fast_cold | dm | 19.64 | MAG | 2.196 | 1.0381 | 200.0 |
+| fast_cold | cm | 13.49 | MAG | 1.793 | 0.5590 | 200.0 |
+| sf_res_bcs | dm | 14.86 | MAG | 3.247 | 1.0671 | 1.0 |
+| sf_res_bcs | cm | 10.83 | MAG | 1.974 | 0.7583 | 200.0 |
+| fs_res_wcs | dm | 15.88 | MAG | 2.561 | 1.0571 | 63.1 |
+| fs_res_wcs | cm | 11.92 | MAG | 1.458 | 0.7458 | 200.0 |
 
-With the CB base fixed at 1.85 V and the ideal 25 ohm source the same network gave 10.89 dB at tt and
-5.20 dB at slow_hot in dm. At fast_cold its least mu in the common mode is now 1.0037 at 12.6 GHz, against
-1.05 with the ideal source, because the bias source's 57 ohm no longer damps the tie node below 30 GHz.
-
-Both modes are stable over the band at both corners. With the starting values of the sizing equations
-(14 units, 100 ohm, 636.6 fF across each ballast, 10.91 ohm in the CB base) both modes were unstable
-from about 4 to 30 GHz, with a least mu of -0.998 in the differential mode at tt. The study judges the
-network at every lead case and at fast_cold as well (studies/stabilisation).
+With the spec's 5 pH tie branch the common mode is unstable near 200 GHz at four corners: the tie branch
+resonates with the 353 fF tie bypass near 120 GHz. With the layout budget's leads, least over its cases,
+the same network gives 8.04 dB at slow_hot and holds mu 1.05 in both modes at every corner (the headline
+of `make run`, README.md).

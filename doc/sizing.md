@@ -31,15 +31,16 @@ and the file in the message.
 | band_low_ghz, band_high_ghz | 1, 200 | band of the stability rows |
 | mu_dip_low_ghz | 25 | lower edge of the mu dip of the half circuit (rumble-sizer: architecture, section 12) |
 | cb_vr_v | 0.05 | reverse bias of the CE's base-collector junction in the CB base's law, at or above 0 |
-| ce_feed_ohm, ce_feed_kind | 1000, rppd | feed resistor from the HBT mirror to each half's CE bases |
+| ce_feed_ohm, ce_feed_kind | 874, rppd | feed resistor from the HBT mirror to each half's CE bases |
 | cb_source_ohm, cb_source_ff | 57, 50 | resistance and capacitance of the CB base bias generator at the tie node, read by the prediction (doc/predict.md) |
 | emitter_lead_ph, cb_lead_ph, tie_lead_ph, ground_lead_ph | 1, 5, 5, 2 | floorplan estimates of the leads, read by the prediction |
-| bypass_ff, bypass_ohm, bypass_to, bypass_kind | 700, 0, ground, rppd | each ballast's bypass cap_cmim, its series resistor (0 for none), and where it goes: ground (across the ballast) or pair (between the paired emitters of the two halves) |
-| stab_ohm, stab_kind | 1, rppd | stabilising resistor in each half's CB base, above 0 |
-| tie_bypass_ff, tie_ohm, tie_kind | 200, 0, rppd | tie-node cap_cmim, above 0, and the resistor in series with it (0 for none) |
-| in_damp_ohm, in_damp_ff, in_damp_kind | 300, 20, rppd | resistor and cap_cmim in series from each CE base to ground; both 0 for none |
-| out_damp_ohm, out_damp_ff, out_damp_kind | 230, 280, rppd | resistor and cap_cmim in series from each CB collector to ground; both 0 for none |
-| in_line_ohm, in_line_ff, in_line_kind | 0, 0, rppd | resistor in series with each CE base, with a cap_cmim across it; 0 ohm for none |
+| budget_cb_lead_ph, budget_emitter_lead_ph, budget_tie_lead_ph, budget_ground_lead_ph | 1, 1, 2, 1 | the lead budget that the core's layout must hold (studies/stabilisation) |
+| bypass_ff, bypass_ohm, bypass_to, bypass_kind | 2965, 0, pair, rppd | each ballast's bypass cap_cmim, its series resistor (0 for none), and where it goes: ground (across the ballast) or pair (between the paired emitters of the two halves) |
+| stab_ohm, stab_kind | 0.5, rsil | stabilising resistor in each half's CB base, above 0 |
+| tie_bypass_ff, tie_ohm, tie_kind | 353, 0, rppd | tie-node cap_cmim, above 0, and the resistor in series with it (0 for none) |
+| in_damp_ohm, in_damp_ff, in_damp_kind | 0, 0, rppd | resistor and cap_cmim in series from each CE base to ground; both 0 for none |
+| out_damp_ohm, out_damp_ff, out_damp_kind | 625, 215, rsil | resistor and cap_cmim in series from each CB collector to ground; both 0 for none |
+| in_line_ohm, in_line_ff, in_line_kind | 55.3, 1061, rppd | resistor in series with each CE base, with a cap_cmim across it; 0 ohm for none |
 | out_line_ohm, out_line_ff, out_line_kind | 0, 0, rppd | resistor in series with each CB collector, with a cap_cmim across it; 0 ohm for none |
 
 The network keys and ballast_ohm and ce_feed_ohm hold the point that the stabilisation study chose
@@ -65,9 +66,9 @@ the trough of the swing it is that less swing_pk_v. The procs are cb_base_law_v,
 cb_bias_point in lib/rumble/size.tcl.
 
 Vr = 0.05 V is the largest value that leaves the law unclamped at the five corners at their own
-temperatures (slow_hot asks 2.063 V of its 2.10 V ceiling). In the predictor it gives the chosen network
-5.76 dB of dm Gmax at slow_hot with the spec's leads, against 5.70 dB at Vr = 0 and 5.78 dB at 0.1 V,
-where the clamp acts at slow_hot. Note that at the top of the swing, where a unit carries about 3.0 mA,
+temperatures (slow_hot asks 2.069 V of its 2.10 V ceiling). In the predictor it gave the first round's
+network 5.76 dB of dm Gmax at slow_hot with the spec's leads, against 5.70 dB at Vr = 0 and 5.78 dB at
+0.1 V, where the clamp acts at slow_hot. Note that at the top of the swing, where a unit carries about 3.0 mA,
 the characterised Vbe is about 55 mV above its value at 1.51 mA. The CE's base rises and its collector
 falls by about that much each, while the bypassed ballast holds its emitter, so the CE passes into
 forward bias near the peak with any Vr the clamp allows. The pa bench will show what that costs in
@@ -82,25 +83,25 @@ model's 0.4 V into the record. The run of 2026-12-20 (`make cb-bias`) gave:
 
 | corner | temp (C) | vcc (V) | Vbe CE (V) | drop (V) | Vbe CB (V) | law (V) | CB base (V) | clamped | Vbc CE (V) | Vce CE (V) | Vce CB (V) | trough (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 2.5 | 0.9497 | 0.2957 | 0.9470 | 2.2425 | 2.2425 | no | -0.0500 | 0.9997 | 1.2045 | 0.3045 |
-| tt | 27 | 2.5 | 0.9019 | 0.2947 | 0.8980 | 2.1446 | 2.1446 | no | -0.0500 | 0.9519 | 1.2534 | 0.3534 |
-| tt | 125 | 2.5 | 0.8265 | 0.2947 | 0.8205 | 1.9917 | 1.9917 | no | -0.0500 | 0.8765 | 1.3287 | 0.4287 |
-| slow_hot | -40 | 2.25 | 0.9714 | 0.3197 | 0.9674 | 2.3084 | 2.1000 | yes | 0.1584 | 0.8129 | 1.1174 | 0.2174 |
-| slow_hot | 27 | 2.25 | 0.9230 | 0.3189 | 0.9204 | 2.2123 | 2.1000 | yes | 0.0623 | 0.8608 | 1.0704 | 0.1704 |
-| slow_hot | 125 | 2.25 | 0.8478 | 0.3194 | 0.8461 | 2.0633 | 2.0633 | no | -0.0500 | 0.8978 | 1.0328 | 0.1328 |
-| fast_cold | -40 | 2.75 | 0.9323 | 0.2718 | 0.9255 | 2.1796 | 2.1796 | no | -0.0500 | 0.9823 | 1.4959 | 0.5959 |
-| fast_cold | 27 | 2.75 | 0.8843 | 0.2705 | 0.8762 | 2.0810 | 2.0810 | no | -0.0500 | 0.9343 | 1.5452 | 0.6452 |
-| fast_cold | 125 | 2.75 | 0.8079 | 0.2701 | 0.7975 | 1.9254 | 1.9254 | no | -0.0500 | 0.8579 | 1.6220 | 0.7220 |
-| sf_res_bcs | -40 | 2.5 | 0.9497 | 0.2718 | 0.9467 | 2.2182 | 2.2182 | no | -0.0500 | 0.9997 | 1.2285 | 0.3285 |
-| sf_res_bcs | 27 | 2.5 | 0.9019 | 0.2705 | 0.8977 | 2.1201 | 2.1201 | no | -0.0500 | 0.9519 | 1.2775 | 0.3775 |
-| sf_res_bcs | 125 | 2.5 | 0.8265 | 0.2701 | 0.8201 | 1.9667 | 1.9667 | no | -0.0500 | 0.8765 | 1.3534 | 0.4534 |
-| fs_res_wcs | -40 | 2.5 | 0.9497 | 0.3197 | 0.9473 | 2.2668 | 2.2668 | no | -0.0500 | 0.9997 | 1.1806 | 0.2806 |
-| fs_res_wcs | 27 | 2.5 | 0.9019 | 0.3189 | 0.8983 | 2.1692 | 2.1692 | no | -0.0500 | 0.9519 | 1.2292 | 0.3292 |
-| fs_res_wcs | 125 | 2.5 | 0.8265 | 0.3194 | 0.8208 | 2.0167 | 2.0167 | no | -0.0500 | 0.8765 | 1.3041 | 0.4041 |
+| tt | -40 | 2.5 | 0.9497 | 0.2935 | 0.9470 | 2.2403 | 2.2403 | no | -0.0500 | 0.9997 | 1.2067 | 0.3067 |
+| tt | 27 | 2.5 | 0.9019 | 0.2944 | 0.8980 | 2.1444 | 2.1444 | no | -0.0500 | 0.9519 | 1.2536 | 0.3536 |
+| tt | 125 | 2.5 | 0.8265 | 0.2975 | 0.8205 | 1.9945 | 1.9945 | no | -0.0500 | 0.8765 | 1.3260 | 0.4260 |
+| slow_hot | -40 | 2.25 | 0.9714 | 0.3201 | 0.9674 | 2.3088 | 2.1000 | yes | 0.1588 | 0.8125 | 1.1174 | 0.2174 |
+| slow_hot | 27 | 2.25 | 0.9231 | 0.3212 | 0.9204 | 2.2147 | 2.1000 | yes | 0.0647 | 0.8584 | 1.0704 | 0.1704 |
+| slow_hot | 125 | 2.25 | 0.8478 | 0.3248 | 0.8461 | 2.0688 | 2.0688 | no | -0.0500 | 0.8978 | 1.0274 | 0.1274 |
+| fast_cold | -40 | 2.75 | 0.9323 | 0.2670 | 0.9255 | 2.1748 | 2.1748 | no | -0.0500 | 0.9823 | 1.5007 | 0.6007 |
+| fast_cold | 27 | 2.75 | 0.8843 | 0.2676 | 0.8762 | 2.0781 | 2.0781 | no | -0.0500 | 0.9343 | 1.5481 | 0.6481 |
+| fast_cold | 125 | 2.75 | 0.8079 | 0.2701 | 0.7975 | 1.9255 | 1.9255 | no | -0.0500 | 0.8579 | 1.6220 | 0.7220 |
+| sf_res_bcs | -40 | 2.5 | 0.9497 | 0.2670 | 0.9466 | 2.2134 | 2.2134 | no | -0.0500 | 0.9997 | 1.2333 | 0.3333 |
+| sf_res_bcs | 27 | 2.5 | 0.9019 | 0.2676 | 0.8977 | 2.1172 | 2.1172 | no | -0.0500 | 0.9519 | 1.2804 | 0.3804 |
+| sf_res_bcs | 125 | 2.5 | 0.8265 | 0.2701 | 0.8201 | 1.9668 | 1.9668 | no | -0.0500 | 0.8765 | 1.3534 | 0.4534 |
+| fs_res_wcs | -40 | 2.5 | 0.9497 | 0.3201 | 0.9473 | 2.2672 | 2.2672 | no | -0.0500 | 0.9997 | 1.1802 | 0.2802 |
+| fs_res_wcs | 27 | 2.5 | 0.9019 | 0.3212 | 0.8984 | 2.1715 | 2.1715 | no | -0.0500 | 0.9519 | 1.2268 | 0.3268 |
+| fs_res_wcs | 125 | 2.5 | 0.8265 | 0.3248 | 0.8209 | 2.0222 | 2.0222 | no | -0.0500 | 0.8765 | 1.2987 | 0.3987 |
 
 The clamp acts at slow_hot at -40 and 27 C, where vcc is 2.25 V, and leaves the CE forward-biased there by
-0.158 V and 0.062 V. The bias and pa rows at those two points are stated with that Vbc. The CB's Vce at
-the trough of the 0.9 V swing falls under the model's 0.4 V at 9 of the 15 points, and to 0.13 V at
+0.159 V and 0.065 V. The bias and pa rows at those two points are stated with that Vbc. The CB's Vce at
+the trough of the 0.9 V swing falls under the model's 0.4 V at 10 of the 15 points, and to 0.13 V at
 slow_hot at 125 C, where the swing, the CB, the CE and the ballast need about 2.47 V against 2.25 V of
 vcc. P1dB and Psat will be lower at those points. They are stretch rows, and the binding rows come first,
 so the swing is not cut for them here. The output in-line resistor's drop would come off the trough as
@@ -122,7 +123,7 @@ well. The record has none.
 | headroom_v, headroom_ok | supply - Vbe - Iunit Rb - Vsat, at least 0.15 V | DR10 |
 | tie_bypass_f | reactance at the dip's lower edge equal to the stabilising resistor | thesis, section 4.4 |
 | ballast_bypass_f | corner of ballast and bypass a decade below the dip's lower edge | architecture, section 12 |
-| ballast_geometry, resistor_geometry | the unit's ballast 2 um wide, its length on the kit's grid; the CE feed and the stabilising resistor drawn by the kit's geometry procs, one bar each | the kit's rppd model (studies/kit_geometry) |
+| ballast_geometry, resistor_geometry | the unit's ballast 4 um wide, its length on the kit's grid, because the rppd's own mismatch at 2 um added 0.5 % to the halves' sigma (studies/sizing_checks.md); the CE feed and the stabilising resistor drawn by the kit's geometry procs, one bar each | the kit's rppd model (studies/kit_geometry) |
 
 The thesis is Medium Power 135-GHz Power Amplifier, and the combiner paper is A Compact Self-similar
 Power Combining Topology, section III.
@@ -160,13 +161,14 @@ spec's names except ballast_bypass_ff, which holds the spec's bypass_ff. Current
 | emitter_lead_penalty_db_per_ph | 0.027 | gain lost to 1 pH in a half's emitter |
 | headroom_vbe_v, headroom_vbe_in_range | 0.9666, 0 | Vbe at hbt_wcs and -40 C |
 | headroom_vcc_v, headroom_vdd_v | 0.6891, -0.4809 | the HBT mirror's headroom from each supply at its minimum |
+| ce_feed_replica_ohm | 4370.0 | the resistor that a one-unit reference branch of the mirror carries, at the core's current density, to drop what the CE feed drops: N times the feed, because that unit's base current is 1/N of the half's |
 | cb_vr_v | 0.050 | the law's reverse bias, from the spec |
-| cb_law_vbe_ce_v, cb_law_drop_v, cb_law_vbe_cb_v | 0.9019, 0.2947, 0.8980 | the law's terms at tt and 27 C, from the cb bias table |
-| cb_base_tt_v, cb_vbc_ce_tt_v | 2.1446, -0.0500 | the CB base at tt and the CE's Vbc there |
-| cb_vce_tt_v, cb_trough_tt_v | 1.2534, 0.3534 | the CB's Vce at tt, quiescent and at the trough of the swing |
+| cb_law_vbe_ce_v, cb_law_drop_v, cb_law_vbe_cb_v | 0.9019, 0.2944, 0.8980 | the law's terms at tt and 27 C, from the cb bias table |
+| cb_base_tt_v, cb_vbc_ce_tt_v | 2.1444, -0.0500 | the CB base at tt and the CE's Vbc there |
+| cb_vce_tt_v, cb_trough_tt_v | 1.2536, 0.3536 | the CB's Vce at tt, quiescent and at the trough of the swing |
 | cb_clamped_points, cb_clamped_at | 2, slow_hot/-40,slow_hot/27 | the points of the bias row where the clamp acts |
-| cb_trough_least_v, cb_trough_least_at | 0.1328, slow_hot/125 | the least trough and its point |
-| cb_trough_short_points, cb_trough_short_at | 9, and the points | where the trough falls under 0.4 V |
+| cb_trough_least_v, cb_trough_least_at | 0.1274, slow_hot/125 | the least trough and its point |
+| cb_trough_short_points, cb_trough_short_at | 10, and the points | where the trough falls under 0.4 V |
 | the network keys | as the spec | the network and each resistor's kind, carried from the spec |
 
 The stabilisation study chose 5 units a half (studies/stabilisation): fewer units make the fixed

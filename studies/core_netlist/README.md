@@ -20,22 +20,22 @@ figures are written to core_netlist.out, and test netlist-7.1 holds them to the 
 |---|---|---|---|---|
 | tt | collector current, inp half (mA) | 7.5468 | 7.5189 | 5 % |
 | tt | collector current, inn half (mA) | 7.5468 | 7.5189 | 5 % |
-| tt | dm Gmax at 135 GHz (dB), MAG in both | 10.68 | 10.68 | 0.5 dB |
-| tt | dm least mu, 1-200 GHz | 1.0628 at 1.0 GHz | 1.0628 at 1.0 GHz | 0.03, one grid step |
-| tt | cm Gmax at 135 GHz (dB), MAG in both | 9.50 | 9.50 | 0.5 dB |
-| tt | cm least mu, 1-200 GHz | 1.0617 at 1.0 GHz | 1.0618 at 1.0 GHz | 0.03, one grid step |
+| tt | dm Gmax at 135 GHz (dB), MAG in both | 14.11 | 14.08 | 0.5 dB |
+| tt | dm least mu, 1-200 GHz | 1.0694 at 1.0 GHz | 1.0694 at 1.0 GHz | 0.03, one grid step |
+| tt | cm Gmax at 135 GHz (dB), MAG in both | 7.29 | 7.63 | 0.5 dB |
+| tt | cm least mu, 1-200 GHz | 1.0689 at 1.0 GHz | 1.0689 at 1.0 GHz | 0.03, one grid step |
 | slow_hot | collector current, inp half (mA) | 7.5468 | 7.4620 | 5 % |
 | slow_hot | collector current, inn half (mA) | 7.5468 | 7.4620 | 5 % |
-| slow_hot | dm Gmax at 135 GHz (dB), MAG in both | 5.26 | 5.25 | 0.5 dB |
-| slow_hot | dm least mu, 1-200 GHz | 1.0769 at 1.0 GHz | 1.0769 at 1.0 GHz | 0.03, one grid step |
-| slow_hot | cm Gmax at 135 GHz (dB), MAG in both | 4.37 | 4.36 | 0.5 dB |
-| slow_hot | cm least mu, 1-200 GHz | 1.0756 at 1.0 GHz | 1.0756 at 1.0 GHz | 0.03, one grid step |
+| slow_hot | dm Gmax at 135 GHz (dB), MAG in both | 8.21 | 8.19 | 0.5 dB |
+| slow_hot | dm least mu, 1-200 GHz | 1.0508 at 39.8 GHz | 1.0511 at 39.8 GHz | 0.03, one grid step |
+| slow_hot | cm Gmax at 135 GHz (dB), MAG in both | 3.22 | 3.35 | 0.5 dB |
+| slow_hot | cm least mu, 1-200 GHz | 1.0694 at 25.1 GHz | 1.0671 at 25.1 GHz | 0.03, one grid step |
 
 Every figure meets its tolerance. The currents sit 0.4 % (tt) and 1.1 % (slow_hot) under the record's.
 The table holds each device at the record's current in its emitter, so the CB collector current is
-short of it by the base currents of both rows. The largest gap of the small-signal figures is 0.01 dB of
-Gmax, at slow_hot in both modes.
+short of it by the base currents of both rows. The largest gap of the small-signal figures is 0.34 dB of
+Gmax in the common mode at tt, and 0.03 dB in the differential mode.
 
-Without leads the differential Gmax at tt is 10.68 dB, against 11.18 dB with the spec's leads
+Without leads the differential Gmax at tt is 14.11 dB predicted, against 15.41 dB with the spec's leads
 (doc/predict.md), because the CB base lead's inductance adds more gain than the emitter lead takes.
 These are figures of the schematic. The gmax row is judged with the leads and after extraction.

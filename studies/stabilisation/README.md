@@ -289,7 +289,7 @@ Three misses were found and fixed before the search above was run.
 - Every resistor's ends. The kit's models place each end's capacitance to the substrate behind the end's
   own resistance (35 ohm um in rppd, 4.5 ohm um in rsil), not at the terminal. A 1721 ohm rsil, 0.5 um
   wide in seven bars, grounded at its far end, gives 0.8149 mS at 135 GHz in ngspice. Its 6.06 fF ends at
-  the terminal would give 0.5811 mS, and behind its 9 ohm heads 0.8186 mS (test predict-3.17). The
+  the terminal would give 0.5811 mS, and behind its 9 ohm heads 0.8186 mS (test predict-3.20). The
   predictor now holds every resistor's ends this way, and the neighbour at mu 1.0, with 1721 ohm of rsil
   at the output, went from 0.85 dB off ngspice to 0.02 dB.
 - The cell deck of studies/predict_check joined the paired emitters directly, so that the bypass's

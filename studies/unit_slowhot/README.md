@@ -17,8 +17,8 @@ between the paired emitters of the two halves, while in the common mode such a c
 
 All figures come from `make study-unit-slowhot` (ngspice 45, deck unit_slowhot.sp, figures in
 unit_slowhot.out). The runs were made on hbt_unit with its 100 ohm ballast of that time. The unit now carries
-the 195 ohm that the stabilisation study chose (studies/stabilisation), so a new run gives other
-figures.
+the 195 ohm that the stabilisation study chose (studies/stabilisation), drawn 4 um wide (studies/ballast),
+so a new run gives other figures. It has not been run again.
 
 Unbypassed, the drawn unit gives 7.85 dB, close to the 7.6 dB that an ideal 100 ohm resistor gave in the
 feasibility runs. Less the 2 dB kept for the rest of extraction, that is 5.85 dB against the 7 dB row, so
