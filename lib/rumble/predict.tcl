@@ -647,20 +647,12 @@ namespace eval ::rumble::predict {
 
             # in-line elements, output then input
             if {$out_line_ohm > 0} {
-                set h22r [expr {$h22r + $out_end_re}]
-                set h22i [expr {$h22i + $out_end_im}]
-                lassign [series_port $h22r $h22i $h11r $h11i $h12r $h12i $h21r $h21i $out_re $out_im \
+                lassign [inline_port $h22r $h22i $h11r $h11i $h12r $h12i $h21r $h21i $out_re $out_im $out_end_re $out_end_im \
                     "$mode half at $f_hz Hz" "1 + the output line's impedance times y22"] h22r h22i h11r h11i h12r h12i h21r h21i
-                set h22r [expr {$h22r + $out_end_re}]
-                set h22i [expr {$h22i + $out_end_im}]
             }
             if {$in_line_ohm > 0} {
-                set h11r [expr {$h11r + $in_end_re}]
-                set h11i [expr {$h11i + $in_end_im}]
-                lassign [series_port $h11r $h11i $h22r $h22i $h12r $h12i $h21r $h21i $in_re $in_im \
+                lassign [inline_port $h11r $h11i $h22r $h22i $h12r $h12i $h21r $h21i $in_re $in_im $in_end_re $in_end_im \
                     "$mode half at $f_hz Hz" "1 + the input line's impedance times y11"] h11r h11i h22r h22i h12r h12i h21r h21i
-                set h11r [expr {$h11r + $in_end_re}]
-                set h11i [expr {$h11i + $in_end_im}]
             }
 
             # S at z0
@@ -743,6 +735,13 @@ namespace eval ::rumble::predict {
 }
 
 namespace eval ::rumble::predict {
+    # series_port with the in-line resistor's ends, the admittance e, across the port on either side of it
+    proc inline_port {near_r near_i far_r far_i y12r y12i y21r y21i zr zi er ei where what} {
+        lassign [series_port [expr {$near_r + $er}] [expr {$near_i + $ei}] $far_r $far_i $y12r $y12i $y21r $y21i $zr $zi $where $what] \
+            near_r near_i far_r far_i y12r y12i y21r y21i
+        return [list [expr {$near_r + $er}] [expr {$near_i + $ei}] $far_r $far_i $y12r $y12i $y21r $y21i]
+    }
+
     # an impedance z in series with one port of a two-port, near being that port's own admittance and far
     # the other's: near/d, far - z y12 y21/d, y12/d and y21/d with d = 1 + z near, as scalars
     proc series_port {near_r near_i far_r far_i y12r y12i y21r y21i zr zi where what} {

@@ -363,12 +363,16 @@ namespace eval ::rumble::stabilise {
         return $result
     }
 
-    proc draw {kit groups {frame {}}} {
+    # {ranges lines} of a frame, the defaults' where it is empty
+    proc frame_parts {frame} {
         if {[llength $frame] == 0} {
             set frame [frame]
         }
-        set ranges [dict get $frame ranges]
-        set out_line_values [dict get $frame lines]
+        return [list [dict get $frame ranges] [dict get $frame lines]]
+    }
+
+    proc draw {kit groups {frame {}}} {
+        lassign [frame_parts $frame] ranges out_line_values
         variable kinds
         variable optional
         set values {}
@@ -393,8 +397,7 @@ namespace eval ::rumble::stabilise {
 
     # a group's values where it is added: the geometric middle of each range
     proc group_middle {values keys frame} {
-        set ranges [dict get $frame ranges]
-        set out_line_values [dict get $frame lines]
+        lassign [frame_parts $frame] ranges out_line_values
         foreach key $keys {
             if {$key eq "out_line_ohm"} {
                 dict set values $key [lindex $out_line_values [expr {[llength $out_line_values] / 2}]]
@@ -410,11 +413,7 @@ namespace eval ::rumble::stabilise {
     # in-line value each way; each other kind of a present resistor; the other place of the bypass; and each
     # group of the attempt added or taken out
     proc neighbours {kit groups values factor {frame {}}} {
-        if {[llength $frame] == 0} {
-            set frame [frame]
-        }
-        set ranges [dict get $frame ranges]
-        set out_line_values [dict get $frame lines]
+        lassign [frame_parts $frame] ranges out_line_values
         variable kinds
         variable optional
         set result {}
