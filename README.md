@@ -148,8 +148,9 @@ Only `make char-plot` and `make stabilisation` need Python, with matplotlib.
 `make run` sizes the cell from the committed characterisation before it draws anything: `make size`,
 `make netlist`, and `bin/rumble-sizer headline`, which prints the record's headline values and the
 prediction at the five corners, each the least over the layout budget's lead cases. It then draws the
-layouts and runs signoff. On a fresh clone (2026-12-20, 8 cores) it took 25 s and ended with exit 0,
-the sizing and the core written again the same as the committed files:
+layouts and runs signoff. On a fresh clone with the shared folder beside it, as CI lays them out
+(2026-12-20, 8 cores), it took 23 s and ended with exit 0, the sizing and the core written again the
+same as the committed files:
 
 ```
 bin/rumble-sizer size specs/cascode135.tcl
@@ -189,20 +190,20 @@ make --no-print-directory signoff
 ...
 signoff run signoff/cascode135.toml
 signoff 1.6c: cascode135 (analog, ihp-sg13g2); logs in build/signoff/cascode135
-N/A   lock         there is no ../shared/lock, so nothing was compared
-N/A   lef          no block is handed over with a LEF
 N/A   rebuilt      no [[rebuilt]] view is listed
+N/A   lef          no block is handed over with a LEF
 OPEN  spec         1 of 12 items passed, 0 s
 ...
-PASS  lvs          1 of 1 items passed, 1 s
+PASS  lock         3 of 3 items passed, 0 s
 PASS  pex          1 of 1 items passed, 1 s
 ...
-PASS  drc          1 of 1 items passed, 15 s
+PASS  lvs          1 of 1 items passed, 1 s
+PASS  drc          1 of 1 items passed, 13 s
 ...
 N/A   goals        no [[goal]] has a bound
 N/A   faults       no [[fault]] is listed for this run
 figures: hbt_unit.area_um2=116.07
-SIGNOFF OPEN cascode135 (not signed off): 3 passed; open: spec; not applicable: lock, lef, rebuilt, goals, faults
+SIGNOFF OPEN cascode135 (not signed off): 4 passed; open: spec; not applicable: lef, rebuilt, goals, faults
 ```
 
 Each line ... stands for lines left out here: the netlist check and the layout commands, and signoff's
