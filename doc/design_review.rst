@@ -362,8 +362,9 @@ that stands for it, and CI prints that list.
      - high
      - The budget goes into the spec (budget_* keys) and into rumble:cell:cascode135_core as a
        requirement of the layout, and rumble:study:leads must show that the drawn core holds it.
-     - ``make stabilisation-confirm`` (confirm.out, spec_range_within); test stabilise-10.4 holds the
-       predictor to ngspice at the spec's leads and stays a listed miss. Not built yet:
+     - ``make stabilisation-confirm`` (confirm.out, spec_range_within) and ``make predict-check``
+       (predict_check.out, spec_leads_within); tests stabilise-10.4 and predict-7.4 hold the predictor to
+       ngspice at the spec's leads and stay listed misses. Not built yet:
        rumble:cell:cascode135_core and rumble:study:leads.
    * - R1
      - The law does not fit vcc at slow_hot and -40 C. Vbe 0.969 V twice plus the ballast's 0.320 V asks

@@ -513,6 +513,11 @@ test predict-7.1 "the committed check meets every tolerance at tt and slow_hot, 
     set misses
 } -result {}
 
+test predict-7.4 "the committed check at the spec's own leads meets the tolerances in both modes at tt and slow_hot" -body {
+    set values [check_values predict_check.out {tt_spec_leads_within slow_hot_spec_leads_within spec_leads_within}]
+    dict values $values
+} -result {1 1 1}
+
 test predict-7.2 "the committed check's predictions are those of the committed record and table at the design range's longest leads" -body {
     set values [check_values predict_check.out {tt_dm_gmax_pred_db tt_cm_mu_min_pred slow_hot_dm_gmax_pred_db slow_hot_cm_mu_min_pred}]
     set design [::rumble::stabilise::design_spec $spec]

@@ -522,20 +522,23 @@ namespace eval ::rumble::checks {
     }
 
     # the cell deck at each check corner, at the longest leads of the design range with and without the added
-    # emitter lead, against the predictor
+    # emitter lead, against the predictor. The spec's own leads run as well; within_tolerances holds the
+    # design range, and spec_leads_within the spec's, where the record is not meant to be stable.
     proc run_predict_check {spec record rows root deck cell} {
         variable check_corners
         variable added_emitter_ph
+        set own $spec
         set spec [::rumble::stabilise::design_spec $spec]
         set leaded [dict replace $spec emitter_lead_ph [expr {[dict get $spec emitter_lead_ph] + $added_emitter_ph}]]
         set figures [dict create n_units_half [dict get $record n_units_half] iunit_ma [format %.4f [dict get $record iunit_ma]] \
             added_emitter_ph $added_emitter_ph]
         set pass 1
+        set spec_pass 1
         foreach corner $check_corners {
             set ce [::rumble::predict::unit_ys $rows $corner ce]
             set cb [::rumble::predict::unit_ys $rows $corner cb]
             set runs {}
-            foreach name {base lead} which [list $spec $leaded] {
+            foreach name {base lead spec} which [list $spec $leaded $own] {
                 set predicted [::rumble::predict::predict $which $record $rows $corner]
                 set simulated [run_cell $which $record [dict get $predicted network] $ce $cb $corner \
                     [file join $root ${corner}_$name] $deck $cell]
@@ -549,7 +552,12 @@ namespace eval ::rumble::checks {
                 dict set figures ${corner}_$name $value
             }
             set pass [expr {$pass && [dict get $figures ${corner}_within]}]
+            dict for {name value} [compare_modes {*}[dict get $runs spec]] {
+                dict set figures ${corner}_spec_leads_$name $value
+            }
+            set spec_pass [expr {$spec_pass && [dict get $figures ${corner}_spec_leads_within]}]
         }
+        dict set figures spec_leads_within [expr {$spec_pass ? 1 : 0}]
         dict set figures within_tolerances [expr {$pass ? 1 : 0}]
         return $figures
     }

@@ -50,6 +50,13 @@ to ground, every resistor rppd) met the same tolerances with 0.02 dB as its larg
 before the stabilisation study (14 units, 100 ohm, a bypass of 636.6 fF and 10.91 ohm in the CB base,
 where both modes were unstable) with 0.18 dB (the commit that added the predictor).
 
+The check runs the cell at the spec's own leads as well (CB base 5 pH, emitter 1 pH, tie 5 pH, ground
+2 pH), where the record is not meant to be stable, and flags that run on its own (spec_leads_within). In
+the differential mode it agrees within 0.03 dB and 0.0003 of mu at both corners. In the common mode at
+tt the cell is unstable near 200 GHz (mu 0.7508 predicted, 0.7233 in ngspice), and its Gmax at 135 GHz,
+near the tie branch's resonance with the 353 fF bypass, lies 0.85 dB over the prediction (12.24 against
+11.39 dB), past the tolerance. Test predict-7.4 holds that run and is a listed miss.
+
 Two earlier forms of the device data, tried while this check was built, missed. With each device's
 substrate tied to its collector in the y-parameters and the junction added as a shunt at the collector,
 Gmax at slow_hot came out 1.1 dB (dm) and 1.3 dB (cm) high. The CE's base-collector junction is near

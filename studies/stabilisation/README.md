@@ -261,7 +261,8 @@ and the kit's models hold differently.
 the half decks at tt and slow_hot in both modes, at the budget's longest leads (CB base 1 pH, emitter
 1 pH, tie 2 pH, ground 1 pH). Each case has its own operating-point table from the ops deck, because
 the output in-line resistor's drop moves the CB's Vce. It writes elements.out, and test stabilise-10.3
-holds it.
+holds it. Until this round the check ran at the spec's leads. With the chosen record the spec's 5 pH tie
+branch leaves the common mode unstable, which the confirmation covers at every corner (above).
 
 | case | corner | Gmax predicted, ngspice (dB) | least mu dm | least mu cm | output drop (V) |
 |---|---|---|---|---|---|
