@@ -125,8 +125,8 @@ range's lead cases, and mu the least of each mode over the five corners and the 
 
 ![Gmax against least mu](tradeoff.png)
 
-The budget's shorter leads are worth about 0.45 dB at mu 1.05 and 0.3-0.45 dB across the targets. Going
-from mu 0.95 to 1.05 costs about 1.2-1.4 dB in either range.
+The budget's shorter leads are worth 0.46 dB at mu 1.05 and 0.26-0.46 dB across the targets. Going from
+mu 0.95 to 1.05 costs 1.2-1.4 dB in either range.
 
 ## Chosen point
 
@@ -142,8 +142,8 @@ and cells/cascode135.size.tcl (`make size`), and the netlist emitter draws each 
 | tie bypass | 353 fF, no tie resistor | cap_cmim 15.285 um square |
 | CE feed | 874 ohm, replica 4370 ohm in a one-unit reference | rppd 0.5 x 1.445 um |
 | input damping | none | |
-| output damping, each CB collector | 625 ohm in series with 215 fF | rsil 0.5 um wide in three bars, cap_cmim |
-| input in-line, each CE base | 55.3 ohm with 1061 fF across it | rppd 3 um wide, cap_cmim |
+| output damping, each CB collector | 625 ohm in series with 215 fF | rsil 0.5 um wide in three bars of 14.545 um, cap_cmim 11.92 um square |
+| input in-line, each CE base | 55.3 ohm with 1061 fF across it | rppd 4 x 0.585 um, cap_cmim 26.54 um square |
 | output in-line | none | |
 
 The search ended at 633.8 ohm and 211.4 fF at the output. Rounded to three figures those leave the least
@@ -176,15 +176,16 @@ The mismatch of 5 units with the 195 ohm ballast, now drawn 4 um wide, is 1.199 
 9 dB is out of reach with these elements. The search of attempt 4 came first. Attempts 5 to 7 each
 change what attempt 4's analysis pointed at, and none passes it.
 
-Attempt 4 searched every element at both lead ranges. At mu 1.05 every search of both ranges, whatever
-its bypass (88 fF to 2965 fF), keeps damping at the output: 460-830 ohm of rsil in series with
-200-250 fF, a corner near 1.2 GHz. At the chosen point the binding figures are the dm mu at slow_hot near
-40 GHz (1.0500, with the CB base at 1 pH) and both modes' mu at fast_cold at 1 GHz (1.051). Near 1 GHz
-the devices' output is almost lossless and the gain is large, so mu needs loss at the collector, and the
-series RC that gives it has no way to leave 135 GHz alone: there it loads each collector with its
-resistance, 938 ohm at slow_hot (rsil is 1.48 times its typical value there), against 128 ohm of optimum
-load. rsil is what every search chose, because its value falls to 0.68 times at fast_cold, where the
-damping is needed most. The best point at the spec's leads gives 7.59 dB, 0.46 dB under the budget's.
+Attempt 4 searched every element at both lead ranges. At mu 1.05 every search of every attempt, whatever
+its bypass (88 fF to 2965 fF), keeps damping at the output: 300-830 ohm of rsil in series with
+190-450 fF in all but one (2000 fF), a corner near 1-2 GHz. At the chosen point the binding figures are
+the dm mu at slow_hot near 40 GHz (1.0500, with the CB base at 1 pH) and both modes' mu at fast_cold at
+1 GHz (1.051). Near 1 GHz the devices' output is almost lossless and the gain is large, so mu needs loss
+at the collector, and the series RC that gives it has no way to leave 135 GHz alone: there it loads each
+collector with its resistance, about 930 ohm at slow_hot (rsil is 1.48 times its typical value there),
+against 128 ohm of optimum load. rsil is what every search chose, because its value falls to 0.68 times
+at fast_cold, where the damping is needed most. The best point at the spec's leads gives 7.59 dB,
+0.46 dB under the budget's.
 
 Attempt 5 asked whether the bypass ceiling or the search itself held attempt 4 back. Attempt 4's chosen
 point has its bypass at 2965 fF, near the 3000 fF ceiling, and a capacitor across the ballast gives the
@@ -311,7 +312,7 @@ Three misses were found and fixed before the search above was run.
 | 7 | budget | 4 | 9323 | 559380 | 4.69e+13 |
 
 Each candidate is judged in both modes at five corners and six lead cases, which in ngspice would be 60
-half-deck runs. The study used 123757 predictor candidates, which would be 7424940 ngspice runs, and
+half-deck runs. The study used 123757 predictor candidates, which would be 7425420 ngspice runs, and
 354 ngspice runs of its own: 240 half-deck runs of the confirmation, 24 of the elements check and 90
 operating-point runs of the unit (`make stabilisation-ops`: five corners of 18 tables). The searches took
 5 minutes 54 seconds of wall time on 7 cores. The grid column counts 5 values of each continuous element,
