@@ -300,6 +300,33 @@ test stabilise-7.2 "a search table without its chosen column or with a garbled p
         [catch {read_search [search_with garbled ,pair, ,paired,]} m2] [string match {*line *: bypass_to paired is not ground or pair} $m2]
 } -result {1 1 1 1}
 
+test stabilise-7.5 "a search table with a resistor kind the kit lacks or an unknown lead range fails naming the line" -body {
+    list [catch {read_search [search_with nokind ,rsil, ,nokit_poly,]} m1] [string match {*line *: *_kind nokit_poly is not a resistor kind} $m1] \
+        [catch {read_search [search_with norange ,budget, ,layout,]} m2] [string match {*line *: range layout is not spec or budget} $m2]
+} -result {1 1 1 1}
+
+test stabilise-7.6 "the run counts add each range's searches and candidates, and 60 ngspice runs a candidate" -body {
+    set results [list [dict create attempt 4 range budget candidates 10] [dict create attempt 4 range budget candidates 20] \
+        [dict create attempt 4 range spec candidates 7]]
+    set lines [split [format_counts $spec $results] \n]
+    list [lsearch -inline -glob $lines {| 4 | spec |*}] [lsearch -inline -glob $lines {| 4 | budget |*}] [lsearch -inline -glob $lines {| 5 | budget |*}]
+} -result {{| 4 | spec | 1 | 7 | 420 | 5.62e+13 |} {| 4 | budget | 2 | 30 | 1800 | 5.62e+13 |} {| 5 | budget | 0 | 0 | 0 | 2.81e+13 |}}
+
+test stabilise-7.7 "the chosen point's figures at a corner are the least over the range's cases, whatever their order" -body {
+    set prepared [prepare $n5 5]
+    set values [search_values $spec [dict create out_line_ohm 0]]
+    set leads [lead_range $spec spec]
+    set figures [dict get [corner_figures $spec $prepared 5 $values 135e9 $leads] fast_cold]
+    set item [lsearch -inline -index 0 [dict get $prepared 0] fast_cold]
+    lassign $item corner ce cb devices
+    set net [candidate_network $spec $ce fast_cold 5 $values]
+    set mus {}
+    foreach case [lreverse [lead_cases $leads]] {
+        lappend mus [dict get [::rumble::predict::evaluate [with_leads $net $leads {*}$case] $devices 135e9] cm mu_min]
+    }
+    expr {[dict get $figures mu_cm] == [tcl::mathfunc::min {*}$mus] && [llength [lsort -unique $mus]] > 1}
+} -result 1
+
 test stabilise-7.3 "no chosen row, or two, fails" -body {
     set rows [read_search [file join $folder search.csv]]
     set none [lmap row $rows {dict replace $row chosen 0}]
