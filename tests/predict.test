@@ -518,6 +518,19 @@ test predict-7.4 "the committed check at the spec's own leads meets the toleranc
     dict values $values
 } -result {1 1 1}
 
+# the record's 7.5468 mA through 0.13 ohm of rsil drops 0.98 mV, through 0.14 ohm 1.06 mV; 195.5 ohm draws
+# 0.26 % over the table's 195.07 ohm
+test predict-8.1 "a table run for another output drop than the record's fails just past 1 mV, and one for another ballast past 0.1 %" -body {
+    set ce [unit_ys $rows tt ce]
+    set cb [unit_ys $rows tt cb]
+    list [catch {::rumble::predict::table_fits $spec [dict replace $record out_line_ohm 0.13 out_line_kind rsil] $ce $cb tt}] \
+        [catch {::rumble::predict::table_fits $spec [dict replace $record out_line_ohm 0.14 out_line_kind rsil] $ce $cb tt} m1] \
+        [string match "the operating-point table's output drop at tt is 0.0000 V, not the record's 0.0011 V: run make ops" $m1] \
+        [catch {::rumble::predict::table_fits $spec $record $ce $cb tt}] \
+        [catch {predict $spec [dict replace $record ballast_ohm 195.5] $rows tt} m2] \
+        [string match "the operating-point table's ballast at tt is 195.0695 ohm, not the * ohm that the record's 195.5 ohm draws there: run make ops" $m2]
+} -result {0 1 1 0 1 1}
+
 test predict-7.2 "the committed check's predictions are those of the committed record and table at the design range's longest leads" -body {
     set values [check_values predict_check.out {tt_dm_gmax_pred_db tt_cm_mu_min_pred slow_hot_dm_gmax_pred_db slow_hot_cm_mu_min_pred}]
     set design [::rumble::stabilise::design_spec $spec]

@@ -355,6 +355,26 @@ namespace eval ::rumble::predict {
             mus $mus]
     }
 
+    # a table run for another ballast or another output drop than the record's fails: the ballast within
+    # 0.1 % of the record's drawn at the corner, the drop within 1 mV of the record's current through its
+    # output in-line resistor
+    proc table_fits {spec record ce cb corner} {
+        set kit [::rumble::kit::models]
+        set at [::rumble::char::cell_corner $corner]
+        lassign [::rumble::size::ballast_geometry $kit [dict get $record ballast_ohm]] w l
+        set ballast [::rumble::kit::resistor_ohm $kit rppd $w $l 1 [dict get $at res] [dict get $at temp_c]]
+        if {![::rumble::char::within_pct [dict get $ce ballast_ohm] $ballast 0.1]} {
+            return -code error "the operating-point table's ballast at $corner is [dict get $ce ballast_ohm] ohm, not the\
+                [format %.4f $ballast] ohm that the record's [dict get $record ballast_ohm] ohm draws there: run make ops"
+        }
+        set drop [dict get [::rumble::size::ops_bias $kit $spec $record $corner [dict get $at temp_c]] vout_drop]
+        set found [dict get [::rumble::char::table_bias $ce $cb [dict get $at vcc_v]] out_drop_v]
+        if {abs($found - $drop) > 1e-3} {
+            return -code error "the operating-point table's output drop at $corner is [format %.4f $found] V, not the record's\
+                [format %.4f $drop] V: run make ops"
+        }
+    }
+
     # dm and cm figures of the cell at one corner
     proc predict {spec record rows corner} {
         ::rumble::char::cell_corner $corner
@@ -366,6 +386,7 @@ namespace eval ::rumble::predict {
                 return -code error "the operating-point table was run at [dict get $op ie_ma] mA a unit, not the record's $iunit mA"
             }
         }
+        table_fits $spec $record $ce $cb $corner
         set f0 [expr {[dict get $spec f0_ghz] * 1e9}]
         foreach op [list $ce $cb] {
             grid_hz [dict get $op ys] [expr {[dict get $spec band_low_ghz] * 1e9}] [expr {[dict get $spec band_high_ghz] * 1e9}] $f0
