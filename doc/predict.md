@@ -16,9 +16,10 @@ The command prints, for each mode:
 | least mu' and its frequency | the same on the source side |
 
 A missing or garbled operating-point table, an unknown corner, a table run at another unit current
-than the record's, a table whose ballast at the corner is more than 0.1 % from the record's drawn there or
-whose output drop is more than 1 mV from the record's (`make ops` runs it again), and a grid that does not reach band_low_ghz and band_high_ghz or lacks f0 each end
-the command with a message that names the problem, and no figure is printed. The corner is one of tt,
+than the record's, a table whose ballast at the corner is more than 0.1 % from the record's drawn there
+or whose output drop is more than 1 mV from the record's (`make ops` runs it again), and a grid that does
+not reach band_low_ghz and band_high_ghz or lacks f0 each end the command with a message that names the
+problem, and no figure is printed. The corner is one of tt,
 slow_hot, fast_cold, sf_res_bcs and fs_res_wcs, the corners of the specification, and tt is the default.
 The command takes the spec's leads. `bin/rumble-sizer headline` prints the same figures at the five
 corners, each the least over the lead budget's cases (studies/stabilisation).
