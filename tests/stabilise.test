@@ -226,6 +226,16 @@ test stabilise-5.7 "the least prediction over the budget's cases takes each mode
     }
 } -result {1 1 1 1}
 
+test stabilise-5.8 "the least of each mode over two cases takes each figure from its own case, in either order" -body {
+    set a {dm {gmax_db 8.0 mu_min 1.06 mu_min_ghz 40.0} cm {gmax_db 3.0 mu_min 1.2 mu_min_ghz 1.0}}
+    set b {dm {gmax_db 8.2 mu_min 1.05 mu_min_ghz 1.0} cm {gmax_db 2.9 mu_min 1.3 mu_min_ghz 25.1}}
+    set one [least_modes [least_modes {} $a] $b]
+    set two [least_modes [least_modes {} $b] $a]
+    list [expr {$one eq $two || [lsort -stride 2 [dict get $one dm]] eq [lsort -stride 2 [dict get $two dm]]}] \
+        [dict get $one dm gmax_db] [dict get $one dm mu_min] [dict get $one dm mu_min_ghz] [dict get $one cm gmax_db] [dict get $one cm mu_min_ghz] \
+        [dict get $two dm mu_min_ghz] [dict get $two cm mu_min]
+} -result {1 8.0 1.05 1.0 2.9 1.0 1.0 1.2}
+
 test stabilise-5.1 "job names: 2 ranges x 2 counts x 4 targets x 2 seeds in attempt 4, and 3, 8 and 4 in attempts 5 to 7, each with its own seed" -body {
     set names [job_names]
     list [llength $names] [lindex $names 0] [llength [lsort -unique [lmap name $names {seed_of $name}]]] \

@@ -4,7 +4,7 @@ namespace eval ::rumble::stabilise {
         draw neighbours search refine pick_point choose_point all_units out_line_tables job_names parse_job_name seed_of search_columns search_row \
         runs_per_candidate grid_candidates format_summary format_search format_job read_job corner_figures format_corners \
         half_units_text half_include_text run_half confirm_point read_search row_values record_values \
-        neighbour_rows compare_cases confirm check_elements settings format_counts frame least_prediction design_spec
+        neighbour_rows compare_cases confirm check_elements settings format_counts frame least_prediction design_spec least_modes
 
     # the ballast of the plan (DR1), the least that a searched unit count takes
     variable ballast_floor_ohm 100
@@ -701,15 +701,25 @@ namespace eval ::rumble::stabilise {
             set net [candidate_network $spec $ce $corner $n $values]
             set least {}
             foreach case [lead_cases $leads] {
-                set found [::rumble::predict::evaluate [with_leads $net $leads {*}$case] $devices $f0_hz]
-                foreach {key mode figure} {gmax_db dm gmax_db mu_dm dm mu_min mu_cm cm mu_min} {
-                    set value [dict get $found $mode $figure]
-                    if {![dict exists $least $key] || $value < [dict get $least $key]} {
-                        dict set least $key $value
-                    }
-                }
+                set least [least_modes $least [::rumble::predict::evaluate [with_leads $net $leads {*}$case] $devices $f0_hz]]
             }
-            dict set result $corner $least
+            dict set result $corner [dict create gmax_db [dict get $least dm gmax_db] \
+                mu_dm [dict get $least dm mu_min] mu_cm [dict get $least cm mu_min]]
+        }
+        return $result
+    }
+
+    # one case's figures of both modes folded into the least gmax and the least mu, with its frequency, of each
+    proc least_modes {result found} {
+        foreach mode {dm cm} {
+            set figures [dict get $found $mode]
+            if {![dict exists $result $mode gmax_db] || [dict get $figures gmax_db] < [dict get $result $mode gmax_db]} {
+                dict set result $mode gmax_db [dict get $figures gmax_db]
+            }
+            if {![dict exists $result $mode mu_min] || [dict get $figures mu_min] < [dict get $result $mode mu_min]} {
+                dict set result $mode mu_min [dict get $figures mu_min]
+                dict set result $mode mu_min_ghz [dict get $figures mu_min_ghz]
+            }
         }
         return $result
     }
@@ -722,17 +732,7 @@ namespace eval ::rumble::stabilise {
             lassign $case cb_ph emitter_ph
             set leaded [dict replace $spec cb_lead_ph $cb_ph emitter_lead_ph $emitter_ph \
                 tie_lead_ph [dict get $leads tie] ground_lead_ph [dict get $leads ground]]
-            set found [::rumble::predict::predict $leaded $record $rows $corner]
-            foreach mode {dm cm} {
-                set figures [dict get $found $mode]
-                if {![dict exists $result $mode gmax_db] || [dict get $figures gmax_db] < [dict get $result $mode gmax_db]} {
-                    dict set result $mode gmax_db [dict get $figures gmax_db]
-                }
-                if {![dict exists $result $mode mu_min] || [dict get $figures mu_min] < [dict get $result $mode mu_min]} {
-                    dict set result $mode mu_min [dict get $figures mu_min]
-                    dict set result $mode mu_min_ghz [dict get $figures mu_min_ghz]
-                }
-            }
+            set result [least_modes $result [::rumble::predict::predict $leaded $record $rows $corner]]
         }
         return $result
     }
