@@ -10,7 +10,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LIBTCL := $(wildcard lib/rumble/*.tcl)
 
 .PHONY: run layout views-pre test signoff clean check-env studies study-ballast study-unit-slowhot study-char-sparam char char-plot \
-  size cb-bias mc-unit rb-unit ops predict predict-check predict-speed stabilisation-ops stabilisation stabilisation-confirm stabilisation-elements kit-geometry \
+  size cb-bias mc-unit rb-unit ops predict predict-check predict-speed stabilisation-ops stabilisation stabilisation-confirm stabilisation-elements kit-geometry bias-topology bias-mucm \
   netlist netlist-check core-netlist-check
 .DELETE_ON_ERROR:
 
@@ -85,18 +85,24 @@ mc-unit: $(RECORD) cells/hbt_unit.spice studies/sizing_checks/mc_unit.sp | check
 rb-unit: $(RECORD) studies/sizing_checks/rb_unit.sp | check-env
 	bin/rumble-sizer study rb-unit $(SPEC)
 
-# the core from the sizing record; CI writes it again into build/ and holds it to the committed file
-CORE = cells/$(basename $(notdir $(SPEC)))_core.spice
-netlist: $(CORE)
+# the core, the bias cell and the cell that joins them, from the sizing record; CI writes them again into
+# build/ and holds them to the committed files
+DESIGN = $(basename $(notdir $(SPEC)))
+CORE = cells/$(DESIGN)_core.spice
+NETLISTS = $(CORE) cells/$(DESIGN)_bias.spice cells/$(DESIGN).spice
+netlist: $(NETLISTS)
 
-cells/%_core.spice: cells/%.size.tcl cells/hbt_unit.spice bin/rumble-sizer $(LIBTCL) | check-env
-	bin/rumble-sizer netlist specs/$*.tcl
+# one run writes all three
+$(NETLISTS) &: $(RECORD) cells/hbt_unit.spice bin/rumble-sizer $(LIBTCL) | check-env
+	bin/rumble-sizer netlist $(SPEC)
 
 netlist-check: | check-env
-	rm -f build/netlist/$(notdir $(CORE)) && mkdir -p build/netlist
-	bin/rumble-sizer netlist $(SPEC) $(RECORD) build/netlist/$(notdir $(CORE))
-	@diff $(CORE) build/netlist/$(notdir $(CORE)) \
-	  || { echo "$(CORE) differs from the netlist that the committed record gives: run make netlist" >&2; exit 1; }
+	mkdir -p build/netlist && rm -f $(NETLISTS:cells/%=build/netlist/%)
+	bin/rumble-sizer netlist $(SPEC) $(RECORD) build/netlist
+	@status=0; for cell in $(NETLISTS); do \
+	  diff $$cell build/netlist/$$(basename $$cell) \
+	    || { echo "$$cell differs from the netlist that the committed record gives: run make netlist" >&2; status=1; }; \
+	done; exit $$status
 
 core-netlist-check: $(OPS) $(RECORD) $(CORE) studies/core_netlist/core.sp | check-env
 	bin/rumble-sizer study core-netlist $(SPEC)
@@ -138,9 +144,25 @@ stabilisation-confirm: $(OPS) $(RECORD) $(STAB)/half_dm.sp $(STAB)/half_cm.sp | 
 stabilisation-elements: $(RECORD) $(STAB)/half_dm.sp $(STAB)/half_cm.sp char/npn13G2_ops.sp | check-env
 	bin/rumble-sizer stabilise elements $(SPEC)
 
+# bias topology study: every candidate and the emitted top at the fifteen points, one run folder a job
+BIAS = studies/bias_topology
+BIAS_RUNS = build/studies/bias_topology/results
+$(BIAS_RUNS)/%.txt: $(BIAS)/bandgap.sp $(BIAS)/betamult.sp $(BIAS)/top.sp $(BIAS)/mirror.inc $(BIAS)/load.inc $(BIAS)/trims.csv $(RECORD) $(CORE) $(LIBTCL) | check-env
+	@mkdir -p $(BIAS_RUNS)
+	bin/rumble-sizer bias job $(SPEC) $* $@
+
+bias-topology: $(patsubst %,$(BIAS_RUNS)/%.txt,$(shell bin/rumble-sizer bias jobs))
+	bin/rumble-sizer bias report $(SPEC) $(BIAS_RUNS)
+	python3 $(BIAS)/plot.py $(BIAS)/results.csv $(BIAS)/error_temp.png
+
+# the cb base generator's impedance at the five corners, and the common mode's mu with it, predicted and in
+# the half deck
+bias-mucm: $(RECORD) | check-env
+	bin/rumble-sizer bias rf $(SPEC)
+
 # design studies
 NGSPICE_INIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-studies: study-ballast study-unit-slowhot study-char-sparam mc-unit rb-unit predict-check stabilisation-confirm stabilisation-elements kit-geometry core-netlist-check
+studies: study-ballast study-unit-slowhot study-char-sparam mc-unit rb-unit predict-check stabilisation-confirm stabilisation-elements kit-geometry core-netlist-check bias-topology bias-mucm
 
 study-ballast: | check-env
 	$(call run_deck,ballast,ballast_r)

@@ -73,3 +73,13 @@ set in_line_kind rppd
 set out_line_ohm 0.00
 set out_line_ff 0.0
 set out_line_kind rppd
+set bias_topology bandgap
+set bias_trim 0.9933
+set bias_iref_ma 1.4992
+set bias_branch_ua 12.4937
+set bias_mirror_ratio 10
+set bias_vbe_q1_v 0.7073
+set bias_r0_ohm 13045.2
+set bias_r1_ohm 84491.2
+set bias_rb_ohm 0.0
+set bias_vr_ohm 33.35

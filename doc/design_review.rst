@@ -138,7 +138,10 @@ that stands for it, and CI prints that list.
      - The headroom proc holds 0.15 V and fails 0.1499 V (tests size-7.1 to size-7.3), and the sizing
        record fails when the mirror from vcc has less (test size-10.2). Against the Vbe at hbt_wcs and
        -40 C, now characterised, the record gives 0.69 V from vcc and -0.48 V from vdd with the 195 ohm ballast (doc/sizing.md).
-       Not built yet: rumble:cell:cascode135_bias and rumble:bench:bias. Case 3 adds device ratings.
+       The bias cell's schematic feeds the HBT mirror and the CB base generator from vcc through an
+       sg13_hv_pmos mirror, and ``make bias-topology`` (studies/bias_topology) runs it at the 15 points with
+       the core as load, including a supply ramp from 0 V at each. Not built yet: the cell's layout
+       (rumble:cell:cascode135_bias) and the bias bench (rumble:bench:bias). Case 3 adds device ratings.
    * - DR11
      - Gmax at slow_hot had no budget. The half circuit gives 10.5 dB at slow_hot with no ballast and 7.6 dB
        with 100 ohm a unit, and stabilising networks cost more, so the gmax row would fail after layout
@@ -207,7 +210,12 @@ that stands for it, and CI prints that list.
      - Every thin-oxide drain in the bias cell is shielded from vcc by a thick-oxide or HBT cascode. The
        bias bench holds every bias device's terminal voltages to its rating at all corners and with vdd at
        0 V.
-     - Not built yet: rumble:cell:cascode135_bias and rumble:bench:bias, whose rows state the rule.
+     - The schematic is built: the lv nmos drains that sink the reference's current sit under npn13G2
+       shields with their bases at vdd, so vcc reaches only sg13_hv_pmos devices and HBTs.
+       ``make bias-topology`` reads every thin-oxide device's gate-source, drain-source and gate-drain
+       voltage at the 15 points and again with vdd at 0 V, and fails when one passes the kit's rating
+       (tests ratings-7.x hold the check 1e-4 V past it). The layout and the bias bench remain in
+       rumble:cell:cascode135_bias and rumble:bench:bias.
    * - Case 4
      - With a 1 ns bias time constant the two settle windows, 37 ps apart, differ by exp(-0.241) -
        exp(-0.278) = 0.03 dB of a 1 dB shift. pa_settled passes while about 0.74 dB is still to come, and
@@ -394,8 +402,10 @@ that stands for it, and CI prints that list.
      - The source is spec keys cb_source_ohm and cb_source_ff, as F7 gives them, and the tie node's own
        resistor damps the common mode.
      - As F7. The second round's search judges mu_cm with the 57 ohm and 50 fF source at every corner,
-       and its chosen point holds 1.0517 or more in the common mode with the budget's leads. mu_cm is run
-       again with the bias cell's own 1-200 GHz impedance in rumble:cell:cascode135_bias.
+       and its chosen point holds 1.0517 or more in the common mode with the budget's leads. The bias
+       cell's generator, measured over 1-200 GHz at the five corners (15.0 - j55.6 ohm at 1 GHz at tt), gives
+       1.0520 or more in the predictor and 1.0519 or more in the cm half deck with the generator itself
+       in place of the source (``make bias-mucm``, studies/bias_topology/mucm.md).
    * - R4
      - An in-line resistor in a CB collector carries the half's DC current, and probes that credited one
        left its drop out of the CB's Vce.

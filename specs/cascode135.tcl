@@ -49,3 +49,5 @@ set in_line_kind rppd
 set out_line_ohm 0
 set out_line_ff 0
 set out_line_kind rppd
+set bias_topology bandgap
+set bias_trim 0.9933

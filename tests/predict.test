@@ -567,4 +567,165 @@ test predict-8.3 "an ops deck that never converges fails naming each of the four
         [regexp -all -line {^from -0\.(85|8|9|75) V: } $message]
 } -result {1 1 4}
 
+# the committed cell at tt on the table's grid, with the spec's bias source of 57 ohm and 50 fF; the
+# table is read again, since a test above sets rows
+set ops_rows [::rumble::char::read_ops_table $ops_path]
+set source_ce [unit_ys $ops_rows tt ce]
+set source_cb [unit_ys $ops_rows tt cb]
+set source_net [dict replace [network $spec $record $source_ce tt] cb_source_ohm 57.0 cb_source_f 50e-15]
+set source_devices [devices $source_ce $source_cb [dict get $source_net n]]
+
+# figures of one mode in the tcllib form: half_y and s_of_y at each point
+proc tcllib_figures {net devices mode} {
+    set sweep [lmap point $devices {
+        lassign $point f ce cb
+        list $f [::rumble::twoport::s_of_y [half_y $net $ce $cb $f $mode] 50 "$mode at $f Hz"]
+    }]
+    sweep_figures $sweep 135e9
+}
+
+proc fast_figures {net devices mode} {
+    dict get [evaluate $net $devices 135e9] $mode
+}
+
+# rows {f_hz g_s b_s} of r_ohm with c_f across at each frequency of the devices
+proc rc_rows {r_ohm c_f devices} {
+    lmap point $devices {
+        set f [lindex $point 0]
+        list $f [expr {1.0 / $r_ohm}] [expr {2 * $::rumble::size::pi * $f * $c_f}]
+    }
+}
+
+# rows {f_hz z_re_ohm z_im_ohm} of r_ohm in series with l_h at each frequency of the devices
+proc rl_rows {r_ohm l_h devices} {
+    lmap point $devices {
+        set f [lindex $point 0]
+        list $f $r_ohm [expr {2 * $::rumble::size::pi * $f * $l_h}]
+    }
+}
+
+# the largest relative gap between two sets of figures, mu over the grid included; a kind or a
+# frequency of another sort fails
+proc figures_gap {figures expected} {
+    foreach key {kind mu_min_ghz mu_source_min_ghz} {
+        if {[dict get $figures $key] != [dict get $expected $key]} {
+            return "$key [dict get $figures $key], not [dict get $expected $key]"
+        }
+    }
+    set gaps {}
+    foreach key {gmax_db k_f0 mu_min mu_source_min} {
+        lappend gaps [expr {abs([dict get $figures $key] - [dict get $expected $key]) / abs([dict get $expected $key])}]
+    }
+    if {[llength [dict get $figures mus]] != [llength [dict get $expected mus]]} {
+        return "[llength [dict get $figures mus]] points of mu, not [llength [dict get $expected mus]]"
+    }
+    foreach point [dict get $figures mus] other [dict get $expected mus] {
+        lappend gaps [expr {abs([lindex $point 1] - [lindex $other 1]) / abs([lindex $other 1])}]
+    }
+    tcl::mathfunc::max {*}$gaps
+}
+
+proc within {gap tolerance} {
+    expr {[string is double -strict $gap] && $gap <= $tolerance ? "ok" : $gap}
+}
+
+test predict-9.1 "a cb source table of 57 ohm with 50 fF across at every grid frequency gives the cm figures of the network without one within 1e-12, in the tcllib form and the fast kernel" -body {
+    set tabled [dict replace $source_net cb_source_table [rc_rows 57.0 50e-15 $source_devices]]
+    list [llength [dict get $tabled cb_source_table]] \
+        [within [figures_gap [tcllib_figures $tabled $source_devices cm] [tcllib_figures $source_net $source_devices cm]] 1e-12] \
+        [within [figures_gap [fast_figures $tabled $source_devices cm] [fast_figures $source_net $source_devices cm]] 1e-12] \
+        [within [figures_gap [fast_figures $tabled $source_devices dm] [fast_figures $source_net $source_devices dm]] 0]
+} -result {26 ok ok ok}
+
+test predict-9.2 "an empty cb source table is none" -body {
+    within [figures_gap [fast_figures [dict replace $source_net cb_source_table {}] $source_devices cm] \
+        [fast_figures $source_net $source_devices cm]] 0
+} -result ok
+
+# 30 ohm and 100 pH in series are 0.0018 - j0.0075 S at 200 GHz, where 57 ohm with 50 fF are 0.0175 + j0.0628 S
+test predict-9.3 "a cb source of 30 ohm and 100 pH moves cm's least mu by over 0.05 and leaves dm alone; the tcllib form and the fast kernel agree within 1e-9" -body {
+    set tabled [dict replace $source_net cb_source_table [source_table_from_z [rl_rows 30.0 100e-12 $source_devices]]]
+    set fast [fast_figures $tabled $source_devices cm]
+    list [expr {abs([dict get $fast mu_min] - [dict get [fast_figures $source_net $source_devices cm] mu_min]) > 0.05}] \
+        [within [figures_gap $fast [tcllib_figures $tabled $source_devices cm]] 1e-9] \
+        [within [figures_gap [fast_figures $tabled $source_devices dm] [fast_figures $source_net $source_devices dm]] 0]
+} -result {1 ok ok}
+
+test predict-9.4 "a cb source table without the grid's 135 GHz fails naming it, in the tcllib form and the fast kernel; dm there needs no row" -body {
+    set rows_without [lsearch -all -inline -not -exact -real -index 0 [rc_rows 57.0 50e-15 $source_devices] 135e9]
+    set tabled [dict replace $source_net cb_source_table $rows_without]
+    lassign [lindex $source_devices [lsearch -exact -real -index 0 $source_devices 135e9]] f ce cb
+    list [llength $rows_without] [catch {fast_figures $tabled $source_devices cm} fast] $fast \
+        [catch {tcllib_figures $tabled $source_devices cm} tcllib] $tcllib \
+        [catch {half_s_fast $tabled $ce $cb $f dm}] [catch {half_y $tabled $ce $cb $f dm}]
+} -result {25 1 {the cb source table has no row at 135 GHz} 1 {the cb source table has no row at 135 GHz} 0 0}
+
+# same_frequency is 1e-4: 13.5 MHz at 135 GHz
+test predict-9.5 "a table row 1.35 MHz off 135 GHz stands for it, one 27 MHz off does not" -body {
+    set rows_near [lmap row [rc_rows 57.0 50e-15 $source_devices] {
+        expr {[lindex $row 0] == 135e9 ? [lreplace $row 0 0 135.00135e9] : $row}
+    }]
+    set rows_far [lmap row $rows_near {expr {[lindex $row 0] == 135.00135e9 ? [lreplace $row 0 0 135.027e9] : $row}}]
+    list [within [figures_gap [fast_figures [dict replace $source_net cb_source_table $rows_near] $source_devices cm] \
+            [fast_figures $source_net $source_devices cm]] 1e-12] \
+        [catch {fast_figures [dict replace $source_net cb_source_table $rows_far] $source_devices cm} message] $message
+} -result {ok 1 {the cb source table has no row at 135 GHz}}
+
+test predict-9.6 "a cb source table holding a frequency twice, a row of no admittance or a row of two numbers fails naming it" -body {
+    set table [rc_rows 57.0 50e-15 $source_devices]
+    list [catch {fast_figures [dict replace $source_net cb_source_table [linsert $table 0 {135.001e9 0.02 0.0}]] $source_devices cm} m1] $m1 \
+        [catch {fast_figures [dict replace $source_net cb_source_table [linsert $table 0 {210e9 0.0 0.0}]] $source_devices cm} m2] $m2 \
+        [catch {tcllib_figures [dict replace $source_net cb_source_table [linsert $table 0 {210e9 0.02}]] $source_devices cm} m3] $m3
+} -result {1 {the cb source table holds 135.001 GHz twice} 1 {the cb source table's admittance at 210 GHz is 0} 1 {the cb source table's row {210e9 0.02} is not three numbers {f_hz g_s b_s} at a positive frequency}}
+
+# 1/(30 + j40) = (30 - j40)/2500
+test predict-9.7 "source_table_from_z: 30 + j40 ohm is 0.012 - j0.016 S" -body {
+    lassign [lindex [source_table_from_z {{135e9 30 40}}] 0] f g b
+    list $f [near $g 0.012 1e-15] [near $b -0.016 1e-15]
+} -result {135000000000.0 ok ok}
+
+test predict-9.8 "source_table_from_z fails at a zero impedance naming its frequency, and at a row of two numbers" -body {
+    list [catch {source_table_from_z {{1e9 57.0 -0.4} {135e9 0.0 0.0}}} m1] $m1 \
+        [catch {source_table_from_z {{1e9 57.0}}} m2] $m2
+} -result {1 {the cb source's impedance at 135 GHz is 0} 1 {the cb source's impedance row {1e9 57.0} is not three numbers {f_hz z_re_ohm z_im_ohm}}}
+
+set source_header corner,f_ghz,z_re_ohm,z_im_ohm
+
+test predict-9.9 "read_source_table: a corner's rows by frequency, in Hz and ohm, after the generator's line or without it" -body {
+    set lines [list $source_header tt,135,41.5,-12.25 slow_hot,1,60,-0.4 tt,1,57.0,-0.5]
+    set generated [read_source_table [write_lines [file join $scratch source.csv] \
+        [linsert $lines 0 "# generated by bin/rumble-sizer study bias"]]]
+    set bare [read_source_table [write_lines [file join $scratch source_bare.csv] $lines]]
+    list [dict keys $generated] [dict get $generated tt] [dict get $generated slow_hot] [expr {$bare eq $generated}]
+} -result {{tt slow_hot} {{1000000000.0 57.0 -0.5} {135000000000.0 41.5 -12.25}} {{1000000000.0 60.0 -0.4}} 1}
+
+test predict-9.10 "read_source_table fails at a non-numeric cell naming the file, the line and the cell" -body {
+    read_source_table [write_lines [file join $scratch garbled_source.csv] \
+        [list "# generated by bin/rumble-sizer study bias" $source_header tt,1,57.0,-0.5 tt,135,4l.5,-12.25]]
+} -returnCodes error -match glob -result {*garbled_source.csv line 4: z_re_ohm = 4l.5 is not a number}
+
+test predict-9.11 "read_source_table fails at a missing column naming the file and the header's line" -body {
+    read_source_table [write_lines [file join $scratch columnless_source.csv] \
+        [list "# generated by bin/rumble-sizer study bias" corner,f_ghz,z_re_ohm tt,1,57.0]]
+} -returnCodes error -match glob -result {*columnless_source.csv line 2: column z_im_ohm is missing}
+
+test predict-9.12 "read_source_table fails at a missing file, a short line and a table without rows, naming the file" -body {
+    list [catch {read_source_table [file join $scratch absent_source.csv]} m1] [string match {cb source table *absent_source.csv is missing} $m1] \
+        [catch {read_source_table [write_lines [file join $scratch short_source.csv] [list $source_header tt,1,57.0]]} m2] \
+        [string match {*short_source.csv line 2: 3 fields, not 4} $m2] \
+        [catch {read_source_table [write_lines [file join $scratch empty_source.csv] [list $source_header]]} m3] \
+        [string match {*empty_source.csv holds no data row} $m3]
+} -result {1 1 1 1 1 1}
+
+test predict-9.13 "a table read from the csv and turned into admittance feeds the predictor" -body {
+    set lines [list $source_header {*}[lmap point $source_devices {
+        format tt,%.6g,57.0,0.0 [expr {[lindex $point 0] / 1e9}]
+    }]]
+    set impedance [dict get [read_source_table [write_lines [file join $scratch grid_source.csv] $lines]] tt]
+    set tabled [dict replace $source_net cb_source_ohm 57.0 cb_source_f 0.0 \
+        cb_source_table [source_table_from_z $impedance]]
+    within [figures_gap [fast_figures $tabled $source_devices cm] \
+        [fast_figures [dict replace $source_net cb_source_f 0.0] $source_devices cm]] 1e-9
+} -result ok
+
 cleanupTests

@@ -64,9 +64,9 @@ proc reference {net point mode} {
 }
 
 # the largest relative gap between the two forms over the networks, the grid and both modes
-proc largest_gap {freqs_hz} {
+proc largest_gap {networks freqs_hz} {
     set largest 0.0
-    dict for {name net} $::networks {
+    dict for {name net} $networks {
         foreach f $freqs_hz {
             set point [devices_at $f [dict get $net n]]
             lassign $point f ce cb
@@ -92,9 +92,23 @@ proc largest_gap {freqs_hz} {
 set grid_hz {1e9 40e9 200e9}
 
 test predict_fast-1.1 "S, mu, mu', K and gmax of the fast form are the tcllib form's within 1e-9 at 1, 40 and 200 GHz, in both modes, bypass to ground or paired, with and without in-line elements" -body {
-    set gap [largest_gap $grid_hz]
+    set gap [largest_gap $networks $grid_hz]
     expr {[string is double -strict $gap] && $gap <= 1e-9 ? "ok" : $gap}
 } -result ok
+
+# 30 ohm and 100 pH in series
+test predict_fast-1.4 "with a cb source table the fast form is the tcllib form's within 1e-9 at 1, 40 and 200 GHz in every network" -body {
+    set table [::rumble::predict::source_table_from_z [lmap f $grid_hz {list $f 30.0 [expr {2 * 3.141592653589793 * $f * 100e-12}]}]]
+    set tabled [dict map {name net} $networks {dict replace $net cb_source_table $table}]
+    set gap [largest_gap $tabled $grid_hz]
+    expr {[string is double -strict $gap] && $gap <= 1e-9 ? "ok" : $gap}
+} -result ok
+
+test predict_fast-1.5 "fast_network carries the cb source table last, filed by whole hertz, and nothing there without one" -body {
+    set table {{40e9 0.02 -0.01} {1e9 0.03 0.001}}
+    list [llength [::rumble::predict::fast_network $network]] [lindex [::rumble::predict::fast_network $network] end] \
+        [lindex [::rumble::predict::fast_network [dict replace $network cb_source_table $table]] end]
+} -result {37 {} {1000000000 {1000000000.0 0.03 0.001} 40000000000 {40000000000.0 0.02 -0.01}}}
 
 test predict_fast-1.2 "the three-ports are coupled to the substrate: the same half with the ce's substrate row and column cleared differs by over 1%" -body {
     set point [devices_at 40e9 5]

@@ -279,7 +279,7 @@ test size-11.4 "a record that fails its checks leaves no file" -body {
 test size-11.5 "the committed record reads back with bypass_to a place, kinds, the clamp's points and every other key a number" -body {
     set record [::rumble::checks::read_record $record_path]
     list [dict size $record] [dict get $record bypass_to] [dict get $record stab_kind] [dict get $record cb_clamped_at]
-} -result {74 pair rsil slow_hot/-40,slow_hot/27}
+} -result {84 pair rsil slow_hot/-40,slow_hot/27}
 
 test size-11.6 "a spec without its cb bias table fails naming the table and leaves no record" -body {
     set other [file join $scratch other.tcl]

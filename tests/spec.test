@@ -38,7 +38,7 @@ proc spec_with {name old new} {
 test spec-1.1 "the committed spec reads with every key" -body {
     set spec [read_spec $committed]
     list [dict size $spec] [dict get $spec f0_ghz] [dict get $spec size_corner] [dict get $spec vdd_min_v]
-} -result {51 135 hbt_typ 1.08}
+} -result {53 135 hbt_typ 1.08}
 
 test spec-1.2 "a comment and a quoted value are read" -body {
     set path [write_lines [file join $scratch comment.tcl] {{# a comment} {set a "1.5"} {set b {2}}}]
@@ -72,7 +72,7 @@ test spec-2.6 "a sizing corner that the characterisation does not hold fails" -b
 
 test spec-2.7 "a key set twice fails" -body {
     read_spec [spec_with twice "" {set f0_ghz 140}]
-} -returnCodes error -match glob -result {*twice.tcl line 52: key f0_ghz is set twice*}
+} -returnCodes error -match glob -result {*twice.tcl line 54: key f0_ghz is set twice*}
 
 test spec-2.8 "set with two values fails" -body {
     read_spec [spec_with arity f0_ghz {set f0_ghz 135 140}]
@@ -84,7 +84,7 @@ test spec-2.9 "a missing spec file fails naming it" -body {
 
 test spec-3.1 "any command but set fails with its line" -body {
     read_spec [spec_with puts "" {puts hello}]
-} -returnCodes error -match glob -result {*puts.tcl line 52: invalid command name "puts"*}
+} -returnCodes error -match glob -result {*puts.tcl line 54: invalid command name "puts"*}
 
 test spec-3.2 "a command substitution does not run" -body {
     set marker [file join $scratch ran]
@@ -106,7 +106,7 @@ test spec-3.5 "set cannot be renamed or redefined" -body {
 
 test spec-3.6 "an open brace at the end fails" -body {
     read_spec [spec_with open "" "set f1 \{1"]
-} -returnCodes error -match glob -result {*open.tcl line 52: command not complete at the end of the file}
+} -returnCodes error -match glob -result {*open.tcl line 54: command not complete at the end of the file}
 
 test spec-4.1 "vcc_min above vcc fails" -body {
     read_spec [spec_with order vcc_min_v {set vcc_min_v 2.6}]

@@ -33,6 +33,7 @@ namespace eval ::rumble::checks {
             dict set kinds $key number
         }
         dict set kinds bypass_to {ground pair}
+        dict set kinds bias_topology [::rumble::bias::candidates]
         foreach key [::rumble::size::record_keys] {
             if {[string match *_kind $key]} {
                 dict set kinds $key [::rumble::kit::resistor_kinds]

@@ -1,6 +1,6 @@
 namespace eval ::rumble::netlist {
     namespace export core_values unit_ballast_ohm resistor_line rppd_line cmim_line series_rc_lines damping_lines inline_lines \
-        tie_lines core_text write_core
+        tie_lines core_text write_core bias_values reference_lines mirror_lines bias_text top_text
 
     variable cell cascode135_core
     variable ports {inp inn outp outn bias_ce bias_cb rail sub}
@@ -11,6 +11,14 @@ namespace eval ::rumble::netlist {
     variable positive_keys {ballast_ohm ballast_bypass_ff stab_ohm tie_bypass_ff ce_feed_ohm}
     variable other_keys {bypass_ohm in_damp_ohm in_damp_ff out_damp_ohm out_damp_ff tie_ohm in_line_ohm in_line_ff out_line_ohm out_line_ff}
     variable kind_keys {bypass_kind stab_kind tie_kind ce_feed_kind in_damp_kind out_damp_kind in_line_kind out_line_kind}
+
+    variable bias_cell cascode135_bias
+    variable bias_ports {vdd vcc bias_ce bias_cb gnd sub}
+    variable top_cell cascode135
+    variable top_ports {inp inn outp outn vcc vdd gnd sub}
+    variable bias_keys {bias_topology bias_r0_ohm bias_r1_ohm bias_rb_ohm bias_vr_ohm ce_feed_replica_ohm ballast_ohm}
+    # resistors that each reference uses; the other's key stays 0 in the record
+    variable reference_keys {bandgap {bias_r0_ohm bias_r1_ohm} betamult {bias_rb_ohm}}
 
     # the record's values that the core is built from, checked; source names the record in errors
     proc core_values {record source} {
@@ -216,5 +224,137 @@ namespace eval ::rumble::netlist {
         }
         ::rumble::char::write_whole $out [core_text $kit $values $generator]
         return $values
+    }
+
+    # the record's values that the bias cell is built from, checked; source names the record in errors
+    proc bias_values {record source} {
+        variable bias_keys
+        variable reference_keys
+        foreach key $bias_keys {
+            if {![dict exists $record $key]} {
+                return -code error "$source: key $key is missing"
+            }
+        }
+        set values [dict filter $record script {key value} {expr {$key in $bias_keys}}]
+        set topology [dict get $values bias_topology]
+        if {![dict exists $reference_keys $topology]} {
+            return -code error "$source: bias_topology = [list $topology] is not one of [join [dict keys $reference_keys] {, }]"
+        }
+        foreach key [lsearch -all -inline -not -exact $bias_keys bias_topology] {
+            if {![::rumble::spec::is_number [dict get $values $key]]} {
+                return -code error "$source: $key = [list [dict get $values $key]] is not a number"
+            }
+        }
+        foreach key [list {*}[dict get $reference_keys $topology] bias_vr_ohm ce_feed_replica_ohm ballast_ohm] {
+            if {[dict get $values $key] <= 0} {
+                return -code error "$source: $key = [dict get $values $key] must be above 0"
+            }
+        }
+        return $values
+    }
+
+    # the reference of the record's topology as in its study deck, the meter source's two nodes joined in na
+    proc reference_lines {kit values} {
+        if {[dict get $values bias_topology] eq "betamult"} {
+            return [list "* beta multiplier core" \
+                "xp1 na gp vdd vdd sg13_lv_pmos w=10u l=2u" \
+                "xp2 gp gp vdd vdd sg13_lv_pmos w=10u l=2u" \
+                "xm1 na na gnd sub sg13_lv_nmos w=10u l=2u" \
+                "xm2 gp na nsb sub sg13_lv_nmos w=10u l=2u m=4" \
+                [rppd_line $kit xrb nsb gnd sub [dict get $values bias_rb_ohm]] \
+                "" \
+                "* start-up" \
+                "xs2 ns gnd vdd vdd sg13_lv_pmos w=0.2u l=10u" \
+                "xs3 ns na gnd sub sg13_lv_nmos w=2u l=0.5u" \
+                "xs1 gp ns gnd sub sg13_lv_nmos w=0.5u l=1u"]
+        }
+        set r1 [dict get $values bias_r1_ohm]
+        set lines [list "* bandgap core" \
+            "xp1 na gp vdd vdd sg13_lv_pmos w=10u l=2u" \
+            "xp2 nb gp vdd vdd sg13_lv_pmos w=10u l=2u" \
+            "xq1 na na gnd sub npn13G2 Nx=1"]
+        foreach unit {a b c d e f g h} {
+            lappend lines "xq2$unit nc nc gnd sub npn13G2 Nx=1"
+        }
+        lappend lines [rppd_line $kit xr1a na gnd sub $r1] [rppd_line $kit xr1b nb gnd sub $r1] \
+            [rppd_line $kit xr0 nb nc sub [dict get $values bias_r0_ohm]] \
+            "" \
+            "* amplifier" \
+            "xp4 ntl gp vdd vdd sg13_lv_pmos w=5u l=2u" \
+            "xnb ntl ntl gnd sub sg13_lv_nmos w=2u l=2u" \
+            "xn0 nt ntl gnd sub sg13_lv_nmos w=2u l=2u" \
+            "xn1 gp na nt sub sg13_lv_nmos w=4u l=1u" \
+            "xn2 nl nb nt sub sg13_lv_nmos w=4u l=1u" \
+            "xpl1 gp nl vdd vdd sg13_lv_pmos w=2.5u l=2u" \
+            "xpl2 nl nl vdd vdd sg13_lv_pmos w=2.5u l=2u" \
+            "xcc gp vdd cap_cmim w=30u l=30u" \
+            "" \
+            "* start-up" \
+            "xs2 ns gnd vdd vdd sg13_lv_pmos w=0.5u l=4u" \
+            "xs3 ns na gnd sub sg13_lv_nmos w=0.5u l=0.13u" \
+            "xs1 gp ns gnd sub sg13_lv_nmos w=0.5u l=1u"
+        return $lines
+    }
+
+    # the study's mirror.inc without its supplies, meter sources and nodeset, each source's two nodes joined
+    proc mirror_lines {kit values} {
+        set k_pmos $::rumble::bias::k_pmos
+        set k_hv $::rumble::bias::k_hv
+        lassign [::rumble::size::ballast_geometry $kit [dict get $values ballast_ohm]] ballast_w ballast_l
+        return [list "* lv copy" \
+            "xp3 nr gp vdd vdd sg13_lv_pmos w=10u l=2u m=$k_pmos" \
+            "xnd nr nr nsd sub sg13_lv_nmos w=90u l=6u" \
+            "xno nsh nr nso sub sg13_lv_nmos w=90u l=6u" \
+            "xnc nshc nr nsc sub sg13_lv_nmos w=9u l=6u" \
+            [rppd_line $kit xrsd nsd gnd sub $::rumble::bias::degen_ohm] \
+            [rppd_line $kit xrso nso gnd sub $::rumble::bias::degen_ohm] \
+            [rppd_line $kit xrsc nsc gnd sub $::rumble::bias::cascode_degen_ohm] \
+            "" \
+            "* npn shields" \
+            "xqs nh vdd nsh sub npn13G2 Nx=4" \
+            "xqs2 nh vdd nsh sub npn13G2 Nx=4" \
+            "xqsc ncas vdd nshc sub npn13G2 Nx=1" \
+            "" \
+            "* hv pmos mirror" \
+            "xhd nh nh vcc vcc sg13_hv_pmos w=200u l=1u" \
+            "xhcd ncas ncas vcc vcc sg13_hv_pmos w=1u l=4u" \
+            "xh1 nk nh vcc vcc sg13_hv_pmos w=200u l=1u m=$k_hv" \
+            "xh1c bias_ce ncas nk vcc sg13_hv_pmos w=200u l=1u m=$k_hv" \
+            "xh2 bias_cb nh vcc vcc sg13_hv_pmos w=200u l=1u m=$k_hv" \
+            "" \
+            "* ce mirror reference unit" \
+            "xqr bias_ce nbr er sub npn13G2 Nx=1" \
+            [rppd_line $kit xrrep bias_ce nbr sub [dict get $values ce_feed_replica_ohm]] \
+            [format "xrbr er gnd sub rppd w=%gu l=%gu b=0" $ballast_w $ballast_l] \
+            "xcx bias_ce gnd cap_cmim w=30u l=30u" \
+            "" \
+            "* cb base generator" \
+            "xqg2 nq2 nq2 nm sub npn13G2 Nx=1" \
+            "xqg1 nm nm eg sub npn13G2 Nx=1" \
+            [rppd_line $kit xrvr bias_cb nq2 sub [dict get $values bias_vr_ohm]] \
+            [format "xrbg eg gnd sub rppd w=%gu l=%gu b=0" $ballast_w $ballast_l]]
+    }
+
+    # the bias cell from checked values: the study's reference and mirror with the record's values
+    proc bias_text {kit values generator} {
+        variable bias_cell
+        variable bias_ports
+        set lines [list "* $generator" ".subckt $bias_cell [join $bias_ports]" \
+            {*}[reference_lines $kit $values] "" {*}[mirror_lines $kit $values] ".ends $bias_cell"]
+        return "[join $lines \n]\n"
+    }
+
+    # the cell: the bias cell feeding the core
+    proc top_text {generator} {
+        variable top_cell
+        variable top_ports
+        variable bias_cell
+        variable bias_ports
+        variable cell
+        set lines [list "* $generator" ".subckt $top_cell [join $top_ports]" \
+            "xbias [join $bias_ports] $bias_cell" \
+            "xcore inp inn outp outn bias_ce bias_cb gnd sub $cell" \
+            ".ends $top_cell"]
+        return "[join $lines \n]\n"
     }
 }

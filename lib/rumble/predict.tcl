@@ -1,4 +1,5 @@
 package require math::complexnumbers
+package require csv
 
 namespace eval ::rumble::predict {
     namespace export unit_ys grid_hz network parallel_z shunted series_rc tie_z inline_z series_input series_output unit_emitter half_y times \
@@ -152,11 +153,21 @@ namespace eval ::rumble::predict {
     }
 
     # what one half sees of the shared tie node in the common mode: twice the bypass branch (lead, resistor
-    # and capacitor) in parallel with the bias source (its resistance with its capacitance across)
+    # and capacitor) in parallel with the bias source
     proc tie_z {net w} {
         set branch [c [dict get $net tie_ohm] [expr {$w * [dict get $net tie_lead_h] - 1.0 / ($w * [dict get $net tie_bypass_f])}]]
-        set source [::math::complexnumbers::/ [c 1.0] [c [expr {1.0 / [dict get $net cb_source_ohm]}] [expr {$w * [dict get $net cb_source_f]}]]]
+        set source [::math::complexnumbers::/ [c 1.0] [source_y $net $w]]
         return [::math::complexnumbers::* [c 2.0] [parallel_z $branch $source]]
+    }
+
+    # admittance of the cb bias source: its table's row at the frequency of w where the network has a
+    # table, else its resistance with its capacitance across
+    proc source_y {net w} {
+        if {[dict exists $net cb_source_table] && [llength [dict get $net cb_source_table]] > 0} {
+            set f_hz [expr {$w / (2 * $::rumble::size::pi)}]
+            return [c {*}[table_admittance [source_lookup [dict get $net cb_source_table]] $f_hz]]
+        }
+        return [c [expr {1.0 / [dict get $net cb_source_ohm]}] [expr {$w * [dict get $net cb_source_f]}]]
     }
 
     # an impedance z in series with port 1 of a two-port Y
@@ -420,7 +431,8 @@ namespace eval ::rumble::predict {
         ce_feed_end_f bypass_end_f in_damp_end_f out_damp_end_f in_line_end_f out_line_end_f \
         ce_feed_head_ohm bypass_head_ohm in_damp_head_ohm out_damp_head_ohm in_line_head_ohm out_line_head_ohm}
 
-    # the network as half_s_fast takes it: the values of fast_keys as doubles, then 1 for a paired bypass
+    # the network as half_s_fast takes it: the values of fast_keys as doubles, then 1 for a paired bypass,
+    # then the bias source's table as source_lookup files it, empty without one
     proc fast_network {net} {
         variable fast_keys
         set values {}
@@ -432,6 +444,12 @@ namespace eval ::rumble::predict {
             lappend values [expr {double($value)}]
         }
         lappend values [expr {[dict get $net bypass_to] eq "pair"}]
+
+        set table {}
+        if {[dict exists $net cb_source_table]} {
+            set table [dict get $net cb_source_table]
+        }
+        lappend values [source_lookup $table]
         return $values
     }
 
@@ -521,7 +539,7 @@ namespace eval ::rumble::predict {
             in_damp_ohm in_damp_f out_damp_ohm out_damp_f in_line_ohm in_line_f out_line_ohm out_line_f \
             stab_ohm stab_end_f cb_lead_h tie_lead_h tie_ohm tie_bypass_f cb_source_ohm cb_source_f \
             ce_feed_end_f bypass_end_f in_damp_end_f out_damp_end_f in_line_end_f out_line_end_f \
-            ce_feed_head_ohm bypass_head_ohm in_damp_head_ohm out_damp_head_ohm in_line_head_ohm out_line_head_ohm pair
+            ce_feed_head_ohm bypass_head_ohm in_damp_head_ohm out_damp_head_ohm in_line_head_ohm out_line_head_ohm pair source_table
         set w [expr {2 * $::rumble::size::pi * $f_hz}]
         if {$w == 0} {
             zero "half at $f_hz Hz" "the frequency"
@@ -605,13 +623,17 @@ namespace eval ::rumble::predict {
                 if {$tie_bypass_f == 0} {
                     zero "$mode half at $f_hz Hz" tie_bypass_f
                 }
-                if {$cb_source_ohm == 0} {
-                    zero "$mode half at $f_hz Hz" cb_source_ohm
-                }
                 set branch_re $tie_ohm
                 set branch_im [expr {$w * $tie_lead_h - 1.0 / ($w * $tie_bypass_f)}]
-                set gr [expr {1.0 / $cb_source_ohm}]
-                set gi [expr {$w * $cb_source_f}]
+                if {[dict size $source_table] > 0} {
+                    lassign [table_admittance $source_table $f_hz] gr gi
+                } else {
+                    if {$cb_source_ohm == 0} {
+                        zero "$mode half at $f_hz Hz" cb_source_ohm
+                    }
+                    set gr [expr {1.0 / $cb_source_ohm}]
+                    set gi [expr {$w * $cb_source_f}]
+                }
                 set d [expr {$gr * $gr + $gi * $gi}]
                 set source_re [expr {$gr / $d}]
                 set source_im [expr {-$gi / $d}]
@@ -783,5 +805,155 @@ namespace eval ::rumble::predict {
             [expr {$far_r - ($vr * $dr - $vi * $di)}] [expr {$far_i - ($vr * $di + $vi * $dr)}] \
             [expr {$y12r * $dr - $y12i * $di}] [expr {$y12r * $di + $y12i * $dr}] \
             [expr {$y21r * $dr - $y21i * $di}] [expr {$y21r * $di + $y21i * $dr}]]
+    }
+}
+
+namespace eval ::rumble::predict {
+    namespace export source_table_from_z read_source_table
+
+    variable source_columns {corner f_ghz z_re_ohm z_im_ohm}
+
+    proc in_ghz {f_hz} {
+        return [format %.6g [expr {$f_hz / 1e9}]]
+    }
+
+    # values that expr takes as finite numbers; string is double also takes NaN and Inf
+    proc finite {args} {
+        foreach value $args {
+            if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} below] || !$below} {
+                return 0
+            }
+        }
+        return 1
+    }
+
+    # rows {f_hz z_re_ohm z_im_ohm} of the bias source's impedance -> rows {f_hz g_s b_s} of its admittance
+    proc source_table_from_z {rows} {
+        set table {}
+        foreach row $rows {
+            if {[llength $row] != 3 || ![finite {*}$row]} {
+                return -code error "the cb source's impedance row [list $row] is not three numbers {f_hz z_re_ohm z_im_ohm}"
+            }
+            lassign $row f_hz z_re z_im
+            set d [expr {double($z_re) * $z_re + double($z_im) * $z_im}]
+            if {$d == 0} {
+                return -code error "the cb source's impedance at [in_ghz $f_hz] GHz is 0"
+            }
+            lappend table [list [expr {double($f_hz)}] [expr {$z_re / $d}] [expr {-$z_im / $d}]]
+        }
+        return $table
+    }
+
+    # rows {f_hz g_s b_s} of the bias source's admittance, filed for table_admittance by the frequency in
+    # whole hertz, which takes up the rounding of GHz times 1e9. Rows closer than twice same_frequency
+    # would both match one frequency, so they fail, as does a row of no admittance, which leaves the tie
+    # node open.
+    proc source_lookup {table} {
+        variable same_frequency
+        foreach row $table {
+            if {[llength $row] != 3 || ![finite {*}$row] || [lindex $row 0] <= 0} {
+                return -code error "the cb source table's row [list $row] is not three numbers {f_hz g_s b_s} at a positive frequency"
+            }
+        }
+
+        set lookup [dict create]
+        set previous 0.0
+        foreach row [lsort -real -index 0 $table] {
+            lassign $row f_hz g b
+            if {$f_hz <= $previous * (1 + 2 * $same_frequency)} {
+                return -code error "the cb source table holds [in_ghz $f_hz] GHz twice"
+            }
+            if {$g == 0 && $b == 0} {
+                return -code error "the cb source table's admittance at [in_ghz $f_hz] GHz is 0"
+            }
+            dict set lookup [expr {round($f_hz)}] [list [expr {double($f_hz)}] [expr {double($g)}] [expr {double($b)}]]
+            set previous $f_hz
+        }
+        return $lookup
+    }
+
+    # {g_s b_s} of the row of a source_lookup within same_frequency of f_hz: the row filed under the same
+    # whole hertz, else the row found by a search
+    proc table_admittance {lookup f_hz} {
+        variable same_frequency
+        set key [expr {round($f_hz)}]
+        if {[dict exists $lookup $key]} {
+            lassign [dict get $lookup $key] f g b
+            if {abs($f - $f_hz) <= $same_frequency * $f_hz} {
+                return [list $g $b]
+            }
+        }
+        foreach row [dict values $lookup] {
+            lassign $row f g b
+            if {abs($f - $f_hz) <= $same_frequency * $f_hz} {
+                return [list $g $b]
+            }
+        }
+        return -code error "the cb source table has no row at [in_ghz $f_hz] GHz"
+    }
+
+    # the bias study's csv of the cb source's impedance -> dict of corner -> rows {f_hz z_re_ohm z_im_ohm}
+    # by frequency
+    proc read_source_table {path} {
+        variable source_columns
+        if {![file isfile $path]} {
+            return -code error "cb source table $path is missing"
+        }
+        set lines [split [string trimright [::rumble::ngspice::read_file $path]] \n]
+        set number 1
+        if {[string match {# generated by *} [lindex $lines 0]]} {
+            set lines [lrange $lines 1 end]
+            incr number
+        }
+
+        # header
+        set header [::csv::split [string trimright [lindex $lines 0] \r]]
+        foreach name $source_columns {
+            if {$name ni $header} {
+                return -code error "$path line $number: column $name is missing"
+            }
+        }
+
+        # rows
+        set table [dict create]
+        foreach line [lrange $lines 1 end] {
+            incr number
+            set line [string trimright $line \r]
+            if {[string trim $line] eq ""} {
+                continue
+            }
+            lassign [source_row $path $number $header $line] corner row
+            dict lappend table $corner $row
+        }
+        if {[dict size $table] == 0} {
+            return -code error "$path holds no data row"
+        }
+        dict for {corner rows} $table {
+            dict set table $corner [lsort -real -index 0 $rows]
+        }
+        return $table
+    }
+
+    # one line of the bias study's csv -> {corner {f_hz z_re_ohm z_im_ohm}}
+    proc source_row {path number header line} {
+        variable source_columns
+        set fields [::csv::split $line]
+        if {[llength $fields] != [llength $header]} {
+            return -code error "$path line $number: [llength $fields] fields, not [llength $header]"
+        }
+        set row [dict create]
+        foreach name $header field $fields {
+            dict set row $name $field
+        }
+        if {[string trim [dict get $row corner]] eq ""} {
+            return -code error "$path line $number: the corner is empty"
+        }
+        foreach name [lrange $source_columns 1 end] {
+            if {![finite [dict get $row $name]]} {
+                return -code error "$path line $number: $name = [list [dict get $row $name]] is not a number"
+            }
+        }
+        return [list [dict get $row corner] [list [expr {[dict get $row f_ghz] * 1e9}] \
+            [expr {double([dict get $row z_re_ohm])}] [expr {double([dict get $row z_im_ohm])}]]]
     }
 }

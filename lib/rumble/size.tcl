@@ -334,6 +334,20 @@ namespace eval ::rumble::size {
         cb_trough_short_at %s
     }
 
+    # the bias cell's design values, written after the network keys
+    variable bias_formats {
+        bias_topology %s
+        bias_trim %.4f
+        bias_iref_ma %.4f
+        bias_branch_ua %.4f
+        bias_mirror_ratio %d
+        bias_vbe_q1_v %.4f
+        bias_r0_ohm %.1f
+        bias_r1_ohm %.1f
+        bias_rb_ohm %.1f
+        bias_vr_ohm %.2f
+    }
+
     # the network keys that the record carries from the spec, with their formats
     variable network_formats {
         ballast_bypass_ff %.1f
@@ -367,7 +381,8 @@ namespace eval ::rumble::size {
     proc record_keys {} {
         variable record_formats
         variable network_formats
-        return [concat [dict keys $record_formats] [dict keys $network_formats]]
+        variable bias_formats
+        return [concat [dict keys $record_formats] [dict keys $network_formats] [dict keys $bias_formats]]
     }
 
     proc network_keys {} {
@@ -660,6 +675,7 @@ namespace eval ::rumble::size {
         foreach key [dict keys $network_formats] {
             dict set result $key [dict get $spec [expr {$key eq "ballast_bypass_ff" ? "bypass_ff" : $key}]]
         }
+        set result [dict merge $result [bias_cell_keys $result $spec $rows]]
         if {[llength $bias_rows] == 0} {
             return $result
         }
@@ -672,6 +688,22 @@ namespace eval ::rumble::size {
             dict set result $key [dict get $tt $name]
         }
         return [dict merge $result [bias_summary $table]]
+    }
+
+    # the bias cell's values of the spec's topology and trim
+    proc bias_cell_keys {record spec rows} {
+        set design [::rumble::bias::design $record [dict get $spec bias_topology] [dict get $spec bias_trim] \
+            {*}[::rumble::bias::diode_reference $rows]]
+        set keys [dict create bias_topology [dict get $spec bias_topology] bias_trim [dict get $spec bias_trim] \
+            bias_iref_ma [expr {[dict get $design iref_a] * 1e3}] bias_branch_ua [expr {[dict get $design branch_a] * 1e6}] \
+            bias_mirror_ratio [dict get $design mirror_ratio] bias_vbe_q1_v 0.0 bias_r0_ohm 0.0 bias_r1_ohm 0.0 bias_rb_ohm 0.0 \
+            bias_vr_ohm [dict get $design vr_ohm]]
+        foreach {key name} {bias_vbe_q1_v vbe_q1_v bias_r0_ohm r0_ohm bias_r1_ohm r1_ohm bias_rb_ohm rb_ohm} {
+            if {[dict exists $design $name]} {
+                dict set keys $key [dict get $design $name]
+            }
+        }
+        return $keys
     }
 
     # the resistor in a one-unit reference branch of the mirror, at the core's current density, that drops
@@ -687,8 +719,9 @@ namespace eval ::rumble::size {
     proc format_record {record generator} {
         variable record_formats
         variable network_formats
+        variable bias_formats
         set lines [list "# $generator"]
-        dict for {key format} [dict merge $record_formats $network_formats] {
+        dict for {key format} [dict merge $record_formats $network_formats $bias_formats] {
             if {![dict exists $record $key]} {
                 return -code error "format_record: the record has no $key"
             }

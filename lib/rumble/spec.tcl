@@ -55,6 +55,8 @@ namespace eval ::rumble::spec {
         out_line_ohm number
         out_line_ff number
         out_line_kind {rppd rsil rhigh}
+        bias_topology {bandgap betamult}
+        bias_trim number
     }
 
     variable taken {}
@@ -200,7 +202,7 @@ namespace eval ::rumble::spec {
             }
         }
         check_signs $path $spec {f0_ghz swing_pk_v jc_fraction ballast_ohm sigma_design_pct band_low_ghz mu_dip_low_ghz
-            ce_feed_ohm bypass_ff stab_ohm tie_bypass_ff cb_source_ohm} {bypass_ohm in_damp_ohm in_damp_ff out_damp_ohm out_damp_ff
+            ce_feed_ohm bypass_ff stab_ohm tie_bypass_ff cb_source_ohm bias_trim} {bypass_ohm in_damp_ohm in_damp_ff out_damp_ohm out_damp_ff
             cb_vr_v cb_source_ff tie_ohm in_line_ohm in_line_ff out_line_ohm out_line_ff}
         if {[dict get $spec jc_fraction] > 1} {
             return -code error "$path: jc_fraction = [dict get $spec jc_fraction] is past the peak-fmax current (at most 1)"

@@ -45,8 +45,8 @@ even where it is a subcircuit's port, and a deck that wires it to an emitter lea
 
 ### cascode135_core
 
-`make netlist` (`bin/rumble-sizer netlist SPEC [RECORD [OUT]]`) writes cells/cascode135_core.spice from
-the sizing record. Each half holds the record's N hbt_unit cells in the CE row, each with a cap_cmim
+`make netlist` (`bin/rumble-sizer netlist SPEC [RECORD [FOLDER]]`) writes cells/cascode135_core.spice,
+cells/cascode135_bias.spice and cells/cascode135.spice from the sizing record. Each half holds the record's N hbt_unit cells in the CE row, each with a cap_cmim
 from its emitter to the rail, or to the same unit of the other half where the record pairs them, as the
 chosen point does (with a resistor in series where it has one), and N npn13G2 (Nx=1) in the CB row on the
 CE collectors of the same half. The CB bases of each half go through their own stabilising resistor to the tie node, which
@@ -56,8 +56,8 @@ to the rail. Where the record has in-line elements, each port sits outside its o
 one side of the CE bases' element and the output port on one side of the CB collectors'. Every resistor
 is drawn in the record's kind (rppd, rsil or rhigh) and every cap_cmim for its value from the kit's own
 model parameters (studies/kit_geometry). Dummy units
-come with the layout. The file says in its first line that it is generated, and `make netlist-check`,
-which CI runs, writes it again into build/netlist/ and fails when the two differ.
+come with the layout. Each file says in its first line that it is generated, and `make netlist-check`,
+which CI runs, writes all three again into build/netlist/ and fails when one differs.
 
 | port | net |
 |---|---|
@@ -113,6 +113,32 @@ describes the model and its inputs. studies/predict_check holds the prediction a
 the same cell at tt and slow_hot with the layout budget's leads (`make predict-check`) and the
 predictor's speed (`make predict-speed`).
 
+### cascode135_bias and cascode135
+
+The bias cell holds a current-mode bandgap reference in sg13_lv_nmos and sg13_lv_pmos on vdd, whose
+current is sunk from vcc through npn13G2 shields and multiplied by an sg13_hv_pmos mirror into the CE
+mirror's reference unit and the CB base generator. The reference unit is an npn13G2 with a replica of
+the ballast, its base behind a replica of the CE feed five times its value. The generator stacks two
+npn13G2 diodes, the lower with a ballast replica, and a resistor for the law's Vr. The top cell joins
+the bias cell and the core. studies/bias_topology holds the choice of the reference, the 15 points of
+the bias row, the start-up ramps, the thin-oxide voltages and the generator's impedance.
+
+| port of cascode135 | net |
+|---|---|
+| inp, inn, outp, outn | as the core's |
+| vcc | supply of the bias cell's vcc side; the CB collectors take their own feed through the output balun |
+| vdd | supply of the thin-oxide reference |
+| gnd | ground of both cells, the core's rail |
+| sub | substrate |
+
+| figure (`make -j8 bias-topology`, `make bias-mucm`) | value |
+|---|---|
+| core current against its nominal 15.094 mA, the 15 points | -13.8 % (slow_hot, 125 C) to +13.9 % (fast_cold, -40 C), -0.1 % at tt and 27 C |
+| supply current, vdd / vcc side of the bias cell | 0.08-0.11 / 2.6-3.6 mA |
+| CB base against its law clamped under vcc - 0.15 V | -9.1 to +13.6 mV at 13 points; +82.7 and +31.0 mV at slow_hot, -40 and 27 C |
+| largest thin-oxide Vgs, Vds, Vgd | 1.320, 1.296, 0.765 V against the kit's 1.6 V |
+| least mu_cm with the generator, predictor / half deck | 1.0520 / 1.0519 (fast_cold) |
+
 ## Stabilisation
 
 studies/stabilisation searches the cell's bypass, CB base network, damping, in-line elements, resistor
@@ -141,7 +167,7 @@ The tools must be on PATH: GNU make, tclsh 8.6 with tcllib, Magic 8.3, KLayout, 
 `signoff`. `.ci/run` installs the Debian packages for make, tclsh, tcllib and KLayout where one is
 missing. Magic 8.3 has no Debian 13 package and, like `signoff` and the process kit, must come with the
 machine. PDK_ROOT must name the folder that holds ihp-sg13g2, and the Makefile sets PDK=ihp-sg13g2.
-Only `make char-plot` and `make stabilisation` need Python, with matplotlib.
+Only `make char-plot`, `make stabilisation` and `make bias-topology` need Python, with matplotlib.
 
 ## The main job
 
@@ -235,8 +261,10 @@ and it exits 0 then.
 | `make -j8 stabilisation` | the 47 searches, one a job, then search.csv, summary.md and tradeoff.png (`bin/rumble-sizer stabilise job SPEC NAME OUT`, `stabilise report SPEC JOBDIR`) |
 | `make stabilisation-confirm` | the chosen point and two neighbours at the five corners in the predictor and in ngspice half circuits (`bin/rumble-sizer stabilise confirm SPEC`) |
 | `make stabilisation-elements` | each new element of the half circuit alone, in the predictor and in ngspice half circuits (`bin/rumble-sizer stabilise elements SPEC`) |
-| `make netlist` | writes cells/cascode135_core.spice from the record (`bin/rumble-sizer netlist SPEC [RECORD [OUT]]`) |
-| `make netlist-check` | writes the core again into build/netlist/ and fails when it differs from the committed file; part of `make views-pre` |
+| `make netlist` | writes the core, the bias cell and the top cell from the record (`bin/rumble-sizer netlist SPEC [RECORD [FOLDER]]`) |
+| `make netlist-check` | writes the three again into build/netlist/ and fails when one differs from the committed file; part of `make views-pre` |
+| `make -j8 bias-topology` | the two candidate references and the emitted top at the bias row's 15 points, each at its operating point, with vdd at 0 V and in a supply ramp, one run folder a job, then results.csv, summary.md and error_temp.png (`bin/rumble-sizer bias job SPEC NAME OUT`, `bias report SPEC RUNDIR`) |
+| `make bias-mucm` | the CB base generator's impedance at the five corners and mu_cm again with it, in the predictor and in the cm half deck (`bin/rumble-sizer bias rf SPEC`) |
 | `make core-netlist-check` | the emitted core in its bench at tt and slow_hot against the record and the predictor (`bin/rumble-sizer study core-netlist`) |
 | `make kit-geometry` | the rppd, rsil, rhigh and cap_cmim geometry procs, and each resistor kind's value at two corners, against ngspice runs of the kit's models (`bin/rumble-sizer kit check`) |
 | `make studies` | runs the design studies in studies/, each deck in its own run folder under build/studies/ |
@@ -255,7 +283,7 @@ each layout, adds it 0.18 um round the resistor's GatPoly (Rppd.d). GDS is never
 |---|---|
 | bin/ | rumble-sizer, the command |
 | char/ | the characterisation deck, its table, report and plot |
-| cells/ | netlists and sizing records; cascode135_core.spice is generated |
+| cells/ | netlists and sizing records; cascode135_core.spice, cascode135_bias.spice and cascode135.spice are generated |
 | layout/ | Magic top scripts, one a cell |
 | lib/rumble/ | the Tcl package |
 | rules/ | KLayout rule scripts |

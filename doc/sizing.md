@@ -33,6 +33,7 @@ and the file in the message.
 | cb_vr_v | 0.05 | reverse bias of the CE's base-collector junction in the CB base's law, at or above 0 |
 | ce_feed_ohm, ce_feed_kind | 874, rppd | feed resistor from the HBT mirror to each half's CE bases |
 | cb_source_ohm, cb_source_ff | 57, 50 | resistance and capacitance of the CB base bias generator at the tie node, read by the prediction (doc/predict.md) |
+| bias_topology, bias_trim | bandgap, 0.9933 | the bias cell's reference, and the factor on one unit's current that centres the core's current on the 15 points of the bias row (studies/bias_topology) |
 | emitter_lead_ph, cb_lead_ph, tie_lead_ph, ground_lead_ph | 1, 5, 5, 2 | floorplan estimates of the leads, read by the prediction |
 | budget_cb_lead_ph, budget_emitter_lead_ph, budget_tie_lead_ph, budget_ground_lead_ph | 1, 1, 2, 1 | the lead budget that the core's layout must hold (studies/stabilisation) |
 | bypass_ff, bypass_ohm, bypass_to, bypass_kind | 2965, 0, pair, rppd | each ballast's bypass cap_cmim, its series resistor (0 for none), and where it goes: ground (across the ballast) or pair (between the paired emitters of the two halves) |
@@ -170,6 +171,14 @@ spec's names except ballast_bypass_ff, which holds the spec's bypass_ff. Current
 | cb_trough_least_v, cb_trough_least_at | 0.1274, slow_hot/125 | the least trough and its point |
 | cb_trough_short_points, cb_trough_short_at | 10, and the points | where the trough falls under 0.4 V |
 | the network keys | as the spec | the network and each resistor's kind, carried from the spec |
+| bias_topology, bias_trim | bandgap, 0.9933 | carried from the spec |
+| bias_iref_ma | 1.4992 | current of the HBT mirror's reference unit, one unit's current times the trim |
+| bias_branch_ua | 12.4937 | the bandgap's branch current, the reference current over the lv copy (4) and the hv mirror (30) |
+| bias_mirror_ratio | 10 | core units that the one reference unit sets, both halves |
+| bias_vbe_q1_v | 0.7073 | Vbe of the bandgap's single diode at its PTAT share of the branch, from the unit's lowest characterised current at one ideality |
+| bias_r0_ohm, bias_r1_ohm | 13045.2, 84491.2 | the bandgap's resistors: Vt ln 8 over the PTAT share (0.33) and Vbe over the rest |
+| bias_rb_ohm | 0.0 | the beta multiplier's resistor, 0 for the bandgap |
+| bias_vr_ohm | 33.35 | the CB generator's resistor that drops cb_vr_v at the reference current |
 
 The stabilisation study chose 5 units a half (studies/stabilisation): fewer units make the fixed
 leads a smaller share of the devices' impedance. The ballast that holds 1.2 % with 5 units is 195 ohm,
