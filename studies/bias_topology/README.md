@@ -142,7 +142,10 @@ again with vdd at 0 V and vcc up, against the kit's VGS_MAX, VDS_MAX and VGD_MAX
 
 No thin-oxide device passes its rating, and none sees more than vdd. With vdd at 0 V and vcc up, the
 largest of the three on any lv device is under 1 uV. The sg13_hv_pmos devices and the HBTs are not held to a
-rating here. That is left to the bias bench (rumble:bench:bias).
+rating here. That is left to the bias bench (rumble:bench:bias). The same runs read the hv devices too,
+and the kit's hv cards state VDB_MAX and VSB_MAX of 1.6 V: with vdd at 0 V the cascode xh1c's drain
+falls to ground under its bulk at vcc, and its drain-bulk voltage reaches 2.30 V at fast_cold and 125 C.
+The bias bench must settle that case.
 
 ## Hand check
 
