@@ -25,17 +25,9 @@ namespace eval ::rumble::bias {
     variable degen_ohm 2000.0
     variable cascode_degen_ohm 20000.0
 
-    # the reference points of a diode's vbe: the unit's characterisation at its lowest current
-    variable k_over_q 8.617333262e-5
-
     proc candidates {} {
         variable candidates
         return $candidates
-    }
-
-    proc thermal_voltage_v {temp_c} {
-        variable k_over_q
-        return [expr {$k_over_q * ($temp_c + 273.15)}]
     }
 
     # a diode's vbe at i from a known point, one ideality
@@ -43,7 +35,7 @@ namespace eval ::rumble::bias {
         if {$i_a <= 0 || $i_ref_a <= 0} {
             return -code error "vbe_at_v: currents $i_ref_a A and $i_a A must be above 0"
         }
-        return [expr {$vbe_ref_v - [thermal_voltage_v $temp_c] * log($i_ref_a / $i_a)}]
+        return [expr {$vbe_ref_v - [::rumble::size::thermal_voltage_v $temp_c] * log($i_ref_a / $i_a)}]
     }
 
     # core units that each reference unit of the hbt mirror feeds, both halves
@@ -74,7 +66,7 @@ namespace eval ::rumble::bias {
         variable ptat_fraction
         set ptat [expr {$ptat_fraction * $branch_a}]
         set ctat [expr {$branch_a - $ptat}]
-        return [dict create r0_ohm [expr {[thermal_voltage_v $temp_c] * log($ptat_area) / $ptat}] r1_ohm [expr {$vbe_v / $ctat}]]
+        return [dict create r0_ohm [expr {[::rumble::size::thermal_voltage_v $temp_c] * log($ptat_area) / $ptat}] r1_ohm [expr {$vbe_v / $ctat}]]
     }
 
     # beta multiplier in square law: I = 2 / (kp w/l r^2) (1 - 1/sqrt(area))^2
@@ -543,7 +535,7 @@ namespace eval ::rumble::bias {
         variable ptat_area
         set r0 [::rumble::kit::corner_ohm $kit rppd [dict get $values r0_ohm] $section $temp_c]
         set r1 [::rumble::kit::corner_ohm $kit rppd [dict get $values r1_ohm] $section $temp_c]
-        return [expr {$vna_v / $r1 + [thermal_voltage_v $temp_c] * log($ptat_area) / $r0}]
+        return [expr {$vna_v / $r1 + [::rumble::size::thermal_voltage_v $temp_c] * log($ptat_area) / $r0}]
     }
 }
 

@@ -1,7 +1,7 @@
 package require csv
 
 namespace eval ::rumble::biasrf {
-    namespace export zout_point_text read_zout zout_csv_text read_zout_table generator_text leaded_spec \
+    namespace export zout_point_text read_zout zout_csv_text read_zout_table generator_text \
         case_predictions least_case corner_figures run_zout run_half_bias half_cases mucm_rows format_mucm read_mucm study
 
     variable zout_header {frequency z z}
@@ -57,13 +57,6 @@ namespace eval ::rumble::biasrf {
             ".param vdd_v=[dict get $::rumble::bias::mos_corners $corner vdd_v]" ""] \n]
     }
 
-    # the spec at one lead case
-    proc leaded_spec {spec leads case} {
-        lassign $case cb_ph emitter_ph
-        return [dict replace $spec cb_lead_ph $cb_ph emitter_lead_ph $emitter_ph \
-            tie_lead_ph [dict get $leads tie] ground_lead_ph [dict get $leads ground]]
-    }
-
     # {case plain tabled} at each lead case: the prediction with the spec's source, and its network's figures
     # with the generator's impedance rows {f_hz z_re_ohm z_im_ohm} in its place
     proc case_predictions {spec record rows corner leads impedance} {
@@ -74,7 +67,7 @@ namespace eval ::rumble::biasrf {
         set table [::rumble::predict::source_table_from_z $impedance]
         set cases {}
         foreach case [::rumble::stabilise::lead_cases $leads] {
-            set plain [::rumble::predict::predict [leaded_spec $spec $leads $case] $record $rows $corner]
+            set plain [::rumble::predict::predict [::rumble::stabilise::leaded_spec $spec $leads $case] $record $rows $corner]
             set net [dict get $plain network]
             dict set net cb_source_table $table
             set tabled [::rumble::predict::evaluate $net $devices $f0]

@@ -1,5 +1,5 @@
 namespace eval ::rumble::stabilise {
-    namespace export attempt ballast_for_units lead_range lead_cases with_leads search_values candidate_record candidate_network \
+    namespace export attempt ballast_for_units lead_range lead_cases leaded_spec with_leads search_values candidate_record candidate_network \
         least_ohm drawable prepare table_key judge worst worst_update worst_of score \
         draw neighbours search refine pick_point choose_point all_units out_line_tables job_names parse_job_name seed_of search_columns search_row \
         runs_per_candidate grid_candidates format_summary format_search format_job read_job corner_figures format_corners \
@@ -182,6 +182,13 @@ namespace eval ::rumble::stabilise {
             }
         }
         return $cases
+    }
+
+    # the spec at one lead case {cb emitter} of a range
+    proc leaded_spec {spec leads case} {
+        lassign $case cb_ph emitter_ph
+        return [dict replace $spec cb_lead_ph $cb_ph emitter_lead_ph $emitter_ph \
+            tie_lead_ph [dict get $leads tie] ground_lead_ph [dict get $leads ground]]
     }
 
     proc with_leads {net leads cb_ph emitter_ph} {
@@ -729,10 +736,7 @@ namespace eval ::rumble::stabilise {
     proc least_prediction {spec record rows corner leads} {
         set result {}
         foreach case [lead_cases $leads] {
-            lassign $case cb_ph emitter_ph
-            set leaded [dict replace $spec cb_lead_ph $cb_ph emitter_lead_ph $emitter_ph \
-                tie_lead_ph [dict get $leads tie] ground_lead_ph [dict get $leads ground]]
-            set result [least_modes $result [::rumble::predict::predict $leaded $record $rows $corner]]
+            set result [least_modes $result [::rumble::predict::predict [leaded_spec $spec $leads $case] $record $rows $corner]]
         }
         return $result
     }
