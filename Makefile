@@ -11,7 +11,7 @@ LIBTCL := $(wildcard lib/rumble/*.tcl)
 
 .PHONY: run layout views-pre test signoff clean check-env studies study-ballast study-unit-slowhot study-char-sparam char char-plot \
   size cb-bias mc-unit rb-unit ops predict predict-check predict-speed stabilisation-ops stabilisation stabilisation-confirm stabilisation-elements kit-geometry bias-topology bias-mucm \
-  netlist netlist-check core-netlist-check
+  netlist netlist-check core-netlist-check sparam sparam-stab
 .DELETE_ON_ERROR:
 
 # the views go to a second make, because make -j would otherwise check the netlist against a record
@@ -159,6 +159,27 @@ bias-topology: $(patsubst %,$(BIAS_RUNS)/%.txt,$(shell bin/rumble-sizer bias job
 # the half deck
 bias-mucm: $(RECORD) | check-env
 	bin/rumble-sizer bias rf $(SPEC)
+
+# the S-parameter bench at the five corners through signoff, and its report against the headline
+SPARAM_RUN = build/signoff/cascode135.sim.sparam/spec/sparam
+sparam: $(NETLISTS) $(OPS) benches/sparam.tcl benches/sparam.sp benches/leads.csv | check-env
+	signoff sim signoff/cascode135.toml sparam --schematic
+	bin/rumble-sizer bench sparam $(SPEC) $(SPARAM_RUN)
+
+# the bench with the cb base resistors at 0, 0.5, 5 and 20 ohm, each in a copy of the project; 0 ohm is the
+# no_cb_resistor fault's patch, and a row that fails in signoff sim still leaves its figures for the report
+STAB_OHMS = 0 0.5 5 20
+STAB_SWEEP = build/sparam_stab
+sparam-stab: | check-env
+	rm -rf $(STAB_SWEEP)
+	for ohm in $(STAB_OHMS); do \
+	  copy=$(STAB_SWEEP)/r$$ohm; mkdir -p $$copy; \
+	  tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $$copy; \
+	  if [ $$ohm = 0 ]; then patch -s -p1 -d $$copy <tests/faults/no_cb_resistor.patch; \
+	  else sed -i "s/^set stab_ohm .*/set stab_ohm $$ohm/" $$copy/$(RECORD); fi; \
+	  (cd $$copy && bin/rumble-sizer netlist $(SPEC) >netlist.out && { signoff sim signoff/cascode135.toml sparam --schematic >sim.out || true; }); \
+	done
+	bin/rumble-sizer bench stab $(foreach ohm,$(STAB_OHMS),$(ohm)=$(STAB_SWEEP)/r$(ohm)/$(SPARAM_RUN))
 
 # design studies
 NGSPICE_INIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit

@@ -4,7 +4,8 @@ Design review table
 This table holds every finding against cascode135 and its flow. DR1 to DR13 are the findings of the
 design review of the plan, and cases 1 to 5 were found in a second review by reading the plan. R1 to R5
 are the third review's findings on the Vbe-tracking CB base bias, the common-mode damping and the lead
-budget (rumble-sizer: design review, third review). Rows F1 on were found while building, F5 to F8
+budget (rumble-sizer: design review, third review), and P1 is the fourth review's probe of the
+no_cb_resistor fault. Rows F1 on were found while building, F5 to F8
 are the measurements that reopened the stabilisation study, and F9 to F11 were found by its second
 round. Each
 row gives the failing case, its severity, the fix or the reason for none, and the test or run that
@@ -53,8 +54,10 @@ that stands for it, and CI prints that list.
        (cells/cascode135_core.spice) puts the CB bases of each half through their own rppd to the tie
        node, which carries the cap_cmim bypass to the rail (tests netlist-1.2, netlist-2.3 and
        netlist-2.5), and ``make core-netlist-check`` runs it in both modes at tt and slow_hot within the
-       predictor's tolerances (studies/core_netlist, test netlist-7.1). Not built yet:
-       rumble:cell:cascode135_core, rumble:fault:no_cb_resistor and rumble:fault:one_unit_fewer.
+       predictor's tolerances (studies/core_netlist, test netlist-7.1). The no_cb_resistor fault is a
+       [[fault]] of signoff/cascode135.toml on the schematic item of mu_dm, and it survives as P1 states
+       (benches/README.md). Not built yet: rumble:cell:cascode135_core, the fault's layout part in
+       rumble:fault:no_cb_resistor, and rumble:fault:one_unit_fewer.
    * - DR3
      - Gmax and mu were judged on an extraction with no inductance and no HBT wire resistance. 5 pH of CB
        base lead can oscillate and 1 pH of emitter lead costs 0.6 dB, yet the rows would pass.
@@ -66,9 +69,14 @@ that stands for it, and CI prints that list.
        spec's (CB base 0, 2 and 5 pH, emitter 0.5 and 1 pH, tie 5 pH, ground 2 pH) and the layout budget
        it proposes from the drawn unit and the floorplan (CB base 0-1 pH, emitter 0.5 and 1 pH, tie 2 pH,
        ground 1 pH), which the spec holds as budget keys (studies/stabilisation, tests stabilise-2.1 and
-       stabilise-2.4). The chosen point holds mu 1.05 only within the budget (F11). Not built yet:
-       rumble:bench:sparam and rumble:study:leads (the drawn core against the budget, one lead against a
-       hand strip-inductance value, and tests with a missing net and a garbled netlist line).
+       stabilise-2.4). The chosen point holds mu 1.05 only within the budget (F11). The sparam bench
+       (benches/sparam.tcl) inserts the budget's leads into the netlist that signoff judges with
+       lib/rumble/leads.tcl, takes the least figure over the six lead cases and prints gmax_noleads_db
+       beside gmax_db. It runs in every ``signoff run`` on the schematic, where Gmax without the leads
+       lies 0.16 to 0.89 dB over Gmax with them (``make sparam``, benches/sparam.md). Tests leads-4.1 to
+       leads-5.5 hold each lead's pins in a schematic and a flat case, a missing net and a garbled
+       netlist line. Not built yet: rumble:study:leads (the drawn core against the budget and one lead
+       against a hand strip-inductance value), and the core is not extracted until it is drawn.
    * - DR4
      - No equation predicted the cascode's Gmax or mu. (fmax/f)^2 with fmax 459 GHz gives 10.6 dB against
        17.8 dB simulated, so the proof's comparison would fail or compare a run with itself.
@@ -189,7 +197,10 @@ that stands for it, and CI prints that list.
      - high
      - The sparam bench inserts the drawn inductance of the tie-node bypass branch and of the shared
        ground return, each as one element shared by both halves, before Scc is computed.
-     - Not built yet: rumble:bench:sparam, whose row states the rule.
+     - The lead table's ground and tie rows each insert one element that both halves share (tests
+       leads-4.1 and leads-4.4), and the bench's mu_cm with the budget's leads agrees with the
+       predictor's doubled half within 0.0005 at the five corners (benches/README.md). The drawn values
+       wait for rumble:study:leads.
    * - Case 2
      - An unbypassed 100 ohm ballast leaves too little gain at slow_hot. The drawn hbt_unit, 4 a half,
        gives 7.85 dB at 135 GHz, which is under the 7 dB row plus the 2 dB kept for extraction. A bypass
@@ -230,7 +241,10 @@ that stands for it, and CI prints that list.
      - high
      - On a netlist extracted with resistance the sparam bench inserts only the leads' inductance. Their
        resistance is inserted only on schematic or capacitance-only netlists.
-     - Not built yet: rumble:bench:sparam, whose row states the rule.
+     - lib/rumble/leads.tcl takes a netlist with pieces NET__n as extracted with resistance and inserts
+       no resistance there (test leads-5.3), inserts it in series on other netlists (test leads-4.6),
+       and fails when a pin that it must move sits on a piece (test leads-5.4). No core is extracted yet,
+       so the rule has run only on these cases.
 
    * - F1
      - hbt_unit named the ballast's ground end gnd. ngspice takes a node named gnd as ground even where it
@@ -420,6 +434,19 @@ that stands for it, and CI prints that list.
      - medium
      - The law adds Vr >= 0, and the tests hold the CE's Vbc read from the operating-point table.
      - Tests size-12.6 (a negative Vr fails) and size-12.17 (the table's Vbc at every corner).
+   * - P1
+     - The no_cb_resistor fault cannot be caught by mu on this design. With the budget's leads the
+       predictor gives least mu_dm 1.0577 at slow_hot with the CB base resistors shorted, 1.0515 with
+       the chosen 0.5 ohm, 0.996 with 5 ohm and 0.83 with 20 ohm, because the collector's shunt RC holds
+       mu.
+     - medium
+     - None to the design (DR2). The fault is written, and where it survives it stays open with the
+       bench's figures at 0, 0.5, 5 and 20 ohm.
+     - tests/faults/no_cb_resistor.patch is a [[fault]] in signoff/cascode135.toml on mu_dm/schematic,
+       and signoff reports that no item went from pass to fail. ``make sparam-stab`` gives least mu_dm
+       1.0520, 1.0520, 0.9979 and 0.7876 over the five corners for 0, 0.5, 5 and 20 ohm (1.0602,
+       1.0543, 1.0017 and 0.8408 at slow_hot, benches/sparam_stab.md), so the fault survives and stands
+       in signoff/pending as cascode135:faults:no_cb_resistor.
 
 Severity is high where the case would let a block be signed off that fails on silicon or in a row,
 medium where it costs a redo of a step, and low otherwise.

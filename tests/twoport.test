@@ -420,4 +420,33 @@ test twoport-12.4 "the exchanged matrix keeps the collector and substrate elemen
     lmap index {4 5 7 8} {expr {[lindex [exchange3 $y_three] $index] eq [lindex $y_three $index]}}
 } -result {1 1 1 1}
 
+# a symmetric four-port, ports in the order input a, output a, input b, output b: each half is sa and the
+# coupling from one half to the other is sx, so the differential mode is sa - sx and the common mode sa + sx
+set sa {{0.2 0.1} {0.05 0.0} {2.0 -1.0} {0.3 -0.2}}
+set sx {{0.1 0.0} {0.0 0.02} {0.4 0.0} {-0.1 0.0}}
+proc four_port {sa sx} {
+    lassign $sa a11 a12 a21 a22
+    lassign $sx x11 x12 x21 x22
+    list $a11 $a12 $x11 $x12  $a21 $a22 $x21 $x22  $x11 $x12 $a11 $a12  $x21 $x22 $a21 $a22
+}
+
+test twoport-13.1 "mixed mode of a symmetric four-port: dd = sa - sx, cc = sa + sx by hand" -body {
+    lassign [mixed_mode [four_port $sa $sx]] dd cc
+    list [matrix_near $dd {{0.1 0.1} {0.05 -0.02} {1.6 -1.0} {0.4 -0.2}} 1e-12] \
+        [matrix_near $cc {{0.3 0.1} {0.05 0.02} {2.4 -1.0} {0.2 -0.2}} 1e-12]
+} -result {ok ok}
+
+test twoport-13.2 "two uncoupled halves give the half's own S in both modes" -body {
+    lassign [mixed_mode [four_port $sa [reals {0 0 0 0}]]] dd cc
+    list [matrix_near $dd $sa 1e-12] [matrix_near $cc $sa 1e-12]
+} -result {ok ok}
+
+test twoport-13.3 "a four-port with 15 elements fails" -body {
+    mixed_mode [lrange [four_port $sa $sx] 1 end] S4
+} -returnCodes error -result {S4: 15 elements, not 16}
+
+test twoport-13.4 "a garbled element fails with its index" -body {
+    mixed_mode [lreplace [four_port $sa $sx] 5 5 {0.3 x}] S4
+} -returnCodes error -result {S4: element 6 {0.3 x} is not a complex number {re im}}
+
 cleanupTests

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval ::rumble {
-    variable sources {ngspice.tcl kit.tcl char.tcl spec.tcl size.tcl checks.tcl twoport.tcl predict.tcl stabilise.tcl netlist.tcl ratings.tcl bias.tcl biasrf.tcl layout.tcl headline.tcl}
+    variable sources {ngspice.tcl kit.tcl char.tcl spec.tcl size.tcl checks.tcl twoport.tcl predict.tcl stabilise.tcl netlist.tcl ratings.tcl bias.tcl biasrf.tcl layout.tcl headline.tcl leads.tcl sparam.tcl}
     variable libdir [file dirname [file normalize [info script]]]
 }
 

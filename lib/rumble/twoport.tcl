@@ -5,7 +5,7 @@ namespace eval ::rumble::twoport {
         y_to_z z_to_y y_to_abcd abcd_to_y y_to_s s_to_y \
         parallel series cascade series_feedback shunt_input common_base \
         delta k_factor mu_load mu_source gmax least \
-        check_matrix3 inverse3 series_feedback3 exchange3 shorted3 feedback_shorted3
+        check_matrix3 inverse3 series_feedback3 exchange3 shorted3 feedback_shorted3 mixed_mode
 
     # complex + - * / conj mod from tcllib; a complex number is {re im}
     namespace path ::math::complexnumbers
@@ -355,6 +355,25 @@ namespace eval ::rumble::twoport {
             }
         }
         return $best
+    }
+
+    # differential and common-mode two-ports of a four-port whose ports 1 and 2 are the input and output of
+    # one half and 3 and 4 those of the other: {dd cc}, each a 2x2 matrix
+    proc mixed_mode {s {name S}} {
+        check_elements $s 16 $name
+        set dd {}
+        set cc {}
+        foreach i {0 1} {
+            foreach j {0 1} {
+                set aa [lindex $s [expr {4 * $i + $j}]]
+                set ab [lindex $s [expr {4 * $i + $j + 2}]]
+                set ba [lindex $s [expr {4 * ($i + 2) + $j}]]
+                set bb [lindex $s [expr {4 * ($i + 2) + $j + 2}]]
+                lappend dd [* {0.5 0.0} [+ [- $aa $ab] [- $bb $ba]]]
+                lappend cc [* {0.5 0.0} [+ [+ $aa $ab] [+ $ba $bb]]]
+            }
+        }
+        return [list $dd $cc]
     }
 
     # three-ports: nine complex numbers in row order, for a device whose substrate is a third port

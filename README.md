@@ -8,15 +8,15 @@ in signoff/cascode135.limits.toml at five corners and over mismatch.
 
 ## Cells
 
-The signed-off block is built from the cells below. Only hbt_unit is drawn so far, and the core has its
-netlist. The others stand in signoff/pending until they are built.
+The signed-off block is built from the cells below. Only hbt_unit is drawn so far, and the other three have
+their netlists. Their layouts stand in signoff/pending until they are drawn.
 
 | cell | contents | state |
 |---|---|---|
 | hbt_unit | one npn13G2 (Nx=1) with its rppd emitter ballast | drawn, drc, lvs and pex pass |
-| cascode135_core | N units a half in the CE and CB rows, common centroid with dummies, stabilising rppd in each CB base, guard ring | netlist emitted from the record; layout open |
-| cascode135_bias | thin-oxide MOS current reference mirrored into an HBT mirror fed from vcc | open |
-| cascode135 | core and bias | open |
+| cascode135_core | N units a half in the CE and CB rows, common centroid with dummies, a stabilising resistor in each CB base, guard ring | netlist emitted from the record; layout open |
+| cascode135_bias | thin-oxide MOS current reference mirrored into an HBT mirror fed from vcc | netlist emitted from the record; layout open |
+| cascode135 | core and bias | netlist emitted; S-parameter rows met on the schematic; layout open |
 
 ### hbt_unit
 
@@ -76,7 +76,9 @@ predictor (`make core-netlist-check`).
 
 | figure | value | run |
 |---|---|---|
-| collector current a half, tt / slow_hot | 7.519 / 7.462 mA (record 7.547 mA) | `make core-netlist-check` |
+| collector current a half, tt / slow_hot | 7.519 / 7.462 mA (record 7.547 mA) | `make sparam` | the S-parameter bench at the five corners through `signoff sim` on the schematic, then benches/sparam.md and benches/sparam.csv against the headline (`bin/rumble-sizer bench sparam SPEC RUNDIR`) |
+| `make sparam-stab` | the same bench in copies of the project with the CB base resistors at 0 (the no_cb_resistor fault's patch), 0.5, 5 and 20 ohm, then benches/sparam_stab.md (`bin/rumble-sizer bench stab OHM=RUNDIR ...`) |
+| `make core-netlist-check` |
 | dm Gmax at 135 GHz without leads, tt / slow_hot | 14.08 / 8.19 dB (predictor 14.11 / 8.21 dB) | the same run |
 | least mu over 1-200 GHz without leads, dm, tt / slow_hot | 1.0694 / 1.0511 (predictor 1.0694 / 1.0508) | the same run |
 
@@ -152,6 +154,15 @@ slow_hot with the budget's leads (8.02 dB in ngspice) and holds mu 1.05 in both 
 That is under the 9 dB that the design review asks for, after three further recorded attempts, so
 rumble:study:stabilisation stays open. With the spec's 5 pH tie branch its common mode is unstable, so
 the layout must meet the budget. Its values are in the spec, and `make size` writes them into the record.
+
+## Benches
+
+benches/ holds the benches that signoff runs on cascode135 (benches/README.md). The S-parameter bench
+inserts the layout budget's leads into the netlist that signoff judges and prints Gmax at 135 GHz, K and
+the least mu of both modes over 1-200 GHz, each the least over the six lead cases. On the schematic it
+gives 7.76 dB of Gmax at slow_hot and least mu 1.0520 (dm) and 1.0518 (cm) at fast_cold (`make sparam`,
+run of 2026-12-20), within 0.27 dB and 0.003 of the headline. The no_cb_resistor fault survives on the
+schematic, as the design review foresaw, and stands open in signoff/pending.
 
 ## Sign-off
 
@@ -281,6 +292,7 @@ each layout, adds it 0.18 um round the resistor's GatPoly (Rppd.d). GDS is never
 
 | folder | contents |
 |---|---|
+| benches/ | signoff's benches, their decks and the lead table |
 | bin/ | rumble-sizer, the command |
 | char/ | the characterisation deck, its table, report and plot |
 | cells/ | netlists and sizing records; cascode135_core.spice, cascode135_bias.spice and cascode135.spice are generated |
@@ -291,4 +303,4 @@ each layout, adds it 0.18 um round the resistor's GatPoly (Rppd.d). GDS is never
 | signoff/ | the sign-off configuration, the locked specification and the open items |
 | studies/ | design studies with their decks and figures |
 | doc/ | the design review table and the sizing reference |
-| tests/ | tcltest files, and tests/misses, the failing tests that stay in with their reasons |
+| tests/ | tcltest files; tests/misses, the failing tests that stay in with their reasons; tests/faults, the planted patches |
