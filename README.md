@@ -186,14 +186,16 @@ Only `make char-plot`, `make stabilisation` and `make bias-topology` need Python
 `make netlist`, and `bin/rumble-sizer headline`, which prints the record's headline values and the
 prediction at the five corners, each the least over the layout budget's lead cases. It then draws the
 layouts and runs signoff. On a fresh clone with the shared folder beside it, as CI lays them out
-(2026-12-20, 8 cores), it took 23 s and ended with exit 0, the sizing and the core written again the
-same as the committed files:
+(2026-12-20, 8 cores), it took 63 s and ended with exit 0, the sizing and the three netlists written
+again the same as the committed files:
 
 ```
 bin/rumble-sizer size specs/cascode135.tcl
 cells/cascode135.size.tcl: 5 units a half at 1.509 mA, sigma 1.199 %
 bin/rumble-sizer netlist specs/cascode135.tcl
 cells/cascode135_core.spice: 5 units a half
+cells/cascode135_bias.spice: the bandgap reference
+cells/cascode135.spice
 bin/rumble-sizer headline specs/cascode135.tcl
 specs/cascode135.tcl headline, from cells/cascode135.size.tcl and char/cascode135.ops.csv; the corners' figures are the least over the lead budget's cases (CB base 0, 0.5, 1 pH, emitter 0.5, 1 pH, tie 2 pH, ground 1 pH)
 | figure | value |
@@ -228,24 +230,24 @@ make --no-print-directory signoff
 signoff run signoff/cascode135.toml
 signoff 1.6c: cascode135 (analog, ihp-sg13g2); logs in build/signoff/cascode135
 N/A   rebuilt      no [[rebuilt]] view is listed
-N/A   lef          no block is handed over with a LEF
-OPEN  spec         1 of 12 items passed, 0 s
-...
+N/A   lef          not laid out, so not checked: cascode135_core, cascode135_bias, cascode135; no block is handed over with a LEF
 PASS  lock         3 of 3 items passed, 0 s
 PASS  pex          1 of 1 items passed, 1 s
-...
 PASS  lvs          1 of 1 items passed, 1 s
-PASS  drc          1 of 1 items passed, 13 s
+PASS  drc          1 of 1 items passed, 16 s
+OPEN  spec         4 of 15 items passed, 25 s
 ...
 N/A   goals        no [[goal]] has a bound
-N/A   faults       no [[fault]] is listed for this run
+OPEN  faults       0 of 1 items passed, 28 s
+...
 figures: hbt_unit.area_um2=116.07
-SIGNOFF OPEN cascode135 (not signed off): 4 passed; open: spec; not applicable: lef, rebuilt, goals, faults
+SIGNOFF OPEN cascode135 (not signed off): 4 passed; open: spec, faults; not applicable: lef, rebuilt, goals
 ```
 
 Each line ... stands for lines left out here: the netlist check and the layout commands, and signoff's
-failing spec rows and notes. signoff ends OPEN, because every row that fails stands in signoff/pending,
-and it exits 0 then.
+notes and its failing spec rows and fault. The gmax, mu_dm and mu_cm rows pass on the schematic and wait
+for the layout, and the no_cb_resistor fault survives (benches/README.md). signoff ends OPEN, because
+every item that fails stands in signoff/pending, and it exits 0 then.
 
 ## Commands
 
