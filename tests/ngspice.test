@@ -102,4 +102,21 @@ test ngspice-5.3 "a PDK_ROOT without the kit fails naming the missing set-up" -b
     list $code [string match "*has no ihp-sg13g2 ngspice set-up*" $message]
 } -result {1 1}
 
+test ngspice-6.1 "the first include from which a deck runs cleanly is kept, after one that fails" -body {
+    set deck [write_lines [file join $scratch tries.sp] {{tries deck} {.include start.inc} {v1 a 0 1} {r1 a 0 1k} \
+        {.control} {op} {let va = v(a)} {print va} {.endc} {.end}}]
+    set deck_path [prepare [file join $scratch tries_run] $deck]
+    set log [run_first $deck_path [file join $scratch tries_run start.inc] \
+        [list [list missing ".include nothere.inc\n"] [list plain "* no start\n"]]]
+    list [dict get [read_values $log va log] va] [::rumble::ngspice::read_file [file join $scratch tries_run start.inc]]
+} -result {1.000000e+00 {* no start
+}}
+
+test ngspice-6.2 "a deck that runs from no include fails naming every attempt" -body {
+    set deck_path [prepare [file join $scratch tries_bad] [file join $scratch tries.sp]]
+    set code [catch {run_first $deck_path [file join $scratch tries_bad start.inc] \
+        [list [list first ".include nothere.inc\n"] [list second ".include gone.inc\n"]]} message]
+    list $code [regexp -all -line {^from (first|second): ngspice failed} $message]
+} -result {1 2}
+
 cleanupTests

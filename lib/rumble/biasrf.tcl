@@ -133,17 +133,11 @@ namespace eval ::rumble::biasrf {
         set values [::rumble::stabilise::search_values $spec $values]
         ::rumble::char::write_whole [file join $folder units.inc] [::rumble::stabilise::half_units_text $n $ballast_ohm $values cm]
         ::rumble::char::write_whole [file join $folder generator.inc] [generator_text $corner]
-        set failures {}
-        foreach guess {full devices} {
-            ::rumble::char::write_whole [file join $folder half.inc] \
-                [::rumble::stabilise::half_include_text $spec $values $ce $cb $corner $n $leads cm $guess]
-            if {![catch {::rumble::ngspice::run $deck_path} log]} {
-                break
-            }
-            lappend failures "from the $guess guess: $log"
-        }
-        if {[llength $failures] == 2} {
-            return -code error "the half deck in $folder did not converge cleanly from either guess\n[join $failures \n]"
+        set attempts [lmap guess {full devices} {
+            list "the $guess guess" [::rumble::stabilise::half_include_text $spec $values $ce $cb $corner $n $leads cm $guess]
+        }]
+        if {[catch {::rumble::ngspice::run_first $deck_path [file join $folder half.inc] $attempts} log]} {
+            return -code error "the half deck in $folder did not converge cleanly from either guess\n$log"
         }
         set op [::rumble::ngspice::read_values $log {ie_ma vcb_v} "$folder log"]
         set f0 [expr {[dict get $spec f0_ghz] * 1e9}]

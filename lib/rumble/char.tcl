@@ -488,17 +488,11 @@ namespace eval ::rumble::char {
         variable ops_values
         variable ops_guesses
         set deck_path [::rumble::ngspice::prepare $folder $deck]
-        set failures {}
-        foreach guess $ops_guesses {
-            write_file [file join $folder ops.inc] [ops_include_text $corner $temp_c [format %.6g [expr {$ie_ma * 1e-3}]] \
-                $bias $f0_hz $ball $lines $guess]
-            if {![catch {::rumble::ngspice::run $deck_path} log]} {
-                break
-            }
-            lappend failures "from $guess V: $log"
-        }
-        if {[llength $failures] == [llength $ops_guesses]} {
-            return -code error "the operating points at $corner and $temp_c C did not converge cleanly from any starting guess\n[join $failures \n]"
+        set attempts [lmap guess $ops_guesses {
+            list "$guess V" [ops_include_text $corner $temp_c [format %.6g [expr {$ie_ma * 1e-3}]] $bias $f0_hz $ball $lines $guess]
+        }]
+        if {[catch {::rumble::ngspice::run_first $deck_path [file join $folder ops.inc] $attempts} log]} {
+            return -code error "the operating points at $corner and $temp_c C did not converge cleanly from any starting guess\n$log"
         }
         set op [::rumble::ngspice::read_values $log $ops_values "$folder log"]
         set grid [::rumble::ngspice::read_wrdata [file join $folder grid.dat] $ops_header]

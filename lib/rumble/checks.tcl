@@ -429,17 +429,11 @@ namespace eval ::rumble::checks {
         set deck_path [::rumble::ngspice::prepare $folder $deck [list $cell]]
         ::rumble::char::write_file [file join $folder units.inc] \
             [cell_units_text [dict get $network n] $record]
-        set failures {}
-        foreach guess {full devices} {
-            ::rumble::char::write_file [file join $folder cell.inc] \
-                "[cell_include_text $spec $record $network $ce $cb $corner $f0 $guess].include units.inc\n"
-            if {![catch {::rumble::ngspice::run $deck_path} log]} {
-                break
-            }
-            lappend failures "from the $guess guess: $log"
-        }
-        if {[llength $failures] == 2} {
-            return -code error "the cell deck in $folder did not converge cleanly from either guess\n[join $failures \n]"
+        set attempts [lmap guess {full devices} {
+            list "the $guess guess" "[cell_include_text $spec $record $network $ce $cb $corner $f0 $guess].include units.inc\n"
+        }]
+        if {[catch {::rumble::ngspice::run_first $deck_path [file join $folder cell.inc] $attempts} log]} {
+            return -code error "the cell deck in $folder did not converge cleanly from either guess\n$log"
         }
         set op [::rumble::ngspice::read_values $log {ie_ma vcb_base_v vm_v vrail_v} "$folder log"]
         return [dict merge [dict create ie_ma [dict get $op ie_ma]] [band_figures $folder $f0]]

@@ -1,5 +1,5 @@
 namespace eval ::rumble::ngspice {
-    namespace export spiceinit_path prepare run log_problems read_values read_wrdata
+    namespace export spiceinit_path prepare run run_first log_problems read_values read_wrdata
 
     variable program ngspice
 
@@ -69,6 +69,26 @@ namespace eval ::rumble::ngspice {
             return -code error "ngspice reported a problem in $log_path: [lindex $problems 0]"
         }
         return $text
+    }
+
+    # the log of the first of several includes from which a deck runs cleanly: each attempt {label text} is
+    # written to the include before its run, and the error lists every attempt
+    proc run_first {deck_path include attempts} {
+        set failures {}
+        foreach attempt $attempts {
+            lassign $attempt label text
+            set channel [open $include w]
+            try {
+                puts -nonewline $channel $text
+            } finally {
+                close $channel
+            }
+            if {![catch {run $deck_path} log]} {
+                return $log
+            }
+            lappend failures "from $label: $log"
+        }
+        return -code error [join $failures \n]
     }
 
     proc read_file {path} {

@@ -130,16 +130,9 @@ namespace eval ::rumble::sparam {
             file rename $header_copy [file join $folder header.spice]
         }
         ::rumble::char::write_file [file join $folder cells.spice] $netlist_text
-        set failures {}
-        foreach start $starts {
-            ::rumble::char::write_file [file join $folder start.inc] ".nodeset $start\n"
-            if {![catch {::rumble::ngspice::run $deck_path} log]} {
-                break
-            }
-            lappend failures "from .nodeset $start: $log"
-        }
-        if {[llength $failures] == [llength $starts]} {
-            return -code error "$deck_path converged from no start\n[join $failures \n]"
+        set attempts [lmap start $starts {list ".nodeset $start" ".nodeset $start\n"}]
+        if {[catch {::rumble::ngspice::run_first $deck_path [file join $folder start.inc] $attempts} log]} {
+            return -code error "$deck_path converged from no start\n$log"
         }
         set op [::rumble::ngspice::read_values $log $op_names "$folder log"]
         if {[catch {case_figures [read_band [file join $folder band.dat]] $f0_hz $low_hz $high_hz} figures]} {

@@ -901,17 +901,11 @@ namespace eval ::rumble::stabilise {
         set deck_path [::rumble::ngspice::prepare $folder $deck]
         set values [search_values $spec $values]
         ::rumble::char::write_file [file join $folder units.inc] [half_units_text $n $ballast_ohm $values $mode]
-        set failures {}
-        foreach guess {full devices} {
-            ::rumble::char::write_file [file join $folder half.inc] \
-                [half_include_text $spec $values $ce $cb $corner $n $leads $mode $guess]
-            if {![catch {::rumble::ngspice::run $deck_path} log]} {
-                break
-            }
-            lappend failures "from the $guess guess: $log"
-        }
-        if {[llength $failures] == 2} {
-            return -code error "the half deck in $folder did not converge cleanly from either guess\n[join $failures \n]"
+        set attempts [lmap guess {full devices} {
+            list "the $guess guess" [half_include_text $spec $values $ce $cb $corner $n $leads $mode $guess]
+        }]
+        if {[catch {::rumble::ngspice::run_first $deck_path [file join $folder half.inc] $attempts} log]} {
+            return -code error "the half deck in $folder did not converge cleanly from either guess\n$log"
         }
         set op [::rumble::ngspice::read_values $log {ie_ma} "$folder log"]
         set f0 [expr {[dict get $spec f0_ghz] * 1e9}]
