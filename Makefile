@@ -57,7 +57,7 @@ CHAR_POINTS = $(shell bin/rumble-sizer char list)
 char: $(CHAR_POINTS:%=build/char/%/row.csv)
 	bin/rumble-sizer char table build/char char/npn13G2.csv
 
-build/char/%/row.csv: char/npn13G2.sp bin/rumble-sizer lib/rumble/char.tcl lib/rumble/ngspice.tcl
+build/char/%/row.csv: char/npn13G2.sp bin/rumble-sizer lib/rumble/char.tcl lib/rumble/char_command.tcl lib/rumble/ngspice.tcl
 	bin/rumble-sizer char point $* build/char
 
 char-plot: char/npn13G2_ft_fmax.png

@@ -1,0 +1,48 @@
+namespace eval ::rumble::bench {
+    namespace import ::rumble::paths::*
+
+    # reports of the benches' signoff sim runs
+    proc command {arguments} {
+        namespace upvar ::rumble::paths root root
+        set rest [lassign $arguments action]
+        set benches [file join $root benches]
+        switch -- $action {
+            sparam {
+                lassign $rest spec_path folder
+                if {$folder eq "" || [llength $rest] != 2} {
+                    return -code error -errorcode {RUMBLE USAGE} "bench sparam needs SPEC and RUNDIR"
+                }
+                set spec [::rumble::spec::read_spec $spec_path]
+                set record [::rumble::checks::read_record [record_path $spec_path]]
+                set rows [::rumble::char::read_ops_table [ops_path $spec_path]]
+                ::rumble::kit::load
+                set paths [dict create csv [file join $benches sparam.csv] report [file join $benches sparam.md]]
+                set names [dict create run [project_path $folder] record [project_path [record_path $spec_path]] \
+                    ops [project_path [ops_path $spec_path]]]
+                lassign [::rumble::sparam::report $spec $record $rows $folder $paths $names] run comparison outside
+                puts [::rumble::sparam::format_corners $run]
+                puts [::rumble::sparam::format_comparison $comparison]
+                puts "[project_path [dict get $paths csv]], [project_path [dict get $paths report]]: $outside figures outside their tolerance"
+            }
+            stab {
+                if {[llength $rest] == 0} {
+                    return -code error -errorcode {RUMBLE USAGE} "bench stab needs OHM=RUNDIR pairs"
+                }
+                set runs {}
+                foreach pair $rest {
+                    if {![regexp {^([0-9.]+)=(.+)$} $pair -> ohm folder]} {
+                        return -code error "bench stab: [list $pair] is not OHM=RUNDIR"
+                    }
+                    dict set runs $ohm $folder
+                }
+                set paths [dict create csv [file join $benches sparam_stab.csv] report [file join $benches sparam_stab.md]]
+                set names [dict create runs [join [lmap {ohm folder} $runs {project_path $folder}] {, }]]
+                ::rumble::sparam::stab_report $runs $paths $names
+                puts [::rumble::ngspice::read_file [dict get $paths report]]
+            }
+            default {
+                return -code error -errorcode {RUMBLE USAGE} "unknown bench action [list $action]"
+            }
+        }
+    }
+}

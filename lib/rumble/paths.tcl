@@ -1,0 +1,52 @@
+namespace eval ::rumble::paths {
+    namespace export project_path record_path ops_path bias_path core_path
+
+    variable root
+
+    # bin/rumble-sizer names the project from its own place, because the package may be loaded from
+    # another copy on TCLLIBPATH
+    proc set_root {path} {
+        variable root $path
+        variable default_spec [file join $root specs cascode135.tcl]
+        variable char_deck [file join $root char npn13G2.sp]
+        variable char_csv [file join $root char npn13G2.csv]
+        variable char_runs [file join $root build char]
+        variable ops_deck [file join $root char npn13G2_ops.sp]
+        variable ops_runs [file join $root build ops]
+        variable study_runs [file join $root build studies]
+        variable checks_folder [file join $root studies sizing_checks]
+        variable stabilisation_folder [file join $root studies stabilisation]
+        variable kit_folder [file join $root studies kit_geometry]
+    }
+
+    # a path inside the project as written from its root, so no machine path reaches a generated file
+    proc project_path {path} {
+        variable root
+        set full [file normalize $path]
+        set prefix "$root/"
+        if {[string first $prefix $full] == 0} {
+            return [string range $full [string length $prefix] end]
+        }
+        return [file tail $full]
+    }
+
+    proc record_path {spec_path} {
+        variable root
+        return [file join $root cells "[file rootname [file tail $spec_path]].size.tcl"]
+    }
+
+    proc ops_path {spec_path} {
+        variable root
+        return [file join $root char "[file rootname [file tail $spec_path]].ops.csv"]
+    }
+
+    proc bias_path {spec_path} {
+        variable root
+        return [file join $root char "[file rootname [file tail $spec_path]].cb_bias.csv"]
+    }
+
+    proc core_path {spec_path} {
+        variable root
+        return [file join $root cells "[file rootname [file tail $spec_path]]_core.spice"]
+    }
+}
