@@ -21,9 +21,14 @@ namespace eval ::rumble::bias {
     variable betamult_w_over_l 5.0
     variable betamult_kp_a_v2 350e-6
 
-    # source resistors of the lv nmos mirror, a tenth of its current in the cascode bias branch
+    # source resistors of the lv nmos mirror
     variable degen_ohm 2000.0
-    variable cascode_degen_ohm 20000.0
+
+    # The hv cascode's gate comes from two hv pmos diodes on vcc and a resistor, which stay on with vdd at 0 V,
+    # and a pull-up of a resistor and a diode into the cb generator's diodes holds its node; both keep every hv
+    # drain within VDB_MAX of its bulk then. The diode keeps the pull-up's current small while the cell runs.
+    variable cascode_bias_ohm 100000.0
+    variable pullup_ohm 10000.0
 
     proc candidates {} {
         variable candidates
@@ -109,7 +114,8 @@ namespace eval ::rumble::bias {
         variable k_pmos
         variable k_hv
         variable degen_ohm
-        variable cascode_degen_ohm
+        variable cascode_bias_ohm
+        variable pullup_ohm
         lassign $ballast ball_w ball_l
         set lines [list "* $generator" ".param k_pmos=$k_pmos k_hv=$k_hv"]
         if {[dict get $values candidate] eq "bandgap"} {
@@ -121,7 +127,8 @@ namespace eval ::rumble::bias {
         }
         lappend lines [::rumble::netlist::rppd_line $kit xrsd nsd 0 0 $degen_ohm] \
             [::rumble::netlist::rppd_line $kit xrso nso 0 0 $degen_ohm] \
-            [::rumble::netlist::rppd_line $kit xrsc nsc 0 0 $cascode_degen_ohm] \
+            [::rumble::netlist::resistor_line $kit rhigh xrcas ncas 0 0 $cascode_bias_ohm] \
+            [::rumble::netlist::rppd_line $kit xrpu vcc npu 0 $pullup_ohm] \
             [::rumble::netlist::rppd_line $kit xrrep bias_ce nbr 0 [dict get $values replica_ohm]] \
             [::rumble::netlist::rppd_line $kit xrvr bias_cb nq2 0 [dict get $values vr_ohm]] \
             [format "xrbr er 0 0 rppd w=%gu l=%gu b=0" $ball_w $ball_l] \
@@ -226,7 +233,7 @@ namespace eval ::rumble::bias {
         return [join [list \
             ".lib cornerMOSlv.lib $mos" ".lib cornerMOShv.lib $mos" ".lib cornerHBT.lib [dict get $at hbt]" \
             ".lib cornerRES.lib [dict get $at res]" ".lib cornerCAP.lib [dict get $at cap]" ".temp $temp_c" \
-            ".param vdd_v=$vdd vcc_v=[dict get $at vcc_v] ramp_s=$ramp_s" ""] \n]
+            ".param vdd_v=$vdd vcc_v=[dict get $at vcc_v] ramp_s=$ramp_s startup_run=[expr {$mode eq "startup"}]" ""] \n]
     }
 
     # the operating point's figures; core is the core instance's path with its dot, cb the generator's node

@@ -137,12 +137,16 @@ namespace eval ::rumble::netlist {
         return [series_rc_lines $kit tie $tie $rail $bulk [dict get $values tie_kind] [dict get $values tie_ohm] $c]
     }
 
+    # emitter units of one half, which the layout of the core reads too
+    proc units_of_half {values half} {
+        return [dict get $values n_units_half]
+    }
+
     # the core subcircuit from checked values
     proc core_text {kit values generator} {
         variable cell
         variable ports
         variable halves
-        set n [dict get $values n_units_half]
         set bypass_f [expr {[dict get $values ballast_bypass_ff] * 1e-15}]
         set bypass_ohm [dict get $values bypass_ohm]
         set bypass_kind [dict get $values bypass_kind]
@@ -162,19 +166,21 @@ namespace eval ::rumble::netlist {
 
         lappend lines "* ce row"
         dict for {half nodes} $inner {
-            for {set k 1} {$k <= $n} {incr k} {
+            for {set k 1} {$k <= [units_of_half $values $half]} {incr k} {
                 lappend lines "xce_$half$k mid_$half [lindex $nodes 0] emit_$half$k rail sub hbt_unit"
             }
         }
 
+        # a paired capacitor joins a unit of each half
         lappend lines "* ballast bypass"
         if {[dict get $values bypass_to] eq "pair"} {
-            for {set k 1} {$k <= $n} {incr k} {
+            set pairs [expr {min([units_of_half $values p], [units_of_half $values n])}]
+            for {set k 1} {$k <= $pairs} {incr k} {
                 lappend lines {*}[series_rc_lines $kit byp_$k emit_p$k emit_n$k sub $bypass_kind $bypass_ohm $bypass_f]
             }
         } else {
             dict for {half nodes} $halves {
-                for {set k 1} {$k <= $n} {incr k} {
+                for {set k 1} {$k <= [units_of_half $values $half]} {incr k} {
                     lappend lines {*}[series_rc_lines $kit byp_$half$k emit_$half$k rail sub $bypass_kind $bypass_ohm $bypass_f]
                 }
             }
@@ -182,7 +188,7 @@ namespace eval ::rumble::netlist {
 
         lappend lines "* cb row"
         dict for {half nodes} $inner {
-            for {set k 1} {$k <= $n} {incr k} {
+            for {set k 1} {$k <= [units_of_half $values $half]} {incr k} {
                 lappend lines "xcb_$half$k [lindex $nodes 1] bcb_$half mid_$half sub npn13G2 Nx=1"
             }
         }
@@ -305,22 +311,23 @@ namespace eval ::rumble::netlist {
             "xp3 nr gp vdd vdd sg13_lv_pmos w=10u l=2u m=$k_pmos" \
             "xnd nr nr nsd sub sg13_lv_nmos w=90u l=6u" \
             "xno nsh nr nso sub sg13_lv_nmos w=90u l=6u" \
-            "xnc nshc nr nsc sub sg13_lv_nmos w=9u l=6u" \
             [rppd_line $kit xrsd nsd gnd sub $::rumble::bias::degen_ohm] \
             [rppd_line $kit xrso nso gnd sub $::rumble::bias::degen_ohm] \
-            [rppd_line $kit xrsc nsc gnd sub $::rumble::bias::cascode_degen_ohm] \
             "" \
             "* npn shields" \
             "xqs nh vdd nsh sub npn13G2 Nx=4" \
             "xqs2 nh vdd nsh sub npn13G2 Nx=4" \
-            "xqsc ncas vdd nshc sub npn13G2 Nx=1" \
             "" \
             "* hv pmos mirror" \
             "xhd nh nh vcc vcc sg13_hv_pmos w=200u l=1u" \
-            "xhcd ncas ncas vcc vcc sg13_hv_pmos w=1u l=4u" \
             "xh1 nk nh vcc vcc sg13_hv_pmos w=200u l=1u m=$k_hv" \
-            "xh1c bias_ce ncas nk vcc sg13_hv_pmos w=200u l=1u m=$k_hv" \
+            "xh1c bias_ce ncas nk nk sg13_hv_pmos w=200u l=1u m=$k_hv" \
             "xh2 bias_cb nh vcc vcc sg13_hv_pmos w=200u l=1u m=$k_hv" \
+            "" \
+            "* cascode bias from vcc" \
+            "xhc1 nc1 nc1 vcc vcc sg13_hv_pmos w=50u l=1u" \
+            "xhc2 ncas ncas nc1 nc1 sg13_hv_pmos w=50u l=1u" \
+            [resistor_line $kit rhigh xrcas ncas gnd sub $::rumble::bias::cascode_bias_ohm] \
             "" \
             "* ce mirror reference unit" \
             "xqr bias_ce nbr er sub npn13G2 Nx=1" \
@@ -332,6 +339,8 @@ namespace eval ::rumble::netlist {
             "xqg2 nq2 nq2 nm sub npn13G2 Nx=1" \
             "xqg1 nm nm eg sub npn13G2 Nx=1" \
             [rppd_line $kit xrvr bias_cb nq2 sub [dict get $values bias_vr_ohm]] \
+            "xqpu npu npu nq2 sub npn13G2 Nx=1" \
+            [rppd_line $kit xrpu vcc npu sub $::rumble::bias::pullup_ohm] \
             [format "xrbg eg gnd sub rppd w=%gu l=%gu b=0" $ballast_w $ballast_l]]
     }
 

@@ -17,8 +17,11 @@ xs2 ns 0 vdd vdd sg13_lv_pmos w=0.2u l=10u
 xs3 ns na 0 0 sg13_lv_nmos w=2u l=0.5u
 xs1 gp ns 0 0 sg13_lv_nmos w=0.5u l=1u
 
-* a start for the operating point, which gmin stepping misses at fast_cold and -40 C
+* a start for the operating point, which gmin stepping misses at fast_cold and -40 C; the start-up runs take
+* none, as in mirror.inc
+.if (startup_run == 0)
 .nodeset v(na)=0.35 v(gp)=0.75
+.endif
 
 .include mirror.inc
 .include load.inc

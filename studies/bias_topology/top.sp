@@ -18,8 +18,11 @@ vmn vcc outn dc 0
 
 xtop inp inn outp outn vcc vdd 0 0 cascode135
 
-* a start for the operating point, which fails to converge at fast_cold and 27 C without one
+* a start for the operating point, which fails to converge at fast_cold and 27 C without one; the start-up
+* runs take none, as in mirror.inc
+.if (startup_run == 0)
 .nodeset v(xtop.bias_ce)=1.2 v(xtop.bias_cb)=2.1
+.endif
 
 .include analysis.inc
 .end

@@ -6,11 +6,11 @@ Each figure is the least over the lead budget's six cases, from build/signoff/ca
 
 | corner | Gmax at 135 GHz (dB) | K at 135 GHz | least mu dm | at (GHz) | least mu cm | at (GHz) | Gmax without leads (dB) | core current (mA) | from vcc (mA) | CB base (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 13.67 | 5.11 | 1.0694 | 1.0 | 1.0692 | 1.0 | 14.09 | 15.073 | 18.197 | 2.1469 |
-| slow_hot | 7.76 | 7.82 | 1.0543 | 37.6 | 1.0708 | 47.3 | 7.92 | 13.008 | 15.800 | 1.9938 |
-| fast_cold | 17.85 | 4.64 | 1.0520 | 1.0 | 1.0518 | 1.0 | 18.74 | 17.189 | 20.703 | 2.2367 |
-| sf_res_bcs | 13.48 | 5.57 | 1.0671 | 1.0 | 1.0668 | 1.0 | 13.91 | 16.687 | 20.147 | 2.1641 |
-| fs_res_wcs | 13.79 | 4.77 | 1.0679 | 53.1 | 1.0702 | 1.0 | 14.20 | 13.749 | 16.596 | 2.1323 |
+| tt | 13.67 | 5.11 | 1.0694 | 1.0 | 1.0693 | 1.0 | 14.09 | 15.088 | 18.219 | 2.1469 |
+| slow_hot | 7.76 | 7.82 | 1.0543 | 37.6 | 1.0709 | 47.3 | 7.92 | 12.985 | 15.781 | 1.9939 |
+| fast_cold | 17.85 | 4.64 | 1.0520 | 1.0 | 1.0519 | 1.0 | 18.74 | 17.238 | 20.766 | 2.2367 |
+| sf_res_bcs | 13.48 | 5.57 | 1.0671 | 1.0 | 1.0669 | 1.0 | 13.91 | 16.697 | 20.168 | 2.1641 |
+| fs_res_wcs | 13.79 | 4.77 | 1.0679 | 53.1 | 1.0702 | 1.0 | 14.20 | 13.768 | 16.622 | 2.1323 |
 
 ## Against the headline
 
@@ -20,16 +20,16 @@ The prediction is the headline's, the least over the same lead cases.
 |---|---|---|---|---|---|---|
 | tt | gmax_db | 13.67 | 13.69 | -0.02 | 0.5 | yes |
 | tt | mu_dm_min | 1.0694 | 1.0694 | 0.0000 | 0.03 | yes |
-| tt | mu_cm_min | 1.0692 | 1.0689 | 0.0003 | 0.03 | yes |
+| tt | mu_cm_min | 1.0693 | 1.0689 | 0.0004 | 0.03 | yes |
 | slow_hot | gmax_db | 7.76 | 8.04 | -0.27 | 0.5 | yes |
 | slow_hot | mu_dm_min | 1.0543 | 1.0515 | 0.0028 | 0.03 | yes |
-| slow_hot | mu_cm_min | 1.0708 | 1.0707 | 0.0001 | 0.03 | yes |
-| fast_cold | gmax_db | 17.85 | 17.62 | 0.23 | 0.5 | yes |
+| slow_hot | mu_cm_min | 1.0709 | 1.0707 | 0.0002 | 0.03 | yes |
+| fast_cold | gmax_db | 17.85 | 17.62 | 0.24 | 0.5 | yes |
 | fast_cold | mu_dm_min | 1.0520 | 1.0521 | -0.0001 | 0.03 | yes |
-| fast_cold | mu_cm_min | 1.0518 | 1.0517 | 0.0001 | 0.03 | yes |
+| fast_cold | mu_cm_min | 1.0519 | 1.0517 | 0.0002 | 0.03 | yes |
 | sf_res_bcs | gmax_db | 13.48 | 13.29 | 0.18 | 0.5 | yes |
 | sf_res_bcs | mu_dm_min | 1.0671 | 1.0671 | 0.0000 | 0.03 | yes |
-| sf_res_bcs | mu_cm_min | 1.0668 | 1.0665 | 0.0003 | 0.03 | yes |
+| sf_res_bcs | mu_cm_min | 1.0669 | 1.0665 | 0.0004 | 0.03 | yes |
 | fs_res_wcs | gmax_db | 13.79 | 14.01 | -0.22 | 0.5 | yes |
 | fs_res_wcs | mu_dm_min | 1.0679 | 1.0661 | 0.0018 | 0.03 | yes |
 | fs_res_wcs | mu_cm_min | 1.0702 | 1.0697 | 0.0005 | 0.03 | yes |

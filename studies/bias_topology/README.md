@@ -3,8 +3,8 @@
 This study chooses the reference of the bias cell and checks the whole cell at the 15 points of the bias
 row: the five corners of the specification, each at -40, 27 and 125 C. It answers DR10 and the second
 review's case 3 on the schematic. The figures below are from `make -j8 bias-topology` of 2026-12-20
-(ngspice 45, one thread a run, 135 runs in 4 min 15 s). The tables it wrote are summary.md, results.csv
-and error_temp.png.
+on the cell as changed for the hv devices' ratings (ngspice 45, one thread a run, 135 runs in 3 min 13 s).
+The tables it wrote are summary.md, results.csv and error_temp.png.
 
 ## The cell
 
@@ -12,21 +12,26 @@ A thin-oxide reference on vdd makes a current of the form V/R. An lv pmos copies
 pair of lv nmos with 2 kohm rppd source resistors, which sink it from vcc through two npn13G2 shields
 whose bases sit at vdd. An sg13_hv_pmos mirror on vcc multiplies it by 30 into two outputs. The cascoded
 one feeds the CE mirror's reference unit (bias_ce). The plain one feeds the CB base generator
-(bias_cb), whose 0.18 V of headroom at slow_hot and 125 C leaves no room for a cascode.
+(bias_cb), whose 0.18 V of headroom at slow_hot and 125 C leaves no room for a cascode. The cascode sits
+in an nwell of its own on its source, and its gate comes from two hv pmos diodes, each on its own source,
+and 100 kohm of rhigh from vcc to ground. A pull-up of 10 kohm of rppd and an npn13G2 diode from vcc into
+the generator's diodes holds bias_cb when vdd is off. These three keep every hv drain within the cards'
+VDB_MAX of 1.6 V of its bulk with vdd at 0 V and vcc up (benches/README.md, bias).
 
 | part | devices | role |
 |---|---|---|
 | reference | sg13_lv_pmos, sg13_lv_nmos, npn13G2 diodes, rppd, cap_cmim | the current, its amplifier, compensation and start-up |
 | lv copy and sink | sg13_lv_pmos x4, sg13_lv_nmos with rppd degeneration | turns the reference's current into a sink |
-| shields | npn13G2 (two Nx=4, one Nx=1), bases at vdd | keep vcc off every lv drain |
+| shields | npn13G2 (two Nx=4), bases at vdd | keep vcc off every lv drain |
 | hv mirror | sg13_hv_pmos, 1:30, one output cascoded | sources the two 1.5 mA branches from vcc |
+| cascode bias | two sg13_hv_pmos diodes, rhigh | the cascode's gate, held with vdd at 0 V too |
 | CE mirror | npn13G2 Nx=1 with a 195 ohm ballast replica, base behind a 4370 ohm feed replica, 1.35 pF on bias_ce | one unit at the core's density, whose base drops what each half's 874 ohm feed drops |
-| CB base generator | two npn13G2 Nx=1 diodes, the lower with a ballast replica, and a 33 ohm rppd | Vbe(CE) + I R(ballast) + Vbe(CB) + Vr at the unit's current |
+| CB base generator | two npn13G2 Nx=1 diodes, the lower with a ballast replica, a 33 ohm rppd, and a pull-up of rppd and an npn13G2 diode | Vbe(CE) + I R(ballast) + Vbe(CB) + Vr at the unit's current |
 
 The CE mirror's reference unit carries one unit's current, so the ratio to the core is 10 (both
 halves). The feed replica is 5 x 874 = 4370 ohm, because that unit's base current is a fifth of a half's.
-The core's unit current against the reference's, Icore / (10 Iref), is 0.9792 at tt and 27 C, 0.9412 at
-slow_hot and 125 C and 0.9951 at fast_cold and -40 C. That is 1 - 11/beta with beta 536, 176 and 1862
+The core's unit current against the reference's, Icore / (10 Iref), is 0.9791 at tt and 27 C, 0.9412 at
+slow_hot and 125 C and 0.9950 at fast_cold and -40 C. That is 1 - 11/beta with beta 536, 176 and 1862
 from the operating-point table (char/cascode135.ops.csv) within 0.4 %, so no drop of the CE feed is left
 beyond the base currents of the 11 units that the reference feeds.
 
@@ -44,8 +49,8 @@ low, and an nmos on that node pulls the reference's pmos gates down.
 
 | candidate | deck | current goes as | worst error, high | worst error, low | start-up |
 |---|---|---|---|---|---|
-| current-mode bandgap: q1 and eight units behind r0, an nmos-input amplifier holding the two nodes equal | bandgap.sp | 1/R, flat in temperature | +13.9 % at fast_cold/-40 | -13.8 % at slow_hot/125 | within 1 % at every point |
-| beta multiplier (constant gm) | betamult.sp | 1/(mu Cox R^2) | +64.4 % at fast_cold/125 | -34.5 % at slow_hot/-40 | fails at fast_cold/27 and fs_res_wcs/27 |
+| current-mode bandgap: q1 and eight units behind r0, an nmos-input amplifier holding the two nodes equal | bandgap.sp | 1/R, flat in temperature | +14.2 % at fast_cold/-40 | -14.0 % at slow_hot/125 | within 1 % at every point |
+| beta multiplier (constant gm) | betamult.sp | 1/(mu Cox R^2) | +63.6 % at fast_cold/125 | -34.1 % at slow_hot/-40 | within 1 % at every point |
 
 The bandgap is chosen. The beta multiplier's current rises by 2.5 times from slow_hot at -40 C to
 fast_cold at 125 C, because its current follows the carrier mobility and the rppd corner twice. No trim
@@ -64,23 +69,23 @@ Nominal core current: 15.094 mA (twice idc_half_ma of the record). The cell runs
 
 | corner | temp (C) | core current (mA) | error (%) | vdd current (mA) | bias current from vcc (mA) | after the ramp (mA) | CB base (V) | law (V) | off the clamped law (mV) | CE Vbc (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 15.181 | +0.6 | 0.0946 | 3.110 | 15.181 | 2.2439 | 2.2435 | +0.4 | -0.050 |
-| tt | 27 | 15.073 | -0.1 | 0.0930 | 3.123 | 15.073 | 2.1469 | 2.1453 | +1.5 | -0.052 |
-| tt | 125 | 14.884 | -1.4 | 0.0907 | 3.133 | 14.884 | 1.9937 | 1.9909 | +2.8 | -0.053 |
-| slow_hot | -40 | 13.441 | -10.9 | 0.0849 | 2.584 | 13.441 | 2.1827 | 2.2577, clamped 2.1000 | +82.7 | +0.025 |
-| slow_hot | 27 | 13.301 | -11.9 | 0.0838 | 2.733 | 13.301 | 2.1310 | 2.1592, clamped 2.1000 | +31.0 | -0.022 |
-| slow_hot | 125 | 13.007 | -13.8 | 0.0819 | 2.793 | 13.007 | 1.9938 | 2.0029 | -9.1 | -0.041 |
-| fast_cold | -40 | 17.189 | +13.9 | 0.1061 | 3.514 | 17.189 | 2.2367 | 2.2257 | +11.0 | -0.061 |
-| fast_cold | 27 | 17.132 | +13.5 | 0.1042 | 3.524 | 17.132 | 2.1410 | 2.1295 | +11.5 | -0.062 |
-| fast_cold | 125 | 17.132 | +13.5 | 0.1019 | 3.554 | 17.132 | 1.9937 | 1.9801 | +13.6 | -0.064 |
-| sf_res_bcs | -40 | 16.814 | +11.4 | 0.1047 | 3.445 | 16.814 | 2.2604 | 2.2589 | +1.5 | -0.052 |
-| sf_res_bcs | 27 | 16.687 | +10.6 | 0.1030 | 3.460 | 16.687 | 2.1641 | 2.1612 | +2.9 | -0.053 |
-| sf_res_bcs | 125 | 16.442 | +8.9 | 0.1005 | 3.467 | 16.442 | 2.0113 | 2.0070 | +4.3 | -0.054 |
-| fs_res_wcs | -40 | 13.841 | -8.3 | 0.0863 | 2.836 | 13.841 | 2.2300 | 2.2306 | -0.6 | -0.049 |
-| fs_res_wcs | 27 | 13.749 | -8.9 | 0.0847 | 2.847 | 13.749 | 2.1323 | 2.1319 | +0.4 | -0.050 |
-| fs_res_wcs | 125 | 13.626 | -9.7 | 0.0826 | 2.864 | 13.626 | 1.9795 | 1.9779 | +1.7 | -0.052 |
+| tt | -40 | 15.232 | +0.9 | 0.0946 | 3.120 | 15.232 | 2.2439 | 2.2449 | -1.0 | -0.049 |
+| tt | 27 | 15.088 | -0.0 | 0.0930 | 3.132 | 15.088 | 2.1469 | 2.1457 | +1.1 | -0.051 |
+| tt | 125 | 14.855 | -1.6 | 0.0907 | 3.143 | 14.855 | 1.9942 | 1.9900 | +4.2 | -0.054 |
+| slow_hot | -40 | 13.495 | -10.6 | 0.0849 | 2.591 | 13.495 | 2.1826 | 2.2594, clamped 2.1000 | +82.6 | +0.027 |
+| slow_hot | 27 | 13.319 | -11.8 | 0.0838 | 2.737 | 13.319 | 2.1309 | 2.1598, clamped 2.1000 | +30.9 | -0.021 |
+| slow_hot | 125 | 12.985 | -14.0 | 0.0819 | 2.796 | 12.985 | 1.9939 | 2.0021 | -8.3 | -0.042 |
+| fast_cold | -40 | 17.238 | +14.2 | 0.1061 | 3.529 | 17.238 | 2.2367 | 2.2269 | +9.8 | -0.060 |
+| fast_cold | 27 | 17.143 | +13.6 | 0.1042 | 3.539 | 17.143 | 2.1412 | 2.1297 | +11.5 | -0.061 |
+| fast_cold | 125 | 17.101 | +13.3 | 0.1019 | 3.590 | 17.101 | 1.9988 | 1.9793 | +19.5 | -0.069 |
+| sf_res_bcs | -40 | 16.863 | +11.7 | 0.1047 | 3.457 | 16.863 | 2.2604 | 2.2602 | +0.2 | -0.050 |
+| sf_res_bcs | 27 | 16.697 | +10.6 | 0.1030 | 3.471 | 16.697 | 2.1641 | 2.1614 | +2.6 | -0.053 |
+| sf_res_bcs | 125 | 16.408 | +8.7 | 0.1005 | 3.480 | 16.408 | 2.0116 | 2.0061 | +5.6 | -0.056 |
+| fs_res_wcs | -40 | 13.896 | -7.9 | 0.0863 | 2.844 | 13.896 | 2.2300 | 2.2322 | -2.2 | -0.048 |
+| fs_res_wcs | 27 | 13.768 | -8.8 | 0.0847 | 2.854 | 13.768 | 2.1323 | 2.1325 | -0.2 | -0.050 |
+| fs_res_wcs | 125 | 13.602 | -9.9 | 0.0826 | 2.872 | 13.602 | 1.9802 | 1.9771 | +3.1 | -0.053 |
 
-Every point lies within 15 %, and tt at 27 C within 0.1 % of the nominal. Of the 27.7 % spread, the
+Every point lies within 15 %, and tt at 27 C within 0.1 % of the nominal. Of the 28.2 % spread, the
 rppd corner gives about 20 %. The rest comes from the base current of the 11 units on the reference
 (6 % at slow_hot and 125 C against 0.5 % at fast_cold and -40 C) and from the lv sink, whose drains
 sit at vdd less a Vbe while its diode sits at its own Vgs. The vcc current of the bias is 2.6-3.6 mA,
@@ -89,18 +94,24 @@ current to sit at the core's density.
 
 The start-up runs ramp vdd and vcc from 0 V over 2 us and read the core current at 30 and 40 us. Each
 of the 15 equals its operating point to the six printed digits. The runs use gear integration, because the
-trapezoidal rule stops on a time step too small at fast_cold and -40 C.
+trapezoidal rule stops on a time step too small at fast_cold and -40 C. They take none of the .nodeset
+lines that start the operating-point runs (startup_run in point.inc). With them, the first point of the
+ramp missed dynamic gmin stepping at fast_cold and 27 C on the changed cell, which the study counts as a
+cell that did not start; the beta multiplier's failures at fast_cold and fs_res_wcs at 27 C in the
+earlier runs were the same miss.
 
 The emitted top cell (cells/cascode135.spice with cells/cascode135_bias.spice) was run at the same 15
 points by top.sp, and its figures equal the hand deck's to every printed digit.
 
 ## The CB base against its law
 
-The generator gives the law within 20 mV at 13 of the 15 points (-9.1 to +13.6 mV). At slow_hot and -40
-and 27 C the law asks 2.258 and 2.159 V from a vcc of 2.25 V, and the specification clamps it at
+The generator gives the law within 20 mV at 13 of the 15 points (-8.3 to +19.5 mV). At slow_hot and -40
+and 27 C the law asks 2.259 and 2.160 V from a vcc of 2.25 V, and the specification clamps it at
 vcc - 0.15 V = 2.100 V. The generator's hv pmos, in the triode there, stops 67 and 119 mV under vcc, so
-the CB base sits 82.7 and 31.0 mV over the clamp and 75 and 28 mV under the law. The CE's Vbc there is
-+0.025 and -0.022 V. A sharper ceiling at vcc - 0.15 V would also draw current at slow_hot and 125 C,
+the CB base sits 82.6 and 30.9 mV over the clamp and 77 and 29 mV under the law. The CE's Vbc there is
++0.027 and -0.021 V. The pull-up that holds bias_cb with vdd off adds 5.9 mV at fast_cold and 125 C,
+where vcc stands furthest over the CB base; a plain 25 kohm there added 9.4 mV and gave 1.41 V of the
+generator's drain to its bulk with vdd off, against 1.39 V with the diode. A sharper ceiling at vcc - 0.15 V would also draw current at slow_hot and 125 C,
 where the law sits only 0.18 V under vcc and the generator is already 9 mV short. These two points are
 a listed miss (test bias-5.5).
 
@@ -141,11 +152,11 @@ again with vdd at 0 V and vcc up, against the kit's VGS_MAX, VDS_MAX and VGD_MAX
 | gate-drain | 0.765 | xs3, the start-up's sense | slow_hot, -40 C |
 
 No thin-oxide device passes its rating, and none sees more than vdd. With vdd at 0 V and vcc up, the
-largest of the three on any lv device is under 1 uV. The sg13_hv_pmos devices and the HBTs are not held to a
-rating here. That is left to the bias bench (rumble:bench:bias). The same runs read the hv devices too,
-and the kit's hv cards state VDB_MAX and VSB_MAX of 1.6 V: with vdd at 0 V the cascode xh1c's drain
-falls to ground under its bulk at vcc, and its drain-bulk voltage reaches 2.30 V at fast_cold and 125 C.
-The bias bench must settle that case.
+largest of the three on any lv device is under 1 uV. The hv devices and the HBTs, and the lv devices'
+drain-bulk, source-bulk and gate-bulk voltages, are held to their ratings by the bias bench in signoff
+(benches/README.md, bias). Before the cell took its own wells for the hv cascode and its gate, these runs
+read the cascode xh1c's drain 2.30 V from its bulk at vcc with vdd at 0 V at fast_cold and 125 C,
+against the hv cards' VDB_MAX of 1.6 V.
 
 ## Hand check
 
