@@ -11,7 +11,7 @@ LIBTCL := $(wildcard lib/rumble/*.tcl)
 
 .PHONY: run layout views-pre test signoff clean check-env studies study-ballast study-unit-slowhot study-char-sparam char char-plot \
   size cb-bias mc-unit rb-unit ops predict predict-check predict-speed stabilisation-ops stabilisation stabilisation-confirm stabilisation-elements kit-geometry bias-topology bias-mucm \
-  netlist netlist-check core-netlist-check sparam sparam-stab
+  netlist netlist-check core-netlist-check sparam sparam-stab bias mc
 .DELETE_ON_ERROR:
 
 # the views go to a second make, because make -j would otherwise check the netlist against a record
@@ -165,6 +165,29 @@ SPARAM_RUN = build/signoff/cascode135.sim.sparam/spec/sparam
 sparam: $(NETLISTS) $(OPS) benches/sparam.tcl benches/sparam.sp benches/leads.csv | check-env
 	signoff sim signoff/cascode135.toml sparam --schematic
 	bin/rumble-sizer bench sparam $(SPEC) $(SPARAM_RUN)
+
+# the bias bench at the fifteen points with vdd on and at 0 V through signoff, and its report against the bias
+# study and the kit's ratings
+BIAS_RUN = build/signoff/cascode135.sim.bias/spec/bias
+bias: $(NETLISTS) benches/bias.tcl benches/bias.sp | check-env
+	signoff sim signoff/cascode135.toml bias --schematic
+	bin/rumble-sizer bench bias $(SPEC) $(BIAS_RUN)
+
+# the mismatch bench at tt as signoff runs it, one run folder a seed from FIRST_SEED so that make -j spreads the
+# seeds over the cores, then signoff's own 40 samples and the report on both; signoff sim exits 1 when a row
+# misses its limit, and the report still reads its runs
+SAMPLES ?= 400
+# signoff sim takes every core unless told
+SIM_CORES ?= 4
+MC_RUNS = build/mc
+MC_SIGNOFF = build/signoff/cascode135.sim.mc/spec
+MC_SEEDS = $(shell seq $(FIRST_SEED) $$(($(FIRST_SEED) + $(SAMPLES) - 1)))
+mc: $(MC_SEEDS:%=$(MC_RUNS)/seed%/command.log)
+	signoff sim signoff/cascode135.toml mc --schematic -j $(SIM_CORES) || true
+	bin/rumble-sizer bench mc report $(MC_RUNS) $(MC_SIGNOFF) --first $(FIRST_SEED) --samples $(SAMPLES)
+
+$(MC_RUNS)/seed%/command.log: $(NETLISTS) cells/hbt_unit.spice benches/mc.tcl benches/mc.sp lib/rumble/mc.tcl | check-env
+	bin/rumble-sizer bench mc seed $* $(MC_RUNS)
 
 # the bench with the cb base resistors at 0, 0.5, 5 and 20 ohm, each in a copy of the project; 0 ohm is the
 # no_cb_resistor fault's patch, and a row that fails in signoff sim still leaves its figures for the report

@@ -4,12 +4,11 @@ Design review table
 This table holds every finding against cascode135 and its flow. DR1 to DR13 are the findings of the
 design review of the plan, and cases 1 to 5 were found in a second review by reading the plan. R1 to R5
 are the third review's findings on the Vbe-tracking CB base bias, the common-mode damping and the lead
-budget (rumble-sizer: design review, third review), and P1 is the fourth review's probe of the
-no_cb_resistor fault. Rows F1 on were found while building, F5 to F8
-are the measurements that reopened the stabilisation study, and F9 to F11 were found by its second
-round. Each
-row gives the failing case, its severity, the fix or the reason for none, and the test or run that
-covers it. Where that test or run is not built yet, the row names the open item in signoff/pending
+budget (rumble-sizer: design review, third review), and P1 and P2 are the fourth review's probes of the
+no_cb_resistor fault and of the hv devices with vdd off. Rows F1 on were found while building, F5 to F8
+are the measurements that reopened the stabilisation study, F9 to F11 were found by its second round,
+and F12 and F13 by the bias and mismatch benches. Each row gives the failing case, its severity, the fix
+or the reason for none, and the test or run that covers it. Where that test or run is not built yet, the row names the open item in signoff/pending
 that stands for it, and CI prints that list.
 
 .. list-table::
@@ -34,8 +33,12 @@ that stands for it, and CI prints that list.
        (lib/rumble/size.tcl) holds these values in tests size-3.2 and size-3.3, and ``make mc-unit`` of
        the sized 5 units a half with the 195 ohm ballast, drawn 4 um wide (F9), gives 1.159 % over 40
        seeds and 1.210 % over 400 seeds against the proc's 1.199 % (studies/sizing_checks.md, tests
-       checks-4.1, checks-5.1, checks-6.2 and checks-6.3). The signoff mc bench is not built yet
-       (rumble:bench:mc).
+       checks-4.1, checks-5.1, checks-6.2 and checks-6.3). The mc bench in signoff runs the top cell
+       with every device's mismatch and gives 1.018 % over seeds 1 to 40 and 1.280 % over 400 seeds
+       (``make mc``, benches/mc.md), 6.8 % over the proc. With MOS mismatch alone it gives 0.000 %, and
+       the units with their ballasts alone 1.185 %, so the bias cell adds little and the proc holds at
+       the bench's point (F13). The one_unit_fewer fault takes one unit from half n and is a [[fault]]
+       on the schematic item of the mismatch row.
    * - DR2
      - One stabilising rppd from the tied CB bases to the bypass sits on the differential virtual ground,
        so mu_dm ignores it. In the common mode it acts as 2R and, with no lead inductance, lowers mu
@@ -148,8 +151,10 @@ that stands for it, and CI prints that list.
        -40 C, now characterised, the record gives 0.69 V from vcc and -0.48 V from vdd with the 195 ohm ballast (doc/sizing.md).
        The bias cell's schematic feeds the HBT mirror and the CB base generator from vcc through an
        sg13_hv_pmos mirror, and ``make bias-topology`` (studies/bias_topology) runs it at the 15 points with
-       the core as load, including a supply ramp from 0 V at each. Not built yet: the cell's layout
-       (rumble:cell:cascode135_bias) and the bias bench (rumble:bench:bias). Case 3 adds device ratings.
+       the core as load, including a supply ramp from 0 V at each. The bias bench prints v_headroom_v at
+       the 15 points in signoff, 0.690 V at least (slow_hot, -40 C), and the bias and bias_nominal rows
+       pass on the schematic (``make bias``, benches/bias.md, test biasbench-4.1). Not built yet: the
+       cell's layout (rumble:cell:cascode135_bias). Case 3 adds device ratings.
    * - DR11
      - Gmax at slow_hot had no budget. The half circuit gives 10.5 dB at slow_hot with no ballast and 7.6 dB
        with 100 ohm a unit, and stabilising networks cost more, so the gmax row would fail after layout
@@ -225,8 +230,12 @@ that stands for it, and CI prints that list.
        shields with their bases at vdd, so vcc reaches only sg13_hv_pmos devices and HBTs.
        ``make bias-topology`` reads every thin-oxide device's gate-source, drain-source and gate-drain
        voltage at the 15 points and again with vdd at 0 V, and fails when one passes the kit's rating
-       (tests ratings-7.x hold the check 1e-4 V past it). The layout and the bias bench remain in
-       rumble:cell:cascode135_bias and rumble:bench:bias.
+       (tests ratings-7.x hold the check 1e-4 V past it). In signoff the bias bench prints the largest of
+       each terminal voltage of the lv and hv MOS and the largest Vce and Vcb of the bias cell's npn13G2,
+       with vdd on and at 0 V, and rows of the project's own with goals hold each to the kit's card or
+       the Process Specification's breakdown limit that fits the base (``make bias``, benches/README.md,
+       tests ratings-9.x and biasbench-2.x and 3.x). Every rating holds; the least margin is 0.207 V of
+       an hv drain to its bulk with vdd at 0 V (P2). The layout remains in rumble:cell:cascode135_bias.
    * - Case 4
      - With a 1 ns bias time constant the two settle windows, 37 ps apart, differ by exp(-0.241) -
        exp(-0.278) = 0.03 dB of a 1 dB shift. pa_settled passes while about 0.74 dB is still to come, and
@@ -444,9 +453,46 @@ that stands for it, and CI prints that list.
        bench's figures at 0, 0.5, 5 and 20 ohm.
      - tests/faults/no_cb_resistor.patch is a [[fault]] in signoff/cascode135.toml on mu_dm/schematic,
        and signoff reports that no item went from pass to fail. ``make sparam-stab`` gives least mu_dm
-       1.0520, 1.0520, 0.9979 and 0.7876 over the five corners for 0, 0.5, 5 and 20 ohm (1.0602,
-       1.0543, 1.0017 and 0.8408 at slow_hot, benches/sparam_stab.md), so the fault survives and stands
+       1.0520, 1.0520, 0.9979 and 0.7875 over the five corners for 0, 0.5, 5 and 20 ohm (1.0602,
+       1.0543, 1.0018 and 0.8409 at slow_hot, benches/sparam_stab.md), so the fault survives and stands
        in signoff/pending as cascode135:faults:no_cb_resistor.
+   * - P2
+     - The hv cascode's drain-bulk voltage with vdd off. The bias study read 2.30 V from the cascode xh1c's
+       drain to its bulk at vcc at fast_cold and 125 C with vdd at 0 V, against the hv cards' VDB_MAX of
+       1.6 V. The bias bench found two more: the cascode's gate diode at 1.81 V with vdd on (sf_res_bcs,
+       125 C) and the generator's hv pmos at 1.82 V with vdd off.
+     - high
+     - The cell is changed. The cascode sits in an nwell of its own on its source; its gate comes from two
+       hv pmos diodes, each on its own source, and 100 kohm of rhigh on vcc, which stay on with vdd off;
+       10 kohm of rppd and an npn13G2 diode from vcc hold the CB base generator's diodes with vdd off.
+       The core current moves by 0.4 % at most and the CB base by 5.9 mV.
+     - The vdb_hv rows of the bias bench: 0.905 V with vdd on and 1.393 V with vdd at 0 V at worst
+       (``make bias``, benches/bias.md). The study's start-up ramps pass at all 15 points with the
+       changed cell (studies/bias_topology).
+   * - F12
+     - The study's start-up runs took the .nodeset lines of its operating-point runs. On the changed bias
+       cell the first point of the ramp then missed dynamic gmin stepping at fast_cold and 27 C, which
+       the study counts as a cell that did not start, though true gmin stepping converged and the ramp
+       reached the operating point. The same miss had marked the beta multiplier as not starting at
+       fast_cold and fs_res_wcs at 27 C. A ramp with uic instead stopped on a time step too small at
+       125 C.
+     - low
+     - The start-up runs take no .nodeset (startup_run in each run's point.inc), and the pattern that
+       fails a run on a missed gmin stepping stays.
+     - ``make bias-topology``: every ramp of both candidates and the emitted cell within 1 % of its
+       operating point (test bias-5.4).
+   * - F13
+     - The mismatch rows are judged over 40 fixed seeds, a sample of the design's spread. The top cell's
+       sigma is 1.280 % over seeds 1 to 400. On the bias cell before the change of P2 it was 1.330 % over
+       seeds 1 to 400 and 1.277 % over seeds 4001 to 4400, and the blocks of 40 seeds in 1 to 400 gave
+       1.060 to 1.670 %. A change to the cell's devices draws the samples anew: seeds 1 to 40 gave
+       1.670 % (mean -/+ 3 sigma -5.20/+4.82 %) before the change and 1.018 % (-2.97/+3.13 %) after it.
+       At a sigma near 1.3 % a 40-seed sigma over 1.5 % comes about one time in ten.
+     - medium
+     - None in this step. The design's own sigma must come down toward DR11's 1.2 % in the schematic
+       closure, so that the rows hold for any draw and not for one; the 40 seeds stay fixed.
+     - ``make mc`` (benches/mc.md) gives the 400-seed sigma beside signoff's 40; the rows pass on the
+       schematic at seeds 1 to 40, and their extracted items wait in signoff/pending.
 
 Severity is high where the case would let a block be signed off that fails on silicon or in a row,
 medium where it costs a redo of a step, and low otherwise.

@@ -246,4 +246,104 @@ test ratings-8.2 "a model without a rating fails" -body {
     format_largest [largest [list [row tt_27 XM7 sg13_lv_pmos vgs 1.0]] vgs] $rated
 } -returnCodes error -result {device XM7 at point tt_27: model sg13_lv_pmos has no rating (rated: sg13_lv_nmos, sg13_hv_pmos)}
 
+# the hbt's card and the process specification's limits
+set hbt_text {* two subcircuits hold a card of the same name
+.subckt npn13G2 c b e bn
+.param Nx=1
+Qnpn13G2 c b e s1 t npn13G2_NX_vbic
+.model npn13G2_NX_vbic npn
++ level = 9
++ vbe_max = 1.6
++ vbc_max = 5.1
++ vce_max = 1.6
+.ends npn13G2
+.subckt npn13G2_5t c b e bn t
+.model npn13G2_NX_vbic npn
++ vbe_max = 9 vbc_max = 9 vce_max = 9
+.ends npn13G2_5t
+}
+
+test ratings-9.1 "the kit's npn13G2 card" -body {
+    read_hbt_card $env(PDK_ROOT)
+} -result {vbe_v 1.6 vbc_v 5.1 vce_v 1.6}
+
+test ratings-9.2 "the card inside npn13G2 is read, not the one of npn13G2_5t" -body {
+    hbt_card_from_text $hbt_text hbt.lib npn13G2 npn13G2_NX_vbic
+} -result {vbe_v 1.6 vbc_v 5.1 vce_v 1.6}
+
+test ratings-9.3 "a missing rating, a garbled one and a missing subcircuit fail naming them" -body {
+    list [catch {hbt_card_from_text [string map {"+ vce_max = 1.6" ""} $hbt_text] hbt.lib npn13G2 npn13G2_NX_vbic} one] $one \
+        [catch {hbt_card_from_text [string map {"vbc_max = 5.1" "vbc_max = 5.1v1"} $hbt_text] hbt.lib npn13G2 npn13G2_NX_vbic} two] $two \
+        [catch {hbt_card_from_text $hbt_text hbt.lib npn13G2l npn13G2l_NX_vbic} three] $three
+} -match glob -result {1 {hbt.lib: .model npn13G2_NX_vbic has no VCE_MAX} 1 {hbt.lib: .model npn13G2_NX_vbic: VBC_MAX = 5.1v1 is not a positive SPICE number} 1 {hbt.lib*npn13G2l*}}
+
+test ratings-9.4 "a folder without the kit fails naming the file" -body {
+    read_hbt_card [file join $scratch nokit]
+} -returnCodes error -match glob -result {the kit's file */nokit/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib is missing (it holds .model npn13G2_NX_vbic)}
+
+test ratings-9.5 "npn13G2 instances in any case, with their nodes; three nodes fail" -body {
+    list [hbt_devices "XQ1 c b e sub NPN13G2 Nx=1\nxm1 d g s b sg13_lv_nmos w=1u\nxq2 n1\n+ vdd n2 sub npn13g2 nx=4\n"] \
+        [catch {hbt_devices "xq3 c b e npn13G2 Nx=1\n" bias.spice} message] $message
+} -result {{{name XQ1 c c b b e e bn sub model npn13g2} {name xq2 c n1 b vdd e n2 bn sub model npn13g2}} 1 {bias.spice: xq3 of npn13G2 has 3 nodes, not the four c b e bn}}
+
+test ratings-9.14 "hbt lines in an instance: ports take the outer nodes, Vce and Vcb each; no device fails" -body {
+    list [hbt_control_lines [list [dict create name xq1 c nh b vdd e nsh bn sub]] xdut {vdd nvdd}] \
+        [catch {hbt_control_lines {}} message] $message
+} -result {{{let r_xq1_vce = v(xdut.nh)-v(xdut.nsh)} {let r_xq1_vcb = v(xdut.nh)-v(nvdd)} {print r_xq1_vce r_xq1_vcb}} 1 {no npn13G2 to rate}}
+
+test ratings-9.6 "a base on a supply is a shield's, any other base is not" -body {
+    list [hbt_class {b VDD} {vdd vcc gnd}] [hbt_class {b nbr} {vdd vcc gnd}] [hbt_class {b gnd} {vdd vcc gnd}]
+} -result {shield hbt shield}
+
+test ratings-9.7 "MOS classes, and a model of none fails" -body {
+    list [mos_class SG13_LV_PMOS] [mos_class sg13_hv_nmos] [catch {mos_class sg13_lv_nmos_rf} message] $message
+} -result {lv hv 1 {model sg13_lv_nmos_rf is of no MOS class (lv, hv)}}
+
+test ratings-9.8 "the limits: the kit's cards for MOS, BVCEO under the card's vce_max, BVCBO for shields and Vcb" -body {
+    set limits [figure_limits [read_ratings $env(PDK_ROOT)] [read_hbt_card $env(PDK_ROOT)]]
+    list [llength [dict keys $limits]] [lmap figure {vgs_lv_v vdb_lv_v vgs_hv_v vds_hv_v vdb_hv_v vsb_hv_v vce_hbt_v vce_shield_v vcb_hbt_v} {
+        lindex [dict get $limits $figure] 0
+    }]
+} -result {15 {1.6 1.6 3.0 3.0 1.6 1.6 1.4 3.8 3.8}}
+
+test ratings-9.9 "the stricter of the card and the specification, and the least of a class, in either order" -body {
+    set ratings [dict create sg13_lv_nmos {vgs_v 1.6 vds_v 1.6 vgd_v 1.6 vgb_v 1.6 vdb_v 1.5 vsb_v 1.6} \
+        sg13_lv_pmos {vgs_v 1.6 vds_v 1.4 vgd_v 1.6 vgb_v 1.6 vdb_v 1.6 vsb_v 1.6} \
+        sg13_hv_nmos {vgs_v 3 vds_v 3 vgd_v 3 vgb_v 3 vdb_v 1.6 vsb_v 1.6} sg13_hv_pmos {vgs_v 3 vds_v 3 vgd_v 3 vgb_v 3 vdb_v 1.6 vsb_v 1.6}]
+    set card {vbe_v 1.6 vbc_v 3.5 vce_v 1.3}
+    set limits [figure_limits $ratings $card]
+    list [lindex [dict get $limits vdb_lv_v] 0] [lindex [dict get $limits vds_lv_v] 0] [lindex [dict get $limits vce_hbt_v] 0] \
+        [lindex [dict get $limits vcb_hbt_v] 0] [lindex [dict get $limits vce_shield_v] 0]
+} -result {1.5 1.4 1.3 3.5 3.8}
+
+test ratings-9.10 "a class whose card lacks a rating fails naming it" -body {
+    figure_limits {sg13_lv_nmos {vgs_v 1.6}} {vbe_v 1.6 vbc_v 5.1 vce_v 1.6}
+} -returnCodes error -result {the kit's ratings hold no vgs of sg13_lv_pmos, of class lv}
+
+# a case at each new limit and just past it, through the rows that the report judges
+test ratings-9.11 "each new limit holds at its value and fails 1 mV past it" -body {
+    set limits [figure_limits [read_ratings $env(PDK_ROOT)] [read_hbt_card $env(PDK_ROOT)]]
+    set result {}
+    foreach figure {vdb_hv_v vsb_hv_v vgs_hv_v vce_hbt_v vce_shield_v vcb_hbt_v} {
+        set limit [lindex [dict get $limits $figure] 0]
+        foreach value [list $limit [expr {$limit + 0.001}]] {
+            lappend result [::rumble::biasbench::past_limits [list [list $figure $limit $value p d 0.0 p d]]] \
+                [::rumble::biasbench::past_limits [list [list $figure $limit 0.0 p d $value p d]]]
+        }
+    }
+    set result
+} -result {{} {} vdb_hv_v vdb_hv_v {} {} vsb_hv_v vsb_hv_v {} {} vgs_hv_v vgs_hv_v {} {} vce_hbt_v vce_hbt_v {} {} vce_shield_v vce_shield_v {} {} vcb_hbt_v vcb_hbt_v}
+
+test ratings-9.12 "signoff's configuration holds the generated rows of every limit" -body {
+    set limits [figure_limits [read_ratings $env(PDK_ROOT)] [read_hbt_card $env(PDK_ROOT)]]
+    set rows [rows_toml $limits [::rumble::ratings::rows_generator]]
+    set toml [::rumble::ngspice::read_file [file join [file dirname [file dirname [file normalize [info script]]]] signoff cascode135.toml]]
+    list [expr {[string first $rows $toml] >= 0}] [regexp -all {\[\[spec\]\]} $rows] [regexp -all {\[\[goal\]\]} $rows]
+} -result {1 30 30}
+
+test ratings-9.13 "each rating gives a stretch row and its goal with vdd on, and both with vdd off, at the three temperatures" -body {
+    set rows [rows_toml {vdb_hv_v {1.6 what source}} generator]
+    string map {\n |} $rows
+} -result {# generator||[[spec]]|name = "rating_vdb_hv"|figure = "bias.vdb_hv_v"|max = 1.6|unit = "V"|stretch = true|at = {temp = [-40, 27, 125]}|about = "what; source"||[[goal]]|figure = "spec.rating_vdb_hv.schematic"|max = 1.6||[[spec]]|name = "rating_vdb_hv_off"|figure = "bias.vdb_hv_v"|max = 1.6|unit = "V"|stretch = true|at = {vdd = [0], temp = [-40, 27, 125]}|about = "what, with vdd at 0 V and vcc up; source"||[[goal]]|figure = "spec.rating_vdb_hv_off.schematic"|max = 1.6|}
+
 cleanupTests

@@ -40,6 +40,31 @@ namespace eval ::rumble::bench {
                 ::rumble::sparam::stab_report $runs $paths $names
                 puts [::rumble::ngspice::read_file [dict get $paths report]]
             }
+            bias {
+                lassign $rest spec_path folder
+                if {$folder eq "" || [llength $rest] != 2} {
+                    return -code error -errorcode {RUMBLE USAGE} "bench bias needs SPEC and RUNDIR"
+                }
+                set spec [::rumble::spec::read_spec $spec_path]
+                set study [file join $root studies bias_topology results.csv]
+                set paths [dict create csv [file join $benches bias.csv] report [file join $benches bias.md]]
+                set names [dict create run [project_path $folder] study [project_path $study]]
+                lassign [::rumble::biasbench::report $spec $folder $study $paths $names] apart past
+                puts [::rumble::ngspice::read_file [dict get $paths report]]
+                puts "[project_path [dict get $paths report]]: $apart points apart from the study by more than\
+                    $::rumble::biasbench::study_within_pct %, ratings past their limit: [expr {[llength $past] ? [join $past {, }] : "none"}]"
+            }
+            mc {
+                ::rumble::mc::command $arguments
+            }
+            rating-rows {
+                if {[llength $rest] > 0} {
+                    return -code error -errorcode {RUMBLE USAGE} "bench rating-rows takes no argument"
+                }
+                set limits [::rumble::ratings::figure_limits [::rumble::ratings::read_ratings $::env(PDK_ROOT)] \
+                    [::rumble::ratings::read_hbt_card $::env(PDK_ROOT)]]
+                puts -nonewline [::rumble::ratings::rows_toml $limits [::rumble::ratings::rows_generator]]
+            }
             default {
                 return -code error -errorcode {RUMBLE USAGE} "unknown bench action [list $action]"
             }

@@ -121,19 +121,27 @@ namespace eval ::rumble::sparam {
     }
 
     # one ngspice run of the bench deck on a netlist: {op figures}
-    proc run_case {folder deck header netlist_text f0_hz low_hz high_hz} {
-        variable op_names
+    # a bench deck of the cell in its own folder with signoff's header as header.spice and the files of
+    # includes, name -> text, run from each start in turn; the log of the first that converges
+    proc run_bench {folder deck header includes} {
         variable starts
         set deck_path [::rumble::ngspice::prepare $folder $deck [list $header]]
-        set header_copy [file join $folder [file tail $header]]
         if {[file tail $header] ne "header.spice"} {
-            file rename $header_copy [file join $folder header.spice]
+            file rename [file join $folder [file tail $header]] [file join $folder header.spice]
         }
-        ::rumble::char::write_file [file join $folder cells.spice] $netlist_text
+        dict for {name text} $includes {
+            ::rumble::char::write_file [file join $folder $name] $text
+        }
         set attempts [lmap start $starts {list ".nodeset $start" ".nodeset $start\n"}]
         if {[catch {::rumble::ngspice::run_first $deck_path [file join $folder start.inc] $attempts} log]} {
             return -code error "$deck_path converged from no start\n$log"
         }
+        return $log
+    }
+
+    proc run_case {folder deck header netlist_text f0_hz low_hz high_hz} {
+        variable op_names
+        set log [run_bench $folder $deck $header [dict create cells.spice $netlist_text]]
         set op [::rumble::ngspice::read_values $log $op_names "$folder log"]
         if {[catch {case_figures [read_band [file join $folder band.dat]] $f0_hz $low_hz $high_hz} figures]} {
             return -code error "$folder: $figures"

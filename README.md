@@ -76,9 +76,7 @@ predictor (`make core-netlist-check`).
 
 | figure | value | run |
 |---|---|---|
-| collector current a half, tt / slow_hot | 7.519 / 7.462 mA (record 7.547 mA) | `make sparam` | the S-parameter bench at the five corners through `signoff sim` on the schematic, then benches/sparam.md and benches/sparam.csv against the headline (`bin/rumble-sizer bench sparam SPEC RUNDIR`) |
-| `make sparam-stab` | the same bench in copies of the project with the CB base resistors at 0 (the no_cb_resistor fault's patch), 0.5, 5 and 20 ohm, then benches/sparam_stab.md (`bin/rumble-sizer bench stab OHM=RUNDIR ...`) |
-| `make core-netlist-check` |
+| collector current a half, tt / slow_hot | 7.519 / 7.462 mA (record 7.547 mA) | `make core-netlist-check` |
 | dm Gmax at 135 GHz without leads, tt / slow_hot | 14.08 / 8.19 dB (predictor 14.11 / 8.21 dB) | the same run |
 | least mu over 1-200 GHz without leads, dm, tt / slow_hot | 1.0694 / 1.0511 (predictor 1.0694 / 1.0508) | the same run |
 
@@ -121,8 +119,10 @@ The bias cell holds a current-mode bandgap reference in sg13_lv_nmos and sg13_lv
 current is sunk from vcc through npn13G2 shields and multiplied by an sg13_hv_pmos mirror into the CE
 mirror's reference unit and the CB base generator. The reference unit is an npn13G2 with a replica of
 the ballast, its base behind a replica of the CE feed five times its value. The generator stacks two
-npn13G2 diodes, the lower with a ballast replica, and a resistor for the law's Vr. The top cell joins
-the bias cell and the core. studies/bias_topology holds the choice of the reference, the 15 points of
+npn13G2 diodes, the lower with a ballast replica, and a resistor for the law's Vr. The mirror's cascode
+sits in an nwell of its own on its source, with its gate from two hv pmos diodes and a resistor on vcc,
+and a resistor and a diode from vcc hold the generator's diodes, so that every hv drain stays within
+1.6 V of its bulk with vdd at 0 V. The top cell joins the bias cell and the core. studies/bias_topology holds the choice of the reference, the 15 points of
 the bias row, the start-up ramps, the thin-oxide voltages and the generator's impedance.
 
 | port of cascode135 | net |
@@ -133,12 +133,13 @@ the bias row, the start-up ramps, the thin-oxide voltages and the generator's im
 | gnd | ground of both cells, the core's rail |
 | sub | substrate |
 
-| figure (`make -j8 bias-topology`, `make bias-mucm`) | value |
+| figure (`make -j8 bias-topology`, `make bias-mucm`, `make bias`, 2026-12-20) | value |
 |---|---|
-| core current against its nominal 15.094 mA, the 15 points | -13.8 % (slow_hot, 125 C) to +13.9 % (fast_cold, -40 C), -0.1 % at tt and 27 C |
+| core current against its nominal 15.094 mA, the 15 points | -14.0 % (slow_hot, 125 C) to +14.2 % (fast_cold, -40 C), -0.04 % at tt and 27 C |
 | supply current, vdd / vcc side of the bias cell | 0.08-0.11 / 2.6-3.6 mA |
-| CB base against its law clamped under vcc - 0.15 V | -9.1 to +13.6 mV at 13 points; +82.7 and +31.0 mV at slow_hot, -40 and 27 C |
+| CB base against its law clamped under vcc - 0.15 V | -8.3 to +19.5 mV at 13 points; +82.6 and +30.9 mV at slow_hot, -40 and 27 C |
 | largest thin-oxide Vgs, Vds, Vgd | 1.320, 1.296, 0.765 V against the kit's 1.6 V |
+| largest hv drain to bulk, vdd on / at 0 V | 0.905 / 1.393 V against the kit's 1.6 V |
 | least mu_cm with the generator, predictor / half deck | 1.0520 / 1.0519 (fast_cold) |
 
 ## Stabilisation
@@ -160,9 +161,16 @@ the layout must meet the budget. Its values are in the spec, and `make size` wri
 benches/ holds the benches that signoff runs on cascode135 (benches/README.md). The S-parameter bench
 inserts the layout budget's leads into the netlist that signoff judges and prints Gmax at 135 GHz, K and
 the least mu of both modes over 1-200 GHz, each the least over the six lead cases. On the schematic it
-gives 7.76 dB of Gmax at slow_hot and least mu 1.0520 (dm) and 1.0518 (cm) at fast_cold (`make sparam`,
+gives 7.76 dB of Gmax at slow_hot and least mu 1.0520 (dm) and 1.0519 (cm) at fast_cold (`make sparam`,
 run of 2026-12-20), within 0.27 dB and 0.003 of the headline. The no_cb_resistor fault survives on the
 schematic, as the design review foresaw, and stands open in signoff/pending.
+
+The bias bench runs the cell's operating point at the 15 points of the bias row and again with vdd at
+0 V. It gives -14.0 to +14.2 % of core current, equal to the bias study's emitted cell, and holds every
+device's terminal voltages to the kit's ratings in rows of the project's own (`make bias`). The mismatch
+bench runs one sample a seed with every device's mismatch. Over signoff's seeds 1 to 40 it gives a sigma
+of 1.018 % and mean -/+ 3 sigma of -2.97/+3.13 %, and over 400 seeds 1.280 % (`make mc`). The
+one_unit_fewer fault drops one unit of half n in the netlist emitter and fails the mismatch row.
 
 ## Sign-off
 
@@ -279,6 +287,11 @@ every item that fails stands in signoff/pending, and it exits 0 then.
 | `make -j8 bias-topology` | the two candidate references and the emitted top at the bias row's 15 points, each at its operating point, with vdd at 0 V and in a supply ramp, one run folder a job, then results.csv, summary.md and error_temp.png (`bin/rumble-sizer bias job SPEC NAME OUT`, `bias report SPEC RUNDIR`) |
 | `make bias-mucm` | the CB base generator's impedance at the five corners and mu_cm again with it, in the predictor and in the cm half deck (`bin/rumble-sizer bias rf SPEC`) |
 | `make core-netlist-check` | the emitted core in its bench at tt and slow_hot against the record and the predictor (`bin/rumble-sizer study core-netlist`) |
+| `make sparam` | the S-parameter bench at the five corners through `signoff sim` on the schematic, then benches/sparam.md and benches/sparam.csv against the headline (`bin/rumble-sizer bench sparam SPEC RUNDIR`) |
+| `make sparam-stab` | the same bench in copies of the project with the CB base resistors at 0 (the no_cb_resistor fault's patch), 0.5, 5 and 20 ohm, then benches/sparam_stab.md (`bin/rumble-sizer bench stab OHM=RUNDIR ...`) |
+| `make bias` | the bias bench at the 15 points with vdd on and at 0 V through `signoff sim` on the schematic, then benches/bias.md and benches/bias.csv against the bias study and the ratings (`bin/rumble-sizer bench bias SPEC RUNDIR`) |
+| `make -j8 mc` | the mismatch bench at tt for SAMPLES seeds (400) from FIRST_SEED (1), one run folder a seed under build/mc/, then signoff's 40 samples and benches/mc.md and benches/mc.csv (`bin/rumble-sizer bench mc seed SEED RUNDIR`, `bench mc report RUNDIR SIGNOFF_RUN`) |
+| `bin/rumble-sizer bench rating-rows` | prints the rating rows and their goals that end signoff/cascode135.toml, from the kit's model cards and the Process Specification's breakdown limits |
 | `make kit-geometry` | the rppd, rsil, rhigh and cap_cmim geometry procs, and each resistor kind's value at two corners, against ngspice runs of the kit's models (`bin/rumble-sizer kit check`) |
 | `make studies` | runs the design studies in studies/, each deck in its own run folder under build/studies/ |
 | `make clean` | removes build/ |

@@ -68,11 +68,11 @@ five corners on 8 cores.
 
 | corner | Gmax (dB) | least mu dm | at (GHz) | least mu cm | at (GHz) | Gmax without leads (dB) | core current (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | 13.67 | 1.0694 | 1.0 | 1.0692 | 1.0 | 14.09 | 15.073 |
-| slow_hot | 7.76 | 1.0543 | 37.6 | 1.0708 | 47.3 | 7.92 | 13.008 |
-| fast_cold | 17.85 | 1.0520 | 1.0 | 1.0518 | 1.0 | 18.74 | 17.189 |
-| sf_res_bcs | 13.48 | 1.0671 | 1.0 | 1.0668 | 1.0 | 13.91 | 16.687 |
-| fs_res_wcs | 13.79 | 1.0679 | 53.1 | 1.0702 | 1.0 | 14.20 | 13.749 |
+| tt | 13.67 | 1.0694 | 1.0 | 1.0693 | 1.0 | 14.09 | 15.088 |
+| slow_hot | 7.76 | 1.0543 | 37.6 | 1.0709 | 47.3 | 7.92 | 12.985 |
+| fast_cold | 17.85 | 1.0520 | 1.0 | 1.0519 | 1.0 | 18.74 | 17.238 |
+| sf_res_bcs | 13.48 | 1.0671 | 1.0 | 1.0669 | 1.0 | 13.91 | 16.697 |
+| fs_res_wcs | 13.79 | 1.0679 | 53.1 | 1.0702 | 1.0 | 14.20 | 13.768 |
 
 Every schematic item of the gmax, mu_dm and mu_cm rows passes. The least Gmax, 7.76 dB at slow_hot, is
 0.76 dB over the 7 dB row before extraction.
@@ -86,16 +86,16 @@ sparam-5.1 to sparam-5.3).
 
 | corner | Gmax bench / predicted (dB) | mu dm bench / predicted | mu cm bench / predicted |
 |---|---|---|---|
-| tt | 13.67 / 13.69 | 1.0694 / 1.0694 | 1.0692 / 1.0689 |
-| slow_hot | 7.76 / 8.04 | 1.0543 / 1.0515 | 1.0708 / 1.0707 |
-| fast_cold | 17.85 / 17.62 | 1.0520 / 1.0521 | 1.0518 / 1.0517 |
-| sf_res_bcs | 13.48 / 13.29 | 1.0671 / 1.0671 | 1.0668 / 1.0665 |
+| tt | 13.67 / 13.69 | 1.0694 / 1.0694 | 1.0693 / 1.0689 |
+| slow_hot | 7.76 / 8.04 | 1.0543 / 1.0515 | 1.0709 / 1.0707 |
+| fast_cold | 17.85 / 17.62 | 1.0520 / 1.0521 | 1.0519 / 1.0517 |
+| sf_res_bcs | 13.48 / 13.29 | 1.0671 / 1.0671 | 1.0669 / 1.0665 |
 | fs_res_wcs | 13.79 / 14.01 | 1.0679 / 1.0661 | 1.0702 / 1.0697 |
 
-The Gmax gaps follow the bias cell's current. At slow_hot the cell draws 13.008 mA, 13.8 % under the
+The Gmax gaps follow the bias cell's current. At slow_hot the cell draws 12.985 mA, 14.0 % under the
 record, and loses 0.27 dB. The same gap appears without leads, where the emitted core on ideal bias at
 the record's current gives 8.19 dB (studies/core_netlist) and the bench 7.92 dB. At fast_cold the cell
-draws 13.9 % more and gains 0.23 dB. The common mode agrees within 0.0005 at every corner, so the bias
+draws 14.2 % more and gains 0.24 dB. The common mode agrees within 0.0005 at every corner, so the bias
 cell's own impedance at the tie node moves mu_cm by no more than the stated 57 ohm and 50 fF source did.
 The stabilisation search and the headline therefore keep that source, and their committed results stand.
 
@@ -111,12 +111,175 @@ of the differential mode and Gmax below.
 
 | CB base resistor (ohm) | tt | slow_hot | fast_cold | sf_res_bcs | fs_res_wcs |
 |---|---|---|---|---|---|
-| 0 | 1.0694, 13.68 dB | 1.0602, 7.87 dB | 1.0520, 17.80 dB | 1.0671, 13.49 dB | 1.0704, 13.81 dB |
+| 0 | 1.0694, 13.69 dB | 1.0602, 7.87 dB | 1.0520, 17.81 dB | 1.0671, 13.49 dB | 1.0704, 13.81 dB |
 | 0.5 | 1.0694, 13.67 dB | 1.0543, 7.76 dB | 1.0520, 17.85 dB | 1.0671, 13.48 dB | 1.0679, 13.79 dB |
-| 5 | 1.0218, 13.47 dB | 1.0017, 6.75 dB | 1.0520, 18.28 dB | 1.0519, 13.32 dB | 0.9979, 13.54 dB |
-| 20 | 0.8239, 12.04 dB | 0.8408, 3.47 dB | 0.8276, 21.14 dB | 0.8669, 12.18 dB | 0.7876, 11.81 dB |
+| 5 | 1.0218, 13.47 dB | 1.0018, 6.75 dB | 1.0520, 18.29 dB | 1.0519, 13.32 dB | 0.9979, 13.54 dB |
+| 20 | 0.8238, 12.04 dB | 0.8409, 3.46 dB | 0.8274, 21.14 dB | 0.8669, 12.18 dB | 0.7875, 11.81 dB |
 
 Resistance in the CB base lowers mu at the budget's leads, and the collector's shunt RC holds the
 stability. A shorted resistor therefore leaves the cell as stable as the chosen 0.5 ohm, or more, and no
 stability row can catch its loss. The design is not changed to catch the fault (DR2). It stands open
 in signoff/pending as cascode135:faults:no_cb_resistor with these figures.
+
+## bias
+
+benches/bias.tcl is a signoff command bench on cell cascode135 for the bias and bias_nominal rows and for
+the project's rating rows. It flattens the cell from $SIGNOFF_NETLIST as the S-parameter bench does and
+runs benches/bias.sp, one operating point of the cell with its own bias cell, the collectors fed from vcc
+through ideal chokes and the inputs left as in the cell. It starts from the S-parameter bench's three
+.nodeset sets. signoff runs it at the five corners, each at -40, 27 and 125 C through the rows' `at`, and
+again with vdd at 0 V and vcc up.
+
+| figure | meaning |
+|---|---|
+| ic_err_pct, ic_ma | core current, both halves, and its error against twice idc_half_ma of the sizing record (15.094 mA) |
+| ia_ma, ib_ma | collector currents of half p and half n |
+| idd_ma, icc_ma | supply currents |
+| vcb_v, vcb_law_v, vcb_clamped, vcb_err_mv | the CB base, its law from the operating point of unit 1 of half p, clamped at vcc - 0.15 V, whether the clamp acts, and the CB base less the clamped law |
+| vbc_ce_p_v, vbc_ce_n_v | Vbc of each half's CE row |
+| v_headroom_v | vcc less the CE mirror's reference stack (bias_ce) and the sizing's mirror saturation voltage, 0.3 V |
+| vcb_headroom_v | vcc less the CB base, the generator's room |
+| dtj_k | the largest junction temperature rise of any npn13G2, from its thermal node |
+| vgs_lv_v to vsb_lv_v, vgs_hv_v to vsb_hv_v | the largest magnitude of each terminal voltage over the sg13_lv and the sg13_hv devices |
+| vce_hbt_v | the largest Vce of the bias cell's npn13G2 whose base is fed through a resistor or a device |
+| vce_shield_v | the largest Vce of the bias cell's npn13G2 whose base sits on a supply (the shields, base at vdd) |
+| vcb_hbt_v | the largest Vcb of the bias cell's npn13G2 |
+| vce_ce_dc_v, vce_cb_dc_v | the largest DC Vce of the core's CE and CB units, judged by no row |
+
+A line `# FIGURE at DEVICE` after each rating names the device at its largest.
+
+### Ratings
+
+signoff does not judge the voltages across devices, so the project holds them in rows of its own at the
+end of signoff/cascode135.toml, which `bin/rumble-sizer bench rating-rows` writes from the kit's model
+cards (lib/rumble/ratings.tcl) and the SG13G2 Process Specification, section 3.1. Each figure has a row
+with vdd on and one with vdd at 0 V, at the three temperatures. The rows are stretch rows, because a row
+of the project's own would need a new open item for its extracted item until the layout exists, which the
+locked list cannot take. A [[goal]] after each row bounds the row's schematic figure by the same limit,
+and the goals gate. Test ratings-9.12 holds the configuration to the generator's output.
+
+| figure | limit (V) | source |
+|---|---|---|
+| MOS figures of sg13_lv | 1.6 | VGS_MAX, VDS_MAX, VGD_MAX, VGB_MAX, VDB_MAX and VSB_MAX of the lv cards |
+| vgs, vds, vgd and vgb of sg13_hv | 3.0 | the hv cards |
+| vdb and vsb of sg13_hv | 1.6 | the hv cards |
+| vce_hbt_v | 1.4 | NPN13G2_BVCEO, open base, under the card's vce_max of 1.6 V |
+| vce_shield_v | 3.8 | NPN13G2_BVCBO taken as a Vce bound for a base on a low impedance, as the locked vce_cb row takes it |
+| vcb_hbt_v | 3.8 | NPN13G2_BVCBO, under the card's vbc_max of 5.1 V |
+
+The card's vce_max of 1.6 V is recorded and not judged for the shields. With vdd at 0 V their bases sit
+at 0 V on the supply while vcc stands on their collectors, 2.746 V at fast_cold and 125 C, in the
+short-base condition of BVCBO and with no current.
+
+### The drains of the hv devices with vdd off
+
+The bias cell first drew the hv cascode's gate from an hv pmos diode fed by a shielded lv sink, and the
+cascode's bulk sat on vcc. With vdd at 0 V the sink stopped, the cascode's gate rose to vcc, and the CE
+mirror's node bias_ce fell to 0.45 V under the mirror's leakage, so the cascode's drain stood 2.30 V from
+its bulk at fast_cold and 125 C. The diode's own drain stood 1.81 V from vcc with vdd on (sf_res_bcs,
+125 C), and the generator's hv pmos reached 1.82 V with vdd off. All three exceed the hv cards' VDB_MAX of
+1.6 V. The cell now holds them in three ways:
+
+- the cascode xh1c sits in its own well on its source, so its drain is judged against nk;
+- its gate comes from two hv pmos diodes in their own wells on vcc and 100 kohm of rhigh to ground, which
+  stay on with vdd at 0 V and hold nk between vcc and bias_ce;
+- 10 kohm of rppd and an npn13G2 diode from vcc into the CB base generator's diodes hold bias_cb up with
+  vdd at 0 V, and pass little current while the cell runs, so that the CB base stays on its law.
+
+The core current moved by at most 0.4 % (slow_hot, -40 C), and the CB base off its clamped law by at most
+5.9 mV, against the bias study's earlier cell.
+
+### Results
+
+`make bias` runs `signoff sim signoff/cascode135.toml bias --schematic`, 30 runs of one operating point,
+and writes benches/bias.md and benches/bias.csv. The run of 2026-12-20 took 11 s on 8 cores. Every
+figure of the 15 points equals the bias study's emitted cell (`make bias-topology`, studies/bias_topology,
+the second simulation) to every printed digit, and test biasbench-4.1 holds the committed table within
+0.1 %.
+
+| figure | least | greatest |
+|---|---|---|
+| core current error (%) | -13.97 (slow_hot, 125 C) | +14.20 (fast_cold, -40 C) |
+| core current at tt and 27 C (mA) | 15.088 (-0.04 %) | |
+| CB base off its clamped law (mV) | -8.3 (slow_hot, 125 C) | +82.6 (slow_hot, -40 C, clamped) |
+| CE Vbc (V) | -0.069 (fast_cold, 125 C) | +0.027 (slow_hot, -40 C, clamped) |
+| mirror headroom (V) | 0.690 (slow_hot, -40 C) | 1.314 (fast_cold, 125 C) |
+| generator headroom (V) | 0.067 (slow_hot, -40 C) | 0.751 (fast_cold, 125 C) |
+| junction rise (K) | 15.6 (slow_hot, 27 C) | 30.3 (fast_cold, 125 C), a CB unit |
+
+| rating | limit (V) | vdd on (V) | at, device | vdd at 0 V (V) | at, device |
+|---|---|---|---|---|---|
+| vgs_lv | 1.6 | 1.320 | fast_cold/-40, xs2 | 8.3e-9 | fast_cold/125, xno |
+| vds_lv | 1.6 | 1.296 | fast_cold/-40, xs2 | 1.1e-7 | slow_hot/125, xno |
+| vgd_lv | 1.6 | 0.765 | slow_hot/-40, xs3 | 1.1e-7 | slow_hot/125, xno |
+| vgb_lv | 1.6 | 1.320 | fast_cold/-40, xs2 | 9.2e-13 | fast_cold/125, xnd |
+| vdb_lv | 1.6 | 1.296 | fast_cold/-40, xs2 | 1.1e-7 | slow_hot/125, xno |
+| vsb_lv | 1.6 | 0.446 | fast_cold/-40, xn1 | 8.3e-9 | fast_cold/125, xno |
+| vgs_hv | 3.0 | 0.852 | slow_hot/-40, xh1c | 0.796 | slow_hot/-40, xhc1 |
+| vds_hv | 3.0 | 0.905 | fast_cold/125, xh1c | 1.393 | fast_cold/125, xh2 |
+| vgd_hv | 3.0 | 0.784 | slow_hot/-40, xh2 | 1.389 | fast_cold/125, xh2 |
+| vgb_hv | 3.0 | 0.852 | slow_hot/-40, xh1c | 0.796 | slow_hot/-40, xhc1 |
+| vdb_hv | 1.6 | 0.905 | fast_cold/125, xh1c | 1.393 | fast_cold/125, xh2 |
+| vsb_hv | 1.6 | 0 | every hv pmos on its source | 0 | |
+| vce_hbt | 1.4 | 0.972 | slow_hot/-40, xqr | 0.823 | fast_cold/-40, xqg2 |
+| vce_shield | 3.8 | 1.465 | fast_cold/-40, xqs | 2.746 | fast_cold/125, xqs |
+| vcb_hbt | 3.8 | 0.838 | fast_cold/125, xqs | 2.746 | fast_cold/125, xqs |
+
+Every rating holds. The least margin is vdb_hv with vdd at 0 V, 0.207 V. The core's units are judged by
+the large-signal bench's rows. At DC and with vdd at 0 V the CB units stand at up to 1.838 V of Vce
+(fast_cold, 125 C) with their bases on the generator's node, and the CE units at up to 1.074 V (fast_cold,
+27 C), under BVCEO.
+
+### Hand check
+
+The junction rise takes no second simulation, so it is held to the card's thermal resistance by hand.
+At fast_cold and 125 C a CB unit carries a tenth of 17.101 mA at 1.557 V of Vce, 2.663 mW, and the
+card's rth of 3260 (4/Nx)^0.9 K/W is 11352 K/W at Nx = 1, which gives 30.23 K against the bench's
+30.26 K. The base current's share of the power makes the rest.
+
+## mc
+
+benches/mc.tcl is a signoff command bench on cell cascode135 for the mismatch_sigma and mismatch rows. It
+reads the cell from $SIGNOFF_NETLIST, flattens it as the S-parameter bench does and runs benches/mc.sp, one
+operating point of the cell with its own bias cell from vcc and vdd of the corner. Each half's CB collectors
+are fed from vcc through a 0 V source (half p's on outn, half n's on outp), and the inputs take their DC
+through the in-line elements. The bench prints ia_ma and ib_ma, the collector currents of half p and half n,
+and dic_pct = 100 (Ia - Ib) / ((Ia + Ib) / 2). Every device draws its mismatch from the kit's mismatch
+sections in $SIGNOFF_HEADER, whose seed makes the sample, so the bench sets none itself.
+
+`make mc` runs the same command once a seed in build/mc/seedN, SAMPLES seeds (400) from FIRST_SEED (1), with
+signoff's environment, a header of the tt corner's mismatch sections in signoff's form and the hierarchical
+netlist of the four cells. It then runs `signoff sim signoff/cascode135.toml mc --schematic` and writes
+benches/mc.md and benches/mc.csv. Its own sigma is the sample sigma (n - 1), and the 40-seed figures are
+signoff's own, read from its values.csv. The run of
+2026-12-20 gave the figures below, in 165 s on 8 cores, and where the two runs share a seed they print the
+same dic_pct.
+
+| run | seeds | mean (%) | sigma (%) | mean - 3 sigma (%) | mean + 3 sigma (%) |
+|---|---|---|---|---|---|
+| make mc SAMPLES=400 FIRST_SEED=1 | 1 to 400 | 0.000 | 1.280 | -3.841 | 3.841 |
+| signoff sim | 1 to 40 | 0.080 | 1.018 | -2.974 | 3.134 |
+
+Both runs meet both rows. The 400 seeds lie 5.8 % over the unit pair's 1.210 % (studies/sizing_checks,
+the second simulation) and 6.8 % over the sizing proc's 1.199 %. Probe runs of 2026-12-20 over 200 seeds
+each, on the bias cell before its change for the hv ratings, took the sources apart. With MOS mismatch
+alone dic_pct stays at 0.000 %, because the bias cell's mirrors feed both halves the same base and CB
+voltage. Every device but the units and their ballasts gives 0.100 %, and the units and ballasts alone
+give 1.185 %, the unit pair's figure.
+
+The 40 seeds are a sample. On the bias cell before that change the same seeds 1 to 40 gave 1.670 % and
+mean -/+ 3 sigma of -5.20/+4.82 %, and missed both rows, while its 400 seeds gave 1.330 % and seeds 4001
+to 4400 gave 1.277 %. Adding and removing devices in the cell draws each seed's sample anew. At the
+design's sigma near 1.3 % a 40-seed sigma over 1.5 % comes about one time in ten, so the rows pass on
+this draw and not with margin (design review, F13).
+
+### The one_unit_fewer fault
+
+tests/faults/one_unit_fewer.patch makes units_of_half in lib/rumble/netlist.tcl give half n one unit
+fewer. The netlist emitter takes each half's CE row, CB row and paired bypass capacitors from that proc,
+and the core's layout must take its units from it too. It is a [[fault]] of signoff/cascode135.toml on the
+schematic item of the mismatch row, because the extracted item fails until the layout exists. Half n then
+carries 4/5 of half p's current, which gives 100 x 1/4.5 = 22.2 % by hand. signoff catches it at 18.36 to
+24.98 % for mean -/+ 3 sigma over the 40 seeds, a mean of 21.67 %, where the base currents of the unequal
+halves through the shared feed make the difference. Test faults-2.1 holds the patched core to four units
+in each row of half n.
