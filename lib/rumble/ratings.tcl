@@ -73,24 +73,31 @@ namespace eval ::rumble::ratings {
         return $ratings
     }
 
+    # an x card's name, nodes and subcircuit, or nothing for another card; nodes and subcircuit stand
+    # before the first parameter, and a parameter may hold spaces
+    proc instance_words {card} {
+        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $card =]]
+        if {![string match {[xX]*} [lindex $words 0]]} {
+            return {}
+        }
+        set first [lsearch -glob $words *=*]
+        if {$first < 0} {
+            set first [llength $words]
+        }
+        return [lsearch -all -inline -not -nocase -exact [lrange $words 0 $first-1] params:]
+    }
+
     # instances of the kit's MOS subcircuits, {name d g s b model} each, the model in lower case
     proc mos_devices {text {source "the deck"}} {
         set mos [subckts]
         set devices {}
         set seen {}
         foreach card [::rumble::kit::cards [split $text \n] $source] {
-            set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $card =]]
-            set name [lindex $words 0]
-            if {![string match {[xX]*} $name]} {
+            set plain [instance_words $card]
+            if {[llength $plain] == 0} {
                 continue
             }
-
-            # nodes and subcircuit stand before the first parameter; a parameter may hold spaces
-            set first [lsearch -glob $words *=*]
-            if {$first < 0} {
-                set first [llength $words]
-            }
-            set plain [lsearch -all -inline -not -nocase -exact [lrange $words 0 $first-1] params:]
+            set name [lindex $plain 0]
             set model [string tolower [lindex $plain end]]
             if {$model ni $mos} {
                 continue
@@ -341,19 +348,11 @@ namespace eval ::rumble::ratings {
     proc hbt_devices {text {source "the deck"}} {
         set devices {}
         foreach card [::rumble::kit::cards [split $text \n] $source] {
-            set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $card =]]
-            set name [lindex $words 0]
-            if {![string match {[xX]*} $name]} {
-                continue
-            }
-            set first [lsearch -glob $words *=*]
-            if {$first < 0} {
-                set first [llength $words]
-            }
-            set plain [lrange $words 0 $first-1]
+            set plain [instance_words $card]
             if {[string tolower [lindex $plain end]] ne "npn13g2"} {
                 continue
             }
+            set name [lindex $plain 0]
             set nodes [lrange $plain 1 end-1]
             if {[llength $nodes] != 4} {
                 return -code error "$source: $name of npn13G2 has [llength $nodes] nodes, not the four c b e bn"
