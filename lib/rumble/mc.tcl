@@ -421,17 +421,8 @@ namespace eval ::rumble::mc {
                 if {$signoff_spec eq ""} {
                     return -code error -errorcode {RUMBLE USAGE} "bench mc report needs RUNDIR and SIGNOFF_RUN"
                 }
-                set options [lrange $rest 2 end]
-                set values [dict create first 1 samples 400]
-                while {[set found [::cmdline::getopt options {first.arg samples.arg} option value]] == 1} {
-                    dict set values $option $value
-                }
-                if {$found < 0} {
-                    return -code error -errorcode {RUMBLE USAGE} "bench mc report: $value"
-                }
-                if {[llength $options] > 0} {
-                    return -code error -errorcode {RUMBLE USAGE} "bench mc report does not take [list $options]"
-                }
+                set values [::rumble::paths::command_options [lrange $rest 2 end] {first samples} \
+                    [dict create first 1 samples 400] "bench mc report"]
                 set first [::rumble::checks::first_seed [dict get $values first]]
                 set count [::rumble::checks::seed_count [dict get $values samples]]
                 set benches [file join $root benches]

@@ -1,5 +1,7 @@
+package require cmdline
+
 namespace eval ::rumble::paths {
-    namespace export project_path record_path ops_path bias_path core_path
+    namespace export project_path record_path ops_path bias_path core_path command_options
 
     variable root
 
@@ -48,5 +50,21 @@ namespace eval ::rumble::paths {
     proc core_path {spec_path} {
         variable root
         return [file join $root cells "[file rootname [file tail $spec_path]]_core.spice"]
+    }
+
+    # the options of a command's words over their defaults, name -> value; a wrong or left-over word is a
+    # usage error that names the command
+    proc command_options {words names defaults what} {
+        set values $defaults
+        while {[set found [::cmdline::getopt words [lmap name $names {set name $name.arg}] option value]] == 1} {
+            dict set values $option $value
+        }
+        if {$found < 0} {
+            return -code error -errorcode {RUMBLE USAGE} "$what: $value"
+        }
+        if {[llength $words] > 0} {
+            return -code error -errorcode {RUMBLE USAGE} "$what does not take [list $words]"
+        }
+        return $values
     }
 }
