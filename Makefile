@@ -11,7 +11,7 @@ LIBTCL := $(wildcard lib/rumble/*.tcl)
 
 .PHONY: run layout views-pre test signoff clean check-env studies study-ballast study-unit-slowhot study-char-sparam char char-plot \
   size cb-bias mc-unit rb-unit ops predict predict-check predict-speed stabilisation-ops stabilisation stabilisation-confirm stabilisation-elements kit-geometry bias-topology bias-mucm \
-  netlist netlist-check core-netlist-check sparam sparam-stab bias mc
+  netlist netlist-check core-netlist-check sparam sparam-stab bias mc balun pa-settle pa
 .DELETE_ON_ERROR:
 
 # the views go to a second make, because make -j would otherwise check the netlist against a record
@@ -188,6 +188,39 @@ mc: $(MC_SEEDS:%=$(MC_RUNS)/seed%/command.log)
 
 $(MC_RUNS)/seed%/command.log: $(NETLISTS) cells/hbt_unit.spice benches/mc.tcl benches/mc.sp lib/rumble/mc.tcl | check-env
 	bin/rumble-sizer bench mc seed $* $(MC_RUNS)
+
+# the balun model from the sizing record and the cell's predicted output admittance, and its check against the
+# thesis's efficiency equation and a nodal solution
+balun: $(RECORD) $(OPS) benches/balun_check.sp | check-env
+	bin/rumble-sizer bench balun $(SPEC)
+
+# the bias network's settling at each corner, without drive: a step of load current out of each bias node
+PA_RUNS = build/pa
+PA_CORNERS = $(CORNERS)
+PA_INPUTS = $(NETLISTS) benches/pa.sp benches/models/balun.sp benches/leads.csv $(LIBTCL)
+pa-settle: $(PA_CORNERS:%=$(PA_RUNS)/step/%/steps.txt)
+	bin/rumble-sizer bench pa step-table $(PA_RUNS)
+
+$(PA_RUNS)/step/%/steps.txt: $(PA_INPUTS) | check-env
+	bin/rumble-sizer bench pa step $* $(PA_RUNS)
+
+# the full sweep at the five corners, one run folder a corner because each point starts where the one below it
+# settled, the small-signal gain through the same balun and the base impedances, then signoff's twelve points and
+# the report on all
+PA_JOBS = $(PA_CORNERS:%=$(PA_RUNS)/sweep/%/figures.txt) $(PA_CORNERS:%=$(PA_RUNS)/gain/%/gain.txt) \
+  $(PA_CORNERS:%=$(PA_RUNS)/bases/%/bases.txt)
+pa: $(PA_JOBS)
+	signoff sim signoff/cascode135.toml pa --schematic -j $(SIM_CORES) || true
+	bin/rumble-sizer bench pa report $(PA_RUNS) build/signoff/cascode135.sim.pa/spec/pa
+
+$(PA_RUNS)/sweep/%/figures.txt: $(PA_INPUTS) | check-env
+	bin/rumble-sizer bench pa sweep $* $(PA_RUNS)
+
+$(PA_RUNS)/gain/%/gain.txt: $(PA_INPUTS) benches/pa_gain.sp | check-env
+	bin/rumble-sizer bench pa gain $* $(PA_RUNS)
+
+$(PA_RUNS)/bases/%/bases.txt: $(PA_INPUTS) benches/pa_bases.sp | check-env
+	bin/rumble-sizer bench pa bases $* $(PA_RUNS)
 
 # the bench with the cb base resistors at 0, 0.5, 5 and 20 ohm, each in a copy of the project; 0 ohm is the
 # no_cb_resistor fault's patch, and a row that fails in signoff sim still leaves its figures for the report

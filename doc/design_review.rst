@@ -4,10 +4,10 @@ Design review table
 This table holds every finding against cascode135 and its flow. DR1 to DR13 are the findings of the
 design review of the plan, and cases 1 to 5 were found in a second review by reading the plan. R1 to R5
 are the third review's findings on the Vbe-tracking CB base bias, the common-mode damping and the lead
-budget (rumble-sizer: design review, third review), and P1 and P2 are the fourth review's probes of the
-no_cb_resistor fault and of the hv devices with vdd off. Rows F1 on were found while building, F5 to F8
+budget (rumble-sizer: design review, third review), and P1 to P3 are the fourth review's probes of the
+no_cb_resistor fault, of the hv devices with vdd off and of the CE's peak Vce under drive. Rows F1 on were found while building, F5 to F8
 are the measurements that reopened the stabilisation study, F9 to F11 were found by its second round,
-and F12 and F13 by the bias and mismatch benches. Each row gives the failing case, its severity, the fix
+F12 and F13 by the bias and mismatch benches, and F14 to F18 by the balun model and the large-signal bench. Each row gives the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it. Where that test or run is not built yet, the row names the open item in signoff/pending
 that stands for it, and CI prints that list.
 
@@ -114,9 +114,13 @@ that stands for it, and CI prints that list.
      - The transient power sweep took 31 points at 5 corners, about 78 CPU-minutes, with every node saved
        (about 2 GB a run). On 2 cores CI would reach 80-90 minutes and a pa run past 30 minutes fails.
      - medium
-     - 12 drive points in signoff and 31 in ``make pa``. Only ports, collectors and emitters are saved.
-       One point is timed at N = 8, 16 and 32 before N is fixed, and the bench's time-out is set from it.
-     - Not built yet: rumble:bench:pa (the measured times in the benches step's report).
+     - 12 drive points in signoff and 31 in ``make pa``. Only ports, collectors, emitters, bias nodes and
+       the units' currents are saved, and each point's waveform file is removed once read. The bench's
+       minutes come from its measured time a corner. N was fixed at 5 units a half by the stabilisation
+       study before the bench existed, so the bench was timed at N = 5 and not at 8, 16 and 32.
+     - Built: signoff's pa bench took 19.2 minutes for its five corners in parallel on 8 cores
+       (``signoff sim`` of 2026-12-20), a corner at most 19.2 minutes, and its minutes are 40;
+       benches/README.md, pa, gives the times of ``make pa``.
    * - DR7
      - With ideal uF and uH bias tees the bias time constant is 1 ms, so 40 periods at 135 GHz see a frozen
        bias. The thermal node's 5 ns cannot settle in 0.3 ns either.
@@ -124,7 +128,9 @@ that stands for it, and CI prints that list.
      - No uF or uH part in the pa bench. Bias comes through the block's own network and the balun centre
        taps, the thermal node is held at its quiescent temperature (stated in the datasheet), and the
        binding row pa_settled limits the change between periods 31-35 and 36-40 to 0.05 dB.
-     - Not built yet: rumble:bench:pa and cascode135:spec:pa_settled. Case 4 tightens this fix.
+     - Built: benches/pa.sp holds 100 fF DC blocks and the balun model's pH windings, and every npn13G2 is
+       held at its quiescent rise. pa_settled passes on the schematic at the five corners, at most
+       0.00088 dB (``signoff sim`` of 2026-12-20). Case 4 tightens this fix.
    * - DR8
      - GDS is not committed, so on a clean clone drc, lvs and pex would have no layout to read once their
        rows leave the open items.
@@ -241,9 +247,13 @@ that stands for it, and CI prints that list.
        exp(-0.278) = 0.03 dB of a 1 dB shift. pa_settled passes while about 0.74 dB is still to come, and
        the stress rows are read near the quiescent bias.
      - high
-     - Each drive point runs for five of the slowest bias time constants, or starts from the driven mean
-       bias, and mean Ic and the bias nodes must be steady as well as the output power.
-     - Not built yet: rumble:bench:pa, whose row states the rule.
+     - Each drive point starts from the driven mean bias: sinks on bias_ce, bias_cb and the CE bases carry
+       at the operating point the change of mean current that the drive brings, found in passes of the
+       transient, and step off as the drive starts (F14). The mean of every bias node and of the CB row's
+       current must be steady as well as the output power.
+     - Built: the pa bench's rows pa_bias_steady (1 mV) and pa_ic_steady (0.1 %), stretch rows with goals on
+       the schematic, hold the change between periods 31-35 and 36-40 to at most 0.157 mV and
+       0.061 % (``signoff sim`` of 2026-12-20). Tests pa-5.x hold the passes' arithmetic.
    * - Case 5
      - With parasitics "rc" the extracted netlist already holds the leads' wire resistance, so adding the
        estimated R again doubles the damping that mu relies on.
@@ -469,6 +479,16 @@ that stands for it, and CI prints that list.
      - The vdb_hv rows of the bias bench: 0.905 V with vdd on and 1.393 V with vdd at 0 V at worst
        (``make bias``, benches/bias.md). The study's start-up ramps pass at all 15 points with the
        changed cell (studies/bias_topology).
+   * - P3
+     - The CE's peak Vce under drive. The CE sits at about 0.95 V at tt; when it turns off in the swing, its
+       collector rises toward the CB base less a small Vbe, so its peak can approach BVCEO 1.4 V.
+     - medium
+     - The pa bench prints the largest Vce of every CE unit over the sweep, with its unit, corner and
+       drive, and benches/pa.md records the base impedances that justify each limit. The CE's base sees
+       1022 to 1258 ohm at dc through its feed and the bias cell, so the lower BVCEO is the safe limit.
+     - The vce_ce row passes on the schematic at the five corners. Its largest figure is 1.3545 V at
+       fast_cold and 10 dBm (``signoff sim`` of 2026-12-20), 45 mV under 1.4 V, and the figure moves by
+       about 10 mV with ngspice's tolerance (F15).
    * - F12
      - The study's start-up runs took the .nodeset lines of its operating-point runs. On the changed bias
        cell the first point of the ramp then missed dynamic gmin stepping at fast_cold and 27 C, which
@@ -493,6 +513,60 @@ that stands for it, and CI prints that list.
        closure, so that the rows hold for any draw and not for one; the 40 seeds stay fixed.
      - ``make mc`` (benches/mc.md) gives the 400-seed sigma beside signoff's 40; the rows pass on the
        schematic at seeds 1 to 40, and their extracted items wait in signoff/pending.
+   * - F14
+     - The bias network settles far slower than any transient can run. A step of 20 uA out of bias_cb or
+       bias_ce without drive takes 20 to 280 ns to come within 1 % on the bias nodes, the slowest through
+       the hv mirror's gates, and leaves 60 to 98 % of its change to come one window (40 periods) after the
+       step. Five of the slowest time constants would be about 40000 periods a point.
+     - high
+     - Each point starts from the driven mean bias instead (Case 4). A first form with sources beside every
+       unit did not converge, as the ballast holds each unit's current and the sources' currents followed
+       their guesses with a slope near 0.9; a second with sinks on the bias outputs alone swung between two
+       values, and bias_cb's sink follows its guess with a slope near -1. The bench's form takes sinks on the
+       bias outputs and the CE bases, a secant step on each and bias_ce's sink net of the base sinks.
+     - ``make pa-settle`` (benches/pa_steps.csv) measures the steps. In every point of signoff's sweep the
+       pass whose figures count starts within its allowance of what it measures; passes.txt in each run
+       folder records the passes.
+   * - F15
+     - The mean currents under drive are a small part of the RF currents, and ngspice's reltol moves them.
+       One 40-period pass at tt and 10 dBm from one operating point (probe runs of 2026-12-20) gave the CE
+       base a mean of 1.1556, 1.1491, 1.1412 and 1.1288 V at reltol 1e-3, 1e-4, 1e-5 and 1e-6, the collector
+       feed 22.25, 21.88, 21.67 and 21.33 mA, the output 7.423, 7.414, 7.411 and 7.396 dBm and the peak CE
+       Vce 1.3133, 1.3161, 1.3208 and 1.3251 V. At 1e-5 a step of a 128th of the period gave the same as a
+       64th within 1 mV, at 1e-3 more steps moved the bias further, and 1e-7 stopped on a time step too
+       small.
+     - medium
+     - The bench runs at reltol 1e-5. Against 1e-6 the probe moves the CE base by 12 mV and the peak CE
+       Vce by 4 mV; the vce_ce row's margin is several times that. At 1e-4 the passes' mean currents
+       wander by about 1 uA from pass to pass at fast_cold, more than their allowance, and the passes did not
+       settle (signoff sim of 2026-12-20 at 1e-4, stopped).
+     - The probe runs above; the bench's own comparison of pass to pass in passes.txt.
+   * - F16
+     - The CB base is not a short at dc. The bases of one half see 286 to 370 ohm at dc through the
+       stabilising resistor, the tie node and the generator, and 0.58 + j0.29 to 0.93 + j0.37 ohm at 135 GHz,
+       while the vce_cb row takes NPN13G2_BVCBO, the short-base condition.
+     - medium
+     - None to the design. The peaks of Vce come at the RF swing, where the base is bypassed, and the row's
+       largest figure, 2.6505 V, lies 1.15 V under BVCBO and 1.25 V over BVCEO. An avalanche current that
+       flowed out of the base at dc would meet 286 to 370 ohm, so there the limit lies between BVCEO and
+       BVCBO.
+     - benches/pa.md records the impedances at the five corners (``make pa``).
+   * - F17
+     - The balun model loses less than a drawn balun would. Its 1.71 dB at 135 GHz lies 0.13 dB over the
+       thesis's efficiency equation for its windings' Q of 10, while the thesis's EM output balun lost 2.5
+       dB with its pad and about 4 dB with its shield.
+     - low
+     - None; the model is stated as a model. The p1db, psat and gain rows, which are stretch rows, read 1 to
+       2 dB high against a drawn balun.
+     - ``make balun`` (benches/balun.md).
+   * - F18
+     - ngspice 45 loads its devices in two threads unless a deck sets num_threads, and OMP_NUM_THREADS=1,
+       which lib/rumble/ngspice.tcl sets for every run, does not stop it. With ten runs on 8 cores a pa pass
+       took 17.9 s against 4.7 s with one thread, for the same waveforms to the last digit.
+     - medium
+     - The pa bench's decks set num_threads=1. The other benches', the studies' and the characterisation's
+       decks still run two threads; their runs are short, and they wait for a change of their own.
+     - The pa bench's times in benches/README.md. No test holds the other decks to one thread.
 
 Severity is high where the case would let a block be signed off that fails on silicon or in a row,
 medium where it costs a redo of a step, and low otherwise.

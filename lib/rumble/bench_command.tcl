@@ -57,6 +57,23 @@ namespace eval ::rumble::bench {
             mc {
                 ::rumble::mc::command $arguments
             }
+            pa {
+                ::rumble::pa::command $arguments
+            }
+            balun {
+                lassign $rest spec_path
+                if {$spec_path eq "" || [llength $rest] != 1} {
+                    return -code error -errorcode {RUMBLE USAGE} "bench balun needs SPEC"
+                }
+                ::rumble::kit::load
+                set paths [dict create model [file join $benches models balun.sp] report [file join $benches balun.md] \
+                    deck [file join $benches balun_check.sp] runs [file join $root build balun]]
+                set result [::rumble::balun::make $spec_path [record_path $spec_path] [ops_path $spec_path] $paths]
+                puts [::rumble::ngspice::read_file [dict get $paths report]]
+                if {[llength [dict get $result outside]] > 0} {
+                    return -code error "balun check outside its limit: [join [dict get $result outside] {, }]"
+                }
+            }
             rating-rows {
                 if {[llength $rest] > 0} {
                     return -code error -errorcode {RUMBLE USAGE} "bench rating-rows takes no argument"

@@ -122,8 +122,9 @@ namespace eval ::rumble::sparam {
 
     # one ngspice run of the bench deck on a netlist: {op figures}
     # a bench deck of the cell in its own folder with signoff's header as header.spice and the files of
-    # includes, name -> text, run from each start in turn; the log of the first that converges
-    proc run_bench {folder deck header includes} {
+    # includes, name -> text, run from each start in turn, first_starts before the bench's own; the log of the
+    # first that converges
+    proc run_bench {folder deck header includes {first_starts {}}} {
         variable starts
         set deck_path [::rumble::ngspice::prepare $folder $deck [list $header]]
         if {[file tail $header] ne "header.spice"} {
@@ -132,7 +133,7 @@ namespace eval ::rumble::sparam {
         dict for {name text} $includes {
             ::rumble::char::write_file [file join $folder $name] $text
         }
-        set attempts [lmap start $starts {list ".nodeset $start" ".nodeset $start\n"}]
+        set attempts [lmap start [concat $first_starts $starts] {list ".nodeset $start" ".nodeset $start\n"}]
         if {[catch {::rumble::ngspice::run_first $deck_path [file join $folder start.inc] $attempts} log]} {
             return -code error "$deck_path converged from no start\n$log"
         }

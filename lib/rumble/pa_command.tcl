@@ -1,0 +1,514 @@
+namespace eval ::rumble::pa {
+    variable cells {hbt_unit cascode135_core cascode135_bias cascode135}
+    variable corners {tt slow_hot fast_cold sf_res_bcs fs_res_wcs}
+
+    # make pa's own runs take signoff's form of header, with the corner's model sections and no mismatch
+    proc header_text {corner models} {
+        set at [::rumble::char::cell_corner $corner]
+        set mos [dict get $::rumble::bias::mos_corners $corner]
+        # the kit's diode sections are tt, ss and ff only, and signoff takes tt for the skewed corners
+        set process [string range [dict get $mos mos] 4 end]
+        if {$process ni {tt ss ff}} {
+            set process tt
+        }
+        set lines [list "* $corner"]
+        foreach {file section} [list cornerMOSlv.lib [dict get $mos mos] cornerMOShv.lib [dict get $mos mos] \
+            cornerRES.lib [dict get $at res] cornerCAP.lib [dict get $at cap] cornerHBT.lib [dict get $at hbt] \
+            cornerDIO.lib dio_$process] {
+            lappend lines ".lib [file join $models $file] $section"
+        }
+        lappend lines ".include [file join $models sg13g2_bondpad.lib]" ".option seed=1" ".temp [dict get $at temp_c]" \
+            ".param vdd=[dict get $mos vdd_v]" ".param vcc=[dict get $at vcc_v]"
+        return "[join $lines \n]\n"
+    }
+
+    # a job's folder with its header and the cells, as signoff gives them to the bench: {header netlist}
+    proc job_inputs {folder corner} {
+        namespace upvar ::rumble::paths root root
+        variable cells
+        set models [file join [file dirname [::rumble::ngspice::spiceinit_path]] models]
+        file delete -force $folder
+        file mkdir $folder
+        set header [file join $folder header.spice]
+        set netlist [file join $folder cells.spice]
+        ::rumble::char::write_file $header [header_text $corner $models]
+        ::rumble::char::write_file $netlist [::rumble::mc::cells_text [file join $root cells] $cells]
+        return [list $header $netlist]
+    }
+
+    proc bench_paths {} {
+        namespace upvar ::rumble::paths root root
+        set values {}
+        foreach item [options] {
+            lassign $item name default
+            dict set values [lindex [split $name .] 0] [file join $root $default]
+        }
+        return $values
+    }
+
+    proc pairs_text {generator values} {
+        set lines [list "# $generator"]
+        dict for {name value} $values {
+            lappend lines "$name $value"
+        }
+        return "[join $lines \n]\n"
+    }
+
+    # {number line} of each line of a file that is no comment
+    proc data_lines {path what} {
+        if {![file isfile $path]} {
+            return -code error "$what $path is missing"
+        }
+        set lines {}
+        set number 0
+        foreach line [split [string trim [::rumble::ngspice::read_file $path]] \n] {
+            incr number
+            if {[string index $line 0] ne "#"} {
+                lappend lines [list $number $line]
+            }
+        }
+        return $lines
+    }
+
+    proc read_pairs {path what} {
+        set values {}
+        foreach item [data_lines $path $what] {
+            lassign $item number line
+            if {![regexp {^([a-z_0-9]+) (\S+)$} $line -> name value]} {
+                return -code error "$what $path line $number: cannot read [list $line]"
+            }
+            dict set values $name $value
+        }
+        return $values
+    }
+
+    # make pa-settle: the bias network's step responses at one corner, node -> {change_v left settle_s} for each
+    # stepped node
+    proc step_job {corner runs} {
+        variable step_nodes
+        lassign [held_job step $corner $runs] folder header flat units f0_hz paths
+        set nodes [bias_nodes $units]
+        set columns {}
+        foreach node $nodes {
+            dict set columns w_bias_$node [node_vector $node]
+        }
+        set result {}
+        foreach stepped $step_nodes {
+            set run [file join $folder $stepped]
+            set waves [run_waves $run [dict get $paths deck] $header [dict get $paths balun] \
+                [::rumble::leads::netlist_text [with_step $flat $stepped] cascode135] [step_lines $columns] $columns]
+            foreach node $nodes {
+                dict set result ${stepped}_$node [step_figures [column $waves time] [column $waves w_bias_$node] $f0_hz 20e-6]
+            }
+            file delete [file join $run wave.dat]
+        }
+        ::rumble::char::write_whole [file join $folder steps.txt] [pairs_text \
+            "step responses at $corner: change in V, share left one window after the step, and settling time to 1 % in s" \
+            [dict map {name pair} $result {join $pair ,}]]
+        return $result
+    }
+
+    proc step_columns {} {
+        return {corner stepped node change_mv left_after_window settle_ns}
+    }
+
+    proc step_table {runs path} {
+        variable corners
+        variable step_nodes
+        set generator "generated by bin/rumble-sizer bench pa step-table (make pa-settle) from\
+            [::rumble::paths::project_path [file join $runs step]]; do not edit"
+        set lines [list "# $generator" [::csv::join [step_columns]]]
+        foreach corner $corners {
+            set values [read_pairs [file join $runs step $corner steps.txt] "step responses of $corner"]
+            dict for {name pair} $values {
+                lassign [split $pair ,] change left settle
+                set stepped [lindex [lmap candidate $step_nodes {expr {[string match ${candidate}_* $name] ? $candidate : [continue]}}] 0]
+                if {$stepped eq ""} {
+                    return -code error "step responses of $corner: [list $name] names no stepped node"
+                }
+                set node [string range $name [string length ${stepped}_] end]
+                lappend lines [::csv::join [list $corner $stepped $node [format %.4f [expr {$change * 1e3}]] [format %.4f $left] \
+                    [format %.3f [expr {$settle * 1e9}]]]]
+            }
+        }
+        ::rumble::char::write_whole $path "[join $lines \n]\n"
+    }
+
+    proc step_number_fault {name field} {
+        if {$name in {corner stepped node}} {
+            return [expr {[regexp {^[a-z_0-9]+$} $field] ? "" : "$name [list $field] is not a name"}]
+        }
+        if {![::rumble::fourier::finite $field]} {
+            return "$name = [list $field] is not a number"
+        }
+        return ""
+    }
+
+    # make pa: the full sweep at one corner, its points' figures kept in its folder
+    proc sweep_job {corner runs} {
+        set paths [bench_paths]
+        set folder [file join $runs sweep $corner]
+        lassign [job_inputs $folder $corner] header netlist
+        set spec [::rumble::spec::read_spec [dict get $paths spec]]
+        set f0_hz [expr {[dict get $spec f0_ghz] * 1e9}]
+        set cell cascode135
+        lassign [bench_flat $netlist $cell [dict get $paths leads]] flat units
+        set rises [quiescent_rises [file join $folder op] [dict get $paths deck] $header [dict get $paths balun] $flat $cell]
+        set points [run_sweep $folder [dict get $paths deck] $header [dict get $paths balun] [held_flat $flat $rises] $cell \
+            $units [sweep_drive_dbm] $f0_hz [concat [namespace code sweep_progress] [list $corner]]]
+        set lines [list "# figures of the full sweep at $corner, one row a drive point"]
+        foreach point $points {
+            lassign $point p figures
+            lappend lines "[format %g $p] [list $figures]"
+        }
+        ::rumble::char::write_whole [file join $folder figures.txt] "[join $lines \n]\n"
+        return $points
+    }
+
+    proc sweep_progress {corner p figures} {
+        puts [format "%s %g dBm: output %.3f dBm, gain %.3f dB, settle %.5f dB, %d passes" $corner $p \
+            [dict get $figures pout_dbm] [dict get $figures gain_db] [dict get $figures settle_db] [dict get $figures passes]]
+    }
+
+    # the held netlist of a job at one corner: {folder header text units f0_hz paths}
+    proc held_job {kind corner runs} {
+        set paths [bench_paths]
+        set folder [file join $runs $kind $corner]
+        lassign [job_inputs $folder $corner] header netlist
+        set spec [::rumble::spec::read_spec [dict get $paths spec]]
+        set cell cascode135
+        lassign [bench_flat $netlist $cell [dict get $paths leads]] flat units
+        set rises [quiescent_rises [file join $folder op] [dict get $paths deck] $header [dict get $paths balun] $flat $cell]
+        return [list $folder $header [held_flat $flat $rises] $units [expr {[dict get $spec f0_ghz] * 1e9}] $paths]
+    }
+
+    # the transducer gain from the differential source to the load at f0, from the S-parameters of the same
+    # source, balun and load as 50 ohm ports
+    proc gain_job {corner runs} {
+        lassign [held_job gain $corner $runs] folder header flat units f0_hz paths
+        set lines [list .control $::rumble::pa::one_thread op "sp lin 1 $f0_hz $f0_hz" "let s3d = (s_3_1 - s_3_2) / sqrt(2)" \
+            "let gain_db = 20 * log10(mag(s3d))" "print gain_db" .endc]
+        set log [::rumble::sparam::run_bench [file join $folder run] [file join [file dirname [dict get $paths deck]] pa_gain.sp] \
+            $header [dict create cells.spice [::rumble::leads::netlist_text $flat cascode135] \
+            balun.sp [::rumble::ngspice::read_file [dict get $paths balun]] analysis.inc "[join $lines \n]\n"]]
+        set values [::rumble::ngspice::read_values $log gain_db "$folder log"]
+        ::rumble::char::write_whole [file join $folder gain.txt] [pairs_text "small-signal gain at $corner" $values]
+        return $values
+    }
+
+    # the network's impedance at a row's base, with the row's bases of one half moved behind a choke that
+    # carries their dc and opens at ac, and a test current into the network
+    proc choked_flat {flat units role} {
+        set names [lsort [lmap unit $units {expr {[dict get $unit role] eq $role ? [dict get $unit name] : [continue]}}]]
+        set base [dict get [lindex $units [lsearch -exact -index 1 $units [lindex $names 0]]] b]
+        set choked ${base}_choked
+        if {$choked in [::rumble::leads::nets $flat]} {
+            return -code error "node $choked is in the netlist already"
+        }
+        # a unit's base may sit behind its ammeter, which then moves instead
+        set moving [concat $names [lmap name $names {set name vib_$name}]]
+        set elements {}
+        foreach item [dict get $flat elements] {
+            lassign $item name nodes tail
+            if {$name in $moving} {
+                set nodes [lmap node $nodes {expr {$node eq $base ? $choked : $node}}]
+            }
+            lappend elements [list $name $nodes $tail]
+        }
+        lappend elements [list lchoke_$role [list $choked $base] 1e6] [list itest_$role [list 0 $base] {dc 0 ac 1}]
+        dict set flat elements $elements
+        return [list $flat $base]
+    }
+
+    proc bases_job {corner runs} {
+        variable instance
+        lassign [held_job bases $corner $runs] folder header flat units f0_hz paths
+        set values {}
+        foreach role {ce cb} {
+            lassign [choked_flat $flat $units $role] choked base
+            set node v($instance.$base)
+            set lines [list .control $::rumble::pa::one_thread op "ac lin 1 1e3 1e3" "let z_re = real($node)" "let z_im = imag($node)" \
+                "print z_re z_im" "ac lin 1 $f0_hz $f0_hz" "let z_re = real($node)" "let z_im = imag($node)" "print z_re z_im" .endc]
+            set log [::rumble::sparam::run_bench [file join $folder $role] \
+                [file join [file dirname [dict get $paths deck]] pa_bases.sp] $header \
+                [dict create cells.spice [::rumble::leads::netlist_text $choked cascode135] \
+                balun.sp [::rumble::ngspice::read_file [dict get $paths balun]] analysis.inc "[join $lines \n]\n"]]
+            set found [regexp -all -inline -line {^z_(re|im) = (\S+)$} $log]
+            if {[llength $found] != 12} {
+                return -code error "$folder $role log: [expr {[llength $found] / 3}] impedance lines, not 4"
+            }
+            foreach {- part value} $found at {dc dc f0 f0} {
+                if {![::rumble::fourier::finite $value]} {
+                    return -code error "$folder $role log: z_$part = [list $value] is not a number"
+                }
+                dict set values ${role}_${at}_$part $value
+            }
+            dict set values ${role}_node $base
+        }
+        ::rumble::char::write_whole [file join $folder bases.txt] [pairs_text "base impedances at $corner, ohm" $values]
+        return $values
+    }
+
+    # make pa's report
+
+    variable gain_within_db 0.3
+    variable sweep_columns {corner p_dbm pout_dbm gain_db efficiency_pct idc_ma vce_cb_peak vce_ce_peak ic_unit_avg_ma
+        ic_unit_peak_ma settle_db bias_step_mv base_step_mv ic_step_pct}
+
+    proc number_of {values name source} {
+        if {![dict exists $values $name]} {
+            return -code error "$source: no $name"
+        }
+        set value [dict get $values $name]
+        if {![::rumble::fourier::finite $value]} {
+            return -code error "$source: $name = [list $value] is not a number"
+        }
+        return $value
+    }
+
+    # corner -> {p_dbm figures} pairs of the full sweep
+    proc read_sweep {runs corners} {
+        variable sweep_columns
+        set sweep {}
+        foreach corner $corners {
+            set path [file join $runs sweep $corner figures.txt]
+            set points {}
+            foreach item [data_lines $path "figures of the full sweep at $corner"] {
+                lassign $item number line
+                if {[catch {lassign $line p figures} message] || [llength $line] != 2 || ![::rumble::fourier::finite $p]
+                    || [catch {dict size $figures}]} {
+                    return -code error "$path line $number: cannot read the line"
+                }
+                foreach name [lrange $sweep_columns 2 end] {
+                    number_of $figures $name "$path line $number"
+                }
+                lappend points [list $p $figures]
+            }
+            set drive [lmap point $points {lindex $point 0}]
+            if {[lsort -real $drive] ne [lsort -real [sweep_drive_dbm]]} {
+                return -code error "$path holds the drive points [join $drive {, }], not the full sweep"
+            }
+            dict set sweep $corner $points
+        }
+        return $sweep
+    }
+
+    # signoff's figures of each corner, from its command.log
+    proc read_signoff {folder corners} {
+        variable figure_names
+        set run {}
+        foreach corner $corners {
+            set path [file join $folder $corner command.log]
+            if {![file isfile $path]} {
+                return -code error "pa bench output $path is missing"
+            }
+            dict set run $corner [::rumble::ngspice::read_values [::rumble::ngspice::read_file $path] $figure_names $path]
+        }
+        return $run
+    }
+
+    proc gain_rows {sweep gains} {
+        variable gain_within_db
+        set rows {}
+        dict for {corner points} $sweep {
+            set bench [dict get [lindex [lsort -real -index 0 $points] 0 1] gain_db]
+            set small [dict get $gains $corner]
+            set gap [expr {$bench - $small}]
+            lappend rows [list $corner $bench $small $gap [expr {abs($gap) <= $gain_within_db}]]
+        }
+        return $rows
+    }
+
+    proc format_corners {summary} {
+        set lines [list "| corner | P1dB (dBm) | Psat (dBm) | gain (dB) | efficiency at Psat (%) | peak CB Vce (V) | peak CE Vce (V) | largest mean unit Ic (mA) | largest unit Ic (mA) | settle (dB) | passes |" \
+            "|---|---|---|---|---|---|---|---|---|---|---|"]
+        dict for {corner figures} $summary {
+            set cells [list $corner [format %.2f [dict get $figures p1db_dbm]] [format %.2f [dict get $figures psat_dbm]] \
+                [format %.2f [dict get $figures gain_db]] [format %.1f [dict get $figures efficiency_pct]]]
+            foreach name {vce_cb_peak vce_ce_peak ic_unit_avg_ma ic_unit_peak_ma} format {%.3f %.3f %.3f %.3f} {
+                lappend cells "[format $format [dict get $figures $name]] at [format %g [dict get $figures ${name}_at_dbm]] dBm\
+                    ([dict get $figures ${name}_where])"
+            }
+            lappend cells [format %.4f [dict get $figures settle_db]] [dict get $figures passes]
+            lappend lines "| [join $cells { | }] |"
+        }
+        return [join $lines \n]
+    }
+
+    # where the CE's Vce comes nearest NPN13G2_BVCEO
+    proc ce_sentence {summary} {
+        set worst {}
+        dict for {corner figures} $summary {
+            if {$worst eq "" || [dict get $figures vce_ce_peak] > [lindex $worst 1]} {
+                set worst [list $corner [dict get $figures vce_ce_peak] [dict get $figures vce_ce_peak_at_dbm] \
+                    [dict get $figures vce_ce_peak_where]]
+            }
+        }
+        lassign $worst corner peak drive unit
+        return [format "The CE's Vce comes nearest NPN13G2_BVCEO (1.4 V) at %s and %g dBm of drive, %.4f V in %s, %.0f mV\
+            under the limit." $corner $drive $peak $unit [expr {(1.4 - $peak) * 1e3}]]
+    }
+
+    proc format_signoff {run summary} {
+        set lines [list "| corner | figure | signoff, 12 points | make pa, 31 points |" "|---|---|---|---|"]
+        dict for {corner figures} $run {
+            foreach name {p1db_dbm psat_dbm gain_db vce_cb_peak vce_ce_peak ic_unit_avg_ma settle_db} {
+                lappend lines [format "| %s | %s | %.4f | %.4f |" $corner $name [dict get $figures $name] [dict get $summary $corner $name]]
+            }
+        }
+        return [join $lines \n]
+    }
+
+    proc format_gains {rows} {
+        variable gain_within_db
+        set lines [list "| corner | pa bench at the lowest drive (dB) | S-parameters (dB) | difference (dB) | within $gain_within_db dB |" \
+            "|---|---|---|---|---|"]
+        foreach row $rows {
+            lassign $row corner bench small gap within
+            lappend lines [format "| %s | %.3f | %.3f | %.3f | %s |" $corner $bench $small $gap [expr {$within ? "yes" : "no"}]]
+        }
+        return [join $lines \n]
+    }
+
+    proc format_bases {bases} {
+        set lines [list "| corner | CE base at dc (ohm) | CE base at 135 GHz (ohm) | CB base at dc (ohm) | CB base at 135 GHz (ohm) |" \
+            "|---|---|---|---|---|"]
+        dict for {corner values} $bases {
+            set cells [list $corner]
+            foreach role {ce cb} {
+                foreach at {dc f0} {
+                    lappend cells [format "%.4g %s j%.4g" [dict get $values ${role}_${at}_re] \
+                        [expr {[dict get $values ${role}_${at}_im] < 0 ? "-" : "+"}] [expr {abs([dict get $values ${role}_${at}_im])}]]
+                }
+            }
+            lappend lines "| [join $cells { | }] |"
+        }
+        return [join $lines \n]
+    }
+
+    proc format_steps {path} {
+        set lines [list "| corner | load step at | node | change (mV) | share left after 40 periods | settled to 1 % after (ns) |" \
+            "|---|---|---|---|---|---|"]
+        foreach row [::rumble::char::read_generated $path "step table" [step_columns] [namespace code step_number_fault]] {
+            if {abs([dict get $row change_mv]) <= 0.02} {
+                continue
+            }
+            lappend lines [format "| %s | %s | %s | %.3f | %.1f %% | %.1f |" [dict get $row corner] [dict get $row stepped] \
+                [dict get $row node] [dict get $row change_mv] [expr {100 * [dict get $row left_after_window]}] [dict get $row settle_ns]]
+        }
+        return [join $lines \n]
+    }
+
+    proc sweep_csv {generator sweep} {
+        variable sweep_columns
+        set lines [list "# $generator" [::csv::join $sweep_columns]]
+        dict for {corner points} $sweep {
+            foreach point $points {
+                lassign $point p figures
+                set row [list $corner $p]
+                foreach name [lrange $sweep_columns 2 end] {
+                    lappend row [format %.6g [dict get $figures $name]]
+                }
+                lappend lines [::csv::join $row]
+            }
+        }
+        return "[join $lines \n]\n"
+    }
+
+    # make pa: the full sweep at the five corners, signoff's twelve points, the small-signal gain and the base
+    # impedances; the count of gains outside their limit
+    proc report {runs signoff_folder paths} {
+        variable corners
+        set sweep [read_sweep $runs $corners]
+        set summary {}
+        dict for {corner points} $sweep {
+            dict set summary $corner [sweep_figures $points]
+        }
+        set gains {}
+        set bases {}
+        foreach corner $corners {
+            set path [file join $runs gain $corner gain.txt]
+            dict set gains $corner [number_of [read_pairs $path "gain of $corner"] gain_db $path]
+            dict set bases $corner [read_pairs [file join $runs bases $corner bases.txt] "base impedances of $corner"]
+        }
+        set rows [gain_rows $sweep $gains]
+        set run [read_signoff $signoff_folder $corners]
+        set names "[::rumble::paths::project_path $runs] and [::rumble::paths::project_path $signoff_folder]"
+        set generator "generated by bin/rumble-sizer bench pa report (make pa) from $names; do not edit"
+        ::rumble::char::write_whole [dict get $paths csv] [sweep_csv $generator $sweep]
+        set text [join [list "<!-- $generator -->" "" "# Large-signal bench at the five corners" "" \
+            "Each figure is the worst over the [llength [sweep_drive_dbm]] drive points of the full sweep, with the drive and\
+            unit where it occurs." "" [format_corners $summary] "" [ce_sentence $summary] "" \
+            "## signoff's twelve points" "" [format_signoff $run $summary] "" \
+            "## Gain against the S-parameters" "" \
+            "The S-parameters are those of the same source, dc blocks, balun model and load as 50 ohm ports." "" \
+            [format_gains $rows] "" "## Base impedances" "" \
+            "Each row's bases of one half are moved behind a choke, and a test current into the network gives its impedance\
+            at 1 kHz (dc) and at 135 GHz." "" [format_bases $bases] "" \
+            "## The bias network's settling" "" [format_steps [dict get $paths steps]] ""] \n]
+        ::rumble::char::write_whole [dict get $paths report] $text
+        return [list $summary $rows [llength [lsearch -all -index 4 $rows 0]]]
+    }
+
+    proc command {arguments} {
+        namespace upvar ::rumble::paths root root
+        set rest [lassign $arguments - action]
+        switch -- $action {
+            step {
+                lassign $rest corner runs
+                if {$runs eq "" || [llength $rest] != 2} {
+                    return -code error -errorcode {RUMBLE USAGE} "bench pa step needs CORNER and RUNDIR"
+                }
+                ::rumble::char::cell_corner $corner
+                dict for {name triple} [step_job $corner $runs] {
+                    lassign $triple change left settle
+                    puts [format "%s %s: %.3f mV, %.1f %% left after 40 periods, settled to 1 %% after %.2f ns" $corner $name \
+                        [expr {$change * 1e3}] [expr {100 * $left}] [expr {$settle * 1e9}]]
+                }
+            }
+            step-table {
+                lassign $rest runs
+                if {$runs eq "" || [llength $rest] != 1} {
+                    return -code error -errorcode {RUMBLE USAGE} "bench pa step-table needs RUNDIR"
+                }
+                set path [file join $root benches pa_steps.csv]
+                step_table $runs $path
+                puts -nonewline [::rumble::ngspice::read_file $path]
+            }
+            sweep {
+                lassign $rest corner runs
+                if {$runs eq "" || [llength $rest] != 2} {
+                    return -code error -errorcode {RUMBLE USAGE} "bench pa sweep needs CORNER and RUNDIR"
+                }
+                ::rumble::char::cell_corner $corner
+                sweep_job $corner $runs
+            }
+            gain - bases {
+                lassign $rest corner runs
+                if {$runs eq "" || [llength $rest] != 2} {
+                    return -code error -errorcode {RUMBLE USAGE} "bench pa $action needs CORNER and RUNDIR"
+                }
+                ::rumble::char::cell_corner $corner
+                dict for {name value} [${action}_job $corner $runs] {
+                    puts "$corner $name $value"
+                }
+            }
+            report {
+                lassign $rest runs signoff_folder
+                if {$signoff_folder eq "" || [llength $rest] != 2} {
+                    return -code error -errorcode {RUMBLE USAGE} "bench pa report needs RUNDIR and SIGNOFF_RUN"
+                }
+                set benches [file join $root benches]
+                set paths [dict create csv [file join $benches pa.csv] report [file join $benches pa.md] \
+                    steps [file join $benches pa_steps.csv]]
+                lassign [report $runs $signoff_folder $paths] summary rows outside
+                puts [::rumble::ngspice::read_file [dict get $paths report]]
+                puts "[::rumble::paths::project_path [dict get $paths report]]: $outside gains outside\
+                    $::rumble::pa::gain_within_db dB of the S-parameters"
+            }
+            default {
+                return -code error -errorcode {RUMBLE USAGE} "unknown bench pa action [list $action]"
+            }
+        }
+    }
+}

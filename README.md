@@ -172,6 +172,15 @@ bench runs one sample a seed with every device's mismatch. Over signoff's seeds 
 of 1.018 % and mean -/+ 3 sigma of -2.97/+3.13 %, and over 400 seeds 1.280 % (`make mc`). The
 one_unit_fewer fault drops one unit of half n in the netlist emitter and fails the mismatch row.
 
+The large-signal bench drives the cell at 135 GHz from a 100 ohm differential source into a lumped model
+of the output balun (benches/models/balun.sp, k = 0.55, Q = 10, 1.71 dB of loss) and its 50 ohm load,
+at 12 drive points from -20 to +10 dBm in signoff and 31 in `make pa`. Each point starts from the
+driven mean bias, because the bias network takes up to 280 ns to settle. On the schematic the peak Vce
+is 2.6505 V in the CB row and 1.3545 V in the CE row, the largest mean unit current 2.731 mA, and the
+output settles within 0.00088 dB (`signoff sim` of 2026-12-20). Through the model the cell gives
+8.52 dB of gain, 4.00 dBm of P1dB and 7.45 dBm of Psat at tt, short of the stretch rows' 17 dB,
+5 dBm and 8 dBm; one stage cannot reach 17 dB, as its Gmax at tt is 13.7 dB.
+
 ## Sign-off
 
 `signoff` is the sign-off command. The project needs it and does not ship it, because it comes with the
@@ -254,7 +263,7 @@ SIGNOFF OPEN cascode135 (not signed off): 5 passed; open: spec, faults; not appl
 
 Each line ... stands for lines left out here: the netlist check and the layout commands, and signoff's
 notes and its failing spec rows and fault. The gmax, mu_dm, mu_cm, mismatch_sigma, mismatch, bias and
-bias_nominal rows pass on the schematic and wait for the layout, and the pa rows wait for their bench.
+bias_nominal rows pass on the schematic and wait for the layout, and so do the pa rows.
 The goals hold the 30 rating rows, which are stretch rows. The one_unit_fewer fault is caught, and the
 no_cb_resistor fault survives (benches/README.md). signoff ends OPEN, because
 every item that fails stands in signoff/pending, and it exits 0 then.
@@ -293,6 +302,9 @@ every item that fails stands in signoff/pending, and it exits 0 then.
 | `make sparam-stab` | the same bench in copies of the project with the CB base resistors at 0 (the no_cb_resistor fault's patch), 0.5, 5 and 20 ohm, then benches/sparam_stab.md (`bin/rumble-sizer bench stab OHM=RUNDIR ...`) |
 | `make bias` | the bias bench at the 15 points with vdd on and at 0 V through `signoff sim` on the schematic, then benches/bias.md and benches/bias.csv against the bias study and the ratings (`bin/rumble-sizer bench bias SPEC RUNDIR`) |
 | `make -j8 mc` | the mismatch bench at tt for SAMPLES seeds (400) from FIRST_SEED (1), one run folder a seed under build/mc/, then signoff's 40 samples and benches/mc.md and benches/mc.csv (`bin/rumble-sizer bench mc seed SEED RUNDIR`, `bench mc report RUNDIR SIGNOFF_RUN`) |
+| `make balun` | the lumped balun model benches/models/balun.sp from the sizing record and the cell's predicted output admittance, and its check in ngspice against the thesis's efficiency equation and a nodal solution, in benches/balun.md (`bin/rumble-sizer bench balun SPEC`) |
+| `make pa-settle` | the bias network's step responses without drive at the five corners, one run folder a corner, then benches/pa_steps.csv (`bin/rumble-sizer bench pa step CORNER RUNDIR`, `bench pa step-table RUNDIR`) |
+| `make -j8 pa` | the large-signal bench's 31-point sweep at the five corners, one run folder a corner, the small-signal gain through the same balun and the base impedances, then signoff's 12 points and benches/pa.md and benches/pa.csv (`bin/rumble-sizer bench pa sweep CORNER RUNDIR`, `bench pa gain CORNER RUNDIR`, `bench pa bases CORNER RUNDIR`, `bench pa report RUNDIR SIGNOFF_RUN`) |
 | `bin/rumble-sizer bench rating-rows` | prints the rating rows and their goals that end signoff/cascode135.toml, from the kit's model cards and the Process Specification's breakdown limits |
 | `make kit-geometry` | the rppd, rsil, rhigh and cap_cmim geometry procs, and each resistor kind's value at two corners, against ngspice runs of the kit's models (`bin/rumble-sizer kit check`) |
 | `make studies` | runs the design studies in studies/, each deck in its own run folder under build/studies/ |

@@ -283,3 +283,140 @@ carries 4/5 of half p's current, which gives 100 x 1/4.5 = 22.2 % by hand. signo
 24.98 % for mean -/+ 3 sigma over the 40 seeds, a mean of 21.67 %, where the base currents of the unequal
 halves through the shared feed make the difference. Test faults-2.1 holds the patched core to four units
 in each row of half n.
+
+## balun
+
+benches/models/balun.sp holds balun135, the lumped model of the output transformer balun that the
+large-signal bench loads. It is a model and not an EM result. `make balun` writes it from the sizing record
+and the cell's output admittance that the predictor gives at tt, and checks it in ngspice
+(benches/balun_check.sp) against the thesis's efficiency equation and the package's own nodal solver. The
+values, their reasons and their sources are in the model file and in benches/balun.md.
+
+| port | net |
+|---|---|
+| p, n | the cell's collectors, outp and outn, the ends of the centre-tapped primary |
+| vcc | the supply, fed to the centre tap through 30 pH with 10 ohm across it |
+| out | the secondary's end on the 50 ohm load, with the pad's capacitance |
+| gnd | the secondary's other end |
+
+The windings couple at k = 0.55 and lose w L / Q at Q = 10 ("A Medium Power 135-GHz Power Amplifier",
+sections 3.2 and 5.3). The secondary sits at the optimum of the thesis's equations 3.25 and 3.28 (25.11 pH),
+and L_P (117.58 pH) and the secondary's capacitance (40.07 fF, the pad's 25 fF and the rest) are fitted
+with the inter-winding capacitance (6 fF, an estimate) and the centre tap's 240 fF in place. Loaded by
+50 ohm, the model presents 1/(2 Ropt) - j B_cell = 3.8947 - j7.1247 mS across the collectors, so that with
+the cell's own output capacitance (8.40 fF, B_cell 7.1247 mS) the collectors see 2 Ropt = 256.76 ohm.
+
+| figure (135 GHz) | model in ngspice | hand value | difference | limit |
+|---|---|---|---|---|
+| presented impedance | 59.07 + j108.07 ohm | 59.07 + j108.06 ohm (1/Y_t) | 0.0008 % | 10 % |
+| insertion loss | 1.709 dB | 1.574 dB (eq 3.27) | 0.135 dB | 0.2 dB |
+| insertion loss of the core alone, no inter-winding capacitance | 1.575 dB | 1.574 dB (eq 3.27) | 0.001 dB | 0.02 dB |
+
+The ngspice figures equal the nodal solver's within 0.0001 dB and 0.0001 %. The inter-winding capacitance
+costs 0.134 dB over the equation, which has no term for it. Section 3.5.3 of the thesis treats it through
+the self-resonance and the coupling that it allows. The loaded model's presented resistance peaks at 162.1 GHz, above
+the band. The thesis's EM balun lost 2.5 dB
+with its 25 fF pad (section 3.5.1) and about 4 dB with its shield (section 5.3), so the model's 1.71 dB
+flatters the output power and the gain by about 1 to 2 dB against a drawn balun.
+
+## pa
+
+benches/pa.tcl is a signoff command bench on cell cascode135 for the vce_cb, vce_ce, ic_unit and
+pa_settled rows and the p1db, psat and gain stretch rows. It reads the cell from $SIGNOFF_NETLIST, flattens
+it as the S-parameter bench does and inserts the leads of benches/leads.csv, each at the largest of its
+values, so that an oscillation shows. benches/pa.sp drives the cell at 135 GHz from an ideal differential
+source of 50 ohm a side through a 100 fF DC block on each input, tuned out at 135 GHz by an ideal 13.898 pH
+inductor. The collectors take their DC from vcc through the balun model's centre tap, and its secondary
+drives the 50 ohm load. No part of the bench holds a uF or uH. The drive is the source's available power,
+so the gain is the transducer gain.
+
+| figure | meaning |
+|---|---|
+| gain_db | output power less drive at the lowest drive, -20 dBm |
+| p1db_dbm | output power where the gain has fallen 1 dB below gain_db, interpolated in drive |
+| psat_dbm | largest output power of the sweep |
+| efficiency_pct | output power over the collector feed's DC power at the drive of psat_dbm |
+| vce_cb_peak, vce_ce_peak | largest Vce of any unit of each row over any point's 40 periods |
+| ic_unit_avg_ma, ic_unit_peak_ma | largest mean collector current of any unit over periods 31-40, and its largest value |
+| settle_db | largest change of output power between periods 31-35 and 36-40 of any point |
+| bias_step_mv, ic_step_pct | largest change of the mean of any bias node, and of the CB row's mean current, between the same periods |
+| passes | most ngspice runs that a point took |
+
+The output power is the fundamental in the load, from the bench's own Fourier step (lib/rumble/fourier.tcl)
+over whole periods of the sampled waveform, read as straight between samples. At 64 steps a period this
+reads a sine's power 0.2 % (0.009 dB) low (tests fourier-1.4 and 1.5). Each unit's current comes from a
+0 V source in its collector, and each Vce from its own collector and emitter nodes. Only the ports, the
+collectors, the emitters, the bias nodes and these currents are saved.
+
+Every npn13G2 is held at the temperature rise of its thermal node at the quiescent point, read from an
+operating point with self-heating (selft=0 and dtemp on each instance). The thermal time constant of
+about 5 ns cannot settle within 40 periods (0.30 ns), and the datasheet states the hold.
+
+### The start from the driven mean bias
+
+The bias network settles far slower than a transient can run. `make pa-settle` steps the load current out
+of bias_cb and bias_ce by 20 uA without drive and follows every bias node for 300 ns (benches/pa_steps.csv).
+The nodes take 20 to 280 ns to come within 1 % of their change, the slowest through the hv mirror's gates,
+and 60 to 98 % of the change is still to come one window (40 periods) after the step. Five of the slowest
+time constants would be about 40000 periods, so each point starts from the driven mean bias instead.
+
+Sinks on the nodes that hold the bias, bias_ce, bias_cb and the CE bases, carry at the operating point the
+difference between the mean current drawn from each under drive and the current drawn at the operating
+point. The operating point then holds the bias cell, the feeds and the DC blocks where the drive will hold
+them, and the sinks step to 0 in the first picosecond as the drive takes over. A point runs passes of 20
+periods, each from the sinks that the last one measured over its last ten periods, with a secant step on
+each sink and bias_ce's sink reduced by what the base sinks add, as those flow through the CE feeds from
+bias_ce. When a pass starts within its allowance (1 % of the mean current and 0.5 uA) of what it
+measures, passes of 40 periods follow in the same way, and the first of them that starts within the
+allowance gives the point's figures.
+The drive points run in rising order, each from the sinks of the point below it. passes.txt in each point's
+run folder records every pass.
+
+ngspice runs the passes at reltol 1e-5. The mean currents under drive are a small part of the RF currents,
+and the default of 1e-3 moves the mean bias by 15 mV at tt and 10 dBm; at 1e-4 the mean currents
+wander by about 1 uA from pass to pass, more than the allowance (design review, F15).
+
+### Results
+
+signoff's run of 2026-12-20 (`signoff sim signoff/cascode135.toml pa --schematic -j 5`, beside five other
+runs on 8 cores) gave the figures below. A corner took 11.0 to 19.2 minutes, fast_cold the longest, and
+the bench's minutes are 40.
+
+| corner | gain (dB) | P1dB (dBm) | Psat (dBm) | efficiency (%) | CB Vce (V) | CE Vce (V) | mean unit Ic (mA) | settle (dB) | bias step (mV) | CE base step (mV) | Ic step (%) | passes |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 8.519 | 3.999 | 7.450 | 10.43 | 2.1024 | 1.3188 | 2.1453 | 0.00063 | 0.088 | 0.635 | 0.036 | 7 |
+| slow_hot | 3.759 | 0.578 | 4.644 | 8.62 | 1.7143 | 1.3062 | 1.5260 | 0.00037 | 0.055 | 0.239 | 0.014 | 8 |
+| fast_cold | 11.921 | 5.447 | 9.180 | 11.05 | 2.6505 | 1.3545 | 2.7309 | 0.00088 | 0.157 | 1.091 | 0.061 | 6 |
+| sf_res_bcs | 8.507 | 4.447 | 7.396 | 9.64 | 2.1624 | 1.3389 | 2.2930 | 0.00030 | 0.100 | 0.758 | 0.047 | 7 |
+| fs_res_wcs | 8.485 | 3.511 | 7.447 | 11.07 | 2.1050 | 1.3007 | 2.0184 | 0.00070 | 0.069 | 0.574 | 0.028 | 7 |
+
+Every binding row holds on the schematic: the CB's Vce peaks at 2.65 V against 3.8 V, the CE's at
+1.3545 V against 1.4 V (fast_cold, 10 dBm of drive, 45 mV of margin), the largest mean unit current is
+2.73 mA against 3.5 mA, and the output settles to 0.0009 dB against 0.05 dB. The CE's peak comes at the
+top of the sweep at every corner, and its base sees about 1 kohm at dc, so the lower BVCEO is the safe
+limit (benches/pa.md, Base impedances). The CB's base sees 286 to 370 ohm at dc and under 1 ohm at
+135 GHz (design review, F16).
+
+The stretch rows miss. The gain through the balun model is 8.5 dB at tt and 3.8 dB at slow_hot against
+17 dB, which one stage cannot reach: its Gmax at tt is 13.7 dB (benches/sparam.md), and the source and load
+of the bench are not its conjugate match. P1dB and Psat miss at every corner but fast_cold, and the
+model's loss, 1.7 dB against 2.5 to 4 dB for the thesis's EM balun, flatters them.
+
+The CE bases, which carry the drive's swing of up to 0.6 V as well as the bias, still move by up to
+1.09 mV between the last two 5-period windows at fast_cold and 10 dBm; within the counted pass they relax
+toward their final value with the DC blocks' time constant of about 15 periods. The rows'
+pa_bias_steady figure takes the bias cell's outputs, which move by 0.16 mV at most, and the CE bases'
+step is printed beside it as base_step_mv (design review, F15).
+
+### Second simulation and run times
+
+The gain at -20 dBm lies 0.029 to 0.036 dB under the S-parameters of the same source, DC blocks, balun
+model and load as 50 ohm ports (benches/pa_gain.sp, `make pa`), within the 0.3 dB that the check allows,
+at all five corners. `make pa`'s own sweep of 31 points starts each point from the sinks of the point one
+dB below it (benches/pa.md and benches/pa.csv). At the drives that both sweeps run it agrees with signoff's
+within 0.5 mV of Vce, 0.3 uA of mean current and 0.001 dB of Psat. Its finer steps move P1dB by up to
+0.17 dB, and find the CB's peak 3 mV higher at fast_cold and 5 dBm, a drive that signoff does not run.
+The sweeps took 34.8 minutes for the five corners, one run folder a corner, beside signoff's run for
+their first 19 minutes. A run of signoff's sweep
+at fast_cold and slow_hot with an earlier form of the passes, 40-period passes at reltol 1e-5 with an
+allowance of 0.1 %, gave the same figures within 0.0015 V of Vce, 0.003 mA and 0.005 dB.
