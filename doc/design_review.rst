@@ -538,8 +538,11 @@ that stands for it, and CI prints that list.
      - medium
      - The bench runs at reltol 1e-5. Against 1e-6 the probe moves the CE base by 12 mV and the peak CE
        Vce by 4 mV; the vce_ce row's margin is several times that. At 1e-4 the passes' mean currents
-       wander by about 1 uA from pass to pass at fast_cold, more than their allowance, and the passes did not
-       settle (signoff sim of 2026-12-20 at 1e-4, stopped).
+       wandered by about 1 uA from pass to pass at fast_cold and 4 dBm, and the passes did not settle within
+       that run's allowance of 0.2 % and 0.5 uA (signoff sim of 2026-12-20 at 1e-4, stopped). At the end
+       of the counted pass the CE bases still relax toward their final mean with the DC blocks' time
+       constant of about 15 periods, by up to 1.09 mV between the last two 5-period windows (fast_cold,
+       10 dBm), which the bench prints as base_step_mv; pa_bias_steady judges the bias cell's outputs.
      - The probe runs above; the bench's own comparison of pass to pass in passes.txt.
    * - F16
      - The CB base is not a short at dc. The bases of one half see 286 to 370 ohm at dc through the

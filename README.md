@@ -203,8 +203,10 @@ Only `make char-plot`, `make stabilisation` and `make bias-topology` need Python
 `make netlist`, and `bin/rumble-sizer headline`, which prints the record's headline values and the
 prediction at the five corners, each the least over the layout budget's lead cases. It then draws the
 layouts and runs signoff. On a fresh clone with the shared folder beside it, as CI lays them out
-(2026-12-20, 8 cores), it took 121 s and ended with exit 0, the sizing and the three netlists written
-again the same as the committed files:
+(2026-12-20, 8 cores), it took 121 s before the pa bench existed and ended with exit 0, the sizing and the
+three netlists written again the same as the committed files. The pa bench adds about 19 minutes: in CI's
+run of 2026-12-20 signoff's spec check took 1133 s and the whole of `.ci/run` 1218 s. The signoff lines
+below are from that CI run:
 
 ```
 bin/rumble-sizer size specs/cascode135.tcl
@@ -252,10 +254,10 @@ PASS  lock         3 of 3 items passed, 0 s
 PASS  pex          1 of 1 items passed, 1 s
 PASS  lvs          1 of 1 items passed, 1 s
 PASS  drc          1 of 1 items passed, 13 s
-OPEN  spec         8 of 19 items passed, 60 s
+OPEN  spec         12 of 23 items passed, 1133 s
 ...
-PASS  goals        30 of 30 items passed, 0 s
-OPEN  faults       1 of 2 items passed, 53 s
+PASS  goals        32 of 32 items passed, 0 s
+OPEN  faults       1 of 2 items passed, 48 s
 ...
 figures: hbt_unit.area_um2=116.07
 SIGNOFF OPEN cascode135 (not signed off): 5 passed; open: spec, faults; not applicable: lef, rebuilt
@@ -264,7 +266,7 @@ SIGNOFF OPEN cascode135 (not signed off): 5 passed; open: spec, faults; not appl
 Each line ... stands for lines left out here: the netlist check and the layout commands, and signoff's
 notes and its failing spec rows and fault. The gmax, mu_dm, mu_cm, mismatch_sigma, mismatch, bias and
 bias_nominal rows pass on the schematic and wait for the layout, and so do the pa rows.
-The goals hold the 30 rating rows, which are stretch rows. The one_unit_fewer fault is caught, and the
+The goals hold the 30 rating rows and the pa bench's two steadiness rows, which are stretch rows. The one_unit_fewer fault is caught, and the
 no_cb_resistor fault survives (benches/README.md). signoff ends OPEN, because
 every item that fails stands in signoff/pending, and it exits 0 then.
 

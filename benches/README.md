@@ -373,8 +373,9 @@ The drive points run in rising order, each from the sinks of the point below it.
 run folder records every pass.
 
 ngspice runs the passes at reltol 1e-5. The mean currents under drive are a small part of the RF currents,
-and the default of 1e-3 moves the mean bias by 15 mV at tt and 10 dBm; at 1e-4 the mean currents
-wander by about 1 uA from pass to pass, more than the allowance (design review, F15).
+and the default of 1e-3 moves the CE base's mean by 14 mV at tt and 10 dBm. At 1e-4 the mean currents
+wandered by about 1 uA from pass to pass at fast_cold and 4 dBm, and the passes did not settle within the
+allowance of that run, 0.2 % and 0.5 uA (design review, F15).
 
 ### Results
 
