@@ -7,7 +7,7 @@ are the third review's findings on the Vbe-tracking CB base bias, the common-mod
 budget (rumble-sizer: design review, third review), and P1 to P3 are the fourth review's probes of the
 no_cb_resistor fault, of the hv devices with vdd off and of the CE's peak Vce under drive. Rows F1 on were found while building, F5 to F8
 are the measurements that reopened the stabilisation study, F9 to F11 were found by its second round,
-F12 and F13 by the bias and mismatch benches, and F14 to F18 by the balun model and the large-signal bench. Each row gives the failing case, its severity, the fix
+F12 and F13 by the bias and mismatch benches, F14 to F18 by the balun model and the large-signal bench, and F19 by CI's time on two cores. Each row gives the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it. Where that test or run is not built yet, the row names the open item in signoff/pending
 that stands for it, and CI prints that list.
 
@@ -114,13 +114,13 @@ that stands for it, and CI prints that list.
      - The transient power sweep took 31 points at 5 corners, about 78 CPU-minutes, with every node saved
        (about 2 GB a run). On 2 cores CI would reach 80-90 minutes and a pa run past 30 minutes fails.
      - medium
-     - 12 drive points in signoff and 31 in ``make pa``. Only ports, collectors, emitters, bias nodes and
-       the units' currents are saved, and each point's waveform file is removed once read. The bench's
-       minutes come from its measured time a corner. N was fixed at 5 units a half by the stabilisation
-       study before the bench existed, so the bench was timed at N = 5 and not at 8, 16 and 32.
-     - Built: signoff's pa bench took 19.2 minutes for its five corners in parallel on 8 cores
-       (``signoff sim`` of 2026-12-20), a corner at most 19.2 minutes, and its minutes are 40;
-       benches/README.md, pa, gives the times of ``make pa``.
+     - A short form of 6 to 8 drive points in signoff and 31 in ``make pa`` (F19). Only ports, collectors,
+       emitters, bias nodes and the units' currents are saved, and each point's waveform file is removed
+       once read. The bench's minutes come from its measured time a corner. N was fixed at 5 units a half
+       by the stabilisation study before the bench existed, so the bench was timed at N = 5 and not at 8,
+       16 and 32.
+     - Built: F19 gives the short form's times and CI's on 2 and 8 cores; benches/README.md, pa, gives
+       the times of ``make pa``.
    * - DR7
      - With ideal uF and uH bias tees the bias time constant is 1 ms, so 40 periods at 135 GHz see a frozen
        bias. The thermal node's 5 ns cannot settle in 0.3 ns either.
@@ -252,8 +252,8 @@ that stands for it, and CI prints that list.
        transient, and step off as the drive starts (F14). The mean of every bias node and of the CB row's
        current must be steady as well as the output power.
      - Built: the pa bench's rows pa_bias_steady (1 mV) and pa_ic_steady (0.1 %), stretch rows with goals on
-       the schematic, hold the change between periods 31-35 and 36-40 to at most 0.157 mV and
-       0.061 % (``signoff sim`` of 2026-12-20). Tests pa-5.x hold the passes' arithmetic.
+       the schematic, hold the change between periods 31-35 and 36-40 to at most 0.155 mV and
+       0.063 % (short form, ``signoff sim`` of 2026-12-20). Tests pa-5.x hold the passes' arithmetic.
    * - Case 5
      - With parasitics "rc" the extracted netlist already holds the leads' wire resistance, so adding the
        estimated R again doubles the damping that mu relies on.
@@ -564,12 +564,31 @@ that stands for it, and CI prints that list.
      - ``make balun`` (benches/balun.md).
    * - F18
      - ngspice 45 loads its devices in two threads unless a deck sets num_threads, and OMP_NUM_THREADS=1,
-       which lib/rumble/ngspice.tcl sets for every run, does not stop it. With ten runs on 8 cores a pa pass
+       which lib/rumble/ngspice.tcl then set for every run, did not stop it. With ten runs on 8 cores a pa pass
        took 17.9 s against 4.7 s with one thread, for the same waveforms to the last digit.
      - medium
-     - The pa bench's decks set num_threads=1. The other benches', the studies' and the characterisation's
-       decks still run two threads; their runs are short, and they wait for a change of their own.
-     - The pa bench's times in benches/README.md. No test holds the other decks to one thread.
+     - Every run of the project is prepared by lib/rumble/ngspice.tcl's prepare, which writes
+       set num_threads=1 after the kit's .spiceinit in the run folder: the characterisation, the studies,
+       the four benches and the study decks of ``make study-*``, which now run through
+       ``bin/rumble-sizer deck``. A new deck gets the setting from the same place.
+     - Tests ngspice-7.1 to 7.5 run a deck with a PSP device that prints its own process's thread count
+       after an operating point. Through prepare and run, and through ``rumble-sizer deck``, it shows 1
+       thread; the same deck with num_threads=2 shows 2, and the check fails on it.
+   * - F19
+     - CI outgrew its budget on two cores. On main at 9111598 a clean clone ran .ci/run in 17.6 minutes
+       of wall time and 70 CPU-minutes on 8 cores, most of it signoff's pa bench at 12 drive points, 11 to
+       19 CPU-minutes a corner under CI's load. On 2 cores that is about 40 minutes, and the benches on the
+       extraction roughly double it, past the specification's 60 minutes for CI.
+     - medium
+     - signoff runs a short form of the pa bench, 6 to 8 points of the full sweep's grid chosen as the run
+       goes, with passes of 40 periods from predicted sinks (benches/README.md, pa). ``make pa`` keeps the
+       31-point sweep and compares the two. Every ngspice run takes one thread (F18). The bench's minutes
+       fall from 40 to 10.
+     - The short form took 123 to 183 s of cpu time a corner on the schematic against 481 to 947 s for
+       the full sweep, and lies within 0.7 mV of Vce, 0.18 % of mean current and 0.006 dB of P1dB of it
+       (benches/pa.md, ``make pa`` of 2026-12-20). Test pa-short-5.1 holds the committed comparison to
+       the tolerances of the repair and to 5 CPU-minutes a corner. CI's times on 2 and 8 cores are in the
+       README, Run times.
 
 Severity is high where the case would let a block be signed off that fails on silicon or in a row,
 medium where it costs a redo of a step, and low otherwise.

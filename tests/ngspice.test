@@ -119,4 +119,78 @@ test ngspice-6.2 "a deck that runs from no include fails naming every attempt" -
     list $code [regexp -all -line {^from (first|second): ngspice failed} $message]
 } -result {1 2}
 
+# the thread count of a run, from the line its deck prints through the shell after an operating point
+proc run_threads {log} {
+    set found [regexp -all -inline -line {^Threads:\s+(\d+)$} $log]
+    if {[llength $found] != 2} {
+        error "the run printed [expr {[llength $found] / 2}] thread counts, not one"
+    }
+    return [lindex $found 1]
+}
+
+proc one_thread {log} {
+    set threads [run_threads $log]
+    if {$threads != 1} {
+        error "the run used $threads threads"
+    }
+    return $threads
+}
+
+# a psp device loads in ngspice's threads, and the pool stays up after the analysis
+set thread_deck {{thread probe} {.lib cornerMOSlv.lib mos_tt} {xm1 d g 0 0 sg13_lv_nmos w=1u l=0.13u} {vd d 0 1.2}
+    {vg g 0 0.8} {.control} {op} {shell grep Threads /proc/$$/status} {.endc} {.end}}
+
+test ngspice-7.1 "a run folder's .spiceinit is the kit's with one thread set after it" -body {
+    set deck [write_lines [file join $scratch threads.sp] $thread_deck]
+    set folder [file join $scratch threads_run]
+    prepare $folder $deck
+    set kit [string trimright [::rumble::ngspice::read_file [spiceinit_path]]]
+    set copy [::rumble::ngspice::read_file [file join $folder .spiceinit]]
+    list [string equal [string range $copy 0 [string length $kit]-1] $kit] \
+        [lindex [split [string trimright $copy] \n] end]
+} -result {1 {set num_threads=1}}
+
+test ngspice-7.2 "a deck run through prepare and run loads its devices in one thread, by its own output" -body {
+    one_thread [run [prepare [file join $scratch threads_run] [file join $scratch threads.sp]]]
+} -result 1
+
+test ngspice-7.3 "the same deck told to take two threads shows two, and the check fails on it" -body {
+    set deck [write_lines [file join $scratch threads2.sp] [linsert $thread_deck 6 {set num_threads=2}]]
+    set log [run [prepare [file join $scratch threads2_run] $deck]]
+    list [run_threads $log] [catch {one_thread $log} message] $message
+} -result {2 1 {the run used 2 threads}}
+
+test ngspice-7.4 "a log without the thread count fails" -body {
+    one_thread "No. of Data Rows : 1\n"
+} -returnCodes error -result {the run printed 0 thread counts, not one}
+
+test ngspice-7.5 "a study deck through rumble-sizer deck runs in one thread" -body {
+    set folder [file join $scratch deck_command]
+    set code [catch {exec [info nameofexecutable] [file join $root bin rumble-sizer] deck $folder \
+        [file join $scratch threads.sp] 2>@1} message]
+    list $code [one_thread [::rumble::ngspice::read_file [file join $folder threads.log]]]
+} -result {0 1}
+
+set stat_line {4242 (tcl sh) S 1 4242 4242 0 -1 4194304 900 0 0 0 1234 56 7000 89 20 0 1 0 100 1000 200}
+
+test ngspice-8.1 "cpu time adds the process's and its waited runs' user and system ticks" -body {
+    ::rumble::ngspice::stat_cpu_seconds $stat_line 100
+} -result 83.79
+
+test ngspice-8.2 "a name with a bracket in it is read from the last bracket" -body {
+    ::rumble::ngspice::stat_cpu_seconds [string map {{(tcl sh)} {(a) b)}} $stat_line] 100
+} -result 83.79
+
+test ngspice-8.3 "a cut stat line fails" -body {
+    ::rumble::ngspice::stat_cpu_seconds {4242 (tclsh) S 1 4242 4242 0 -1 4194304 900} 100
+} -returnCodes error -match glob -result {cannot read the cpu times of*}
+
+test ngspice-8.4 "a garbled tick count fails" -body {
+    ::rumble::ngspice::stat_cpu_seconds [string map {" 7000 " " 70x0 "} $stat_line] 100
+} -returnCodes error -match glob -result {cpu time 70x0 of * is not a count of ticks}
+
+test ngspice-8.5 "this process's own cpu time reads" -body {
+    expr {[::rumble::ngspice::cpu_seconds] >= 0}
+} -result 1
+
 cleanupTests

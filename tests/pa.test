@@ -84,11 +84,11 @@ test pa-1.2 {a drive that is no number fails} -body {
     ::rumble::pa::drive_amplitude_v high 50
 } -returnCodes error -match glob -result {drive high dBm from 50 ohm*}
 
-test pa-1.3 {the full sweep runs from -20 to 10 dBm in 31 points, and holds signoff's twelve} {
+test pa-1.3 {the full sweep runs from -20 to 10 dBm in 31 points, and holds the short form's coarse points} {
     set sweep [::rumble::pa::sweep_drive_dbm]
     list [llength $sweep] [lindex $sweep 0] [lindex $sweep end] \
-        [llength [lmap p $::rumble::pa::signoff_drive_dbm {expr {$p in $sweep ? 1 : [continue]}}]]
-} {31 -20 10 12}
+        [lmap below $::rumble::pa::short_coarse_db {expr {$::rumble::pa::top_dbm - $below in $sweep}}]
+} {31 -20 10 {1 1 1}}
 
 test pa-2.1 {the longest leads take the largest of each lead's values} {
     set table {{lead cb_p group cb l_ph {0 0.5 1} r_ohm 0} {lead ground group ground l_ph 1 r_ohm {0 2}}}
@@ -247,14 +247,16 @@ test pa-5.9 {the next sinks take what a pass measured, bias_ce less what the ce 
 } {ok 1e-6 3e-6}
 
 test pa-5.10 {a secant step takes the slope of the proposals, halving a swing of slope -1 and capping a slope of 3} {
-    set next [::rumble::pa::secant_sinks {a 1.0 b 2.0 c 5.0 d 2.0} {a 3.0 b 1.0 c 6.0 d 1.0} \
-        {{a 0.0 b 4.0 c 5.0 d 4.0} {a 0.0 b -1.0 c 7.0 d -5.0}}]
+    set sinks {a 1.0 b 2.0 c 5.0 d 2.0}
+    set proposed {a 3.0 b 1.0 c 6.0 d 1.0}
+    set next [::rumble::pa::step_sinks $sinks $proposed [::rumble::pa::secant_slopes $sinks $proposed \
+        {{a 0.0 b 4.0 c 5.0 d 4.0} {a 0.0 b -1.0 c 7.0 d -5.0}}]]
     list [near [dict get $next a] 5.0 1e-9] [near [dict get $next b] 1.5 1e-9] [near [dict get $next c] 6.0 1e-9] \
         [near [dict get $next d] 1.5 1e-9]
 } {ok ok ok ok}
 
 test pa-5.11 {a first pass takes the plain proposal} {
-    ::rumble::pa::secant_sinks {a 1.0} {a 3.0} {}
+    ::rumble::pa::step_sinks {a 1.0} {a 3.0} [::rumble::pa::secant_slopes {a 1.0} {a 3.0} {}]
 } {a 3.0}
 
 test pa-5.12 {the next operating point starts from every saved node's first sample, and from no current} {

@@ -29,8 +29,12 @@ namespace eval ::rumble::ngspice {
         return $path
     }
 
-    # fresh run folder holding the kit's .spiceinit, the deck and its inputs
+    # ngspice 45 loads its devices in two threads unless num_threads is set, whatever OMP_NUM_THREADS says
+    variable thread_lines {{* one thread a run} {set num_threads=1}}
+
+    # fresh run folder holding the kit's .spiceinit with the thread setting after it, the deck and its inputs
     proc prepare {folder deck {files {}}} {
+        variable thread_lines
         set spiceinit [spiceinit_path]
         foreach path [list $deck {*}$files] {
             if {![file isfile $path]} {
@@ -40,10 +44,16 @@ namespace eval ::rumble::ngspice {
         file delete -force $folder
         file mkdir $folder
         file copy $spiceinit $deck {*}$files $folder
+        set channel [open [file join $folder .spiceinit] a]
+        try {
+            puts $channel \n[join $thread_lines \n]
+        } finally {
+            close $channel
+        }
         return [file join $folder [file tail $deck]]
     }
 
-    # one thread, the kit named in PDK; the log is written beside the deck
+    # the kit named in PDK; the log is written beside the deck
     proc run {deck_path} {
         variable program
         set folder [file dirname $deck_path]
@@ -53,7 +63,7 @@ namespace eval ::rumble::ngspice {
         cd $folder
         try {
             set code [catch {
-                exec env OMP_NUM_THREADS=1 PDK=ihp-sg13g2 $program -b $deck >$log 2>@1
+                exec env PDK=ihp-sg13g2 $program -b $deck >$log 2>@1
             } message]
         } finally {
             cd $here
@@ -172,5 +182,37 @@ namespace eval ::rumble::ngspice {
             return -code error "$path holds no data row"
         }
         return $rows
+    }
+
+    # user and system time of this process and of the runs it has waited for, from /proc/PID/stat, whose fields
+    # after the command's name in brackets start at the third; utime, stime, cutime and cstime are the 14th to 17th
+    proc stat_cpu_seconds {text ticks_per_s} {
+        set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
+        if {[string first ")" $text] < 0 || [llength $fields] < 15} {
+            return -code error "cannot read the cpu times of [list [string range $text 0 60]]"
+        }
+        set ticks 0
+        foreach field [lrange $fields 11 14] {
+            if {![string is entier -strict $field] || $field < 0} {
+                return -code error "cpu time [list $field] of [list [string range $text 0 60]] is not a count of ticks"
+            }
+            incr ticks $field
+        }
+        return [expr {double($ticks) / $ticks_per_s}]
+    }
+
+    proc cpu_seconds {} {
+        set ticks_per_s [exec getconf CLK_TCK]
+        return [stat_cpu_seconds [read_file /proc/[pid]/stat] $ticks_per_s]
+    }
+
+    # rumble-sizer deck: a hand-written study deck in its own run folder, prepared as every other run
+    proc command {arguments} {
+        lassign $arguments folder deck
+        if {$deck eq ""} {
+            return -code error -errorcode {RUMBLE USAGE} "deck needs RUNDIR and DECK"
+        }
+        run [prepare $folder $deck [lrange $arguments 2 end]]
+        puts "[file rootname [file join $folder [file tail $deck]]].log"
     }
 }

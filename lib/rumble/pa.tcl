@@ -3,7 +3,8 @@ package require csv
 
 namespace eval ::rumble::pa {
     variable instance xdut
-    variable signoff_drive_dbm {-20 -10 -8 -6 -4 -2 0 2 4 6 8 10}
+    variable low_dbm -20
+    variable top_dbm 10
     variable sweep_step_db 1
     variable window_periods 40
     # a search pass is shorter, as its last ten periods give the sinks just as well
@@ -12,9 +13,6 @@ namespace eval ::rumble::pa {
     # the mean currents under drive are a small part of the rf currents, and ngspice's default reltol of 1e-3
     # moves them by tens of percent (design review, F15)
     variable reltol 1e-5
-    # ngspice loads its devices in two threads unless told, whatever OMP_NUM_THREADS says, and two threads a run
-    # on a full machine run several times slower than one
-    variable one_thread {set num_threads=1}
     variable source_ohm 50.0
     variable load_ohm 50.0
     variable compression_db 1.0
@@ -31,13 +29,12 @@ namespace eval ::rumble::pa {
         efficiency_pct bias_step_mv base_step_mv ic_step_pct passes}
 
     proc sweep_drive_dbm {} {
-        variable signoff_drive_dbm
+        variable low_dbm
+        variable top_dbm
         variable sweep_step_db
-        set first [lindex $signoff_drive_dbm 0]
-        set last [lindex $signoff_drive_dbm end]
         set points {}
-        for {set step 0} {$first + $step * $sweep_step_db <= $last + 1e-9} {incr step} {
-            lappend points [expr {$first + $step * $sweep_step_db}]
+        for {set step 0} {$low_dbm + $step * $sweep_step_db <= $top_dbm + 1e-9} {incr step} {
+            lappend points [expr {$low_dbm + $step * $sweep_step_db}]
         }
         return $points
     }
@@ -242,8 +239,7 @@ namespace eval ::rumble::pa {
 
     proc rise_lines {flat} {
         variable instance
-        variable one_thread
-        set lines [list .control $one_thread op]
+        set lines [list .control op]
         set names {}
         foreach item [dict get $flat elements] {
             lassign $item name nodes tail
@@ -331,9 +327,8 @@ namespace eval ::rumble::pa {
         }
         set period [period_s $f0_hz]
         set step [expr {$period / $steps_per_period}]
-        variable one_thread
         set lines [list ".param amp_v=[format %.6g [drive_amplitude_v $p_dbm $source_ohm]]" ".options reltol=$reltol" .control \
-            $one_thread "save [join [lsort -unique [dict values $columns]]]" \
+            "save [join [lsort -unique [dict values $columns]]]" \
             [format "tran %.6g %.12g 0 %.6g" $step [expr {$periods * $period}] $step]]
         dict for {name expression} $columns {
             lappend lines "let $name = $expression"
@@ -652,23 +647,33 @@ namespace eval ::rumble::pa {
     variable min_slope -1.0
     variable max_slope 0.5
 
-    proc secant_sinks {sinks proposed before} {
+    # node -> s: from the last two passes, or on a point's first pass the slope carried from the point before
+    proc secant_slopes {sinks proposed before {carried {}}} {
         variable min_slope
         variable max_slope
-        set next {}
+        set slopes {}
         lassign $before sinks_before proposed_before
         dict for {node x} $sinks {
-            set p [dict get $proposed $node]
             set s 0.0
-            if {[dict exists $sinks_before $node]} {
+            if {$before eq ""} {
+                if {[dict exists $carried $node]} {
+                    set s [dict get $carried $node]
+                }
+            } elseif {[dict exists $sinks_before $node]} {
                 set dx [expr {$x - [dict get $sinks_before $node]}]
                 if {abs($dx) > 1e-12} {
-                    set s [expr {min($max_slope, max($min_slope, ($p - [dict get $proposed_before $node]) / $dx))}]
+                    set s [expr {min($max_slope, max($min_slope, ([dict get $proposed $node] - [dict get $proposed_before $node]) / $dx))}]
                 }
             }
-            dict set next $node [expr {$x + ($p - $x) / (1.0 - $s)}]
+            dict set slopes $node $s
         }
-        return $next
+        return $slopes
+    }
+
+    proc step_sinks {sinks proposed slopes} {
+        return [dict map {node x} $sinks {
+            expr {$x + ([dict get $proposed $node] - $x) / (1.0 - [dict get $slopes $node])}
+        }]
     }
 
     # the largest change of a sink from a pass to what the pass measured, against its allowance of converge_ratio
@@ -726,20 +731,23 @@ namespace eval ::rumble::pa {
         return [file join $root drive_[format %g $p_dbm]]
     }
 
-    # one drive point: search passes of search_periods periods, the first from the operating point that sinks give
+    # one drive point: search passes of periods periods, the first from the operating point that sinks give
     # and each next from the sinks that the last ones' mean currents give, until a pass starts from the bias that it
     # ends at; then passes of window_periods periods in the same way, as the later periods can still move, until
-    # one starts from the bias that it ends at. Each operating point is tried first from the last one, start.
-    # {figures sinks start} of that pass, its waveform file removed after reading
-    proc run_point {root deck header balun flat cell units p_dbm f0_hz sinks {start ""}} {
+    # one starts from the bias that it ends at. Each operating point is tried first from the last one, start, and
+    # the first secant step takes the slopes carried from the point before.
+    # {figures sinks start slopes} of that pass, its waveform file removed after reading
+    proc run_point {root deck header balun flat cell units p_dbm f0_hz sinks {start ""} {periods ""} {slopes {}}} {
         variable max_passes
         variable window_periods
         variable search_periods
+        if {$periods eq ""} {
+            set periods $search_periods
+        }
         set columns [wave_columns $units]
         set folder [point_folder $root $p_dbm]
         set record [list "# passes at [format %g $p_dbm] dBm"]
         set before {}
-        set periods $search_periods
         for {set pass 1} {$pass <= $max_passes} {incr pass} {
             set text [::rumble::leads::netlist_text [with_sinks $flat $sinks] $cell]
             set waves [run_waves $folder $deck $header $balun $text [point_lines $p_dbm $columns $f0_hz $periods] $columns \
@@ -756,14 +764,15 @@ namespace eval ::rumble::pa {
             if {$change <= 1 && $periods == $window_periods} {
                 set figures [point_figures $waves $units $p_dbm $f0_hz]
                 file delete [file join $folder wave.dat]
-                return [list [dict merge $figures [dict create passes $pass pass_change $change]] $sinks $start]
+                return [list [dict merge $figures [dict create passes $pass pass_change $change]] $sinks $start $slopes]
             }
             if {$change <= 1} {
                 set periods $window_periods
                 continue
             }
             set proposed [next_sinks $sinks [differences $currents]]
-            set next [secant_sinks $sinks $proposed $before]
+            set slopes [secant_slopes $sinks $proposed $before $slopes]
+            set next [step_sinks $sinks $proposed $slopes]
             set before [list $sinks $proposed]
             set sinks $next
         }
@@ -790,6 +799,210 @@ namespace eval ::rumble::pa {
         return $points
     }
 
+    # signoff's short form: the lowest drive for the small-signal gain, the two neighbours on the sweep's grid between
+    # which the gain falls compression_db, the top drive and the coarse points below it, and then the grid point at
+    # the vertex of a parabola through each local peak of the cb's vce and its neighbours, while that vertex may lie
+    # within peak_within_v of the largest peak found
+    variable short_first_dbm -4
+    variable short_coarse_db {6 3 0}
+    variable peak_within_v 0.005
+    variable max_short_points 12
+    # a cubic term compresses the gain in proportion to the input power, so the drop in dB grows a decade in 10 dB
+    variable cubic_slope 0.1
+
+    proc grid_key {p_dbm} {
+        return [format %g $p_dbm]
+    }
+
+    proc grid_below {p_dbm} {
+        variable low_dbm
+        variable sweep_step_db
+        return [expr {$low_dbm + $sweep_step_db * floor(($p_dbm - $low_dbm) / $sweep_step_db + 1e-9)}]
+    }
+
+    # the next drive point of the short form from the figures of the points run so far, p_dbm -> figures; "" once
+    # every row's figure is found
+    proc short_next {points} {
+        variable low_dbm
+        variable top_dbm
+        variable short_coarse_db
+        if {![dict exists $points [grid_key $low_dbm]]} {
+            return [grid_key $low_dbm]
+        }
+        set next [compression_next $points]
+        if {$next ne ""} {
+            return $next
+        }
+        foreach below $short_coarse_db {
+            set p [grid_key [expr {$top_dbm - $below}]]
+            if {![dict exists $points $p]} {
+                return $p
+            }
+        }
+        return [peak_next $points]
+    }
+
+    # the grid point toward the neighbours between which the gain falls compression_db below its value at the lowest
+    # drive, from a secant of the drop's logarithm through the two points nearest that fall; "" once both are run
+    proc compression_next {points} {
+        variable low_dbm
+        variable top_dbm
+        variable sweep_step_db
+        variable compression_db
+        variable short_first_dbm
+        variable cubic_slope
+        set small [dict get $points [grid_key $low_dbm] gain_db]
+        set drops {}
+        foreach p [lsort -real [dict keys $points]] {
+            if {$p > $low_dbm} {
+                dict set drops $p [expr {$small - [dict get $points $p gain_db]}]
+            }
+        }
+        if {[dict size $drops] == 0} {
+            return [grid_key $short_first_dbm]
+        }
+        set high ""
+        set low $low_dbm
+        dict for {p drop} $drops {
+            if {$drop >= $compression_db} {
+                set high $p
+                break
+            }
+            set low $p
+        }
+        if {$high ne "" && $high - $low <= $sweep_step_db + 1e-9} {
+            return ""
+        }
+        if {$high eq "" && $low >= $top_dbm - 1e-9} {
+            return -code error "the gain falls by no more than [format %.2f [dict get $drops $low]] dB up to [format %g $low] dBm,\
+                so P1dB is not in the short form"
+        }
+
+        set nearest [lsort -real -index 1 [lmap {p drop} $drops {
+            expr {$drop > 0 ? [list $p [expr {abs(log10($drop / $compression_db))}]] : [continue]}
+        }]]
+        if {[llength $nearest] == 0} {
+            set crossing [expr {$high eq "" ? $top_dbm : 0.5 * ($low + $high)}]
+        } else {
+            set a [lindex $nearest 0 0]
+            set slope $cubic_slope
+            if {[llength $nearest] > 1} {
+                set b [lindex $nearest 1 0]
+                set secant [expr {log10([dict get $drops $b] / [dict get $drops $a]) / ($b - $a)}]
+                if {$secant > 0} {
+                    set slope $secant
+                }
+            }
+            set crossing [expr {$a + log10($compression_db / [dict get $drops $a]) / $slope}]
+        }
+        set next [expr {max($low + $sweep_step_db, [grid_below $crossing])}]
+        if {$high ne ""} {
+            set next [expr {min($high - $sweep_step_db, $next)}]
+        }
+        return [grid_key [expr {min($top_dbm, $next)}]]
+    }
+
+    # {x y} of the vertex of the parabola through three points, or the middle point where they bend no way down
+    proc parabola_vertex {xa ya xb yb xc yc} {
+        set den [expr {($xa - $xb) * ($xa - $xc) * ($xb - $xc)}]
+        if {$den == 0} {
+            return -code error "a parabola needs three drives apart, not $xa, $xb and $xc"
+        }
+        set a [expr {($xc * ($yb - $ya) + $xb * ($ya - $yc) + $xa * ($yc - $yb)) / $den}]
+        set b [expr {($xc * $xc * ($ya - $yb) + $xb * $xb * ($yc - $ya) + $xa * $xa * ($yb - $yc)) / $den}]
+        set c [expr {($xb * $xc * ($xb - $xc) * $ya + $xc * $xa * ($xc - $xa) * $yb + $xa * $xb * ($xa - $xb) * $yc) / $den}]
+        if {$a >= 0} {
+            return [list $xb $yb]
+        }
+        return [list [expr {-$b / (2 * $a)}] [expr {$c - $b * $b / (4 * $a)}]]
+    }
+
+    # the grid point at the vertex of the first local peak of the cb's vce whose neighbours are not both on the grid
+    # beside it and whose vertex may come within peak_within_v of the largest peak; "" when there is none
+    proc peak_next {points} {
+        variable peak_within_v
+        variable sweep_step_db
+        set drive [lsort -real [dict keys $points]]
+        set vce [lmap p $drive {dict get $points $p vce_cb_peak}]
+        set largest [::tcl::mathfunc::max {*}$vce]
+        for {set i 1} {$i < [llength $drive] - 1} {incr i} {
+            lassign [lrange $drive $i-1 $i+1] a b c
+            lassign [lrange $vce $i-1 $i+1] ya yb yc
+            if {$yb < $ya || $yb < $yc || $c - $a <= 2 * $sweep_step_db + 1e-9} {
+                continue
+            }
+            lassign [parabola_vertex $a $ya $b $yb $c $yc] at peak
+            if {$peak < $largest - $peak_within_v} {
+                continue
+            }
+            set next [grid_below [expr {$at + 0.5 * $sweep_step_db}]]
+            # a vertex a quarter step or more off the peak it rounds to asks for the neighbour on its side, as the
+            # parabola through points this far apart can miss a narrow peak
+            if {$next == $b && abs($at - $b) >= 0.25 * $sweep_step_db} {
+                set next [expr {$at < $b ? $b - $sweep_step_db : $b + $sweep_step_db}]
+            }
+            set next [expr {min($c - $sweep_step_db, max($a + $sweep_step_db, $next))}]
+            if {![dict exists $points [grid_key $next]]} {
+                return [grid_key $next]
+            }
+        }
+        return ""
+    }
+
+    # sinks at p_dbm from the points settled so far, {p_dbm sinks} each: straight in drive power between the settled
+    # points on either side, with no sink at no drive, or on from the two highest
+    proc predict_sinks {settled p_dbm nodes} {
+        set known [list [list 0.0 [dict create {*}[concat {*}[lmap node $nodes {list $node 0.0}]]]]]
+        foreach item $settled {
+            lassign $item p sinks
+            lappend known [list [expr {10 ** ($p / 10.0)}] $sinks]
+        }
+        set known [lsort -real -index 0 $known]
+        if {[llength $known] == 1} {
+            return [lindex $known 0 1]
+        }
+        set x [expr {10 ** ($p_dbm / 10.0)}]
+        set upper 1
+        while {$upper < [llength $known] - 1 && [lindex $known $upper 0] < $x} {
+            incr upper
+        }
+        lassign [lindex $known $upper-1] xa sa
+        lassign [lindex $known $upper] xb sb
+        return [dict map {node -} [lindex $known 0 1] {
+            if {![dict exists $sa $node] || ![dict exists $sb $node]} {
+                return -code error "no settled sink for $node"
+            }
+            set ya [dict get $sa $node]
+            expr {$ya + ([dict get $sb $node] - $ya) * ($x - $xa) / ($xb - $xa)}
+        }]
+    }
+
+    # the short form's points in the order short_next gives them, each from the sinks that the points settled so
+    # far predict and with passes of window_periods alone: {p_dbm figures} pairs in rising drive
+    proc run_short {root deck header balun flat cell units f0_hz {report ""}} {
+        variable window_periods
+        variable max_short_points
+        set nodes [sink_nodes $units]
+        set points {}
+        set settled {}
+        set start ""
+        set slopes {}
+        while {[set p [short_next $points]] ne ""} {
+            if {[dict size $points] >= $max_short_points} {
+                return -code error "the short form wants a drive point more than its $max_short_points, at $p dBm after\
+                    [join [dict keys $points] {, }] dBm"
+            }
+            lassign [run_point $root $deck $header $balun $flat $cell $units $p $f0_hz [predict_sinks $settled $p $nodes] \
+                $start $window_periods $slopes] figures sinks start slopes
+            dict set points $p $figures
+            lappend settled [list $p $sinks]
+            if {$report ne ""} {
+                {*}$report $p $figures
+            }
+        }
+        return [lmap p [lsort -real [dict keys $points]] {list $p [dict get $points $p]}]
+    }
+
     proc point_comment {p figures} {
         puts [format "# drive %g dBm: output %.3f dBm, gain %.3f dB, settle %.5f dB, cb vce %.3f V, ce vce %.3f V,\
             %d passes" $p [dict get $figures pout_dbm] [dict get $figures gain_db] [dict get $figures settle_db] \
@@ -806,9 +1019,8 @@ namespace eval ::rumble::pa {
         }
     }
 
-    # the bench under signoff: the quiescent rises, then every drive point of signoff_drive_dbm in turn
+    # the bench under signoff: the quiescent rises, then the short form's drive points
     proc main {arguments} {
-        variable signoff_drive_dbm
         set usage "benches/pa.tcl \[options\]"
         if {[catch {::cmdline::getoptions arguments [options] $usage} values]} {
             return -code error $values
@@ -828,9 +1040,10 @@ namespace eval ::rumble::pa {
         lassign [bench_flat $netlist $cell [dict get $values leads]] flat units
         set held [held_flat $flat [quiescent_rises [file join $root op] $deck $header $balun $flat $cell]]
 
-        set points [run_sweep $root $deck $header $balun $held $cell $units $signoff_drive_dbm $f0_hz \
-            [namespace code point_comment]]
+        set points [run_short $root $deck $header $balun $held $cell $units $f0_hz [namespace code point_comment]]
         puts [join [figure_lines [sweep_figures $points]] \n]
+        puts "# drive points [join [lmap point $points {lindex $point 0}] { }] dBm"
+        puts [format "# cpu time %.1f s" [::rumble::ngspice::cpu_seconds]]
     }
 }
 
@@ -845,8 +1058,7 @@ namespace eval ::rumble::pa {
 
     proc step_lines {columns} {
         variable step_stop_s
-        variable one_thread
-        set lines [list {.param amp_v=0} .control $one_thread "save [join [lsort -unique [dict values $columns]]]" \
+        set lines [list {.param amp_v=0} .control "save [join [lsort -unique [dict values $columns]]]" \
             [format "tran 10p %.6g 0 20p" $step_stop_s]]
         dict for {name expression} $columns {
             lappend lines "let $name = $expression"

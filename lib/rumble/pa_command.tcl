@@ -161,6 +161,7 @@ namespace eval ::rumble::pa {
             lassign $point p figures
             lappend lines "[format %g $p] [list $figures]"
         }
+        lappend lines [format "# cpu time %.1f s" [::rumble::ngspice::cpu_seconds]]
         ::rumble::char::write_whole [file join $folder figures.txt] "[join $lines \n]\n"
         return $points
     }
@@ -186,7 +187,7 @@ namespace eval ::rumble::pa {
     # source, balun and load as 50 ohm ports
     proc gain_job {corner runs} {
         lassign [held_job gain $corner $runs] folder header flat units f0_hz paths
-        set lines [list .control $::rumble::pa::one_thread op "sp lin 1 $f0_hz $f0_hz" "let s3d = (s_3_1 - s_3_2) / sqrt(2)" \
+        set lines [list .control op "sp lin 1 $f0_hz $f0_hz" "let s3d = (s_3_1 - s_3_2) / sqrt(2)" \
             "let gain_db = 20 * log10(mag(s3d))" "print gain_db" .endc]
         set log [::rumble::sparam::run_bench [file join $folder run] [file join [file dirname [dict get $paths deck]] pa_gain.sp] \
             $header [dict create cells.spice [::rumble::leads::netlist_text $flat cascode135] \
@@ -227,7 +228,7 @@ namespace eval ::rumble::pa {
         foreach role {ce cb} {
             lassign [choked_flat $flat $units $role] choked base
             set node v($instance.$base)
-            set lines [list .control $::rumble::pa::one_thread op "ac lin 1 1e3 1e3" "let z_re = real($node)" "let z_im = imag($node)" \
+            set lines [list .control op "ac lin 1 1e3 1e3" "let z_re = real($node)" "let z_im = imag($node)" \
                 "print z_re z_im" "ac lin 1 $f0_hz $f0_hz" "let z_re = real($node)" "let z_im = imag($node)" "print z_re z_im" .endc]
             set log [::rumble::sparam::run_bench [file join $folder $role] \
                 [file join [file dirname [dict get $paths deck]] pa_bases.sp] $header \
@@ -293,7 +294,7 @@ namespace eval ::rumble::pa {
         return $sweep
     }
 
-    # signoff's figures of each corner, from its command.log
+    # signoff's figures of each corner from its command.log, with the short form's drive points and cpu time
     proc read_signoff {folder corners} {
         variable figure_names
         set run {}
@@ -302,7 +303,15 @@ namespace eval ::rumble::pa {
             if {![file isfile $path]} {
                 return -code error "pa bench output $path is missing"
             }
-            dict set run $corner [::rumble::ngspice::read_values [::rumble::ngspice::read_file $path] $figure_names $path]
+            set text [::rumble::ngspice::read_file $path]
+            set values [::rumble::ngspice::read_values $text $figure_names $path]
+            if {![regexp -line {^# drive points ([-0-9. ]+) dBm$} $text -> drive]} {
+                return -code error "$path: no line of the short form's drive points"
+            }
+            if {![regexp -line {^# cpu time (\S+) s$} $text -> cpu] || ![::rumble::fourier::finite $cpu]} {
+                return -code error "$path: no cpu time of the short form"
+            }
+            dict set run $corner [dict merge $values [dict create points $drive cpu_s $cpu]]
         }
         return $run
     }
@@ -349,12 +358,119 @@ namespace eval ::rumble::pa {
             under the limit." $corner $drive $peak $unit [expr {(1.4 - $peak) * 1e3}]]
     }
 
-    proc format_signoff {run summary} {
-        set lines [list "| corner | figure | signoff, 12 points | make pa, 31 points |" "|---|---|---|---|"]
+    # the short form in signoff against the full sweep: each figure within its tolerance of the sweep's, {limit
+    # relative} a figure, and the short form's cpu time a corner within the budget on the schematic
+    variable short_tolerances {
+        vce_cb_peak {0.005 0} vce_ce_peak {0.005 0} ic_unit_avg_ma {0.005 1} gain_db {0.05 0} psat_dbm {0.1 0}
+        p1db_dbm {0.3 0}
+    }
+    variable short_cpu_s 300
+
+    proc short_columns {} {
+        variable short_tolerances
+        set columns {corner points cpu_s}
+        foreach name [dict keys $short_tolerances] {
+            lappend columns ${name}_short ${name}_full
+        }
+        return $columns
+    }
+
+    proc short_csv {generator run summary} {
+        variable short_tolerances
+        set lines [list "# $generator" [::csv::join [short_columns]]]
         dict for {corner figures} $run {
-            foreach name {p1db_dbm psat_dbm gain_db vce_cb_peak vce_ce_peak ic_unit_avg_ma settle_db} {
-                lappend lines [format "| %s | %s | %.4f | %.4f |" $corner $name [dict get $figures $name] [dict get $summary $corner $name]]
+            set row [list $corner [dict get $figures points] [format %.1f [dict get $figures cpu_s]]]
+            foreach name [dict keys $short_tolerances] {
+                lappend row [format %.6g [dict get $figures $name]] [format %.6g [dict get $summary $corner $name]]
             }
+            lappend lines [::csv::join $row]
+        }
+        return "[join $lines \n]\n"
+    }
+
+    proc short_field_fault {name field} {
+        if {$name eq "corner"} {
+            return [expr {[regexp {^[a-z_0-9]+$} $field] ? "" : "corner [list $field] is not a name"}]
+        }
+        if {$name eq "points"} {
+            foreach p [split $field " "] {
+                if {![::rumble::fourier::finite $p]} {
+                    return "drive points [list $field] are not numbers"
+                }
+            }
+            return ""
+        }
+        if {![::rumble::fourier::finite $field]} {
+            return "$name = [list $field] is not a number"
+        }
+        return ""
+    }
+
+    # what in the comparison is past its tolerance or budget, a sentence each; the corners must be the five
+    proc short_faults {rows} {
+        variable short_tolerances
+        variable short_cpu_s
+        variable corners
+        set seen [lmap row $rows {dict get $row corner}]
+        if {[lsort $seen] ne [lsort $corners]} {
+            return [list "the comparison holds the corners [join $seen {, }], not [join $corners {, }]"]
+        }
+        set faults {}
+        foreach row $rows {
+            set corner [dict get $row corner]
+            dict for {name tolerance} $short_tolerances {
+                lassign $tolerance limit relative
+                set short [dict get $row ${name}_short]
+                set full [dict get $row ${name}_full]
+                set gap [expr {abs($short - $full)}]
+                if {$relative} {
+                    set gap [expr {$gap / abs($full)}]
+                }
+                if {$gap > $limit} {
+                    lappend faults "$corner: $name is $short in the short form and $full in the full sweep,\
+                        [format %.4g $gap] apart[expr {$relative ? { as a share} : {}}], past $limit"
+                }
+            }
+            if {[dict get $row cpu_s] > $short_cpu_s} {
+                lappend faults "$corner: the short form took [dict get $row cpu_s] s of cpu time, past $short_cpu_s s"
+            }
+        }
+        return $faults
+    }
+
+    proc read_short {path} {
+        return [::rumble::char::read_generated $path "comparison of the short form" [short_columns] \
+            [namespace code short_field_fault]]
+    }
+
+    proc format_short {run summary} {
+        variable short_tolerances
+        set units {vce_cb_peak V vce_ce_peak V gain_db dB psat_dbm dB p1db_dbm dB}
+        set lines [list "| corner | figure | short form | full sweep | difference | tolerance |" "|---|---|---|---|---|---|"]
+        dict for {corner figures} $run {
+            dict for {name tolerance} $short_tolerances {
+                lassign $tolerance limit relative
+                set short [dict get $figures $name]
+                set full [dict get $summary $corner $name]
+                if {$relative} {
+                    set gap [format "%+.3f %%" [expr {100 * ($short - $full) / $full}]]
+                    set allowed [format "%g %%" [expr {100 * $limit}]]
+                } else {
+                    set gap [format %+.4f [expr {$short - $full}]]
+                    set allowed "$limit [dict get $units $name]"
+                }
+                lappend lines [format "| %s | %s | %.4f | %.4f | %s | %s |" $corner $name $short $full $gap $allowed]
+            }
+        }
+        return [join $lines \n]
+    }
+
+    proc format_short_points {run} {
+        variable short_cpu_s
+        set lines [list "| corner | drive points (dBm) | passes at most | cpu time (s) |" "|---|---|---|---|"]
+        dict for {corner figures} $run {
+            lappend lines [format "| %s | %s | %d | %.1f |" $corner [join [dict get $figures points] {, }] \
+                [dict get $figures passes] [dict get $figures cpu_s]]
         }
         return [join $lines \n]
     }
@@ -415,10 +531,11 @@ namespace eval ::rumble::pa {
         return "[join $lines \n]\n"
     }
 
-    # make pa: the full sweep at the five corners, signoff's twelve points, the small-signal gain and the base
-    # impedances; the count of gains outside their limit
+    # make pa: the full sweep at the five corners, signoff's short form against it, the small-signal gain and the base
+    # impedances; the count of gains outside their limit and what of the short form misses the sweep
     proc report {runs signoff_folder paths} {
         variable corners
+        variable short_cpu_s
         set sweep [read_sweep $runs $corners]
         set summary {}
         dict for {corner points} $sweep {
@@ -436,10 +553,16 @@ namespace eval ::rumble::pa {
         set names "[::rumble::paths::project_path $runs] and [::rumble::paths::project_path $signoff_folder]"
         set generator "generated by bin/rumble-sizer bench pa report (make pa) from $names; do not edit"
         ::rumble::char::write_whole [dict get $paths csv] [sweep_csv $generator $sweep]
+        ::rumble::char::write_whole [dict get $paths short] [short_csv $generator $run $summary]
         set text [join [list "<!-- $generator -->" "" "# Large-signal bench at the five corners" "" \
             "Each figure is the worst over the [llength [sweep_drive_dbm]] drive points of the full sweep, with the drive and\
             unit where it occurs." "" [format_corners $summary] "" [ce_sentence $summary] "" \
-            "## signoff's twelve points" "" [format_signoff $run $summary] "" \
+            "## signoff's short form" "" \
+            "signoff runs the lowest drive, the two neighbours on the sweep's grid between which the gain falls 1 dB, the\
+            top drive with the points 3 and 6 dB below it, and the grid point at the vertex of each local peak of the\
+            CB's Vce that may come within 5 mV of the largest. Each point starts from sinks predicted by the points\
+            settled before it and runs passes of 40 periods alone. Its cpu time is that of the bench and its ngspice\
+            runs at one corner, against a budget of $short_cpu_s s." "" [format_short_points $run] "" [format_short $run $summary] "" \
             "## Gain against the S-parameters" "" \
             "The S-parameters are those of the same source, dc blocks, balun model and load as 50 ohm ports." "" \
             [format_gains $rows] "" "## Base impedances" "" \
@@ -447,7 +570,7 @@ namespace eval ::rumble::pa {
             at 1 kHz (dc) and at 135 GHz." "" [format_bases $bases] "" \
             "## The bias network's settling" "" [format_steps [dict get $paths steps]] ""] \n]
         ::rumble::char::write_whole [dict get $paths report] $text
-        return [list $summary $rows [llength [lsearch -all -index 4 $rows 0]]]
+        return [list $summary $rows [llength [lsearch -all -index 4 $rows 0]] [short_faults [read_short [dict get $paths short]]]]
     }
 
     proc command {arguments} {
@@ -500,11 +623,14 @@ namespace eval ::rumble::pa {
                 }
                 set benches [file join $root benches]
                 set paths [dict create csv [file join $benches pa.csv] report [file join $benches pa.md] \
-                    steps [file join $benches pa_steps.csv]]
-                lassign [report $runs $signoff_folder $paths] summary rows outside
+                    steps [file join $benches pa_steps.csv] short [file join $benches pa_short.csv]]
+                lassign [report $runs $signoff_folder $paths] summary rows outside faults
                 puts [::rumble::ngspice::read_file [dict get $paths report]]
                 puts "[::rumble::paths::project_path [dict get $paths report]]: $outside gains outside\
                     $::rumble::pa::gain_within_db dB of the S-parameters"
+                if {[llength $faults] > 0} {
+                    return -code error "the short form misses the full sweep: [join $faults {; }]"
+                }
             }
             default {
                 return -code error -errorcode {RUMBLE USAGE} "unknown bench pa action [list $action]"

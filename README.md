@@ -174,12 +174,14 @@ one_unit_fewer fault drops one unit of half n in the netlist emitter and fails t
 
 The large-signal bench drives the cell at 135 GHz from a 100 ohm differential source into a lumped model
 of the output balun (benches/models/balun.sp, k = 0.55, Q = 10, 1.71 dB of loss) and its 50 ohm load,
-at 12 drive points from -20 to +10 dBm in signoff and 31 in `make pa`. Each point starts from the
-driven mean bias, because the bias network takes up to 280 ns to settle. On the schematic the peak Vce
-is 2.6505 V in the CB row and 1.3545 V in the CE row, the largest mean unit current 2.731 mA, and the
-output settles within 0.00088 dB (`signoff sim` of 2026-12-20). Through the model the cell gives
-8.52 dB of gain, 4.00 dBm of P1dB and 7.45 dBm of Psat at tt, short of the stretch rows' 17 dB,
-5 dBm and 8 dBm; one stage cannot reach 17 dB, as its Gmax at tt is 13.7 dB.
+at 31 drive points from -20 to +10 dBm in `make pa`. signoff runs a short form of 6 to 8 of those
+points, chosen as it goes to find the small-signal gain, the 1 dB compression, the top drive and the
+CB's peak Vce, within 0.7 mV of Vce and 0.006 dB of P1dB of the full sweep at the five corners. Each
+point starts from the driven mean bias, because the bias network takes up to 280 ns to settle. On the
+schematic the peak Vce is 2.6531 V in the CB row and 1.3548 V in the CE row, the largest mean unit
+current 2.731 mA, and the output settles within 0.00071 dB (`signoff sim` of 2026-12-20). Through the
+model the cell gives 8.52 dB of gain, 4.09 dBm of P1dB and 7.45 dBm of Psat at tt, short of the stretch
+rows' 17 dB, 5 dBm and 8 dBm; one stage cannot reach 17 dB, as its Gmax at tt is 13.7 dB.
 
 ## Sign-off
 
@@ -306,10 +308,11 @@ every item that fails stands in signoff/pending, and it exits 0 then.
 | `make -j8 mc` | the mismatch bench at tt for SAMPLES seeds (400) from FIRST_SEED (1), one run folder a seed under build/mc/, then signoff's 40 samples and benches/mc.md and benches/mc.csv (`bin/rumble-sizer bench mc seed SEED RUNDIR`, `bench mc report RUNDIR SIGNOFF_RUN`) |
 | `make balun` | the lumped balun model benches/models/balun.sp from the sizing record and the cell's predicted output admittance, and its check in ngspice against the thesis's efficiency equation and a nodal solution, in benches/balun.md (`bin/rumble-sizer bench balun SPEC`) |
 | `make pa-settle` | the bias network's step responses without drive at the five corners, one run folder a corner, then benches/pa_steps.csv (`bin/rumble-sizer bench pa step CORNER RUNDIR`, `bench pa step-table RUNDIR`) |
-| `make -j8 pa` | the large-signal bench's 31-point sweep at the five corners, one run folder a corner, the small-signal gain through the same balun and the base impedances, then signoff's 12 points and benches/pa.md and benches/pa.csv (`bin/rumble-sizer bench pa sweep CORNER RUNDIR`, `bench pa gain CORNER RUNDIR`, `bench pa bases CORNER RUNDIR`, `bench pa report RUNDIR SIGNOFF_RUN`) |
+| `make -j8 pa` | the large-signal bench's 31-point sweep at the five corners, one run folder a corner, the small-signal gain through the same balun and the base impedances, then signoff's short form and benches/pa.md, benches/pa.csv and benches/pa_short.csv, the short form against the full sweep (`bin/rumble-sizer bench pa sweep CORNER RUNDIR`, `bench pa gain CORNER RUNDIR`, `bench pa bases CORNER RUNDIR`, `bench pa report RUNDIR SIGNOFF_RUN`) |
 | `bin/rumble-sizer bench rating-rows` | prints the rating rows and their goals that end signoff/cascode135.toml, from the kit's model cards and the Process Specification's breakdown limits |
 | `make kit-geometry` | the rppd, rsil, rhigh and cap_cmim geometry procs, and each resistor kind's value at two corners, against ngspice runs of the kit's models (`bin/rumble-sizer kit check`) |
 | `make studies` | runs the design studies in studies/, each deck in its own run folder under build/studies/ |
+| `bin/rumble-sizer deck RUNDIR DECK [FILE ...]` | runs a hand-written deck in a fresh run folder with the kit's .spiceinit and one thread, as every run of the project is prepared |
 | `make clean` | removes build/ |
 
 ## Layout

@@ -334,7 +334,7 @@ so the gain is the transducer gain.
 |---|---|
 | gain_db | output power less drive at the lowest drive, -20 dBm |
 | p1db_dbm | output power where the gain has fallen 1 dB below gain_db, interpolated in drive |
-| psat_dbm | largest output power of the sweep |
+| psat_dbm | largest output power of the points run |
 | efficiency_pct | output power over the collector feed's DC power at the drive of psat_dbm |
 | vce_cb_peak, vce_ce_peak | largest Vce of any unit of each row over any point's 40 periods |
 | ic_unit_avg_ma, ic_unit_peak_ma | largest mean collector current of any unit over periods 31-40, and its largest value |
@@ -363,14 +363,53 @@ time constants would be about 40000 periods, so each point starts from the drive
 Sinks on the nodes that hold the bias, bias_ce, bias_cb and the CE bases, carry at the operating point the
 difference between the mean current drawn from each under drive and the current drawn at the operating
 point. The operating point then holds the bias cell, the feeds and the DC blocks where the drive will hold
-them, and the sinks step to 0 in the first picosecond as the drive takes over. A point runs passes of 20
-periods, each from the sinks that the last one measured over its last ten periods, with a secant step on
-each sink and bias_ce's sink reduced by what the base sinks add, as those flow through the CE feeds from
-bias_ce. When a pass starts within its allowance (1 % of the mean current and 0.5 uA) of what it
-measures, passes of 40 periods follow in the same way, and the first of them that starts within the
-allowance gives the point's figures.
-The drive points run in rising order, each from the sinks of the point below it. passes.txt in each point's
-run folder records every pass.
+them, and the sinks step to 0 in the first picosecond as the drive takes over. Each pass after the first
+starts from the sinks that the last one measured over its last ten periods, with a secant step on each
+sink and bias_ce's sink reduced by what the base sinks add, as those flow through the CE feeds from
+bias_ce. The first pass of 40 periods that starts within its allowance (1 % of the mean current and
+0.5 uA) of what it measures gives the point's figures. passes.txt in each point's run folder records
+every pass.
+
+`make pa`'s full sweep runs passes of 20 periods at each point until one starts within the allowance, and
+then passes of 40. Its points run in rising order, each from the sinks of the point below it. signoff's
+short form runs passes of 40 periods alone. It starts each point from sinks predicted by the points
+settled before it, straight in drive power between the settled points on either side (or on from the two
+highest, with no sink at no drive), and its first secant step takes the slopes of the point before. A
+20-period pass measures the mean currents before the DC blocks have settled (design review, F15). In a run
+of the former 12-point form at tt and fast_cold, the first 40-period pass after the search passes missed
+its allowance at 17 of the 24 points, by up to 17 times, so the search passes were mostly lost. The
+allowance is the same in both forms.
+
+### The short form in signoff
+
+signoff runs the bench on a few points of the full sweep's 1 dB grid, chosen as the run goes.
+
+| step | drive points | figures it finds |
+|---|---|---|
+| small signal | -20 dBm | gain_db |
+| compression | -4 dBm first, then the grid point below the estimated 1 dB fall, until two neighbouring points bracket it | p1db_dbm |
+| top | 4, 7 and 10 dBm | psat_dbm, vce_ce_peak, ic_unit_avg_ma, vce_cb_peak |
+| CB peak | the grid point at the vertex of a parabola through each local peak of the CB's Vce and its two neighbours, while the vertex may lie within 5 mV of the largest peak | vce_cb_peak |
+
+The 1 dB fall is estimated from a secant of the drop's logarithm through the two points whose drops lie
+nearest 1 dB, or, from one point, with the slope of a cubic term (the drop grows tenfold in 10 dB). A
+vertex that lies a quarter step or more off the grid point it rounds to, where that point is already run,
+asks for the neighbour on its side, as a parabola through points 3 dB apart can miss a narrow peak. The
+bench prints its drive points and its cpu time, that of tclsh and its ngspice runs, as comments.
+settle_db, bias_step_mv and the other steadiness figures are the largest over the points it runs.
+
+`make pa` compares the short form with its full sweep at the five corners (benches/pa.md, signoff's short
+form, and benches/pa_short.csv). Test pa-short-5.1 holds the committed comparison to the tolerances
+below and the cpu time to 5 minutes a corner; tests pa-short-5.2 to 5.11 put a case just past each
+tolerance and a missing or garbled comparison through the same check.
+
+| figure | tolerance against the full sweep |
+|---|---|
+| vce_cb_peak, vce_ce_peak | 5 mV |
+| ic_unit_avg_ma | 0.5 % |
+| gain_db | 0.05 dB |
+| psat_dbm | 0.1 dB |
+| p1db_dbm | 0.3 dB |
 
 ngspice runs the passes at reltol 1e-5. The mean currents under drive are a small part of the RF currents,
 and the default of 1e-3 moves the CE base's mean by 14 mV at tt and 10 dBm. At 1e-4 the mean currents
@@ -379,21 +418,21 @@ allowance of that run, 0.2 % and 0.5 uA (design review, F15).
 
 ### Results
 
-signoff's run of 2026-12-20 (`signoff sim signoff/cascode135.toml pa --schematic -j 5`, beside five other
-runs on 8 cores) gave the figures below. A corner took 11.0 to 19.2 minutes, fast_cold the longest, and
-the bench's minutes are 40.
+signoff's run of 2026-12-20 (`signoff sim signoff/cascode135.toml pa --schematic -j 3`, beside the five
+corners of `make pa`'s sweep on 8 cores) gave the figures below. The short form took 123 to 183 s of cpu
+time a corner, fast_cold the longest, and the bench's minutes are 10.
 
 | corner | gain (dB) | P1dB (dBm) | Psat (dBm) | efficiency (%) | CB Vce (V) | CE Vce (V) | mean unit Ic (mA) | settle (dB) | bias step (mV) | CE base step (mV) | Ic step (%) | passes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 8.519 | 3.999 | 7.450 | 10.43 | 2.1024 | 1.3188 | 2.1453 | 0.00063 | 0.088 | 0.635 | 0.036 | 7 |
-| slow_hot | 3.759 | 0.578 | 4.644 | 8.62 | 1.7143 | 1.3062 | 1.5260 | 0.00037 | 0.055 | 0.239 | 0.014 | 8 |
-| fast_cold | 11.921 | 5.447 | 9.180 | 11.05 | 2.6505 | 1.3545 | 2.7309 | 0.00088 | 0.157 | 1.091 | 0.061 | 6 |
-| sf_res_bcs | 8.507 | 4.447 | 7.396 | 9.64 | 2.1624 | 1.3389 | 2.2930 | 0.00030 | 0.100 | 0.758 | 0.047 | 7 |
-| fs_res_wcs | 8.485 | 3.511 | 7.447 | 11.07 | 2.1050 | 1.3007 | 2.0184 | 0.00070 | 0.069 | 0.574 | 0.028 | 7 |
+| tt | 8.519 | 4.090 | 7.450 | 10.43 | 2.1025 | 1.3191 | 2.1453 | 0.00037 | 0.089 | 0.645 | 0.036 | 3 |
+| slow_hot | 3.759 | 0.593 | 4.645 | 8.61 | 1.7150 | 1.3054 | 1.5287 | 0.00034 | 0.032 | 0.245 | 0.011 | 4 |
+| fast_cold | 11.921 | 5.535 | 9.180 | 11.05 | 2.6531 | 1.3548 | 2.7309 | 0.00047 | 0.155 | 1.103 | 0.063 | 3 |
+| sf_res_bcs | 8.507 | 4.618 | 7.397 | 9.65 | 2.1621 | 1.3389 | 2.2927 | 0.00012 | 0.104 | 0.726 | 0.045 | 3 |
+| fs_res_wcs | 8.485 | 3.517 | 7.447 | 11.07 | 2.1049 | 1.3006 | 2.0187 | 0.00071 | 0.071 | 0.559 | 0.027 | 3 |
 
 Every binding row holds on the schematic: the CB's Vce peaks at 2.65 V against 3.8 V, the CE's at
-1.3545 V against 1.4 V (fast_cold, 10 dBm of drive, 45 mV of margin), the largest mean unit current is
-2.73 mA against 3.5 mA, and the output settles to 0.0009 dB against 0.05 dB. The CE's peak comes at the
+1.3548 V against 1.4 V (fast_cold, 10 dBm of drive, 45 mV of margin), the largest mean unit current is
+2.73 mA against 3.5 mA, and the output settles to 0.0008 dB against 0.05 dB. The CE's peak comes at the
 top of the sweep at every corner, and its base sees about 1 kohm at dc, so the lower BVCEO is the safe
 limit (benches/pa.md, Base impedances). The CB's base sees 286 to 370 ohm at dc and under 1 ohm at
 135 GHz (design review, F16).
@@ -404,7 +443,7 @@ of the bench are not its conjugate match. P1dB and Psat miss at every corner but
 model's loss, 1.7 dB against 2.5 to 4 dB for the thesis's EM balun, flatters them.
 
 The CE bases, which carry the drive's swing of up to 0.6 V as well as the bias, still move by up to
-1.09 mV between the last two 5-period windows at fast_cold and 10 dBm; within the counted pass they relax
+1.10 mV between the last two 5-period windows at fast_cold and 10 dBm; within the counted pass they relax
 toward their final value with the DC blocks' time constant of about 15 periods. The rows'
 pa_bias_steady figure takes the bias cell's outputs, which move by 0.16 mV at most, and the CE bases'
 step is printed beside it as base_step_mv (design review, F15).
@@ -413,11 +452,20 @@ step is printed beside it as base_step_mv (design review, F15).
 
 The gain at -20 dBm lies 0.029 to 0.036 dB under the S-parameters of the same source, DC blocks, balun
 model and load as 50 ohm ports (benches/pa_gain.sp, `make pa`), within the 0.3 dB that the check allows,
-at all five corners. `make pa`'s own sweep of 31 points starts each point from the sinks of the point one
-dB below it (benches/pa.md and benches/pa.csv). At the drives that both sweeps run it agrees with signoff's
-within 0.5 mV of Vce, 0.3 uA of mean current and 0.001 dB of Psat. Its finer steps move P1dB by up to
-0.17 dB, and find the CB's peak 3 mV higher at fast_cold and 5 dBm, a drive that signoff does not run.
-The sweeps took 34.8 minutes for the five corners, one run folder a corner, beside signoff's run for
-their first 19 minutes. A run of signoff's sweep
-at fast_cold and slow_hot with an earlier form of the passes, 40-period passes at reltol 1e-5 with an
-allowance of 0.1 %, gave the same figures within 0.0015 V of Vce, 0.003 mA and 0.005 dB.
+at all five corners. `make pa`'s own sweep of 31 points is the second run of the short form's figures.
+Against it the short form lies within 0.7 mV of either Vce, 0.18 % of the mean unit current, 0.0004 dB of
+gain, 0.0011 dB of Psat and 0.006 dB of P1dB (benches/pa.md), because the two runs share the grid and the
+compression's bracketing points.
+
+The cpu times below are those of tclsh and its ngspice runs, one thread each, on the 8-core machine of
+2026-12-20.
+
+| run | drive points | cpu time a corner (s) |
+|---|---|---|
+| short form, `signoff sim ... -j 3` beside the full sweep | 6 to 8 | 123 (slow_hot) to 183 (fast_cold) |
+| former form of signoff, five corners at once | 12 | FORMER |
+| full sweep, `make pa`, one job a corner beside the short form | 31 | 481 (slow_hot) to 947 (fast_cold) |
+
+A run of signoff's sweep at fast_cold and slow_hot with an earlier form of the passes, 40-period passes at
+reltol 1e-5 with an allowance of 0.1 %, gave the same figures within 0.0015 V of Vce, 0.003 mA and
+0.005 dB.

@@ -14,45 +14,50 @@ Each figure is the worst over the 31 drive points of the full sweep, with the dr
 
 The CE's Vce comes nearest NPN13G2_BVCEO (1.4 V) at fast_cold and 10 dBm of drive, 1.3543 V in xcore_xce_p1_xq1, 46 mV under the limit.
 
-## signoff's twelve points
+## signoff's short form
 
-| corner | figure | signoff, 12 points | make pa, 31 points |
+signoff runs the lowest drive, the two neighbours on the sweep's grid between which the gain falls 1 dB, the top drive with the points 3 and 6 dB below it, and the grid point at the vertex of each local peak of the CB's Vce that may come within 5 mV of the largest. Each point starts from sinks predicted by the points settled before it and runs passes of 40 periods alone. Its cpu time is that of the bench and its ngspice runs at one corner, against a budget of 300 s.
+
+| corner | drive points (dBm) | passes at most | cpu time (s) |
 |---|---|---|---|
-| tt | p1db_dbm | 3.9990 | 4.0884 |
-| tt | psat_dbm | 7.4500 | 7.4492 |
-| tt | gain_db | 8.5190 | 8.5190 |
-| tt | vce_cb_peak | 2.1024 | 2.1024 |
-| tt | vce_ce_peak | 1.3188 | 1.3193 |
-| tt | ic_unit_avg_ma | 2.1453 | 2.1450 |
-| tt | settle_db | 0.0006 | 0.0006 |
-| slow_hot | p1db_dbm | 0.5780 | 0.5988 |
-| slow_hot | psat_dbm | 4.6440 | 4.6439 |
-| slow_hot | gain_db | 3.7590 | 3.7592 |
-| slow_hot | vce_cb_peak | 1.7143 | 1.7143 |
-| slow_hot | vce_ce_peak | 1.3062 | 1.3061 |
-| slow_hot | ic_unit_avg_ma | 1.5260 | 1.5260 |
-| slow_hot | settle_db | 0.0004 | 0.0006 |
-| fast_cold | p1db_dbm | 5.4470 | 5.5340 |
-| fast_cold | psat_dbm | 9.1800 | 9.1802 |
-| fast_cold | gain_db | 11.9210 | 11.9207 |
-| fast_cold | vce_cb_peak | 2.6505 | 2.6535 |
-| fast_cold | vce_ce_peak | 1.3545 | 1.3543 |
-| fast_cold | ic_unit_avg_ma | 2.7309 | 2.7309 |
-| fast_cold | settle_db | 0.0009 | 0.0010 |
-| sf_res_bcs | p1db_dbm | 4.4470 | 4.6217 |
-| sf_res_bcs | psat_dbm | 7.3960 | 7.3964 |
-| sf_res_bcs | gain_db | 8.5070 | 8.5066 |
-| sf_res_bcs | vce_cb_peak | 2.1624 | 2.1622 |
-| sf_res_bcs | vce_ce_peak | 1.3389 | 1.3388 |
-| sf_res_bcs | ic_unit_avg_ma | 2.2930 | 2.2928 |
-| sf_res_bcs | settle_db | 0.0003 | 0.0003 |
-| fs_res_wcs | p1db_dbm | 3.5110 | 3.5141 |
-| fs_res_wcs | psat_dbm | 7.4470 | 7.4468 |
-| fs_res_wcs | gain_db | 8.4850 | 8.4847 |
-| fs_res_wcs | vce_cb_peak | 2.1050 | 2.1045 |
-| fs_res_wcs | vce_ce_peak | 1.3007 | 1.3007 |
-| fs_res_wcs | ic_unit_avg_ma | 2.0184 | 2.0183 |
-| fs_res_wcs | settle_db | 0.0007 | 0.0010 |
+| tt | -20, -4, -3, 4, 7, 10 | 3 | 141.1 |
+| slow_hot | -20, -4, -3, -2, 4, 7, 10 | 4 | 122.8 |
+| fast_cold | -20, -6, -5, -4, 4, 5, 7, 10 | 3 | 182.9 |
+| sf_res_bcs | -20, -4, -3, -2, 4, 7, 10 | 3 | 145.2 |
+| fs_res_wcs | -20, -4, -3, 4, 6, 7, 10 | 3 | 157.0 |
+
+| corner | figure | short form | full sweep | difference | tolerance |
+|---|---|---|---|---|---|
+| tt | vce_cb_peak | 2.1025 | 2.1024 | +0.0001 | 0.005 V |
+| tt | vce_ce_peak | 1.3191 | 1.3193 | -0.0002 | 0.005 V |
+| tt | ic_unit_avg_ma | 2.1453 | 2.1450 | +0.012 % | 0.5 % |
+| tt | gain_db | 8.5190 | 8.5190 | -0.0000 | 0.05 dB |
+| tt | psat_dbm | 7.4500 | 7.4492 | +0.0008 | 0.1 dB |
+| tt | p1db_dbm | 4.0900 | 4.0884 | +0.0016 | 0.3 dB |
+| slow_hot | vce_cb_peak | 1.7150 | 1.7143 | +0.0007 | 0.005 V |
+| slow_hot | vce_ce_peak | 1.3054 | 1.3061 | -0.0007 | 0.005 V |
+| slow_hot | ic_unit_avg_ma | 1.5287 | 1.5260 | +0.179 % | 0.5 % |
+| slow_hot | gain_db | 3.7590 | 3.7592 | -0.0002 | 0.05 dB |
+| slow_hot | psat_dbm | 4.6450 | 4.6439 | +0.0011 | 0.1 dB |
+| slow_hot | p1db_dbm | 0.5930 | 0.5988 | -0.0058 | 0.3 dB |
+| fast_cold | vce_cb_peak | 2.6531 | 2.6535 | -0.0004 | 0.005 V |
+| fast_cold | vce_ce_peak | 1.3548 | 1.3543 | +0.0005 | 0.005 V |
+| fast_cold | ic_unit_avg_ma | 2.7309 | 2.7309 | -0.001 % | 0.5 % |
+| fast_cold | gain_db | 11.9210 | 11.9207 | +0.0003 | 0.05 dB |
+| fast_cold | psat_dbm | 9.1800 | 9.1802 | -0.0002 | 0.1 dB |
+| fast_cold | p1db_dbm | 5.5350 | 5.5340 | +0.0010 | 0.3 dB |
+| sf_res_bcs | vce_cb_peak | 2.1621 | 2.1622 | -0.0001 | 0.005 V |
+| sf_res_bcs | vce_ce_peak | 1.3389 | 1.3388 | +0.0001 | 0.005 V |
+| sf_res_bcs | ic_unit_avg_ma | 2.2927 | 2.2928 | -0.006 % | 0.5 % |
+| sf_res_bcs | gain_db | 8.5070 | 8.5066 | +0.0004 | 0.05 dB |
+| sf_res_bcs | psat_dbm | 7.3970 | 7.3964 | +0.0006 | 0.1 dB |
+| sf_res_bcs | p1db_dbm | 4.6180 | 4.6217 | -0.0037 | 0.3 dB |
+| fs_res_wcs | vce_cb_peak | 2.1049 | 2.1045 | +0.0004 | 0.005 V |
+| fs_res_wcs | vce_ce_peak | 1.3006 | 1.3007 | -0.0001 | 0.005 V |
+| fs_res_wcs | ic_unit_avg_ma | 2.0187 | 2.0183 | +0.021 % | 0.5 % |
+| fs_res_wcs | gain_db | 8.4850 | 8.4847 | +0.0003 | 0.05 dB |
+| fs_res_wcs | psat_dbm | 7.4470 | 7.4468 | +0.0002 | 0.1 dB |
+| fs_res_wcs | p1db_dbm | 3.5170 | 3.5141 | +0.0029 | 0.3 dB |
 
 ## Gain against the S-parameters
 
