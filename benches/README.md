@@ -463,7 +463,7 @@ The cpu times below are those of tclsh and its ngspice runs, one thread each, on
 | run | drive points | cpu time a corner (s) |
 |---|---|---|
 | short form, `signoff sim ... -j 3` beside the full sweep | 6 to 8 | 123 (slow_hot) to 183 (fast_cold) |
-| former form of signoff, five corners at once | 12 | FORMER |
+| former form of signoff, five corners at once beside the other runs | 12 | 270 (slow_hot) to 541 (fast_cold) |
 | full sweep, `make pa`, one job a corner beside the short form | 31 | 481 (slow_hot) to 947 (fast_cold) |
 
 A run of signoff's sweep at fast_cold and slow_hot with an earlier form of the passes, 40-period passes at
