@@ -731,7 +731,7 @@ namespace eval ::rumble::pa {
         return [file join $root drive_[format %g $p_dbm]]
     }
 
-    # one drive point: search passes of periods periods, the first from the operating point that sinks give
+    # one drive point: search passes of the given periods, the first from the operating point that sinks give
     # and each next from the sinks that the last ones' mean currents give, until a pass starts from the bias that it
     # ends at; then passes of window_periods periods in the same way, as the later periods can still move, until
     # one starts from the bias that it ends at. Each operating point is tried first from the last one, start, and
