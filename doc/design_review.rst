@@ -587,8 +587,9 @@ that stands for it, and CI prints that list.
      - The short form took 123 to 183 s of cpu time a corner on the schematic against 481 to 947 s for
        the full sweep, and lies within 0.7 mV of Vce, 0.18 % of mean current and 0.006 dB of P1dB of it
        (benches/pa.md, ``make pa`` of 2026-12-20). Test pa-short-5.1 holds the committed comparison to
-       the tolerances of the repair and to 5 CPU-minutes a corner. CI's times on 2 and 8 cores are in the
-       README, Run times.
+       the tolerances of the repair and to 5 CPU-minutes a corner. CI in a clean clone took 3 min 41 s of
+       wall time and 14.9 CPU-minutes on 8 cores, and 9 min 59 s and 17.0 CPU-minutes on 2 cores (README,
+       Run times, runs of 2026-12-20).
 
 Severity is high where the case would let a block be signed off that fails on silicon or in a row,
 medium where it costs a redo of a step, and low otherwise.

@@ -206,9 +206,9 @@ Only `make char-plot`, `make stabilisation` and `make bias-topology` need Python
 prediction at the five corners, each the least over the layout budget's lead cases. It then draws the
 layouts and runs signoff. On a fresh clone with the shared folder beside it, as CI lays them out
 (2026-12-20, 8 cores), it took 121 s before the pa bench existed and ended with exit 0, the sizing and the
-three netlists written again the same as the committed files. The pa bench adds about 19 minutes: in CI's
-run of 2026-12-20 signoff's spec check took 1133 s and the whole of `.ci/run` 1218 s. The signoff lines
-below are from that CI run:
+three netlists written again the same as the committed files. The pa bench's short form adds about
+3 minutes on 8 cores: in CI's run of 2026-12-20 signoff's spec check took 176 s and the whole of `.ci/run`
+221 s (Run times). The signoff lines below are from that CI run:
 
 ```
 bin/rumble-sizer size specs/cascode135.tcl
@@ -253,13 +253,13 @@ signoff 1.6c: cascode135 (analog, ihp-sg13g2); logs in build/signoff/cascode135
 N/A   rebuilt      no [[rebuilt]] view is listed
 N/A   lef          not laid out, so not checked: cascode135_core, cascode135_bias, cascode135; no block is handed over with a LEF
 PASS  lock         3 of 3 items passed, 0 s
-PASS  pex          1 of 1 items passed, 1 s
-PASS  lvs          1 of 1 items passed, 1 s
-PASS  drc          1 of 1 items passed, 13 s
-OPEN  spec         12 of 23 items passed, 1133 s
+PASS  pex          1 of 1 items passed, 0 s
+PASS  lvs          1 of 1 items passed, 0 s
+PASS  drc          1 of 1 items passed, 9 s
+OPEN  spec         12 of 23 items passed, 176 s
 ...
 PASS  goals        32 of 32 items passed, 0 s
-OPEN  faults       1 of 2 items passed, 48 s
+OPEN  faults       1 of 2 items passed, 20 s
 ...
 figures: hbt_unit.area_um2=116.07
 SIGNOFF OPEN cascode135 (not signed off): 5 passed; open: spec, faults; not applicable: lef, rebuilt
@@ -271,6 +271,24 @@ bias_nominal rows pass on the schematic and wait for the layout, and so do the p
 The goals hold the 30 rating rows and the pa bench's two steadiness rows, which are stretch rows. The one_unit_fewer fault is caught, and the
 no_cb_resistor fault survives (benches/README.md). signoff ends OPEN, because
 every item that fails stands in signoff/pending, and it exits 0 then.
+
+## Run times
+
+CI runs `.ci/run` in a fresh clone with the shared folder beside it. The runs below were made on
+2026-12-20, each in a clean clone with an empty HOME, on all 8 cores of the machine at commit f5a95d5 and
+under `taskset -c 0,1` at commit 23bfb4d, which differs from it in a comment only. The cpu time is the user
+and system time of `.ci/run` and every process it waited for (`/usr/bin/time -v`). Every ngspice run
+takes one thread.
+
+| cores | wall time | cpu time | signoff's spec check | a pa corner, cpu time | budget of CI |
+|---|---|---|---|---|---|
+| 8 | 3 min 41 s | 14.9 min | 176 s | 122 to 165 s | 30 min |
+| 2 | 9 min 59 s | 17.0 min | 535 s | 156 to 193 s | 45 min |
+
+Before the short form, CI took 17.6 minutes of wall time and 70 cpu-minutes on 8 cores on commit 9111598,
+most of it the pa bench at 11 to 19 cpu-minutes a corner (design review, F19). The pa bench's time-out is
+10 minutes a corner, about three times its longest corner on 2 cores, which leaves room for the extraction
+to double it. `make test` takes about 20 s.
 
 ## Commands
 
