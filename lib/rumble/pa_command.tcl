@@ -466,7 +466,6 @@ namespace eval ::rumble::pa {
     }
 
     proc format_short_points {run} {
-        variable short_cpu_s
         set lines [list "| corner | drive points (dBm) | passes at most | cpu time (s) |" "|---|---|---|---|"]
         dict for {corner figures} $run {
             lappend lines [format "| %s | %s | %d | %.1f |" $corner [join [dict get $figures points] {, }] \
@@ -536,6 +535,10 @@ namespace eval ::rumble::pa {
     proc report {runs signoff_folder paths} {
         variable corners
         variable short_cpu_s
+        variable compression_db
+        variable short_coarse_db
+        variable peak_within_v
+        variable window_periods
         set sweep [read_sweep $runs $corners]
         set summary {}
         dict for {corner points} $sweep {
@@ -558,11 +561,13 @@ namespace eval ::rumble::pa {
             "Each figure is the worst over the [llength [sweep_drive_dbm]] drive points of the full sweep, with the drive and\
             unit where it occurs." "" [format_corners $summary] "" [ce_sentence $summary] "" \
             "## signoff's short form" "" \
-            "signoff runs the lowest drive, the two neighbours on the sweep's grid between which the gain falls 1 dB, the\
-            top drive with the points 3 and 6 dB below it, and the grid point at the vertex of each local peak of the\
-            CB's Vce that may come within 5 mV of the largest. Each point starts from sinks predicted by the points\
-            settled before it and runs passes of 40 periods alone. Its cpu time is that of the bench and its ngspice\
-            runs at one corner, against a budget of $short_cpu_s s." "" [format_short_points $run] "" [format_short $run $summary] "" \
+            "signoff runs the lowest drive, the two neighbours on the sweep's grid between which the gain falls\
+            [format %g $compression_db] dB, the top drive with the points [join [lmap below [lsort -real $short_coarse_db] {expr {$below > 0 ? $below : [continue]}}] { and }]\
+            dB below it, and the grid point at the vertex of each local peak of the CB's Vce that may come within\
+            [format %g [expr {1e3 * $peak_within_v}]] mV of the largest. Each point starts from sinks predicted by the\
+            points settled before it and runs passes of $window_periods periods alone. Its cpu time is that of the bench\
+            and its ngspice runs at one corner, against a budget of $short_cpu_s s." "" [format_short_points $run] "" \
+            [format_short $run $summary] "" \
             "## Gain against the S-parameters" "" \
             "The S-parameters are those of the same source, dc blocks, balun model and load as 50 ohm ports." "" \
             [format_gains $rows] "" "## Base impedances" "" \
