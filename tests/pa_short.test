@@ -227,9 +227,9 @@ test pa-short-5.1 {the committed comparison holds the five corners, each figure 
 test pa-short-5.2 {each figure just inside its tolerance passes and just past it fails, either side of the full sweep} {
     set result {}
     dict for {name tolerance} $::rumble::pa::short_tolerances {
-        lassign $tolerance limit relative
+        lassign $tolerance limit unit
         set full [dict get $good_row ${name}_full]
-        set step [expr {$relative ? $limit * $full : $limit}]
+        set step [expr {$unit eq "%" ? $limit * $full : $limit}]
         set counts {}
         foreach factor {0.99 1.01 -0.99 -1.01} {
             lappend counts [llength [::rumble::pa::short_faults [rows_with [list ${name}_short [expr {$full + $factor * $step}]]]]]

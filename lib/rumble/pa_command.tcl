@@ -359,12 +359,19 @@ namespace eval ::rumble::pa {
     }
 
     # the short form in signoff against the full sweep: each figure within its tolerance of the sweep's, {limit
-    # relative} a figure, and the short form's cpu time a corner within the budget on the schematic
+    # unit} a figure, where a limit in % is a share of the sweep's figure, and the short form's cpu time a corner
+    # within the budget on the schematic
     variable short_tolerances {
-        vce_cb_peak {0.005 0} vce_ce_peak {0.005 0} ic_unit_avg_ma {0.005 1} gain_db {0.05 0} psat_dbm {0.1 0}
-        p1db_dbm {0.3 0}
+        vce_cb_peak {0.005 V} vce_ce_peak {0.005 V} ic_unit_avg_ma {0.005 %} gain_db {0.05 dB} psat_dbm {0.1 dB}
+        p1db_dbm {0.3 dB}
     }
     variable short_cpu_s 300
+
+    # the short form's figure less the sweep's, as a share of the sweep's where the limit is one
+    proc short_gap {short full unit} {
+        set gap [expr {$short - $full}]
+        return [expr {$unit eq "%" ? $gap / abs($full) : $gap}]
+    }
 
     proc short_columns {} {
         variable short_tolerances
@@ -419,16 +426,13 @@ namespace eval ::rumble::pa {
         foreach row $rows {
             set corner [dict get $row corner]
             dict for {name tolerance} $short_tolerances {
-                lassign $tolerance limit relative
+                lassign $tolerance limit unit
                 set short [dict get $row ${name}_short]
                 set full [dict get $row ${name}_full]
-                set gap [expr {abs($short - $full)}]
-                if {$relative} {
-                    set gap [expr {$gap / abs($full)}]
-                }
+                set gap [expr {abs([short_gap $short $full $unit])}]
                 if {$gap > $limit} {
                     lappend faults "$corner: $name is $short in the short form and $full in the full sweep,\
-                        [format %.4g $gap] apart[expr {$relative ? { as a share} : {}}], past $limit"
+                        [format %.4g $gap] apart[expr {$unit eq "%" ? { as a share} : {}}], past $limit"
                 }
             }
             if {[dict get $row cpu_s] > $short_cpu_s} {
@@ -445,19 +449,19 @@ namespace eval ::rumble::pa {
 
     proc format_short {run summary} {
         variable short_tolerances
-        set units {vce_cb_peak V vce_ce_peak V gain_db dB psat_dbm dB p1db_dbm dB}
         set lines [list "| corner | figure | short form | full sweep | difference | tolerance |" "|---|---|---|---|---|---|"]
         dict for {corner figures} $run {
             dict for {name tolerance} $short_tolerances {
-                lassign $tolerance limit relative
+                lassign $tolerance limit unit
                 set short [dict get $figures $name]
                 set full [dict get $summary $corner $name]
-                if {$relative} {
-                    set gap [format "%+.3f %%" [expr {100 * ($short - $full) / $full}]]
+                set gap [short_gap $short $full $unit]
+                if {$unit eq "%"} {
+                    set gap [format "%+.3f %%" [expr {100 * $gap}]]
                     set allowed [format "%g %%" [expr {100 * $limit}]]
                 } else {
-                    set gap [format %+.4f [expr {$short - $full}]]
-                    set allowed "$limit [dict get $units $name]"
+                    set gap [format %+.4f $gap]
+                    set allowed "$limit $unit"
                 }
                 lappend lines [format "| %s | %s | %.4f | %.4f | %s | %s |" $corner $name $short $full $gap $allowed]
             }
