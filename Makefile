@@ -11,7 +11,7 @@ LIBTCL := $(wildcard lib/rumble/*.tcl)
 
 .PHONY: run layout views-pre test signoff clean check-env studies study-ballast study-unit-slowhot study-char-sparam char char-plot \
   size cb-bias mc-unit rb-unit ops predict predict-check predict-speed stabilisation-ops stabilisation stabilisation-confirm stabilisation-elements kit-geometry bias-topology bias-mucm \
-  netlist netlist-check core-netlist-check sparam sparam-stab bias mc balun pa-settle pa
+  netlist netlist-check core-netlist-check sparam sparam-stab bias mc startup balun pa-settle pa
 .DELETE_ON_ERROR:
 
 # the views go to a second make, because make -j would otherwise check the netlist against a record
@@ -188,6 +188,15 @@ mc: $(MC_SEEDS:%=$(MC_RUNS)/seed%/command.log)
 
 $(MC_RUNS)/seed%/command.log: $(NETLISTS) cells/hbt_unit.spice benches/mc.tcl benches/mc.sp lib/rumble/mc.tcl | check-env
 	bin/rumble-sizer bench mc seed $* $(MC_RUNS)
+
+# the start-up bench: 40 mismatch samples at each of the bias row's 15 points, each with its operating point and
+# its supply ramp in a run folder of its own, then benches/startup.md and benches/startup.csv
+STARTUP_RUNS = build/startup
+startup: $(patsubst %,$(STARTUP_RUNS)/%/sample.txt,$(shell bin/rumble-sizer bench startup samples))
+	bin/rumble-sizer bench startup report $(STARTUP_RUNS)
+
+$(STARTUP_RUNS)/%/sample.txt: $(NETLISTS) benches/startup.sp benches/models/balun.sp lib/rumble/startup.tcl | check-env
+	bin/rumble-sizer bench startup sample $* $(STARTUP_RUNS)
 
 # the balun model from the sizing record and the cell's predicted output admittance, and its check against the
 # thesis's efficiency equation and a nodal solution

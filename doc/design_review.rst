@@ -7,7 +7,7 @@ are the third review's findings on the Vbe-tracking CB base bias, the common-mod
 budget (rumble-sizer: design review, third review), and P1 to P3 are the fourth review's probes of the
 no_cb_resistor fault, of the hv devices with vdd off and of the CE's peak Vce under drive. Rows F1 on were found while building, F5 to F8
 are the measurements that reopened the stabilisation study, F9 to F11 were found by its second round,
-F12 and F13 by the bias and mismatch benches, F14 to F18 by the balun model and the large-signal bench, and F19 by CI's time on two cores. Each row gives the failing case, its severity, the fix
+F12 and F13 by the bias and mismatch benches, F14 to F18 by the balun model and the large-signal bench, F19 by CI's time on two cores, and F20 by the start-up bench. Each row gives the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it. Where that test or run is not built yet, the row names the open item in signoff/pending
 that stands for it, and CI prints that list.
 
@@ -590,6 +590,12 @@ that stands for it, and CI prints that list.
        the tolerances of the repair and to 5 CPU-minutes a corner. CI in a clean clone took 3 min 41 s of
        wall time and 14.9 CPU-minutes on 8 cores, and 9 min 59 s and 17.0 CPU-minutes on 2 cores (README,
        Run times, runs of 2026-12-20).
+   * - F20
+     - From supply ramps, 18 of 40 mismatch samples at fast_cold and 2 of 40 at tt settle in the
+       bandgap's second state, 40 to 46 % low.
+     - high
+     - None yet: rumble:bias:startup stays open.
+     - Test startup-5.1, a listed miss.
 
 Severity is high where the case would let a block be signed off that fails on silicon or in a row,
 medium where it costs a redo of a step, and low otherwise.

@@ -57,6 +57,9 @@ namespace eval ::rumble::bench {
             mc {
                 ::rumble::mc::command $arguments
             }
+            startup {
+                ::rumble::startup::command $arguments
+            }
             pa {
                 ::rumble::pa::command $arguments
             }

@@ -3,7 +3,7 @@ package require csv
 package require math::statistics
 
 namespace eval ::rumble::mc {
-    namespace export dic_pct figure_lines run_case main tt_corner header_text cells_text run_seed read_seed read_log \
+    namespace export diode_section dic_pct figure_lines run_case main tt_corner header_text cells_text run_seed read_seed read_log \
         read_runs seed_figures all_figures summary read_signoff csv_columns read_csv report command
 
     variable op_names {ia_ma ib_ma}
@@ -82,13 +82,18 @@ namespace eval ::rumble::mc {
         return [dict merge [::rumble::char::cell_corner $corner] [dict create name $corner process $process vdd_v $vdd_v]]
     }
 
+    # the kit's diode sections are tt, ss and ff only, and signoff takes tt for the skewed corners
+    proc diode_section {process} {
+        return dio_[expr {$process in {tt ss ff} ? $process : "tt"}]
+    }
+
     # the corner's mismatch sections, seed, temperature and supplies in signoff's form
     proc header_text {at seed models} {
         set process [dict get $at process]
         set lines [list "* [dict get $at name] seed $seed"]
         foreach {file section} [list cornerMOSlv.lib mos_${process}_mismatch cornerMOShv.lib mos_${process}_mismatch \
             cornerRES.lib [dict get $at res]_mismatch cornerCAP.lib [dict get $at cap]_mismatch \
-            cornerHBT.lib [dict get $at hbt]_mismatch cornerDIO.lib dio_$process] {
+            cornerHBT.lib [dict get $at hbt]_mismatch cornerDIO.lib [diode_section $process]] {
             lappend lines ".lib [file join $models $file] $section"
         }
         lappend lines ".include [file join $models sg13g2_bondpad.lib]" ".option seed=$seed" ".temp [dict get $at temp_c]" \

@@ -6,15 +6,10 @@ namespace eval ::rumble::pa {
     proc header_text {corner models} {
         set at [::rumble::char::cell_corner $corner]
         set mos [dict get $::rumble::bias::mos_corners $corner]
-        # the kit's diode sections are tt, ss and ff only, and signoff takes tt for the skewed corners
-        set process [string range [dict get $mos mos] 4 end]
-        if {$process ni {tt ss ff}} {
-            set process tt
-        }
         set lines [list "* $corner"]
         foreach {file section} [list cornerMOSlv.lib [dict get $mos mos] cornerMOShv.lib [dict get $mos mos] \
             cornerRES.lib [dict get $at res] cornerCAP.lib [dict get $at cap] cornerHBT.lib [dict get $at hbt] \
-            cornerDIO.lib dio_$process] {
+            cornerDIO.lib [::rumble::mc::diode_section [string range [dict get $mos mos] 4 end]]] {
             lappend lines ".lib [file join $models $file] $section"
         }
         lappend lines ".include [file join $models sg13g2_bondpad.lib]" ".option seed=1" ".temp [dict get $at temp_c]" \

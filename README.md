@@ -172,6 +172,12 @@ bench runs one sample a seed with every device's mismatch. Over signoff's seeds 
 of 1.018 % and mean -/+ 3 sigma of -2.97/+3.13 %, and over 400 seeds 1.280 % (`make mc`). The
 one_unit_fewer fault drops one unit of half n in the netlist emitter and fails the mismatch row.
 
+The start-up bench ramps vdd and vcc together from 0 V over 100 us on mismatch samples of the top cell,
+loaded as at the top level, and holds each sample's settled core current within 1 % of its own operating
+point. Its case, 40 samples at fast_cold and 40 at tt and 27 C (test startup-5.1), fails on the present
+cell: 18 and 2 samples settle in the bandgap's second state, 40 to 46 % low, and rumble:bias:startup
+stands open.
+
 The large-signal bench drives the cell at 135 GHz from a 100 ohm differential source into a lumped model
 of the output balun (benches/models/balun.sp, k = 0.55, Q = 10, 1.71 dB of loss) and its 50 ohm load,
 at 31 drive points from -20 to +10 dBm in `make pa`. signoff runs a short form of 6 to 8 of those
@@ -324,6 +330,7 @@ to double it. `make test` takes about 20 s.
 | `make sparam-stab` | the same bench in copies of the project with the CB base resistors at 0 (the no_cb_resistor fault's patch), 0.5, 5 and 20 ohm, then benches/sparam_stab.md (`bin/rumble-sizer bench stab OHM=RUNDIR ...`) |
 | `make bias` | the bias bench at the 15 points with vdd on and at 0 V through `signoff sim` on the schematic, then benches/bias.md and benches/bias.csv against the bias study and the ratings (`bin/rumble-sizer bench bias SPEC RUNDIR`) |
 | `make -j8 mc` | the mismatch bench at tt for SAMPLES seeds (400) from FIRST_SEED (1), one run folder a seed under build/mc/, then signoff's 40 samples and benches/mc.md and benches/mc.csv (`bin/rumble-sizer bench mc seed SEED RUNDIR`, `bench mc report RUNDIR SIGNOFF_RUN`) |
+| `make -j8 startup` | the start-up bench at the bias row's 15 points, 40 mismatch samples each, one run folder a sample under build/startup/, then benches/startup.md and benches/startup.csv (`bin/rumble-sizer bench startup sample NAME RUNDIR`, `bench startup report RUNDIR`); test startup-5.1 runs the case's 80 samples on every core (`bench startup case RUNDIR --jobs N`) |
 | `make balun` | the lumped balun model benches/models/balun.sp from the sizing record and the cell's predicted output admittance, and its check in ngspice against the thesis's efficiency equation and a nodal solution, in benches/balun.md (`bin/rumble-sizer bench balun SPEC`) |
 | `make pa-settle` | the bias network's step responses without drive at the five corners, one run folder a corner, then benches/pa_steps.csv (`bin/rumble-sizer bench pa step CORNER RUNDIR`, `bench pa step-table RUNDIR`) |
 | `make -j8 pa` | the large-signal bench's 31-point sweep at the five corners, one run folder a corner, the small-signal gain through the same balun and the base impedances, then signoff's short form and benches/pa.md, benches/pa.csv and benches/pa_short.csv, the short form against the full sweep (`bin/rumble-sizer bench pa sweep CORNER RUNDIR`, `bench pa gain CORNER RUNDIR`, `bench pa bases CORNER RUNDIR`, `bench pa report RUNDIR SIGNOFF_RUN`) |

@@ -1,7 +1,8 @@
 # Benches
 
 The benches hold the signed-off block to the rows of the specification. signoff runs each one at the five
-corners on the netlist it judges, which is the schematic until the layout of cascode135 exists.
+corners on the netlist it judges, which is the schematic until the layout of cascode135 exists. The
+start-up bench is the project's own, and signoff does not run it.
 
 ## sparam
 
@@ -283,6 +284,37 @@ carries 4/5 of half p's current, which gives 100 x 1/4.5 = 22.2 % by hand. signo
 24.98 % for mean -/+ 3 sigma over the 40 seeds, a mean of 21.67 %, where the base currents of the unequal
 halves through the shared feed make the difference. Test faults-2.1 holds the patched core to four units
 in each row of half n.
+
+## startup
+
+benches/startup.sp is the start-up bench of cascode135, and signoff does not run it. The top cell is
+loaded as at the top level: its collectors take their feed from vcc through the balun model's centre tap,
+its secondary drives 50 ohm, and each input is terminated in 50 ohm through 10 pF. Each sample is one seed
+of the kit's mismatch sections at a point of the bias row. The bench first runs the sample's operating
+point from the S-parameter bench's starts, which hold it at the working state. It then ramps vdd and vcc
+together from 0 V to the corner's values over 100 us, in a transient with uic, gear integration and steps
+of at most 10 ns, and reads the core current, the current of the balun's centre tap, at 110 and 120 us.
+
+| figure | meaning |
+|---|---|
+| iop_ma, vptat_op_v | core current and the bandgap's na - nc at the operating point |
+| iramp_late_ma, iramp_ma | core current at 110 and 120 us |
+| vptat_ramp_v | na - nc at 120 us |
+
+A sample starts when its current at 120 us lies within 1 % of its own operating point. Mismatch alone
+moves a working sample's current by several per cent, past +20 % at fast_cold, and the bias row is
+stated over corners and temperature, so the bench judges the start and not that spread. A sample also
+fails when its two readings differ by more than 0.1 %, or when its operating point holds na - nc under
+half of vt ln 8, since the second state holds it within a few mV and the comparison would then prove
+nothing.
+
+Test startup-5.1 is the case: seeds 1 to 40 at fast_cold (-40 C) and at tt and 27 C, run by
+`bin/rumble-sizer bench startup case RUNDIR --jobs N` on every core. `make -j8 startup` runs seeds 1 to
+40 at each of the 15 points of the bias row and writes benches/startup.md and benches/startup.csv.
+
+The case fails on the present cell: 18 of the 40 samples at fast_cold and 2 of the 40 at tt settle with
+q1 and the eight units off, 40 to 46 % under their operating points, and na - nc near 0 (tests/misses,
+signoff/pending's rumble:bias:startup).
 
 ## balun
 

@@ -61,7 +61,9 @@ The bandgap's amplifier has a second state in which q1 and the eight units are o
 equal on r1a and r1b alone. A first start-up that sensed the amplifier's tail left the cell there at 12
 of the 15 points, at 3-6 mA of core current instead of 13-17 mA. A second that sensed q1's node against
 a long, weak pull-up still let it settle with that node at 0.27 V. The start-up now senses q1's node with
-a minimum-length nmos against a stronger pull-up, and every ramp reaches its operating point.
+a minimum-length nmos against a stronger pull-up, and every ramp of the nominal cell reaches its operating
+point. With the kit's mismatch on, part of the samples still settle in the second state, and the start-up
+case fails (benches/README.md, startup).
 
 ## The bandgap at the 15 points
 
