@@ -34,8 +34,8 @@ that stands for it, and CI prints that list.
        the sized 5 units a half with the 195 ohm ballast, drawn 4 um wide (F9), gives 1.159 % over 40
        seeds and 1.210 % over 400 seeds against the proc's 1.199 % (studies/sizing_checks.md, tests
        checks-4.1, checks-5.1, checks-6.2 and checks-6.3). The mc bench in signoff runs the top cell
-       with every device's mismatch and gives 1.018 % over seeds 1 to 40 and 1.280 % over 400 seeds
-       (``make mc``, benches/mc.md), 6.8 % over the proc. With MOS mismatch alone it gives 0.000 %, and
+       with every device's mismatch and gives 1.087 % over seeds 1 to 40 and 1.238 % over 400 seeds
+       (``make mc``, benches/mc.md), 3.3 % over the proc. With MOS mismatch alone it gives 0.000 %, and
        the units with their ballasts alone 1.185 %, so the bias cell adds little and the proc holds at
        the bench's point (F13). The one_unit_fewer fault takes one unit from half n and is a [[fault]]
        on the schematic item of the mismatch row.
@@ -503,10 +503,11 @@ that stands for it, and CI prints that list.
        operating point (test bias-5.4).
    * - F13
      - The mismatch rows are judged over 40 fixed seeds, a sample of the design's spread. The top cell's
-       sigma is 1.280 % over seeds 1 to 400. On the bias cell before the change of P2 it was 1.330 % over
+       sigma is 1.238 % over seeds 1 to 400. On the bias cell before the change of P2 it was 1.330 % over
        seeds 1 to 400 and 1.277 % over seeds 4001 to 4400, and the blocks of 40 seeds in 1 to 400 gave
        1.060 to 1.670 %. A change to the cell's devices draws the samples anew: seeds 1 to 40 gave
-       1.670 % (mean -/+ 3 sigma -5.20/+4.82 %) before the change and 1.018 % (-2.97/+3.13 %) after it.
+       1.670 % (mean -/+ 3 sigma -5.20/+4.82 %) before the change, 1.018 % (-2.97/+3.13 %) after it,
+       and 1.087 % (-3.18/+3.35 %) with the start-up of F20.
        At a sigma near 1.3 % a 40-seed sigma over 1.5 % comes about one time in ten.
      - medium
      - None in this step. The design's own sigma must come down toward DR11's 1.2 % in the schematic
@@ -591,11 +592,11 @@ that stands for it, and CI prints that list.
        wall time and 14.9 CPU-minutes on 8 cores, and 9 min 59 s and 17.0 CPU-minutes on 2 cores (README,
        Run times, runs of 2026-12-20).
    * - F20
-     - From supply ramps, 18 of 40 mismatch samples at fast_cold and 2 of 40 at tt settle in the
-       bandgap's second state, 40 to 46 % low.
+     - Supply ramps left 18 of 40 mismatch samples at fast_cold and 2 of 40 at tt in the bandgap's
+       second state.
      - high
-     - None yet: rumble:bias:startup stays open.
-     - Test startup-5.1, a listed miss.
+     - Start-up released by q1's copied current against a sixteenth of the branch.
+     - Test startup-5.1; ``make startup``, 600 samples.
 
 Severity is high where the case would let a block be signed off that fails on silicon or in a row,
 medium where it costs a redo of a step, and low otherwise.

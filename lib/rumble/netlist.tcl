@@ -296,8 +296,13 @@ namespace eval ::rumble::netlist {
             "xcc gp vdd cap_cmim w=30u l=30u" \
             "" \
             "* start-up" \
-            "xs2 ns gnd vdd vdd sg13_lv_pmos w=0.5u l=4u" \
-            "xs3 ns na gnd sub sg13_lv_nmos w=0.5u l=0.13u" \
+            "xs3 nsp na gnd sub npn13G2 Nx=1" \
+            "xs5 nsp nsp vdd vdd sg13_lv_pmos w=2u l=1u" \
+            "xs6 nsm nsp vdd vdd sg13_lv_pmos w=2u l=1u" \
+            "xs7 nsm nsm gnd sub sg13_lv_nmos w=1u l=1u" \
+            "xs8 ns nsm gnd sub sg13_lv_nmos w=1u l=1u" \
+            "xs2 ns gnd vdd vdd sg13_lv_pmos w=0.15u l=20u" \
+            "xs4 ns gp vdd vdd sg13_lv_pmos w=0.625u l=2u" \
             "xs1 gp ns gnd sub sg13_lv_nmos w=0.5u l=1u"
         return $lines
     }

@@ -10,18 +10,18 @@ namespace eval ::rumble::startup {
     variable count 40
     variable case_points {{fast_cold -40} {tt 27}}
 
-    # supplies ramp together over 100 us with steps of at most 10 ns; the current is read 10 and 20 us after
+    # ramp, step and the two readings after the ramp
     variable ramp_s 100e-6
     variable step_s 10e-9
     variable late_s 110e-6
     variable end_s 120e-6
 
-    # a sample starts when its settled current lies within 1 % of its own operating point
+    # start and settling limits
     variable within_pct 1.0
     variable settle_pct 0.1
 
-    # The operating point counts as the working state only while q1 and the eight units carry the ptat share;
-    # in the second state na sits within a few mV of nc, against vt ln 8 in operation.
+    # The operating point counts as the working state only where na - nc is at least half of vt ln 8. In the
+    # second state it lies within a few mV of 0, and the comparison would prove nothing.
     variable working_share 0.5
 
     variable figure_names {iop_ma vptat_op_v iramp_late_ma iramp_ma vptat_ramp_v}
@@ -73,8 +73,8 @@ namespace eval ::rumble::startup {
         variable step_s
         variable late_s
         variable end_s
-        # gear integration, as in the bias study's ramps; the run goes one step past the last reading, which
-        # ngspice would otherwise find outside the run
+        # Gear integration, as in the bias study's ramps. The run goes one step past the last reading, which
+        # ngspice would otherwise find outside the run.
         return [join [list .control "option method=gear" "tran $step_s [expr {$end_s + $step_s}] 0 $step_s uic" \
             "meas tran late find i(vfeed) at=$late_s" "meas tran end find i(vfeed) at=$end_s" \
             "meas tran vna find v(xdut.xbias_na) at=$end_s" "meas tran vnc find v(xdut.xbias_nc) at=$end_s" \
@@ -82,8 +82,7 @@ namespace eval ::rumble::startup {
             "print iramp_late_ma iramp_ma vptat_ramp_v" .endc ""] \n]
     }
 
-    # one sample's operating point from the working state and its ramp, each in a run folder of its own under
-    # runs/NAME; the figures go to runs/NAME/sample.txt
+    # one sample's operating point and ramp, each in its own run folder under runs/NAME, figures in sample.txt
     proc run_sample {name runs} {
         namespace upvar ::rumble::paths root root
         variable cells

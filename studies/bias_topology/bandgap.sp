@@ -29,10 +29,17 @@ xpl1 gp nl vdd vdd sg13_lv_pmos w=2.5u l=2u
 xpl2 nl nl vdd vdd sg13_lv_pmos w=2.5u l=2u
 xcc gp vdd cap_cmim w=30u l=30u
 
-* start-up: ns stays high while q1 is off, which the amplifier would also hold with na at nb, and pulls the
-* pmos gates down
-xs2 ns 0 vdd vdd sg13_lv_pmos w=0.5u l=4u
-xs3 ns na 0 0 sg13_lv_nmos w=0.5u l=0.13u
+* start-up: xs3 copies q1's current, and the mirrors xs5-xs6 and xs7-xs8 pull it from ns against a
+* sixteenth of the branch (xs4) and a weak pull-up (xs2), so xs1 pulls the pmos gates down until the
+* diodes carry current; the amplifier alone would hold na at nb with the diodes off. The mirrors keep xs3
+* out of saturation.
+xs3 nsp na 0 0 npn13G2 Nx=1
+xs5 nsp nsp vdd vdd sg13_lv_pmos w=2u l=1u
+xs6 nsm nsp vdd vdd sg13_lv_pmos w=2u l=1u
+xs7 nsm nsm 0 0 sg13_lv_nmos w=1u l=1u
+xs8 ns nsm 0 0 sg13_lv_nmos w=1u l=1u
+xs2 ns 0 vdd vdd sg13_lv_pmos w=0.15u l=20u
+xs4 ns gp vdd vdd sg13_lv_pmos w=0.625u l=2u
 xs1 gp ns 0 0 sg13_lv_nmos w=0.5u l=1u
 
 .include mirror.inc

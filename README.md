@@ -117,7 +117,9 @@ predictor's speed (`make predict-speed`).
 
 The bias cell holds a current-mode bandgap reference in sg13_lv_nmos and sg13_lv_pmos on vdd, whose
 current is sunk from vcc through npn13G2 shields and multiplied by an sg13_hv_pmos mirror into the CE
-mirror's reference unit and the CB base generator. The reference unit is an npn13G2 with a replica of
+mirror's reference unit and the CB base generator. Its start-up pulls the reference's pmos gates down
+until a copy of the current of the bandgap's diode q1 outweighs a sixteenth of the branch current, so it
+lets go only once the diodes conduct. The reference unit is an npn13G2 with a replica of
 the ballast, its base behind a replica of the CE feed five times its value. The generator stacks two
 npn13G2 diodes, the lower with a ballast replica, and a resistor for the law's Vr. The mirror's cascode
 sits in an nwell of its own on its source, with its gate from two hv pmos diodes and a resistor on vcc,
@@ -133,12 +135,12 @@ the bias row, the start-up ramps, the thin-oxide voltages and the generator's im
 | gnd | ground of both cells, the core's rail |
 | sub | substrate |
 
-| figure (`make -j8 bias-topology`, `make bias-mucm`, `make bias`, 2026-12-20) | value |
+| figure (`make -j2 bias-topology`, `make bias-mucm`, `make bias`, 2026-12-20) | value |
 |---|---|
-| core current against its nominal 15.094 mA, the 15 points | -14.0 % (slow_hot, 125 C) to +14.2 % (fast_cold, -40 C), -0.04 % at tt and 27 C |
-| supply current, vdd / vcc side of the bias cell | 0.08-0.11 / 2.6-3.6 mA |
-| CB base against its law clamped under vcc - 0.15 V | -8.3 to +19.5 mV at 13 points; +82.6 and +30.9 mV at slow_hot, -40 and 27 C |
-| largest thin-oxide Vgs, Vds, Vgd | 1.320, 1.296, 0.765 V against the kit's 1.6 V |
+| core current against its nominal 15.094 mA, the 15 points | -14.1 % (slow_hot, 125 C) to +14.2 % (fast_cold, -40 C), -0.06 % at tt and 27 C |
+| supply current, vdd / vcc side of the bias cell | 0.09-0.11 / 2.6-3.6 mA |
+| CB base against its law clamped under vcc - 0.15 V | -8.3 to +19.4 mV at 13 points; +82.6 and +30.8 mV at slow_hot, -40 and 27 C |
+| largest thin-oxide Vgs, Vds, Vgd | 1.320, 1.291, 0.765 V against the kit's 1.6 V |
 | largest hv drain to bulk, vdd on / at 0 V | 0.905 / 1.393 V against the kit's 1.6 V |
 | least mu_cm with the generator, predictor / half deck | 1.0520 / 1.0519 (fast_cold) |
 
@@ -166,17 +168,16 @@ run of 2026-12-20), within 0.27 dB and 0.003 of the headline. The no_cb_resistor
 schematic, as the design review foresaw, and stands open in signoff/pending.
 
 The bias bench runs the cell's operating point at the 15 points of the bias row and again with vdd at
-0 V. It gives -14.0 to +14.2 % of core current, equal to the bias study's emitted cell, and holds every
+0 V. It gives -14.1 to +14.2 % of core current, equal to the bias study's emitted cell, and holds every
 device's terminal voltages to the kit's ratings in rows of the project's own (`make bias`). The mismatch
 bench runs one sample a seed with every device's mismatch. Over signoff's seeds 1 to 40 it gives a sigma
-of 1.018 % and mean -/+ 3 sigma of -2.97/+3.13 %, and over 400 seeds 1.280 % (`make mc`). The
+of 1.087 % and mean -/+ 3 sigma of -3.18/+3.35 %, and over 400 seeds 1.238 % (`make mc`). The
 one_unit_fewer fault drops one unit of half n in the netlist emitter and fails the mismatch row.
 
 The start-up bench ramps vdd and vcc together from 0 V over 100 us on mismatch samples of the top cell,
 loaded as at the top level, and holds each sample's settled core current within 1 % of its own operating
-point. Its case, 40 samples at fast_cold and 40 at tt and 27 C (test startup-5.1), fails on the present
-cell: 18 and 2 samples settle in the bandgap's second state, 40 to 46 % low, and rumble:bias:startup
-stands open.
+point. Its case, 40 samples at fast_cold and 40 at tt and 27 C (test startup-5.1), passes, and so do all
+600 samples of `make startup`, 40 at each of the bias row's 15 points (benches/startup.md).
 
 The large-signal bench drives the cell at 135 GHz from a 100 ohm differential source into a lumped model
 of the output balun (benches/models/balun.sp, k = 0.55, Q = 10, 1.71 dB of loss) and its 50 ohm load,
@@ -184,8 +185,8 @@ at 31 drive points from -20 to +10 dBm in `make pa`. signoff runs a short form o
 points, chosen as it goes to find the small-signal gain, the 1 dB compression, the top drive and the
 CB's peak Vce, within 0.7 mV of Vce and 0.006 dB of P1dB of the full sweep at the five corners. Each
 point starts from the driven mean bias, because the bias network takes up to 280 ns to settle. On the
-schematic the peak Vce is 2.6531 V in the CB row and 1.3548 V in the CE row, the largest mean unit
-current 2.731 mA, and the output settles within 0.00071 dB (`signoff sim` of 2026-12-20). Through the
+schematic the peak Vce is 2.6532 V in the CB row and 1.3547 V in the CE row, the largest mean unit
+current 2.731 mA, and the output settles within 0.00073 dB (`signoff sim` of 2026-12-20). Through the
 model the cell gives 8.52 dB of gain, 4.09 dBm of P1dB and 7.45 dBm of Psat at tt, short of the stretch
 rows' 17 dB, 5 dBm and 8 dBm; one stage cannot reach 17 dB, as its Gmax at tt is 13.7 dB.
 
@@ -294,7 +295,7 @@ takes one thread.
 Before the short form, CI took 17.6 minutes of wall time and 70 cpu-minutes on 8 cores on commit 9111598,
 most of it the pa bench at 11 to 19 cpu-minutes a corner (design review, F19). The pa bench's time-out is
 10 minutes a corner, about three times its longest corner on 2 cores, which leaves room for the extraction
-to double it. `make test` takes about 20 s.
+to double it. `make test` takes about 3 minutes on 8 cores, most of it the start-up case's 80 transients.
 
 ## Commands
 

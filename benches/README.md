@@ -69,11 +69,11 @@ five corners on 8 cores.
 
 | corner | Gmax (dB) | least mu dm | at (GHz) | least mu cm | at (GHz) | Gmax without leads (dB) | core current (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | 13.67 | 1.0694 | 1.0 | 1.0693 | 1.0 | 14.09 | 15.088 |
-| slow_hot | 7.76 | 1.0543 | 37.6 | 1.0709 | 47.3 | 7.92 | 12.985 |
-| fast_cold | 17.85 | 1.0520 | 1.0 | 1.0519 | 1.0 | 18.74 | 17.238 |
-| sf_res_bcs | 13.48 | 1.0671 | 1.0 | 1.0669 | 1.0 | 13.91 | 16.697 |
-| fs_res_wcs | 13.79 | 1.0679 | 53.1 | 1.0702 | 1.0 | 14.20 | 13.768 |
+| tt | 13.67 | 1.0694 | 1.0 | 1.0693 | 1.0 | 14.09 | 15.084 |
+| slow_hot | 7.76 | 1.0543 | 37.6 | 1.0709 | 47.3 | 7.92 | 12.968 |
+| fast_cold | 17.85 | 1.0520 | 1.0 | 1.0519 | 1.0 | 18.74 | 17.236 |
+| sf_res_bcs | 13.48 | 1.0671 | 1.0 | 1.0669 | 1.0 | 13.91 | 16.692 |
+| fs_res_wcs | 13.79 | 1.0679 | 53.1 | 1.0702 | 1.0 | 14.20 | 13.764 |
 
 Every schematic item of the gmax, mu_dm and mu_cm rows passes. The least Gmax, 7.76 dB at slow_hot, is
 0.76 dB over the 7 dB row before extraction.
@@ -93,8 +93,8 @@ sparam-5.1 to sparam-5.3).
 | sf_res_bcs | 13.48 / 13.29 | 1.0671 / 1.0671 | 1.0669 / 1.0665 |
 | fs_res_wcs | 13.79 / 14.01 | 1.0679 / 1.0661 | 1.0702 / 1.0697 |
 
-The Gmax gaps follow the bias cell's current. At slow_hot the cell draws 12.985 mA, 14.0 % under the
-record, and loses 0.27 dB. The same gap appears without leads, where the emitted core on ideal bias at
+The Gmax gaps follow the bias cell's current. At slow_hot the cell draws 12.968 mA, 14.1 % under the
+record, and loses 0.28 dB. The same gap appears without leads, where the emitted core on ideal bias at
 the record's current gives 8.19 dB (studies/core_netlist) and the bench 7.92 dB. At fast_cold the cell
 draws 14.2 % more and gains 0.24 dB. The common mode agrees within 0.0005 at every corner, so the bias
 cell's own impedance at the tie node moves mu_cm by no more than the stated 57 ohm and 50 fF source did.
@@ -115,7 +115,7 @@ of the differential mode and Gmax below.
 | 0 | 1.0694, 13.69 dB | 1.0602, 7.87 dB | 1.0520, 17.81 dB | 1.0671, 13.49 dB | 1.0704, 13.81 dB |
 | 0.5 | 1.0694, 13.67 dB | 1.0543, 7.76 dB | 1.0520, 17.85 dB | 1.0671, 13.48 dB | 1.0679, 13.79 dB |
 | 5 | 1.0218, 13.47 dB | 1.0018, 6.75 dB | 1.0520, 18.29 dB | 1.0519, 13.32 dB | 0.9979, 13.54 dB |
-| 20 | 0.8238, 12.04 dB | 0.8409, 3.46 dB | 0.8274, 21.14 dB | 0.8669, 12.18 dB | 0.7875, 11.81 dB |
+| 20 | 0.8239, 12.04 dB | 0.8410, 3.46 dB | 0.8274, 21.14 dB | 0.8669, 12.18 dB | 0.7875, 11.81 dB |
 
 Resistance in the CB base lowers mu at the budget's leads, and the collector's shunt RC holds the
 stability. A shorted resistor therefore leaves the cell as stable as the chosen 0.5 ohm, or more, and no
@@ -193,28 +193,28 @@ The core current moved by at most 0.4 % (slow_hot, -40 C), and the CB base off i
 ### Results
 
 `make bias` runs `signoff sim signoff/cascode135.toml bias --schematic`, 30 runs of one operating point,
-and writes benches/bias.md and benches/bias.csv. The run of 2026-12-20 took 11 s on 8 cores. Every
+and writes benches/bias.md and benches/bias.csv. The run of 2026-12-20 took 5 s on 8 cores. Every
 figure of the 15 points equals the bias study's emitted cell (`make bias-topology`, studies/bias_topology,
 the second simulation) to every printed digit, and test biasbench-4.1 holds the committed table within
 0.1 %.
 
 | figure | least | greatest |
 |---|---|---|
-| core current error (%) | -13.97 (slow_hot, 125 C) | +14.20 (fast_cold, -40 C) |
-| core current at tt and 27 C (mA) | 15.088 (-0.04 %) | |
+| core current error (%) | -14.08 (slow_hot, 125 C) | +14.20 (fast_cold, -40 C) |
+| core current at tt and 27 C (mA) | 15.084 (-0.06 %) | |
 | CB base off its clamped law (mV) | -8.3 (slow_hot, 125 C) | +82.6 (slow_hot, -40 C, clamped) |
 | CE Vbc (V) | -0.069 (fast_cold, 125 C) | +0.027 (slow_hot, -40 C, clamped) |
-| mirror headroom (V) | 0.690 (slow_hot, -40 C) | 1.314 (fast_cold, 125 C) |
-| generator headroom (V) | 0.067 (slow_hot, -40 C) | 0.751 (fast_cold, 125 C) |
-| junction rise (K) | 15.6 (slow_hot, 27 C) | 30.3 (fast_cold, 125 C), a CB unit |
+| mirror headroom (V) | 0.690 (slow_hot, -40 C) | 1.315 (fast_cold, 125 C) |
+| generator headroom (V) | 0.067 (slow_hot, -40 C) | 0.752 (fast_cold, 125 C) |
+| junction rise (K) | 15.6 (slow_hot, 27 C) | 30.2 (fast_cold, 125 C), a CB unit |
 
 | rating | limit (V) | vdd on (V) | at, device | vdd at 0 V (V) | at, device |
 |---|---|---|---|---|---|
 | vgs_lv | 1.6 | 1.320 | fast_cold/-40, xs2 | 8.3e-9 | fast_cold/125, xno |
-| vds_lv | 1.6 | 1.296 | fast_cold/-40, xs2 | 1.1e-7 | slow_hot/125, xno |
-| vgd_lv | 1.6 | 0.765 | slow_hot/-40, xs3 | 1.1e-7 | slow_hot/125, xno |
+| vds_lv | 1.6 | 1.291 | fast_cold/125, xs2 | 1.1e-7 | slow_hot/125, xno |
+| vgd_lv | 1.6 | 0.765 | fast_cold/125, xs1 | 1.1e-7 | slow_hot/125, xno |
 | vgb_lv | 1.6 | 1.320 | fast_cold/-40, xs2 | 9.2e-13 | fast_cold/125, xnd |
-| vdb_lv | 1.6 | 1.296 | fast_cold/-40, xs2 | 1.1e-7 | slow_hot/125, xno |
+| vdb_lv | 1.6 | 1.291 | fast_cold/125, xs2 | 1.1e-7 | slow_hot/125, xno |
 | vsb_lv | 1.6 | 0.446 | fast_cold/-40, xn1 | 8.3e-9 | fast_cold/125, xno |
 | vgs_hv | 3.0 | 0.852 | slow_hot/-40, xh1c | 0.796 | slow_hot/-40, xhc1 |
 | vds_hv | 3.0 | 0.905 | fast_cold/125, xh1c | 1.393 | fast_cold/125, xh2 |
@@ -223,7 +223,7 @@ the second simulation) to every printed digit, and test biasbench-4.1 holds the 
 | vdb_hv | 1.6 | 0.905 | fast_cold/125, xh1c | 1.393 | fast_cold/125, xh2 |
 | vsb_hv | 1.6 | 0 | every hv pmos on its source | 0 | |
 | vce_hbt | 1.4 | 0.972 | slow_hot/-40, xqr | 0.823 | fast_cold/-40, xqg2 |
-| vce_shield | 3.8 | 1.465 | fast_cold/-40, xqs | 2.746 | fast_cold/125, xqs |
+| vce_shield | 3.8 | 1.466 | fast_cold/-40, xqs | 2.746 | fast_cold/125, xqs |
 | vcb_hbt | 3.8 | 0.838 | fast_cold/125, xqs | 2.746 | fast_cold/125, xqs |
 
 Every rating holds. The least margin is vdb_hv with vdd at 0 V, 0.207 V. The core's units are judged by
@@ -253,16 +253,16 @@ signoff's environment, a header of the tt corner's mismatch sections in signoff'
 netlist of the four cells. It then runs `signoff sim signoff/cascode135.toml mc --schematic` and writes
 benches/mc.md and benches/mc.csv. Its own sigma is the sample sigma (n - 1), and the 40-seed figures are
 signoff's own, read from its values.csv. The run of
-2026-12-20 gave the figures below, in 165 s on 8 cores, and where the two runs share a seed they print the
-same dic_pct.
+2026-12-20 gave the figures below, in 148 s beside other runs, and where the two runs share a seed they
+print the same dic_pct.
 
 | run | seeds | mean (%) | sigma (%) | mean - 3 sigma (%) | mean + 3 sigma (%) |
 |---|---|---|---|---|---|
-| make mc SAMPLES=400 FIRST_SEED=1 | 1 to 400 | 0.000 | 1.280 | -3.841 | 3.841 |
-| signoff sim | 1 to 40 | 0.080 | 1.018 | -2.974 | 3.134 |
+| make mc SAMPLES=400 FIRST_SEED=1 | 1 to 400 | -0.019 | 1.238 | -3.733 | 3.696 |
+| signoff sim | 1 to 40 | 0.086 | 1.087 | -3.176 | 3.347 |
 
-Both runs meet both rows. The 400 seeds lie 5.8 % over the unit pair's 1.210 % (studies/sizing_checks,
-the second simulation) and 6.8 % over the sizing proc's 1.199 %. Probe runs of 2026-12-20 over 200 seeds
+Both runs meet both rows. The 400 seeds lie 2.3 % over the unit pair's 1.210 % (studies/sizing_checks,
+the second simulation) and 3.3 % over the sizing proc's 1.199 %. Probe runs of 2026-12-20 over 200 seeds
 each, on the bias cell before its change for the hv ratings, took the sources apart. With MOS mismatch
 alone dic_pct stays at 0.000 %, because the bias cell's mirrors feed both halves the same base and CB
 voltage. Every device but the units and their ballasts gives 0.100 %, and the units and ballasts alone
@@ -270,7 +270,8 @@ give 1.185 %, the unit pair's figure.
 
 The 40 seeds are a sample. On the bias cell before that change the same seeds 1 to 40 gave 1.670 % and
 mean -/+ 3 sigma of -5.20/+4.82 %, and missed both rows, while its 400 seeds gave 1.330 % and seeds 4001
-to 4400 gave 1.277 %. Adding and removing devices in the cell draws each seed's sample anew. At the
+to 4400 gave 1.277 %. Adding and removing devices in the cell draws each seed's sample anew, and the
+current-sensing start-up's devices did so again: seeds 1 to 40 gave 1.018 % before them. At the
 design's sigma near 1.3 % a 40-seed sigma over 1.5 % comes about one time in ten, so the rows pass on
 this draw and not with margin (design review, F13).
 
@@ -312,9 +313,16 @@ Test startup-5.1 is the case: seeds 1 to 40 at fast_cold (-40 C) and at tt and 2
 `bin/rumble-sizer bench startup case RUNDIR --jobs N` on every core. `make -j8 startup` runs seeds 1 to
 40 at each of the 15 points of the bias row and writes benches/startup.md and benches/startup.csv.
 
-The case fails on the present cell: 18 of the 40 samples at fast_cold and 2 of the 40 at tt settle with
-q1 and the eight units off, 40 to 46 % under their operating points, and na - nc near 0 (tests/misses,
-signoff/pending's rumble:bias:startup).
+`make startup` of 2026-12-20 ran the 600 samples in 36 minutes on 3 to 8 cores beside other runs, and
+every one starts: its current at 120 us equals its operating point to the six printed digits
+(benches/startup.md). The operating points span 12.02 to 18.35 mA, 21.6 % over the nominal at fast_cold and
+-40 C, and na - nc is at least 39.2 mV in every one. Test startup-4.7 holds the committed table
+(benches/startup.csv) to the same verdict. The case takes most of `make test`'s 3 minutes on 8 cores.
+
+tests/faults/startup_gate_sense.patch is a planted start-up that senses q1's node by the gate threshold
+of a minimum-length nmos, as the cell's did before its start-up sensed q1's current. Test startup-6.1
+emits the patched cell and runs fast_cold seed 1 on it, which settles in the second state, 45 % under
+its operating point.
 
 ## balun
 
@@ -450,20 +458,21 @@ allowance of that run, 0.2 % and 0.5 uA (design review, F15).
 
 ### Results
 
-signoff's run of 2026-12-20 (`signoff sim signoff/cascode135.toml pa --schematic -j 3`, beside the five
-corners of `make pa`'s sweep on 8 cores) gave the figures below. The short form took 123 to 183 s of cpu
-time a corner, fast_cold the longest, and the bench's minutes are 10.
+signoff's run of 2026-12-20 on the cell with its current-sensing start-up (`signoff sim
+signoff/cascode135.toml pa --schematic -j 3`, beside the start-up bench's runs on 8 cores) gave the
+figures below. The short form took 130 to 238 s of cpu time a corner, fs_res_wcs the longest at 8 drive
+points, and the bench's minutes are 10.
 
 | corner | gain (dB) | P1dB (dBm) | Psat (dBm) | efficiency (%) | CB Vce (V) | CE Vce (V) | mean unit Ic (mA) | settle (dB) | bias step (mV) | CE base step (mV) | Ic step (%) | passes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 8.519 | 4.090 | 7.450 | 10.43 | 2.1025 | 1.3191 | 2.1453 | 0.00037 | 0.089 | 0.645 | 0.036 | 3 |
-| slow_hot | 3.759 | 0.593 | 4.645 | 8.61 | 1.7150 | 1.3054 | 1.5287 | 0.00034 | 0.032 | 0.245 | 0.011 | 4 |
-| fast_cold | 11.921 | 5.535 | 9.180 | 11.05 | 2.6531 | 1.3548 | 2.7309 | 0.00047 | 0.155 | 1.103 | 0.063 | 3 |
-| sf_res_bcs | 8.507 | 4.618 | 7.397 | 9.65 | 2.1621 | 1.3389 | 2.2927 | 0.00012 | 0.104 | 0.726 | 0.045 | 3 |
-| fs_res_wcs | 8.485 | 3.517 | 7.447 | 11.07 | 2.1049 | 1.3006 | 2.0187 | 0.00071 | 0.071 | 0.559 | 0.027 | 3 |
+| tt | 8.518 | 4.088 | 7.450 | 10.43 | 2.1024 | 1.3189 | 2.1450 | 0.00037 | 0.089 | 0.650 | 0.036 | 3 |
+| slow_hot | 3.757 | 0.588 | 4.644 | 8.62 | 1.7151 | 1.3054 | 1.5279 | 0.00045 | 0.032 | 0.246 | 0.011 | 4 |
+| fast_cold | 11.921 | 5.534 | 9.180 | 11.05 | 2.6532 | 1.3547 | 2.7308 | 0.00048 | 0.158 | 1.099 | 0.062 | 3 |
+| sf_res_bcs | 8.506 | 4.618 | 7.396 | 9.64 | 2.1619 | 1.3395 | 2.2926 | 0.00012 | 0.089 | 0.730 | 0.045 | 2 |
+| fs_res_wcs | 8.484 | 3.516 | 7.447 | 11.08 | 2.1049 | 1.3005 | 2.0184 | 0.00073 | 0.071 | 0.565 | 0.027 | 3 |
 
 Every binding row holds on the schematic: the CB's Vce peaks at 2.65 V against 3.8 V, the CE's at
-1.3548 V against 1.4 V (fast_cold, 10 dBm of drive, 45 mV of margin), the largest mean unit current is
+1.3547 V against 1.4 V (fast_cold, 10 dBm of drive, 45 mV of margin), the largest mean unit current is
 2.73 mA against 3.5 mA, and the output settles to 0.0008 dB against 0.05 dB. The CE's peak comes at the
 top of the sweep at every corner, and its base sees about 1 kohm at dc, so the lower BVCEO is the safe
 limit (benches/pa.md, Base impedances). The CB's base sees 286 to 370 ohm at dc and under 1 ohm at
@@ -485,6 +494,10 @@ step is printed beside it as base_step_mv (design review, F15).
 The gain at -20 dBm lies 0.029 to 0.036 dB under the S-parameters of the same source, DC blocks, balun
 model and load as 50 ohm ports (benches/pa_gain.sp, `make pa`), within the 0.3 dB that the check allows,
 at all five corners. `make pa`'s own sweep of 31 points is the second run of the short form's figures.
+benches/pa.md, benches/pa.csv and benches/pa_short.csv, and the figures of this paragraph, are from the
+runs on the bias cell's former start-up. On the present cell the full sweep stopped at slow_hot and
+8 dBm, where ngspice ended a pass with a time step too small at its last time point, and the short form
+above lies within 0.6 mV of Vce, 0.05 % of mean unit current and 0.005 dB of P1dB of the former cell's.
 Against it the short form lies within 0.7 mV of either Vce, 0.18 % of the mean unit current, 0.0004 dB of
 gain, 0.0011 dB of Psat and 0.006 dB of P1dB (benches/pa.md), because the two runs share the grid and the
 compression's bracketing points.

@@ -6,21 +6,21 @@ Each row is the operating point of the top cell from build/signoff/cascode135.si
 
 | corner | temp (C) | core current (mA) | error (%) | study (mA) | bench - study (%) | CB base (V) | law, clamped (V) | off the law (mV) | CE Vbc p / n (V) | mirror headroom (V) | generator headroom (V) | dTj (K) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 15.232 | +0.92 | 15.232 | +0.0000 | 2.2439 | 2.2449 | -1.0 | -0.049 / -0.049 | 0.946 | 0.256 | 20.8 |
-| tt | 27 | 15.088 | -0.04 | 15.088 | +0.0000 | 2.1469 | 2.1457 | +1.1 | -0.051 / -0.051 | 0.990 | 0.353 | 21.5 |
-| tt | 125 | 14.855 | -1.58 | 14.855 | +0.0000 | 1.9942 | 1.9900 | +4.2 | -0.054 / -0.054 | 1.059 | 0.506 | 22.4 |
-| slow_hot | -40 | 13.495 | -10.59 | 13.495 | +0.0000 | 2.1826 | 2.1000 (clamped) | +82.6 | +0.027 / +0.027 | 0.690 | 0.067 | 15.8 |
-| slow_hot | 27 | 13.319 | -11.76 | 13.319 | +0.0000 | 2.1309 | 2.1000 (clamped) | +30.9 | -0.021 / -0.021 | 0.732 | 0.119 | 15.6 |
-| slow_hot | 125 | 12.985 | -13.97 | 12.985 | +0.0000 | 1.9938 | 2.0021 | -8.3 | -0.042 / -0.042 | 0.798 | 0.256 | 16.1 |
-| fast_cold | -40 | 17.238 | +14.20 | 17.238 | +0.0000 | 2.2367 | 2.2269 | +9.8 | -0.060 / -0.060 | 1.202 | 0.513 | 28.3 |
-| fast_cold | 27 | 17.143 | +13.58 | 17.143 | +0.0000 | 2.1412 | 2.1297 | +11.5 | -0.061 / -0.061 | 1.247 | 0.609 | 29.1 |
-| fast_cold | 125 | 17.101 | +13.30 | 17.101 | +0.0000 | 1.9989 | 1.9793 | +19.5 | -0.069 / -0.069 | 1.314 | 0.751 | 30.3 |
-| sf_res_bcs | -40 | 16.863 | +11.72 | 16.863 | +0.0000 | 2.2604 | 2.2602 | +0.2 | -0.050 / -0.050 | 0.937 | 0.240 | 22.9 |
-| sf_res_bcs | 27 | 16.697 | +10.62 | 16.697 | +0.0000 | 2.1641 | 2.1614 | +2.6 | -0.053 / -0.053 | 0.981 | 0.336 | 23.6 |
-| sf_res_bcs | 125 | 16.408 | +8.71 | 16.408 | +0.0000 | 2.0116 | 2.0061 | +5.6 | -0.056 / -0.056 | 1.049 | 0.488 | 24.6 |
-| fs_res_wcs | -40 | 13.896 | -7.94 | 13.896 | +0.0000 | 2.2300 | 2.2322 | -2.2 | -0.048 / -0.048 | 0.954 | 0.270 | 19.1 |
-| fs_res_wcs | 27 | 13.768 | -8.78 | 13.768 | +0.0000 | 2.1323 | 2.1325 | -0.2 | -0.050 / -0.050 | 0.998 | 0.368 | 19.7 |
-| fs_res_wcs | 125 | 13.602 | -9.88 | 13.602 | +0.0000 | 1.9802 | 1.9771 | +3.1 | -0.053 / -0.053 | 1.066 | 0.520 | 20.6 |
+| tt | -40 | 15.230 | +0.91 | 15.230 | +0.0000 | 2.2438 | 2.2449 | -1.1 | -0.049 / -0.049 | 0.946 | 0.256 | 20.8 |
+| tt | 27 | 15.084 | -0.06 | 15.084 | +0.0000 | 2.1467 | 2.1456 | +1.1 | -0.051 / -0.051 | 0.990 | 0.353 | 21.5 |
+| tt | 125 | 14.835 | -1.71 | 14.835 | +0.0000 | 1.9935 | 1.9894 | +4.1 | -0.054 / -0.054 | 1.060 | 0.506 | 22.4 |
+| slow_hot | -40 | 13.492 | -10.61 | 13.492 | +0.0000 | 2.1826 | 2.1000 (clamped) | +82.6 | +0.027 / +0.027 | 0.690 | 0.067 | 15.8 |
+| slow_hot | 27 | 13.313 | -11.80 | 13.313 | +0.0000 | 2.1308 | 2.1000 (clamped) | +30.8 | -0.021 / -0.021 | 0.732 | 0.119 | 15.6 |
+| slow_hot | 125 | 12.968 | -14.08 | 12.968 | +0.0000 | 1.9933 | 2.0016 | -8.3 | -0.042 / -0.042 | 0.799 | 0.257 | 16.1 |
+| fast_cold | -40 | 17.236 | +14.20 | 17.236 | +0.0000 | 2.2366 | 2.2268 | +9.8 | -0.060 / -0.060 | 1.202 | 0.513 | 28.3 |
+| fast_cold | 27 | 17.141 | +13.57 | 17.141 | +0.0000 | 2.1412 | 2.1297 | +11.5 | -0.061 / -0.061 | 1.247 | 0.609 | 29.1 |
+| fast_cold | 125 | 17.070 | +13.09 | 17.070 | +0.0000 | 1.9980 | 1.9785 | +19.4 | -0.069 / -0.069 | 1.315 | 0.752 | 30.2 |
+| sf_res_bcs | -40 | 16.861 | +11.71 | 16.861 | +0.0000 | 2.2603 | 2.2601 | +0.2 | -0.050 / -0.050 | 0.937 | 0.240 | 22.9 |
+| sf_res_bcs | 27 | 16.692 | +10.59 | 16.692 | +0.0000 | 2.1639 | 2.1613 | +2.6 | -0.053 / -0.053 | 0.981 | 0.336 | 23.6 |
+| sf_res_bcs | 125 | 16.381 | +8.53 | 16.381 | +0.0000 | 2.0108 | 2.0053 | +5.5 | -0.055 / -0.055 | 1.050 | 0.489 | 24.5 |
+| fs_res_wcs | -40 | 13.894 | -7.95 | 13.894 | +0.0000 | 2.2299 | 2.2322 | -2.2 | -0.048 / -0.048 | 0.954 | 0.270 | 19.1 |
+| fs_res_wcs | 27 | 13.764 | -8.81 | 13.764 | +0.0000 | 2.1322 | 2.1324 | -0.2 | -0.050 / -0.050 | 0.998 | 0.368 | 19.7 |
+| fs_res_wcs | 125 | 13.588 | -9.98 | 13.588 | +0.0000 | 1.9797 | 1.9766 | +3.0 | -0.053 / -0.053 | 1.067 | 0.520 | 20.6 |
 
 ## Ratings
 
@@ -29,19 +29,19 @@ The largest of each figure over the fifteen points, with vdd on and with vdd at 
 | figure | limit (V) | vdd on: largest (V) | at | device | vdd at 0 V: largest (V) | at | device | source of the limit |
 |---|---|---|---|---|---|---|---|---|
 | vgs_lv_v | 1.6 | 1.32 | fast_cold/-40 | xbias_xs2 | 8.263e-09 | fast_cold/125 | xbias_xno | the kit's sg13_lv model cards state VGS_MAX 1.6 V |
-| vds_lv_v | 1.6 | 1.296 | fast_cold/-40 | xbias_xs2 | 1.087e-07 | slow_hot/125 | xbias_xno | the kit's sg13_lv model cards state VDS_MAX 1.6 V |
-| vgd_lv_v | 1.6 | 0.7648 | slow_hot/-40 | xbias_xs3 | 1.145e-07 | slow_hot/125 | xbias_xno | the kit's sg13_lv model cards state VGD_MAX 1.6 V |
+| vds_lv_v | 1.6 | 1.291 | fast_cold/125 | xbias_xs2 | 1.087e-07 | slow_hot/125 | xbias_xno | the kit's sg13_lv model cards state VDS_MAX 1.6 V |
+| vgd_lv_v | 1.6 | 0.7654 | fast_cold/125 | xbias_xs1 | 1.145e-07 | slow_hot/125 | xbias_xno | the kit's sg13_lv model cards state VGD_MAX 1.6 V |
 | vgb_lv_v | 1.6 | 1.32 | fast_cold/-40 | xbias_xs2 | 9.2e-13 | fast_cold/125 | xbias_xnd | the kit's sg13_lv model cards state VGB_MAX 1.6 V |
-| vdb_lv_v | 1.6 | 1.296 | fast_cold/-40 | xbias_xs2 | 1.145e-07 | slow_hot/125 | xbias_xno | the kit's sg13_lv model cards state VDB_MAX 1.6 V |
+| vdb_lv_v | 1.6 | 1.291 | fast_cold/125 | xbias_xs2 | 1.145e-07 | slow_hot/125 | xbias_xno | the kit's sg13_lv model cards state VDB_MAX 1.6 V |
 | vsb_lv_v | 1.6 | 0.4458 | fast_cold/-40 | xbias_xn1 | 8.264e-09 | fast_cold/125 | xbias_xno | the kit's sg13_lv model cards state VSB_MAX 1.6 V |
 | vgs_hv_v | 3 | 0.8518 | slow_hot/-40 | xbias_xh1c | 0.7958 | slow_hot/-40 | xbias_xhc1 | the kit's sg13_hv model cards state VGS_MAX 3 V |
-| vds_hv_v | 3 | 0.9048 | fast_cold/125 | xbias_xh1c | 1.393 | fast_cold/125 | xbias_xh2 | the kit's sg13_hv model cards state VDS_MAX 3 V |
+| vds_hv_v | 3 | 0.9053 | fast_cold/125 | xbias_xh1c | 1.393 | fast_cold/125 | xbias_xh2 | the kit's sg13_hv model cards state VDS_MAX 3 V |
 | vgd_hv_v | 3 | 0.7835 | slow_hot/-40 | xbias_xh2 | 1.389 | fast_cold/125 | xbias_xh2 | the kit's sg13_hv model cards state VGD_MAX 3 V |
 | vgb_hv_v | 3 | 0.8518 | slow_hot/-40 | xbias_xh1c | 0.7958 | slow_hot/-40 | xbias_xhc1 | the kit's sg13_hv model cards state VGB_MAX 3 V |
-| vdb_hv_v | 1.6 | 0.9048 | fast_cold/125 | xbias_xh1c | 1.393 | fast_cold/125 | xbias_xh2 | the kit's sg13_hv model cards state VDB_MAX 1.6 V |
+| vdb_hv_v | 1.6 | 0.9053 | fast_cold/125 | xbias_xh1c | 1.393 | fast_cold/125 | xbias_xh2 | the kit's sg13_hv model cards state VDB_MAX 1.6 V |
 | vsb_hv_v | 1.6 | 0 | tt/-40 | xbias_xhd | 0 | tt/-40 | xbias_xhd | the kit's sg13_hv model cards state VSB_MAX 1.6 V |
 | vce_hbt_v | 1.4 | 0.9722 | slow_hot/-40 | xbias_xqr | 0.8226 | fast_cold/-40 | xbias_xqg2 | the open-base NPN13G2_BVCEO (min 1.4 V, SG13G2 Process Specification section 3.1), under the card's vce_max of 1.6 V |
-| vce_shield_v | 3.8 | 1.465 | fast_cold/-40 | xbias_xqs | 2.746 | fast_cold/125 | xbias_xqs | NPN13G2_BVCBO (min 3.8 V, SG13G2 Process Specification section 3.1) taken as a Vce bound, as the vce_cb row takes it; the card's vce_max of 1.6 V is recorded in the bench's report |
-| vcb_hbt_v | 3.8 | 0.8384 | fast_cold/125 | xbias_xqs | 2.746 | fast_cold/125 | xbias_xqs | NPN13G2_BVCBO (min 3.8 V, SG13G2 Process Specification section 3.1), under the card's vbc_max of 5.1 V |
+| vce_shield_v | 3.8 | 1.466 | fast_cold/-40 | xbias_xqs | 2.746 | fast_cold/125 | xbias_xqs | NPN13G2_BVCBO (min 3.8 V, SG13G2 Process Specification section 3.1) taken as a Vce bound, as the vce_cb row takes it; the card's vce_max of 1.6 V is recorded in the bench's report |
+| vcb_hbt_v | 3.8 | 0.8385 | fast_cold/125 | xbias_xqs | 2.746 | fast_cold/125 | xbias_xqs | NPN13G2_BVCBO (min 3.8 V, SG13G2 Process Specification section 3.1), under the card's vbc_max of 5.1 V |
 
 The shields' Vce exceeds the npn13G2 card's vce_max of 1.6 V with vdd at 0 V (2.746 V at fast_cold/125), under the row's 3.8 V.

@@ -6,8 +6,8 @@ The bench (benches/mc.tcl with benches/mc.sp) takes one operating point of casco
 
 | run | date | seeds | count | mean (%) | sigma (%) | mean - 3 sigma (%) | mean + 3 sigma (%) |
 |---|---|---|---|---|---|---|---|
-| make mc SAMPLES=400 FIRST_SEED=1 (build/mc) | 2026-12-20 | 1 to 400 | 400 | 0.000 | 1.280 | -3.841 | 3.841 |
-| signoff sim signoff/cascode135.toml mc --schematic, signoff's figures (build/signoff/cascode135.sim.mc/spec/values.csv) | 2026-12-20 | 1 to 40 | 40 | 0.080 | 1.018 | -2.974 | 3.134 |
+| make mc SAMPLES=400 FIRST_SEED=1 (build/mc) | 2026-12-20 | 1 to 400 | 400 | -0.019 | 1.238 | -3.733 | 3.696 |
+| signoff sim signoff/cascode135.toml mc --schematic, signoff's figures (build/signoff/cascode135.sim.mc/spec/values.csv) | 2026-12-20 | 1 to 40 | 40 | 0.086 | 1.087 | -3.176 | 3.347 |
 
 The locked rows ask for a sigma of at most 1.5 % (mismatch_sigma) and for mean -/+ 3 sigma within +/-4.5 % (mismatch) over 40 seeds, and signoff judges them.
 
@@ -17,5 +17,5 @@ Where the two runs share a seed, they print the same dic_pct, so make mc repeats
 
 | reference | sigma (%) | 400 seeds against it | 40 seeds against it |
 |---|---|---|---|
-| unit pair, 400 seeds of the hbt_unit pair (studies/sizing_checks/mc_unit_s400.out) | 1.210 | +5.8 % | -15.9 % |
-| sizing proc (sigma_pct of cells/cascode135.size.tcl) | 1.199 | +6.8 % | -15.1 % |
+| unit pair, 400 seeds of the hbt_unit pair (studies/sizing_checks/mc_unit_s400.out) | 1.210 | +2.3 % | -10.2 % |
+| sizing proc (sigma_pct of cells/cascode135.size.tcl) | 1.199 | +3.3 % | -9.3 % |

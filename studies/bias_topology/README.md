@@ -2,8 +2,9 @@
 
 This study chooses the reference of the bias cell and checks the whole cell at the 15 points of the bias
 row: the five corners of the specification, each at -40, 27 and 125 C. It answers DR10 and the second
-review's case 3 on the schematic. The figures below are from `make -j8 bias-topology` of 2026-12-20
-on the cell as changed for the hv devices' ratings (ngspice 45, one thread a run, 135 runs in 3 min 13 s).
+review's case 3 on the schematic. The figures below are from `make -j2 bias-topology` of 2026-12-20
+on the cell with its current-sensing start-up (ngspice 45, one thread a run, 135 runs in 1 min beside
+other runs).
 The tables it wrote are summary.md, results.csv and error_temp.png.
 
 ## The cell
@@ -20,7 +21,7 @@ VDB_MAX of 1.6 V of its bulk with vdd at 0 V and vcc up (benches/README.md, bias
 
 | part | devices | role |
 |---|---|---|
-| reference | sg13_lv_pmos, sg13_lv_nmos, npn13G2 diodes, rppd, cap_cmim | the current, its amplifier, compensation and start-up |
+| reference | sg13_lv_pmos, sg13_lv_nmos, npn13G2 diodes, rppd, cap_cmim, an npn13G2 copy of q1 | the current, its amplifier, compensation and start-up |
 | lv copy and sink | sg13_lv_pmos x4, sg13_lv_nmos with rppd degeneration | turns the reference's current into a sink |
 | shields | npn13G2 (two Nx=4), bases at vdd | keep vcc off every lv drain |
 | hv mirror | sg13_hv_pmos, 1:30, one output cascoded | sources the two 1.5 mA branches from vcc |
@@ -44,26 +45,34 @@ of the branch in the PTAT term, which holds the current flat over temperature at
 ## Candidates
 
 Both candidates feed the same copy, mirror and generator (mirror.inc) and the core itself as load
-(load.inc). Each has its own start-up: a weak pmos pulls a node high while the reference's own node is
-low, and an nmos on that node pulls the reference's pmos gates down.
+(load.inc). Each has its own start-up, in which a node held high turns on an nmos that pulls the
+reference's pmos gates down. The beta multiplier's node is pulled low by an nmos on its own diode's node,
+and the bandgap's by a copy of q1's current (below).
 
 | candidate | deck | current goes as | worst error, high | worst error, low | start-up |
 |---|---|---|---|---|---|
-| current-mode bandgap: q1 and eight units behind r0, an nmos-input amplifier holding the two nodes equal | bandgap.sp | 1/R, flat in temperature | +14.2 % at fast_cold/-40 | -14.0 % at slow_hot/125 | within 1 % at every point |
+| current-mode bandgap: q1 and eight units behind r0, an nmos-input amplifier holding the two nodes equal | bandgap.sp | 1/R, flat in temperature | +14.2 % at fast_cold/-40 | -14.1 % at slow_hot/125 | within 1 % at every point |
 | beta multiplier (constant gm) | betamult.sp | 1/(mu Cox R^2) | +63.6 % at fast_cold/125 | -34.1 % at slow_hot/-40 | within 1 % at every point |
 
 The bandgap is chosen. The beta multiplier's current rises by 2.5 times from slow_hot at -40 C to
 fast_cold at 125 C, because its current follows the carrier mobility and the rppd corner twice. No trim
 can bring that spread within 15 % (the best would be about +-43 %). Its runs use the trim 0.5252 of the
-second pass; the square law did not scale as the trim assumed, so the third pass would ask 0.4570.
+second pass; the square law did not scale as the trim assumed, so the third pass would ask 0.4576.
 
 The bandgap's amplifier has a second state in which q1 and the eight units are off and both nodes sit
-equal on r1a and r1b alone. A first start-up that sensed the amplifier's tail left the cell there at 12
-of the 15 points, at 3-6 mA of core current instead of 13-17 mA. A second that sensed q1's node against
-a long, weak pull-up still let it settle with that node at 0.27 V. The start-up now senses q1's node with
-a minimum-length nmos against a stronger pull-up, and every ramp of the nominal cell reaches its operating
-point. With the kit's mismatch on, part of the samples still settle in the second state, and the start-up
-case fails (benches/README.md, startup).
+equal on r1a and r1b alone, at about half the current. There the amplifier sees only the two branches'
+mismatch and its own offset, which can hold the loop. A start-up that lets go on a gate threshold of q1's
+node, about 0.5 V against the diodes' 0.7 V, therefore leaves part of the mismatch samples in that state.
+The start-up senses q1's current instead. xs3, an npn13G2 with its base on q1's node, copies that current,
+and two 1:1 mirrors (xs5 and xs6 in lv pmos, xs7 and xs8 in lv nmos) pull it from ns. Against it, xs4, an
+lv pmos on the amplifier's gate line, carries a sixteenth of the branch current into ns, and xs2, a weak
+lv pmos with its gate at ground, holds ns up in the state without current. While the copy is the smaller,
+ns keeps xs1 on and xs1 pulls the pmos gates down. The mirrors hold xs3's collector a pmos Vgs under vdd,
+so it stays out of saturation. In probe runs of 2026-12-20 with 0 V meters in the branches, the copy is
+2.9 to 6.2 uA at the 15 operating points against 1.0 to 1.7 uA in the two pull-ups (2.1 times at
+fast_cold and -40 C, up to 5.1 times), so ns sits under 40 mV and the start-up is off, and xs3's base
+sits at most 0.29 V over its collector (slow_hot, -40 C). Every sample of the start-up bench, 40 at each
+of the 15 points, leaves the second state (benches/README.md, startup).
 
 ## The bandgap at the 15 points
 
@@ -71,23 +80,23 @@ Nominal core current: 15.094 mA (twice idc_half_ma of the record). The cell runs
 
 | corner | temp (C) | core current (mA) | error (%) | vdd current (mA) | bias current from vcc (mA) | after the ramp (mA) | CB base (V) | law (V) | off the clamped law (mV) | CE Vbc (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 15.232 | +0.9 | 0.0946 | 3.120 | 15.232 | 2.2439 | 2.2449 | -1.0 | -0.049 |
-| tt | 27 | 15.088 | -0.0 | 0.0930 | 3.132 | 15.088 | 2.1469 | 2.1457 | +1.1 | -0.051 |
-| tt | 125 | 14.855 | -1.6 | 0.0907 | 3.143 | 14.855 | 1.9942 | 1.9900 | +4.2 | -0.054 |
-| slow_hot | -40 | 13.495 | -10.6 | 0.0849 | 2.591 | 13.495 | 2.1826 | 2.2594, clamped 2.1000 | +82.6 | +0.027 |
-| slow_hot | 27 | 13.319 | -11.8 | 0.0838 | 2.737 | 13.319 | 2.1309 | 2.1598, clamped 2.1000 | +30.9 | -0.021 |
-| slow_hot | 125 | 12.985 | -14.0 | 0.0819 | 2.796 | 12.985 | 1.9939 | 2.0021 | -8.3 | -0.042 |
-| fast_cold | -40 | 17.238 | +14.2 | 0.1061 | 3.529 | 17.238 | 2.2367 | 2.2269 | +9.8 | -0.060 |
-| fast_cold | 27 | 17.143 | +13.6 | 0.1042 | 3.539 | 17.143 | 2.1412 | 2.1297 | +11.5 | -0.061 |
-| fast_cold | 125 | 17.101 | +13.3 | 0.1019 | 3.590 | 17.101 | 1.9988 | 1.9793 | +19.5 | -0.069 |
-| sf_res_bcs | -40 | 16.863 | +11.7 | 0.1047 | 3.457 | 16.863 | 2.2604 | 2.2602 | +0.2 | -0.050 |
-| sf_res_bcs | 27 | 16.697 | +10.6 | 0.1030 | 3.471 | 16.697 | 2.1641 | 2.1614 | +2.6 | -0.053 |
-| sf_res_bcs | 125 | 16.408 | +8.7 | 0.1005 | 3.480 | 16.408 | 2.0116 | 2.0061 | +5.6 | -0.056 |
-| fs_res_wcs | -40 | 13.896 | -7.9 | 0.0863 | 2.844 | 13.896 | 2.2300 | 2.2322 | -2.2 | -0.048 |
-| fs_res_wcs | 27 | 13.768 | -8.8 | 0.0847 | 2.854 | 13.768 | 2.1323 | 2.1325 | -0.2 | -0.050 |
-| fs_res_wcs | 125 | 13.602 | -9.9 | 0.0826 | 2.872 | 13.602 | 1.9802 | 1.9771 | +3.1 | -0.053 |
+| tt | -40 | 15.230 | +0.9 | 0.0975 | 3.120 | 15.230 | 2.2438 | 2.2449 | -1.1 | -0.049 |
+| tt | 27 | 15.084 | -0.1 | 0.0984 | 3.131 | 15.084 | 2.1467 | 2.1456 | +1.1 | -0.051 |
+| tt | 125 | 14.835 | -1.7 | 0.0993 | 3.138 | 14.835 | 1.9935 | 1.9894 | +4.1 | -0.054 |
+| slow_hot | -40 | 13.492 | -10.6 | 0.0885 | 2.591 | 13.492 | 2.1826 | 2.2593, clamped 2.1000 | +82.6 | +0.027 |
+| slow_hot | 27 | 13.313 | -11.8 | 0.0895 | 2.736 | 13.313 | 2.1308 | 2.1596, clamped 2.1000 | +30.8 | -0.021 |
+| slow_hot | 125 | 12.968 | -14.1 | 0.0903 | 2.793 | 12.968 | 1.9933 | 2.0016 | -8.3 | -0.042 |
+| fast_cold | -40 | 17.236 | +14.2 | 0.1083 | 3.529 | 17.236 | 2.2366 | 2.2268 | +9.8 | -0.060 |
+| fast_cold | 27 | 17.141 | +13.6 | 0.1093 | 3.539 | 17.141 | 2.1412 | 2.1297 | +11.5 | -0.061 |
+| fast_cold | 125 | 17.070 | +13.1 | 0.1108 | 3.584 | 17.070 | 1.9980 | 1.9785 | +19.4 | -0.069 |
+| sf_res_bcs | -40 | 16.861 | +11.7 | 0.1083 | 3.456 | 16.861 | 2.2603 | 2.2601 | +0.2 | -0.050 |
+| sf_res_bcs | 27 | 16.692 | +10.6 | 0.1093 | 3.470 | 16.692 | 2.1639 | 2.1613 | +2.6 | -0.053 |
+| sf_res_bcs | 125 | 16.381 | +8.5 | 0.1102 | 3.474 | 16.381 | 2.0108 | 2.0053 | +5.5 | -0.055 |
+| fs_res_wcs | -40 | 13.894 | -7.9 | 0.0888 | 2.844 | 13.894 | 2.2299 | 2.2322 | -2.2 | -0.048 |
+| fs_res_wcs | 27 | 13.764 | -8.8 | 0.0895 | 2.853 | 13.764 | 2.1322 | 2.1324 | -0.2 | -0.050 |
+| fs_res_wcs | 125 | 13.588 | -10.0 | 0.0905 | 2.869 | 13.588 | 1.9797 | 1.9766 | +3.0 | -0.053 |
 
-Every point lies within 15 %, and tt at 27 C within 0.1 % of the nominal. Of the 28.2 % spread, the
+Every point lies within 15 %, and tt at 27 C within 0.1 % of the nominal. Of the 28.3 % spread, the
 rppd corner gives about 20 %. The rest comes from the base current of the 11 units on the reference
 (6 % at slow_hot and 125 C against 0.5 % at fast_cold and -40 C) and from the lv sink, whose drains
 sit at vdd less a Vbe while its diode sits at its own Vgs. The vcc current of the bias is 2.6-3.6 mA,
@@ -107,10 +116,10 @@ points by top.sp, and its figures equal the hand deck's to every printed digit.
 
 ## The CB base against its law
 
-The generator gives the law within 20 mV at 13 of the 15 points (-8.3 to +19.5 mV). At slow_hot and -40
+The generator gives the law within 20 mV at 13 of the 15 points (-8.3 to +19.4 mV). At slow_hot and -40
 and 27 C the law asks 2.259 and 2.160 V from a vcc of 2.25 V, and the specification clamps it at
 vcc - 0.15 V = 2.100 V. The generator's hv pmos, in the triode there, stops 67 and 119 mV under vcc, so
-the CB base sits 82.6 and 30.9 mV over the clamp and 77 and 29 mV under the law. The CE's Vbc there is
+the CB base sits 82.6 and 30.8 mV over the clamp and 77 and 29 mV under the law. The CE's Vbc there is
 +0.027 and -0.021 V. The pull-up that holds bias_cb with vdd off adds 5.9 mV at fast_cold and 125 C,
 where vcc stands furthest over the CB base; a plain 25 kohm there added 9.4 mV and gave 1.41 V of the
 generator's drain to its bulk with vdd off, against 1.39 V with the diode. A sharper ceiling at vcc - 0.15 V would also draw current at slow_hot and 125 C,
@@ -150,8 +159,8 @@ again with vdd at 0 V and vcc up, against the kit's VGS_MAX, VDS_MAX and VGD_MAX
 | kind | largest (V) | device | point |
 |---|---|---|---|
 | gate-source | 1.320 | xs2, the start-up's pull-up | fast_cold, -40 C |
-| drain-source | 1.296 | xs2 | fast_cold, -40 C |
-| gate-drain | 0.765 | xs3, the start-up's sense | slow_hot, -40 C |
+| drain-source | 1.291 | xs2 | fast_cold, 125 C |
+| gate-drain | 0.765 | xs1, the start-up's pull-down | fast_cold, 125 C |
 
 No thin-oxide device passes its rating, and none sees more than vdd. With vdd at 0 V and vcc up, the
 largest of the three on any lv device is under 1 uV. The hv devices and the HBTs, and the lv devices'
@@ -162,9 +171,9 @@ against the hv cards' VDB_MAX of 1.6 V.
 
 ## Hand check
 
-At tt and 27 C, Vbe(q1) = 0.7034 V from the run and the drawn r1 and r0 give a branch current of
-12.447 uA by I = Vbe/r1 + Vt ln 8 / r0. ngspice gives 12.521 uA (+0.59 %). The equation leaves out the
-amplifier's offset and the base currents of q1 and the eight units.
+At tt and 27 C, Vbe(q1) = 0.7033 V from the run and the drawn r1 and r0 give a branch current of
+12.447 uA by I = Vbe/r1 + Vt ln 8 / r0. ngspice gives 12.517 uA (+0.57 %). The equation leaves out the
+amplifier's offset and the base currents of q1, the eight units and the start-up's copy of q1.
 
 ## Attempts
 

@@ -14,8 +14,8 @@ Where the least lies, and the half deck over all the cases:
 
 | corner | predicted, 1-200 GHz: at (GHz), 57 ohm / table | half deck: at (GHz) | half deck, least over the cases | its case (pH) | generator's dc output in the half deck (V) |
 |---|---|---|---|---|---|
-| tt | 1.0 / 1.0 | 1.0 | 1.0693 at 1.0 GHz | 0 / 0.5 | 2.1469 |
-| slow_hot | 25.1 / 50.1 | 50.1 | 1.0689 at 50.1 GHz | 1 / 0.5 | 1.9885 |
+| tt | 1.0 / 1.0 | 1.0 | 1.0693 at 1.0 GHz | 0 / 0.5 | 2.1468 |
+| slow_hot | 25.1 / 50.1 | 50.1 | 1.0689 at 50.1 GHz | 1 / 0.5 | 1.9878 |
 | fast_cold | 1.0 / 1.0 | 1.0 | 1.0519 at 1.0 GHz | 0 / 0.5 | 2.2372 |
-| sf_res_bcs | 1.0 / 1.0 | 1.0 | 1.0669 at 1.0 GHz | 0 / 0.5 | 2.1654 |
-| fs_res_wcs | 1.0 / 1.0 | 1.0 | 1.0702 at 1.0 GHz | 0 / 0.5 | 2.1311 |
+| sf_res_bcs | 1.0 / 1.0 | 1.0 | 1.0669 at 1.0 GHz | 0 / 0.5 | 2.1653 |
+| fs_res_wcs | 1.0 / 1.0 | 1.0 | 1.0702 at 1.0 GHz | 0 / 0.5 | 2.1310 |
