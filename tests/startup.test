@@ -104,7 +104,7 @@ test startup-2.5 "a current that moves 0.101 % between the two readings is not s
 
 test startup-2.6 "a missing figure fails" -body {
     ::rumble::startup::verdict [dict remove [figures] iramp_ma]
-} -returnCodes error -result {start-up sample  has no number iramp_ma}
+} -returnCodes error -result {start-up sample has no number iramp_ma}
 
 test startup-2.7 "a garbled figure fails with the sample's name" -body {
     ::rumble::startup::verdict [figures 15.0 name tt-27-s1 iop_ma 15.0x]

@@ -149,7 +149,8 @@ namespace eval ::rumble::startup {
         variable figure_names
         foreach key [concat temp_c $figure_names] {
             if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {
-                return -code error "start-up sample [expr {[dict exists $figures name] ? [dict get $figures name] : ""}] has no number $key"
+                set name [expr {[dict exists $figures name] ? " [dict get $figures name]" : ""}]
+                return -code error "start-up sample$name has no number $key"
             }
             set $key [dict get $figures $key]
         }

@@ -281,8 +281,8 @@ tests/faults/one_unit_fewer.patch makes units_of_half in lib/rumble/netlist.tcl 
 fewer. The netlist emitter takes each half's CE row, CB row and paired bypass capacitors from that proc,
 and the core's layout must take its units from it too. It is a [[fault]] of signoff/cascode135.toml on the
 schematic item of the mismatch row, because the extracted item fails until the layout exists. Half n then
-carries 4/5 of half p's current, which gives 100 x 1/4.5 = 22.2 % by hand. signoff catches it at 18.36 to
-24.98 % for mean -/+ 3 sigma over the 40 seeds, a mean of 21.67 %, where the base currents of the unequal
+carries 4/5 of half p's current, which gives 100 x 1/4.5 = 22.2 % by hand. signoff catches it at 18.02 to
+25.29 % for mean -/+ 3 sigma over the 40 seeds, a mean of 21.65 % (CI's run of 2026-12-20), where the base currents of the unequal
 halves through the shared feed make the difference. Test faults-2.1 holds the patched core to four units
 in each row of half n.
 
