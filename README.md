@@ -282,20 +282,22 @@ every item that fails stands in signoff/pending, and it exits 0 then.
 ## Run times
 
 CI runs `.ci/run` in a fresh clone with the shared folder beside it. The runs below were made on
-2026-12-20, each in a clean clone with an empty HOME, on all 8 cores of the machine at commit f5a95d5 and
-under `taskset -c 0,1` at commit 23bfb4d, which differs from it in a comment only. The cpu time is the user
-and system time of `.ci/run` and every process it waited for (`/usr/bin/time -v`). Every ngspice run
+2026-12-20, each in a clean clone with an empty HOME, on all 8 cores of the machine at commit 836e21d and
+under `taskset -c 0,1` at commit 57691b3, which differs from it in an error message and a document. The
+cpu time is the user and system time of `.ci/run` and every process it waited for (`/usr/bin/time -v`).
+`make test` is read from the times of the files that CI writes before and after it. Every ngspice run
 takes one thread.
 
-| cores | wall time | cpu time | signoff's spec check | a pa corner, cpu time | budget of CI |
-|---|---|---|---|---|---|
-| 8 | 3 min 41 s | 14.9 min | 176 s | 122 to 165 s | 30 min |
-| 2 | 9 min 59 s | 17.0 min | 535 s | 156 to 193 s | 45 min |
+| cores | wall time | cpu time | `make test` | signoff's spec check | a pa corner, cpu time | budget of CI |
+|---|---|---|---|---|---|---|
+| 8 | 6 min 5 s | 32.2 min | 2 min 47 s | 181 s | 109 to 171 s | 30 min |
+| 2 | 15 min 8 s | 27.3 min | 7 min 16 s | 432 s | 110 to 160 s | 45 min |
 
 Before the short form, CI took 17.6 minutes of wall time and 70 cpu-minutes on 8 cores on commit 9111598,
 most of it the pa bench at 11 to 19 cpu-minutes a corner (design review, F19). The pa bench's time-out is
 10 minutes a corner, about three times its longest corner on 2 cores, which leaves room for the extraction
-to double it. `make test` takes about 3 minutes on 8 cores, most of it the start-up case's 80 transients.
+to double it. Most of `make test` is the start-up case's 80 transients, so on 2 cores it runs past the
+5 minutes that the plan gives it.
 
 ## Commands
 

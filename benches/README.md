@@ -317,7 +317,8 @@ Test startup-5.1 is the case: seeds 1 to 40 at fast_cold (-40 C) and at tt and 2
 every one starts: its current at 120 us equals its operating point to the six printed digits
 (benches/startup.md). The operating points span 12.02 to 18.35 mA, 21.6 % over the nominal at fast_cold and
 -40 C, and na - nc is at least 39.2 mV in every one. Test startup-4.7 holds the committed table
-(benches/startup.csv) to the same verdict. The case takes most of `make test`'s 3 minutes on 8 cores.
+(benches/startup.csv) to the same verdict. The case takes most of `make test`, 2 min 47 s on 8 cores
+and 7 min 16 s on 2 (README, Run times).
 
 tests/faults/startup_gate_sense.patch is a planted start-up that senses q1's node by the gate threshold
 of a minimum-length nmos, as the cell's did before its start-up sensed q1's current. Test startup-6.1
