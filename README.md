@@ -164,7 +164,7 @@ benches/ holds the benches that signoff runs on cascode135 (benches/README.md). 
 inserts the layout budget's leads into the netlist that signoff judges and prints Gmax at 135 GHz, K and
 the least mu of both modes over 1-200 GHz, each the least over the six lead cases. On the schematic it
 gives 7.76 dB of Gmax at slow_hot and least mu 1.0520 (dm) and 1.0519 (cm) at fast_cold (`make sparam`,
-run of 2026-12-20), within 0.27 dB and 0.003 of the headline. The no_cb_resistor fault survives on the
+run of 2026-12-20), within 0.28 dB and 0.003 of the headline. The no_cb_resistor fault survives on the
 schematic, as the design review foresaw, and stands open in signoff/pending.
 
 The bias bench runs the cell's operating point at the 15 points of the bias row and again with vdd at
@@ -183,7 +183,8 @@ The large-signal bench drives the cell at 135 GHz from a 100 ohm differential so
 of the output balun (benches/models/balun.sp, k = 0.55, Q = 10, 1.71 dB of loss) and its 50 ohm load,
 at 31 drive points from -20 to +10 dBm in `make pa`. signoff runs a short form of 6 to 8 of those
 points, chosen as it goes to find the small-signal gain, the 1 dB compression, the top drive and the
-CB's peak Vce, within 0.7 mV of Vce and 0.006 dB of P1dB of the full sweep at the five corners. Each
+CB's peak Vce, within 0.7 mV of Vce and 0.006 dB of P1dB of the full sweep at the five corners in the
+runs on the bias cell's former start-up (benches/README.md, pa). Each
 point starts from the driven mean bias, because the bias network takes up to 280 ns to settle. On the
 schematic the peak Vce is 2.6532 V in the CB row and 1.3547 V in the CE row, the largest mean unit
 current 2.731 mA, and the output settles within 0.00073 dB (`signoff sim` of 2026-12-20). Through the
