@@ -238,27 +238,19 @@ namespace eval ::rumble::startup {
     }
 
     proc csv_text {generator rows} {
-        set lines [list "# $generator" [join [csv_columns] ,]]
-        dict for {name row} $rows {
-            lappend lines [join [lmap column [csv_columns] {
+        set cells [lmap row [dict values $rows] {
+            lmap column [csv_columns] {
                 set value [dict get $row $column]
                 expr {[string is double -strict $value] && ![string is integer -strict $value] ? [format %.6g $value] : $value}
-            }] ,]
-        }
-        return "[join $lines \n]\n"
-    }
-
-    proc number_fault {name field} {
-        if {$name ne "corner" && ![string is double -strict $field]} {
-            return "$name = [list $field] is not a number"
-        }
-        return ""
+            }
+        }]
+        return [::rumble::sparam::csv_text $generator [csv_columns] $cells]
     }
 
     # name -> row of a committed table, with each row's verdict
     proc read_csv {path} {
         set rows {}
-        foreach row [::rumble::char::read_generated $path "start-up table" [csv_columns] [namespace code number_fault]] {
+        foreach row [::rumble::char::read_generated $path "start-up table" [csv_columns] ::rumble::sparam::number_fault] {
             set name [sample_name [dict get $row corner] [dict get $row temp_c] [dict get $row seed]]
             dict set rows $name [dict merge $row [dict create name $name] [verdict $row]]
         }
