@@ -40,9 +40,9 @@ test headline-1.1 "hand figures give the two tables" -body {
     "| ballast | 180.0 ohm |"
     "| ballast drop | 0.2250 V |"
     "| sigma of the current mismatch between halves | 1.050 % |"
-    "| quiescent current of the cell | 15.000 mA |"
-    "| power of the cell from vcc | 37.50 mW |"
-    "| efficiency at Psat | 16.83 % |"
+    "| quiescent current of the core | 15.000 mA |"
+    "| power of the core's collectors from vcc, without the bias cell | 37.50 mW |"
+    "| collector efficiency of the core at Psat | 16.83 % |"
     "| Ropt a half | 128.38 ohm |"
     "| CB base at tt | 2.1000 V |"
     "| least CB trough | 0.1500 V at slow_hot/125 |"

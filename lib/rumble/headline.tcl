@@ -34,9 +34,9 @@ namespace eval ::rumble::headline {
             [list "ballast" [format "%.1f ohm" [record_number $record ballast_ohm]]] \
             [list "ballast drop" [format "%.4f V" [record_number $record ballast_drop_v]]] \
             [list "sigma of the current mismatch between halves" [format "%.3f %%" [record_number $record sigma_pct]]] \
-            [list "quiescent current of the cell" [format "%.3f mA" [expr {2.0 * [record_number $record idc_half_ma]}]]] \
-            [list "power of the cell from vcc" [format "%.2f mW" [record_number $record pdc_mw]]] \
-            [list "efficiency at Psat" [format "%.2f %%" [record_number $record efficiency_pct]]] \
+            [list "quiescent current of the core" [format "%.3f mA" [expr {2.0 * [record_number $record idc_half_ma]}]]] \
+            [list "power of the core's collectors from vcc, without the bias cell" [format "%.2f mW" [record_number $record pdc_mw]]] \
+            [list "collector efficiency of the core at Psat" [format "%.2f %%" [record_number $record efficiency_pct]]] \
             [list "Ropt a half" [format "%.2f ohm" [record_number $record ropt_half_ohm]]] \
             [list "CB base at tt" [format "%.4f V" [record_number $record cb_base_tt_v]]] \
             [list "least CB trough" [format "%.4f V at %s" [record_number $record cb_trough_least_v] [record_text $record cb_trough_least_at]]] \

@@ -239,9 +239,9 @@ specs/cascode135.tcl headline, from cells/cascode135.size.tcl and char/cascode13
 | ballast | 195.0 ohm |
 | ballast drop | 0.2943 V |
 | sigma of the current mismatch between halves | 1.199 % |
-| quiescent current of the cell | 15.094 mA |
-| power of the cell from vcc | 37.73 mW |
-| efficiency at Psat | 16.72 % |
+| quiescent current of the core | 15.094 mA |
+| power of the core's collectors from vcc, without the bias cell | 37.73 mW |
+| collector efficiency of the core at Psat | 16.72 % |
 | Ropt a half | 128.38 ohm |
 | CB base at tt | 2.1444 V |
 | least CB trough | 0.1274 V at slow_hot/125 |

@@ -1,8 +1,9 @@
 # Benches
 
-The benches hold the signed-off block to the rows of the specification. signoff runs each one at the five
-corners on the netlist it judges, which is the schematic until the layout of cascode135 exists. The
-start-up bench is the project's own, and signoff does not run it.
+The benches hold the signed-off block to the rows of the specification. signoff runs four of them on the
+netlist it judges, which is the schematic until the layout of cascode135 exists: sparam, bias and pa at
+the five corners, and mc, whose rows take samples, at tt alone. The start-up bench and the balun model's
+check are the project's own, and signoff runs neither.
 
 ## sparam
 

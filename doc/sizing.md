@@ -151,7 +151,7 @@ spec's names except ballast_bypass_ff, which holds the spec's bypass_ff. Current
 | ropt_half_ohm | 128.38 | optimum load of one half, 256.75 ohm across the differential output |
 | idc_need_half_ma | 7.0106 | class-A current at Ropt, whose peak is twice this |
 | idc_half_ma, ic_peak_unit_ma | 7.5468, 2.9115 | bias of N units, and a unit's current at the top of the swing |
-| pdc_mw, efficiency_pct | 37.73, 16.72 | supply power from vcc and collector efficiency at Psat |
+| pdc_mw, efficiency_pct | 37.73, 16.72 | power of the core's collectors from vcc, without the bias cell, and their efficiency at Psat |
 | ballast_ohm, ballast_drop_v | 195, 0.2943 | |
 | sigma_pct | 1.199 | predicted mismatch sigma at N |
 | gm_half_ms, cbe_half_ff, cbc_half_ff, cout1_half_ff | 93.36, 35.32, 9.110, 19.50 | N units in parallel |
